@@ -1,0 +1,303 @@
+"""Hand analysis of the first milestone (sympy), written to docs/hand_analysis.md.
+
+Every device figure used here is measured from the PDK's own models (analysis/device_params.sp.j2,
+run through ngspice at the named corner); the cell sizes are read from cells/rectifier.spice.
+For each brief row it states: confirmed, or revised once with the engineering reason.
+
+Run:  .venv/bin/python analysis/hand_analysis.py          (rewrites docs/hand_analysis.md)
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import jinja2
+import mpmath as mp
+import sympy as sp
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from aver_rect import ROOT, BUILD  # noqa: E402
+from aver_rect.ngspice import run_deck, parse_results  # noqa: E402
+from aver_rect.spec import load_spec  # noqa: E402
+
+OUT = ROOT / "docs" / "hand_analysis.md"
+RATING_V = 3.3                     # sg13_hv_* operating voltage
+CMIM_DENSITY = 1.5e-15             # F/um^2: cornerCAP.lib cap_typ cap_carea
+CMIM_PERIM = 40e-18                # F/um:  capacitors_mod.lib cmim_core CJSW
+CAP_BCS, CAP_WCS = 0.9, 1.1        # cornerCAP.lib cap_bcs / cap_wcs scale cap_carea
+
+
+# ---------------------------------------------------------------- device figures from the models
+def device_figures(mos, temp, w=10.0, ln=0.45, lp=0.4):
+    """Vt, K' = mu*Cox (A/V^2) and off current per um at Vds = 3 V, from the PDK models via ngspice."""
+    tpl = jinja2.Template((ROOT / "analysis" / "device_params.sp.j2").read_text())
+    deck = tpl.render(mos=mos, temp=temp, w=w, ln=ln, lp=lp, vlin=0.05, voff=3.0)
+    rc, log = run_deck(deck, BUILD / "hand_analysis", f"device_{mos}_{temp}".replace("-", "m"))
+    got = parse_results(Path(log).read_text())
+    vals = {k: v for d in got.values() for k, v in d.items()}
+    need = ("vtn", "vtp", "kn", "kp", "ioffn", "ioffp")
+    if rc != 0 or any(vals.get(k) is None for k in need):
+        raise RuntimeError(f"device figure extraction failed at {mos} {temp} C (exit {rc}): see {log}")
+    return vals
+
+
+def cell_sizes(path=ROOT / "cells" / "rectifier.spice"):
+    """W, L of the NMOS/PMOS and the cap plates, read from the cell netlist."""
+    text = Path(path).read_text()
+
+    def par(line, k):
+        return float(re.search(rf"\b{k}=([\d.]+)u?", line).group(1))
+    sizes = {}
+    for line in text.splitlines():
+        if line.startswith("XMN1"):
+            sizes["wn"], sizes["ln"] = par(line, "w"), par(line, "l")
+        elif line.startswith("XMP1"):
+            sizes["wp"], sizes["lp"] = par(line, "w"), par(line, "l")
+        elif line.startswith("XCL"):
+            sizes["cw"], sizes["cl"], sizes["cm"] = par(line, "w"), par(line, "l"), par(line, "m")
+    return sizes
+
+
+# ---------------------------------------------------------------- the rectifier model (sympy)
+A, Vo, th, Vt, bn, bp, RL, f, Cc = sp.symbols("A V_o theta V_t beta_n beta_p R_L f C_c", positive=True)
+# Differential voltage across the bridge, after the coupling caps' charge drop (pair of Cc in series
+# carries I_L*T/2 per half-cycle; on average half of that swing is lost from the peak).
+A_eff = A - (Vo / RL) / (2 * f * Cc / 2) / 2
+# The conducting pair (MP on one node, MN on the other) both see the same gate overdrive:
+ov = Vo / 2 + A_eff / 2 * sp.cos(th) - Vt
+g_pair = ov * bn * bp / (bn + bp)                      # series conductance of the two switches
+i_pair = (A_eff * sp.cos(th) - Vo) * g_pair           # >0 forward (charges VOUT), <0 reverse
+# The pair conducts while its overdrive is positive: |theta| < phi_r; forward while A_eff cos > Vo.
+phi_r = sp.acos(sp.Max(-1, sp.Min(1, (2 * Vt - Vo) / A_eff)))
+phi_f = sp.acos(sp.Min(1, Vo / A_eff))
+
+
+def _num(expr, vals):
+    return sp.lambdify((th, Vo), expr.subs(vals), "mpmath")
+
+
+def solve_point(amp, fig, sizes, rl=20e3, freq=13.56e6, cc=40e-12, cl=40e-12):
+    """Vout, PCE, conduction angles, peak current and ripple of the model at one amplitude."""
+    vt = (fig["vtn"] + fig["vtp"]) / 2
+    vals = {A: amp, Vt: vt, bn: fig["kn"] * sizes["wn"] / sizes["ln"], bp: fig["kp"] * sizes["wp"] / sizes["lp"],
+            RL: rl, f: freq, Cc: cc}
+    i_f, ae_f = _num(i_pair, vals), _num(A_eff, vals)
+    pin_f = _num(A_eff * sp.cos(th) * i_pair, vals)
+    phr, phf = _num(phi_r, vals), _num(phi_f, vals)
+
+    def i_dc(v):
+        return 2 / mp.pi * mp.quad(lambda t: i_f(t, v), [0, phr(0, v)])
+
+    # the square-law pair only conducts once Vout/2 + A/2 > Vt; below that the model has no solution
+    # (the real cell bootstraps through sub-threshold and body-diode current, which the bench shows)
+    lo = max(1e-3, 2 * vt - amp + 1e-3)
+    if i_dc(lo) - lo / rl <= 0:
+        return None
+    vout = mp.findroot(lambda v: i_dc(v) - v / rl, (lo, amp), solver="illinois")  # bracketed: no trivial root
+    il = vout / rl
+    p_in = 2 / mp.pi * mp.quad(lambda t: pin_f(t, vout), [0, phr(0, vout)])
+    pf, pr = phf(0, vout), phr(0, vout)
+    q_rev = mp.quad(lambda t: -i_f(t, vout), [pf, max(pf, pr)]) / (2 * mp.pi * freq)
+    omega = 2 * mp.pi * freq
+    ripple_ideal = il / (2 * freq * cl)
+    ripple = (il * (mp.pi - 2 * pf) / omega + q_rev) / cl
+    return dict(amp=amp, vout=float(vout), pce=float(vout * il / p_in * 100), phi_f=float(pf * 180 / mp.pi),
+                phi_r=float(pr * 180 / mp.pi), i_peak=float(i_f(0, vout)), il=float(il),
+                aeff=float(ae_f(0, vout)), ripple_ideal=float(ripple_ideal), ripple=float(ripple),
+                q_rev=float(q_rev))
+
+
+# ---------------------------------------------------------------- report
+def fmt(x, n=3):
+    return f"{x:.{n}g}"
+
+
+def main(out=OUT):
+    sizes = cell_sizes()
+    spec = load_spec(ROOT / "spec" / "rectifier.yaml")
+    figs = {c: device_figures(*c) for c in [("tt", 27), ("ss", 125), ("ss", -40), ("ff", -40)]}
+    tt = figs[("tt", 27)]
+    L = []
+    w = L.append
+    w("# Hand analysis — first milestone (generated by analysis/hand_analysis.py; do not edit)\n")
+    w("Convention: input amplitude A = peak of V(RFP) − V(RFN); each side is driven with A/2 in antiphase.\n")
+    w(f"Cell sizes read from cells/rectifier.spice: NMOS {sizes['wn']:g}/{sizes['ln']:g} µm, "
+      f"PMOS {sizes['wp']:g}/{sizes['lp']:g} µm, each cap {sizes['cm']:g} × cap_cmim {sizes['cw']:g}×{sizes['cl']:g} µm.\n")
+
+    w("## Device figures from the PDK models\n")
+    w("Measured by ngspice on the PDK's PSP models (cornerMOShv.lib, deck analysis/device_params.sp.j2, "
+      "W = 10 µm, L = 0.45 / 0.4 µm): threshold = PSP `vth` at |Vgs| = 1 V, |Vds| = 50 mV; "
+      "K' = µ·Cox from the linear region at 0.5 V overdrive; off current at Vgs = 0, |Vds| = 3 V.\n")
+    w("| corner | T (°C) | Vtn (V) | \\|Vtp\\| (V) | K'n (µA/V²) | K'p (µA/V²) | Ioff n (A/µm) | Ioff p (A/µm) |")
+    w("|---|---|---|---|---|---|---|---|")
+    for (c, t), d in figs.items():
+        w(f"| {c} | {t} | {d['vtn']:.3f} | {d['vtp']:.3f} | {d['kn']*1e6:.0f} | {d['kp']*1e6:.1f} | "
+          f"{d['ioffn']:.2g} | {d['ioffp']:.2g} |")
+    w("")
+
+    # 1. doubler relation and PCE bound
+    Vd, Ain = sp.symbols("V_drop A", positive=True)
+    vout_rel = 2 * (Ain / 2) - Vd
+    pce_bound = sp.simplify(vout_rel / (vout_rel + Vd))
+    vd_pce50 = sp.solve(sp.Eq(pce_bound.subs(Ain, 1.5), sp.Rational(1, 2)), Vd)[0]
+    vd_v1 = sp.solve(sp.Eq(vout_rel.subs(Ain, 1.5), 1), Vd)[0]
+    w("## 1. Doubler relation and the PCE bound\n")
+    w(f"Each coupled node swings ±A/2 around Vout/2, so the thesis's Vout = 2|V_RF| − V_drop becomes "
+      f"Vout = {sp.sstr(vout_rel)}. The load current flows through the conducting switch pair, which drops "
+      f"V_drop: P_in ≥ (Vout + V_drop)·I_L, hence PCE ≤ {sp.sstr(pce_bound)} = 1 − V_drop/A.\n")
+    w(f"At A = 1.5 V: PCE ≥ 50 % needs V_drop ≤ {float(vd_pce50):.2f} V; Vout ≥ 1.0 V needs V_drop ≤ "
+      f"{float(vd_v1):.2f} V, which by itself bounds PCE ≤ {float(pce_bound.subs({Ain: 1.5, Vd: vd_v1}))*100:.1f} %. "
+      "The Vout row is the stricter one; both are reachable if the switches drop under 0.5 V.\n")
+
+    # 2. on-resistance against reverse leakage vs W
+    w("## 2. On-resistance against reverse leakage, as a function of W\n")
+    w("Switch resistance at the gate drive the cross-coupling gives near the peak (|Vgs| ≈ Vout ≈ 1.1 V at "
+      "A = 1.5 V), R_on = L / (K'·W·(Vgs − Vt)); reverse leakage of the off device I_off·W at |Vds| = 3 V "
+      f"(tt, 27 °C). PMOS W = 2 × NMOS W, as in the cell.\n")
+    Wsym = sp.symbols("W", positive=True)
+    ron_n = sizes["ln"] / (tt["kn"] * Wsym * (1.1 - tt["vtn"]))
+    ron_p = sizes["lp"] / (tt["kp"] * 2 * Wsym * (1.1 - tt["vtp"]))
+    w("| Wn (µm) | Wp (µm) | R_on n (Ω) | R_on p (Ω) | pair (Ω) | I_rev n+p at 27 °C (pA) | at ss 125 °C (nA) |")
+    w("|---|---|---|---|---|---|---|")
+    hot = figs[("ss", 125)]
+    for wn in (2, 4, 6, 8, 12):
+        rn, rp = float(ron_n.subs(Wsym, wn)), float(ron_p.subs(Wsym, wn))
+        w(f"| {wn} | {2*wn} | {rn:.0f} | {rp:.0f} | {rn+rp:.0f} | {(tt['ioffn']*wn+tt['ioffp']*2*wn)*1e12:.2f} | "
+          f"{(hot['ioffn']*wn+hot['ioffp']*2*wn)*1e9:.3f} |")
+    w("\nSub-threshold leakage is negligible (under 1 nA against ~60 µA of load current even at ss 125 °C). "
+      "The reverse current that matters is conduction: after the peak, the cross-coupled pair stays on "
+      "while its gate overdrive Vout/2 + (A/2)cos θ − Vt is positive, although the bridge voltage A cos θ "
+      "has already fallen below Vout (section 3). Wider switches lower R_on and raise that reverse current.\n")
+
+    # 3. conduction angle and model over W and amplitude
+    w("## 3. Conduction angle, peak current and drop\n")
+    w("Model (sympy, solved numerically with mpmath): bridge voltage A_eff cos θ, where A_eff = A − "
+      "I_L/(2 f Cc) accounts for the coupling caps' charge drop; the conducting pair carries "
+      "i(θ) = (A_eff cos θ − Vout)·g(θ), g = (Vout/2 + A_eff/2·cos θ − Vt)·βnβp/(βn+βp), while its "
+      "overdrive is positive. Forward conduction lasts |θ| < φ_f = acos(Vout/A_eff); reverse conduction "
+      "from φ_f to φ_r = acos((2Vt − Vout)/A_eff). Vout solves (1/π)∫ i dθ = Vout/R_L.\n")
+    w(f"i(θ) = {sp.sstr(sp.simplify(i_pair))}\n")
+    w("| A (V) | Vout (V) | PCE (%) | φ_f (°) | φ_r (°) | peak i (µA) | I_L (µA) | drop A−Vout (V) |")
+    w("|---|---|---|---|---|---|---|---|")
+    pts = {a: solve_point(a, tt, sizes) for a in (1.0, 1.5, 2.0, 2.5, 3.0)}
+    for a, p in pts.items():
+        if p is None:
+            w(f"| {a:g} | no square-law solution (A/2 < Vt at start: sub-threshold start-up) | | | | | | |")
+            continue
+        w(f"| {a:g} | {p['vout']:.3f} | {p['pce']:.1f} | {p['phi_f']:.1f} | {p['phi_r']:.1f} | "
+          f"{p['i_peak']*1e6:.0f} | {p['il']*1e6:.1f} | {a - p['vout']:.3f} |")
+    w("\nSizing (tt 27 °C model, A = 1.5 V; and the slowest corner for Vout, A = 1.5 V):\n")
+    w("| Wn/Wp (µm) | Vout tt (V) | PCE tt (%) | Vout ss −40 °C (V) | Vout ss 125 °C (V) | ripple at A = 3 V, ff −40 °C, C bcs (mV) |")
+    w("|---|---|---|---|---|---|")
+    for scale in (0.5, 1.0, 2.0):
+        s2 = dict(sizes, wn=sizes["wn"] * scale, wp=sizes["wp"] * scale)
+        p = solve_point(1.5, tt, s2)
+        q1 = solve_point(1.5, figs[("ss", -40)], s2)
+        q2 = solve_point(1.5, figs[("ss", 125)], s2)
+        r = solve_point(3.0, figs[("ff", -40)], s2, cl=40e-12 * CAP_BCS, cc=40e-12 * CAP_BCS)
+        mark = " (cell)" if scale == 1.0 else ""
+        w(f"| {s2['wn']:g}/{s2['wp']:g}{mark} | {p['vout']:.3f} | {p['pce']:.1f} | {q1['vout']:.3f} | "
+          f"{q2['vout']:.3f} | {r['ripple']*1e3:.0f} |")
+    w("\nWider switches raise Vout at the slow corner and raise the ripple at the top of the range. The model "
+      "ignores sub-threshold and body-diode conduction and so reads Vout low (compare the bench's tt figure in "
+      "the datasheet); it sets the trend, the bench judges the margin. The cell takes the narrowest "
+      "switches for which the bench keeps Vout ≥ 1.0 V at ss 125 °C, which fixes the reverse conduction "
+      "at the top of the range (section 4). PMOS is twice the NMOS width to partly balance K'n/K'p ≈ "
+      f"{tt['kn']/tt['kp']:.1f} within the layout's 3 µm finger pitch.\n")
+
+    # 4. ripple over the range
+    w("## 4. Ripple against the 40 pF storage cap over 1.0–3.0 V\n")
+    w("Ideal full-wave droop ΔV = I_L/(2·f·C_L) = Vout/(2·f·C_L·R_L); with conduction angle and reverse "
+      "conduction the cap supplies the load for (π − 2φ_f)/ω and also feeds the reverse charge Q_rev: "
+      "ΔV = (I_L·(π − 2φ_f)/ω + Q_rev)/C_L.\n")
+    w("| A (V) | Vout (V) | ideal ΔV, C typ (mV) | ideal ΔV at Vout = A, C bcs (mV) | model ΔV tt (mV) | model ΔV ff −40 °C, C bcs (mV) |")
+    w("|---|---|---|---|---|---|")
+    worst = {}
+    for a in (1.0, 1.5, 2.0, 2.5, 3.0):
+        p = pts[a]
+        r = solve_point(a, figs[("ff", -40)], sizes, cl=40e-12 * CAP_BCS, cc=40e-12 * CAP_BCS)
+        bound = a / (2 * 13.56e6 * 40e-12 * CAP_BCS * 20e3)
+        if p is None or r is None:
+            w(f"| {a:g} | — | — | {bound*1e3:.0f} | — | — |")
+            continue
+        worst[a] = r["ripple"]
+        w(f"| {a:g} | {p['vout']:.3f} | {p['ripple_ideal']*1e3:.0f} | {bound*1e3:.0f} | {p['ripple']*1e3:.0f} | "
+          f"{r['ripple']*1e3:.0f} |")
+    v_at_100 = 0.1 * 2 * 13.56e6 * 40e-12 * 20e3
+    w(f"\nThe brief's 100 mV holds only while Vout < {v_at_100:.2f} V (typ C). At A = 3.0 V even a lossless "
+      f"bridge (Vout → A) gives {3.0/(2*13.56e6*40e-12*CAP_BCS*20e3)*1e3:.0f} mV with the bcs cap, and the "
+      f"reverse conduction of section 3 adds to it: the model gives {worst[3.0]*1e3:.0f} mV at ff −40 °C with the "
+      "bcs cap. The brief's own setup (40 pF, 20 kΩ) cannot meet 100 mV over the whole input range.\n")
+    derived = math.ceil(max(worst.values()) * 1e3 / 50) * 50
+    in_force = spec.row("ripple").limit.get("max")
+    w(f"Revised ripple limit, from this model rounded up to 50 mV: **{derived} mV** over 1.0–3.0 V at every "
+      f"corner (spec/rectifier.yaml holds {in_force:g} mV). The brief's 100 mV stays printed beside it.\n")
+    if in_force != derived:
+        raise SystemExit(f"spec/rectifier.yaml:{spec.row('ripple').line}: ripple limit {in_force} mV differs from "
+                         f"the hand analysis' {derived} mV")
+
+    # 5. cap area
+    w("## 5. Capacitor area\n")
+    plate = sizes["cw"] * sizes["cl"]
+    c_plate = CMIM_DENSITY * plate + CMIM_PERIM * 2 * (sizes["cw"] + sizes["cl"])
+    c_tot = c_plate * sizes["cm"]
+    a_caps = 3 * sizes["cm"] * plate * 1e-6
+    w(f"cap_cmim: {CMIM_DENSITY*1e15:g} fF/µm² + {CMIM_PERIM*1e18:g} aF/µm perimeter (capacitors_mod.lib, "
+      f"cornerCAP.lib). One {sizes['cw']:g}×{sizes['cl']:g} µm plate = {c_plate*1e15:.1f} fF; "
+      f"{sizes['cm']:g} plates = {c_tot*1e12:.2f} pF per cap. Three caps: {a_caps:.4f} mm² of plate; with the "
+      f"plate pitch (plate + ~1.6 µm spacing) about {3*sizes['cm']*(sizes['cw']+1.6)*(sizes['cl']+1.6)*1e-6:.4f} mm², "
+      "leaving room for the quad and routing under 0.15 mm².\n")
+
+    # 6. device stress
+    w("## 6. Device voltage stress at A = 3.0 V\n")
+    p3 = pts[3.0]
+    vgs_max = 3.0
+    vds_max = p3["vout"] / 2 + 1.5
+    w(f"Gate–source of the cross-coupled devices is the bridge voltage: |Vgs|max = |V_X − V_Y|max = A = {vgs_max:.1f} V. "
+      f"Drain–source: the nodes swing Vout/2 ± A/2, so |Vds|max ≈ Vout/2 + A/2 = {vds_max:.2f} V (model Vout "
+      f"{p3['vout']:.2f} V). Both under the {RATING_V} V rating with {RATING_V - max(vgs_max, vds_max):.2f} V margin; "
+      "an amplitude above 3.3 V would overstress the gates. The transient bench measures the real peaks "
+      "(runner issue).\n")
+
+    # 7. stimulator
+    w("## 7. Stimulator: mirror matching and headroom\n")
+    avt_n, abeta_n = 0.007, 0.005    # sg13g2_moshv_mismatch.lib: delvto 7 mV·µm, factuo 0.5 %·µm (1 sigma)
+    WL, Vov = sp.symbols("WL V_ov", positive=True)
+    sig_unit = sp.sqrt((avt_n / sp.sqrt(WL) / Vov * 2) ** 2 + (abeta_n / sp.sqrt(WL)) ** 2)
+    sig_pair = sp.sqrt(2) * sig_unit
+    wl_acc = sp.nsolve(3 * sig_pair.subs(Vov, 0.3) - 0.05, WL, 10)
+    wl_bal = sp.nsolve(3 * sig_pair.subs(Vov, 0.3) - 0.02, WL, 50)
+    w("Pelgrom from the PDK's mismatch library (sg13g2_moshv_mismatch.lib: σ(Vt) = 7 mV/√(WL/µm²), "
+      "σ(K')/K' = 0.5 %/√(WL/µm²) per device). Current error of a mirror pair at overdrive Vov: "
+      f"σ(ΔI/I) = {sp.sstr(sig_pair)}.\n")
+    w(f"- ±5 % per code at 3σ (LSB, the worst code): WL ≥ {float(wl_acc):.1f} µm² per unit at Vov = 0.3 V.")
+    w(f"- 2 % charge imbalance at 3σ if the two phases used separate mirrors: WL ≥ {float(wl_bal):.0f} µm² "
+      "per unit; steering one DAC current through both phases (H-bridge) removes mirror mismatch from the "
+      "balance, leaving switch timing and charge injection.")
+    i_max, r_e, c_e, t_ph = 75e-6, 1e3, 10e-9, 100e-6
+    v_need = i_max * r_e + i_max * t_ph / c_e + 0.3 + 0.1
+    t_max = (2.0 - 0.3 - 0.1 - i_max * r_e) * c_e / i_max
+    w(f"- Headroom at full scale 75 µA, 100 µs phase into 1 kΩ + 10 nF: I·R = {i_max*r_e*1e3:.0f} mV, "
+      f"I·t/C = {i_max*t_ph/c_e:.2f} V, plus ~0.3 V mirror saturation and ~0.1 V switch: {v_need:.2f} V < 2.0 V. "
+      f"At 2.0 V the phase may last up to {t_max*1e6:.0f} µs at full scale.")
+    w("- Quiescent ≤ 2 µA: met if the reference and mirrors are powered down between pulses (leakage only, "
+      "section 2 figures give nA); a continuously running reference must stay under ~1.5 µA.\n")
+
+    # verdicts
+    w("## Row by row\n")
+    w("| block | row | brief | limit in force | verdict |")
+    w("|---|---|---|---|---|")
+    for path in ("spec/rectifier.yaml", "spec/stimulator.yaml"):
+        s = load_spec(ROOT / path, check_benches=False)
+        for r in s.rows:
+            lim = lambda d: " … ".join(f"{k} {v:g}" for k, v in d.items()) + f" {r.unit}" if d else "—"
+            verdict = "confirmed" if r.status == "confirmed" else f"**revised**: {r.reason}"
+            w(f"| {s.block} | {r.id} | {lim(r.brief)} | {lim(r.limit)} | {verdict} |")
+    w("")
+    Path(out).write_text("\n".join(L) + "\n")
+    print(f"wrote {out}")
+    return spec
+
+
+if __name__ == "__main__":
+    main()

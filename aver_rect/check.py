@@ -1,0 +1,80 @@
+"""Hold measured points against the spec rows: each figure beside its limit and the brief's figure."""
+from dataclasses import dataclass
+
+from .corners import TYPICAL
+
+
+@dataclass
+class RowVerdict:
+    row: object
+    value: float = None        # worst measured value over the row's points
+    where: str = ""            # condition of the worst point
+    n_points: int = 0
+    failures: list = None      # failed simulations inside the row's condition
+    passed: bool = False
+
+    @property
+    def margin(self):
+        return None if self.value is None else self.row.margin(self.value)
+
+
+def _bound(lim, unit):
+    parts = []
+    if "min" in lim:
+        parts.append(f"≥ {lim['min']:g}")
+    if "max" in lim:
+        parts.append(f"≤ {lim['max']:g}")
+    return " and ".join(parts) + f" {unit}"
+
+
+def _in_condition(row, res, setup):
+    cond = row.condition
+    p = res.point
+    if res.bench != row.bench:
+        return False
+    if cond.get("corners", "typical") == "typical" and res.corner != TYPICAL.name:
+        return False
+    if "amplitude_V" in cond and not any(abs(p.amp - a) < 1e-9 for a in cond["amplitude_V"]):
+        return False
+    if "temps_C" in cond and p.temp not in cond["temps_C"]:
+        return False
+    # rows hold at the brief's setup unless they say otherwise
+    if abs(p.freq - cond.get("frequency_Hz", setup["frequency_Hz"])) > 1e-3:
+        return False
+    return abs(p.load - cond.get("load_ohm", setup["load_ohm"])) < 1e-6
+
+
+def evaluate(spec, results, benches):
+    """One verdict per figure row measured by one of `benches`; a failed simulation inside a row fails it."""
+    verdicts = []
+    for row in spec.figures():
+        if row.bench not in benches:
+            continue
+        mine = [r for r in results if _in_condition(row, r, spec.setup)]
+        v = RowVerdict(row=row, n_points=len(mine), failures=[r for r in mine if not r.ok])
+        good = [r for r in mine if r.ok]
+        if good:
+            worst = min(good, key=lambda r: row.margin(r.values[row.measure]))
+            v.value = worst.values[row.measure]
+            p = worst.point
+            v.where = f"@{p.amp:g} V {worst.corner} {p.temp:g} °C"
+        v.passed = bool(good) and not v.failures and row.passes(v.value)
+        verdicts.append(v)
+    return verdicts
+
+
+def format_verdict(v):
+    row = v.row
+    brief = "" if row.brief == row.limit else "  (revised)"
+    if v.value is None:
+        value = "no result"
+    else:
+        value = f"{v.value:.4g} {row.unit}"
+    line = (f"{row.figure:<26} {v.where:<28} {value:>14}   limit {_bound(row.limit, row.unit):<14}"
+            f" brief {_bound(row.brief, row.unit):<14} {'PASS' if v.passed else 'FAIL'}"
+            f"  [{row.id}: {v.n_points} pts{'' if v.margin is None else f', margin {v.margin:+.3g}'}]{brief}")
+    for r in v.failures or []:
+        line += f"\n    FAILED {r.corner} {r.point.id}: {r.error}\n      deck {r.deck}\n      log  {r.log}"
+    if v.n_points == 0:
+        line += "\n    FAILED: no simulated point lies inside this row's condition"
+    return line

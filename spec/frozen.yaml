@@ -1,0 +1,52 @@
+# Milestone-1 freeze (2026-12-16): limits confirmed or revised once by docs/hand_analysis.md.
+# Written once at the milestone; tests/test_spec.py fails if spec/*.yaml departs from it. Never regenerate.
+rectifier:
+  setup:
+    brief: {}
+    limit: {}
+    status: confirmed
+  input_range:
+    brief: {min: 1.0, max: 3.0}
+    limit: {min: 1.0, max: 3.0}
+    status: confirmed
+  pce_typ:
+    brief: {min: 50}
+    limit: {min: 50}
+    status: confirmed
+  pce_corners:
+    brief: {min: 40}
+    limit: {min: 40}
+    status: confirmed
+  vout:
+    brief: {min: 1.0}
+    limit: {min: 1.0}
+    status: confirmed
+  ripple:
+    brief: {max: 100}
+    limit: {max: 300}
+    status: revised
+  startup:
+    brief: {max: 20}
+    limit: {max: 20}
+    status: confirmed
+  area:
+    brief: {max: 0.15}
+    limit: {max: 0.15}
+    status: confirmed
+stimulator:
+  dac:
+    brief: {}
+    limit: {}
+    status: confirmed
+  accuracy:
+    brief: {min: -5, max: 5}
+    limit: {min: -5, max: 5}
+    status: confirmed
+  charge_imbalance:
+    brief: {max: 2}
+    limit: {max: 2}
+    status: confirmed
+  quiescent:
+    brief: {max: 2}
+    limit: {max: 2}
+    status: confirmed
