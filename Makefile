@@ -6,10 +6,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all test tools venv hand sim-short sim layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views layout gds drc lvs ring pex area clean
 
-# main job: hand analysis, every rectifier bench over all corners and temperatures, layout and sign-off
-all: hand sim layout
+# main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
+# layout and sign-off, extracted re-run, and the datasheet that shows them all
+all: hand views datasheet
 
 # tests: spec loader and freeze, short benches with real ngspice, layout DRC/LVS/ring checks
 test: tools venv
@@ -18,7 +19,7 @@ test: tools venv
 # tools from Debian where the machine lacks them; the PDK itself must be at $(PDK_ROOT)/$(PDK)
 tools:
 	@test -d $(PDK_ROOT)/$(PDK)/libs.tech/ngspice || { echo "error: IHP PDK not found at $(PDK_ROOT)/$(PDK)"; exit 1; }
-	@missing=""; for t in ngspice magic; do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
+	@missing=""; for t in ngspice magic xschem; do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
 	if [ -n "$$missing" ]; then echo "installing from Debian:$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
 
@@ -38,6 +39,22 @@ sim-short: tools venv
 
 sim: tools venv
 	$(PY) -m aver_rect rectifier --corners all -j $(JOBS)
+
+# every bench over all corners × temperatures, device I-V, 300-run MC, layout + sign-off, extracted
+# re-run -> docs/datasheet_rectifier.md and docs/img/*.png (exit 1 on any FAIL)
+datasheet: tools venv
+	$(PY) -m aver_rect.datasheet --runs 300 -j $(JOBS)
+
+# fixed-seed Monte Carlo, 300 runs: same seeds, same numbers on every run
+yield: tools venv
+	$(PY) -m aver_rect mc --runs 300 -j $(JOBS)
+
+# runner speed: simulations/s, overhead over bare ngspice, -j speed-up (figures quoted in the README)
+benchmark: tools venv
+	$(PY) scripts/benchmark.py -j $(JOBS)
+
+views: venv
+	$(PY) -m aver_rect.views
 
 layout: tools venv
 	$(PY) -m aver_rect.layout all

@@ -7,7 +7,6 @@ For each brief row it states: confirmed, or revised once with the engineering re
 Run:  .venv/bin/python analysis/hand_analysis.py          (rewrites docs/hand_analysis.md)
 """
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import sympy as sp
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aver_rect import ROOT, BUILD  # noqa: E402
+from aver_rect.cells import rectifier_sizes  # noqa: E402
 from aver_rect.ngspice import run_deck, parse_results  # noqa: E402
 from aver_rect.spec import load_spec  # noqa: E402
 
@@ -39,23 +39,6 @@ def device_figures(mos, temp, w=10.0, ln=0.45, lp=0.4):
     if rc != 0 or any(vals.get(k) is None for k in need):
         raise RuntimeError(f"device figure extraction failed at {mos} {temp} C (exit {rc}): see {log}")
     return vals
-
-
-def cell_sizes(path=ROOT / "cells" / "rectifier.spice"):
-    """W, L of the NMOS/PMOS and the cap plates, read from the cell netlist."""
-    text = Path(path).read_text()
-
-    def par(line, k):
-        return float(re.search(rf"\b{k}=([\d.]+)u?", line).group(1))
-    sizes = {}
-    for line in text.splitlines():
-        if line.startswith("XMN1"):
-            sizes["wn"], sizes["ln"] = par(line, "w"), par(line, "l")
-        elif line.startswith("XMP1"):
-            sizes["wp"], sizes["lp"] = par(line, "w"), par(line, "l")
-        elif line.startswith("XCL"):
-            sizes["cw"], sizes["cl"], sizes["cm"] = par(line, "w"), par(line, "l"), par(line, "m")
-    return sizes
 
 
 # ---------------------------------------------------------------- the rectifier model (sympy)
@@ -113,7 +96,7 @@ def fmt(x, n=3):
 
 
 def main(out=OUT):
-    sizes = cell_sizes()
+    sizes = rectifier_sizes()
     spec = load_spec(ROOT / "spec" / "rectifier.yaml")
     figs = {c: device_figures(*c) for c in [("tt", 27), ("ss", 125), ("ss", -40), ("ff", -40)]}
     tt = figs[("tt", 27)]

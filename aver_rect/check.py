@@ -27,12 +27,13 @@ def _bound(lim, unit):
     return " and ".join(parts) + f" {unit}"
 
 
-def _in_condition(row, res, setup):
+def in_condition(row, res, setup, any_corner=False):
+    """Does a measured point lie inside a row's condition (amplitude, temperature, setup, corner scope)?"""
     cond = row.condition
     p = res.point
-    if res.bench != row.bench:
+    if not any_corner and res.bench != row.bench:
         return False
-    if cond.get("corners", "typical") == "typical" and res.corner != TYPICAL.name:
+    if not any_corner and cond.get("corners", "typical") == "typical" and res.corner != TYPICAL.name:
         return False
     if "amplitude_V" in cond and not any(abs(p.amp - a) < 1e-9 for a in cond["amplitude_V"]):
         return False
@@ -50,7 +51,7 @@ def evaluate(spec, results, benches):
     for row in spec.figures():
         if row.bench not in benches:
             continue
-        mine = [r for r in results if _in_condition(row, r, spec.setup)]
+        mine = [r for r in results if in_condition(row, r, spec.setup)]
         v = RowVerdict(row=row, n_points=len(mine), failures=[r for r in mine if not r.ok])
         good = [r for r in mine if r.ok]
         if good:
@@ -65,13 +66,13 @@ def evaluate(spec, results, benches):
 
 def format_verdict(v):
     row = v.row
-    brief = "" if row.brief == row.limit else "  (revised)"
+    brief = "  (revised)" if row.status == "revised" else "  (added)" if row.status == "added" else ""
     if v.value is None:
         value = "no result"
     else:
         value = f"{v.value:.4g} {row.unit}"
     line = (f"{row.figure:<26} {v.where:<28} {value:>14}   limit {_bound(row.limit, row.unit):<14}"
-            f" brief {_bound(row.brief, row.unit):<14} {'PASS' if v.passed else 'FAIL'}"
+            f" brief {_bound(row.brief, row.unit) if row.brief else '—':<14} {'PASS' if v.passed else 'FAIL'}"
             f"  [{row.id}: {v.n_points} pts{'' if v.margin is None else f', margin {v.margin:+.3g}'}]{brief}")
     for r in v.failures or []:
         line += f"\n    FAILED {r.corner} {r.point.id}: {r.error}\n      deck {r.deck}\n      log  {r.log}"

@@ -16,7 +16,7 @@ ROW_FIELDS = {"id", "brief_line", "kind", "figure", "unit", "measure", "bench", 
               "brief", "limit", "status", "reason", "__line__"}
 LIMIT_FIELDS = {"min", "max"}
 KINDS = {"figure", "setup", "range"}
-STATUSES = {"confirmed", "revised"}
+STATUSES = {"confirmed", "revised", "added"}   # added: a row beyond the brief, after the freeze
 
 
 class SpecError(ValueError):
@@ -123,11 +123,14 @@ def _check_row(path, raw, seen):
               reason=str(raw.get("reason", "")).strip())
     if kind == "setup":
         return row
-    for req in ("figure", "unit", "brief", "limit") + (("measure", "bench") if kind == "figure" else ()):
+    required = ("figure", "unit", "limit") + (("measure", "bench") if kind == "figure" else ())
+    for req in required + (() if status == "added" else ("brief",)):
         if req not in raw or raw[req] in (None, ""):
             raise SpecError(f"{where}: missing '{req}'")
+    if status == "added" and raw.get("brief"):
+        raise SpecError(f"{where}: an added row has no brief figure (it is not a line of the brief)")
     row.figure, row.unit = raw["figure"], str(raw["unit"])
-    row.brief = _check_limit(where, "brief", raw["brief"])
+    row.brief = _check_limit(where, "brief", raw["brief"]) if status != "added" else {}
     row.limit = _check_limit(where, "limit", raw["limit"])
     if status == "confirmed" and row.brief != row.limit:
         raise SpecError(f"{where}: status 'confirmed' but limit {row.limit} differs from brief {row.brief}")
@@ -192,7 +195,10 @@ def check_frozen(spec, frozen_path=FROZEN):
     for rid, rec in now.items():
         line = spec.row(rid).line
         if rid not in frozen:
-            continue    # rows may be added after the freeze; the brief's rows may not change
+            # rows may be added after the freeze, as 'added' rows; the brief's rows may not change
+            if rec["status"] != "added":
+                problems.append(f"{spec.path}:{line}: row '{rid}' is not in the freeze and not marked 'added'")
+            continue
         for key in ("brief", "limit", "status"):
             if rec[key] != frozen[rid][key]:
                 problems.append(f"{spec.path}:{line}: row '{rid}' {key} is {rec[key]}, frozen at {frozen[rid][key]}")

@@ -79,6 +79,16 @@ rows:
     brief: {max: 20}
     limit: {max: 20}
     status: confirmed
+  - id: stress
+    brief_line: "(added after the freeze) Device stress: largest |Vgs|, |Vds|, |Vgd| of any transistor, beside the 3.3 V rating"
+    figure: device stress, max of Vgs Vds Vgd
+    unit: V
+    measure: stress
+    bench: rectifier_pce
+    condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 3.3}
+    status: added
+    reason: sg13_hv_nmos / sg13_hv_pmos 3.3 V operating rating; the brief's 3.0 V input comes close to it.
   - id: area
     brief_line: "Area: at most 0.15 mm2 including capacitors"
     figure: area (layout bounding box, caps included)

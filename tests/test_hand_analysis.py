@@ -29,7 +29,7 @@ def test_every_row_has_a_verdict():
 def test_model_tracks_the_physics():
     h = _module()
     fig = h.device_figures("tt", 27)
-    sizes = h.cell_sizes()
+    sizes = h.rectifier_sizes()
     p15, p30 = h.solve_point(1.5, fig, sizes), h.solve_point(3.0, fig, sizes)
     assert 0.5 < p15["vout"] < 1.5 and p30["vout"] > p15["vout"]       # Vout = A - Vdrop, under A
     assert p30["ripple"] > p30["ripple_ideal"]                          # reverse conduction adds droop
