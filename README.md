@@ -1,10 +1,12 @@
 # aver-rect
 
-    make all      # main job: hand analysis, rectifier benches over all corners × temperatures, layout + DRC/LVS sign-off
-    make test     # tests: spec loader and freeze, short benches with real ngspice, layout checks
+    make all      # main job: hand analysis, every rectifier bench over all corners × temperatures, 300-run Monte Carlo,
+                  # layout + DRC/LVS/ring sign-off, extracted re-run, datasheet (docs/datasheet_rectifier.md)
+    make test     # tests: spec and freeze, short benches at typical + extreme corners, 30-run MC, layout sign-off
 
 Both commands install what they need on a fresh machine: a venv in `.venv` from PyPI (jinja2, PyYAML,
-sympy, mpmath, pytest) and, where missing, ngspice and Magic from Debian. They use the IHP SG13G2 open PDK
+sympy, mpmath, numpy, matplotlib, pytest; klayout, docopt and pandas only where the EDA image's
+`/opt/eda/bin/python` is missing) and, where missing, ngspice, Magic and xschem from Debian. They use the IHP SG13G2 open PDK
 at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and set `PDK=ihp-sg13g2` themselves — the machine
 default is sky130A. `.ci/run` runs `make test`.
 
@@ -21,6 +23,8 @@ then a biphasic current stimulator.
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
 | `aver_rect/` | the Python kit: spec loader, deck rendering and ngspice runs, checks against the spec, layout flow |
 | `layout/` | layout notes and committed small views (`views/rectifier.lef`) |
+| `datasheet/` | the Jinja2 datasheet template; rendered into `docs/datasheet_rectifier.md` |
+| `scripts/` | the runner benchmark |
 | `tests/` | pytest |
 | `build/` | everything generated (decks, logs, GDS, extraction): git-ignored |
 
@@ -32,10 +36,27 @@ then a biphasic current stimulator.
 - A point whose simulation fails, whose measurement fails or whose Vout has not settled (drift > 0.5 %
   between the last two windows) is a FAIL with its deck and log path, never a number.
 
+## Other targets
+| target | what | time on 8 cores |
+|---|---|---|
+| `make datasheet` | all benches × 15 corners × 3 temperatures with sweeps, device I-V, 300-run MC, layout, sign-off, extracted re-run → `docs/datasheet_rectifier.md` + `docs/img/` | ~11 min |
+| `make yield` | 300-run fixed-seed Monte Carlo (seeds 1000…1299), yield with its 95 % Wilson interval, failing seeds and rows named | ~5 min |
+| `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
+| `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
+| `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) | 2–40 s |
+| `make benchmark` | runner speed (below) | ~15 min |
+
+Monte Carlo uses the PDK's mismatch sections (`mos_tt_mismatch`, `cap_typ_mismatch`) at the typical
+process; process spread is covered by the corners, because loading a `*_stat` and a `*_mismatch` section
+together silently removes the variation (see the toolchain notes). Run k uses `setseed 1000+k` right before
+`reset`; a test checks that the same seeds give the same numbers and that the runs do vary.
+
 ## Running by hand
     .venv/bin/python -m aver_rect rectifier                      # typical corner, all spec temperatures
     .venv/bin/python -m aver_rect rectifier --corners all -j 8    # 5 MOS × 3 CAP corners × 3 temperatures
-    .venv/bin/python -m aver_rect rectifier --corners tt/typ,ss/wcs --temps 125
+    .venv/bin/python -m aver_rect rectifier --corners tt/typ,ss/wcs --temps 125 --sweeps
+    .venv/bin/python -m aver_rect mc --runs 30                    # fixed-seed Monte Carlo
+    .venv/bin/python -m aver_rect iv --corners all                # switch device I-V: R_on vs reverse current
     .venv/bin/python analysis/hand_analysis.py                    # regenerates docs/hand_analysis.md
     .venv/bin/python -m aver_rect.layout all                      # GDS, DRC, LVS, ring check, area, PEX, PNG
 
@@ -45,3 +66,6 @@ figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).
 ## Status
 - Milestone 1 (spec tables, hand analysis, limits frozen): see `docs/hand_analysis.md`. One limit revised:
   rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in `spec/rectifier.yaml`.
+  One row added after the freeze (status `added`, no brief figure): device stress ≤ 3.3 V.
+- Rectifier: every row passes over 15 corners × 3 temperatures, 300/300 Monte Carlo runs, DRC 0, LVS match,
+  and the extracted netlist at tt/typ, ss/bcs, ff/bcs: `docs/datasheet_rectifier.md`.
