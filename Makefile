@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults layout gds drc lvs ring pex area clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run, and the datasheet that shows them all
@@ -52,6 +52,10 @@ yield: tools venv
 # runner speed: simulations/s, overhead over bare ngspice, -j speed-up (figures quoted in the README)
 benchmark: tools venv
 	$(PY) scripts/benchmark.py -j $(JOBS)
+
+# planted faults: each must be caught by its own check (spec row, LVS net, DRC rule, ring check)
+faults: tools venv
+	$(PY) -m aver_rect.faults -j $(JOBS)
 
 views: venv
 	$(PY) -m aver_rect.views

@@ -364,9 +364,9 @@ def gds():
 
 
 # ---------------------------------------------------------------- DRC
-def drc(gds_path=None, timeout=600):
+def drc(gds_path=None, timeout=600, run_dir=None):
     gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    rd = BUILD / "drc" / gds_path.stem
+    rd = Path(run_dir) if run_dir else BUILD / "drc" / gds_path.stem
     if rd.exists():
         shutil.rmtree(rd)
     rd.mkdir(parents=True)
@@ -432,9 +432,9 @@ def make_cdl(spice=SPICE, out=None):
     return out
 
 
-def lvs(gds_path=None, timeout=300):
+def lvs(gds_path=None, timeout=300, run_dir=None):
     gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    rd = BUILD / "lvs"
+    rd = Path(run_dir) if run_dir else BUILD / "lvs"
     if rd.exists():
         shutil.rmtree(rd)
     rd.mkdir(parents=True)

@@ -1,8 +1,12 @@
-"""Layout sign-off tests: GDS build, PDK DRC (0 errors), PDK LVS (match),
-own guard-ring check (passes; fails with the rings removed), area limit."""
+"""Layout sign-off tests: GDS build, PDK DRC (0 errors), PDK LVS (match), own guard-ring check,
+area limit, and the extracted netlist held against the spec. Planted faults: tests/test_faults.py."""
 import pytest
 
 from aver_rect import layout as L
+
+
+LEF = L.VIEWS / "rectifier.lef"
+COMMITTED_LEF = LEF.read_text() if LEF.exists() else ""
 
 
 @pytest.fixture(scope="module")
@@ -13,7 +17,8 @@ def gds():
 
 
 def test_gds_builds(gds):
-    assert (L.VIEWS / "rectifier.lef").exists()
+    # the committed LEF is the output of the flow: rebuilding it changes nothing
+    assert LEF.read_text() == COMMITTED_LEF, "layout/views/rectifier.lef is stale: run make gds and commit it"
     assert (L.BUILD / "magic" / "rectifier_pex.spice").exists()
 
 
@@ -28,40 +33,10 @@ def test_lvs_match(gds):
                           f"pins {res['bad_pins']} (lvsdb {res['lvsdb']})")
 
 
-def test_lvs_detects_open_gate(gds):
-    """The LVS reader must report NoMatch when the X Metal4 column is cut."""
-    bad = L.BUILD / "lvs_neg" / "rectifier.gds"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    code = f"""
-import klayout.db as kdb, json
-ly = kdb.Layout(); ly.read({str(gds)!r})
-top = ly.top_cell()
-li = ly.find_layer(50, 0)
-# cut all Metal4 in a thin horizontal band across the transistor block
-cut = kdb.Region(kdb.Box(kdb.DBox(-1000, 14.0, 1000, 14.3).to_itype(ly.dbu)))
-m4 = kdb.Region(top.shapes(li)) - cut
-top.shapes(li).clear(); top.shapes(li).insert(m4)
-ly.write({str(bad)!r})
-print("RESULT " + json.dumps({{}}))
-"""
-    L._kpy("lvs-neg", code, bad.parent / "mutate.log")
-    res = L.lvs(bad)
-    assert not res["match"]
-    assert res["bad_nets"] or res["bad_devices"]
-
-
 def test_ring_check_passes(gds):
     res = L.ring(gds)
     assert res["ok"], res
     assert res["nmos_gates"] == len(L.NROW) and res["pmos_gates"] == len(L.PROW)
-
-
-def test_ring_check_fails_without_ring(gds):
-    bad, info = L.strip_rings(gds)
-    assert info["removed"] >= 2
-    res = L.ring(bad)
-    assert not res["ok"]
-    assert res["outside"]
 
 
 def test_area(gds):

@@ -86,18 +86,6 @@ def test_same_point_gives_the_same_number(short_run, tmp_path):
     assert again.values == first.values
 
 
-def test_quarter_width_nmos_fails_the_spec(tmp_path):
-    # planted fault: all NMOS widths cut to a quarter; the spec check must catch it
-    text = CELL.read_text()
-    faulty = re.sub(r"(XMN\d .* sg13_hv_nmos w=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) / 4:g}u", text)
-    assert faulty.count("w=1.5u") == 2
-    cell = tmp_path / "rectifier_nmos_quarter.spice"
-    cell.write_text(faulty)
-    verdicts, _, _ = rectifier.run([(TYPICAL, [27])], run_dir=tmp_path / "run", cell=cell, progress=lambda s: None)
-    failed = {v.row.id for v in verdicts if not v.passed}
-    assert "vout" in failed, rectifier.report(verdicts)
-
-
 def test_missing_model_is_a_failed_figure_not_a_number(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_pdk"))
     from aver_rect.ngspice import SimError
