@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model layout gds drc lvs ring pex area clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run, and the datasheet that shows them all
@@ -22,6 +22,8 @@ tools:
 	@missing=""; for t in ngspice magic xschem; do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
 	if [ -n "$$missing" ]; then echo "installing from Debian:$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+	@# OpenVAF is served by neither Debian nor PyPI: it must come with the machine (the chip image has it)
+	@command -v openvaf >/dev/null || { echo "error: openvaf not on PATH (needed to compile models/rectifier.va)"; exit 1; }
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -56,6 +58,10 @@ benchmark: tools venv
 # planted faults: each must be caught by its own check (spec row, LVS net, DRC rule, ring check)
 faults: tools venv
 	$(PY) -m aver_rect.faults -j $(JOBS)
+
+# Verilog-A model: transistor-level grid, fit, compare -> models/rectifier_params.json, docs/model_rectifier.md
+model: tools venv
+	$(PY) -m aver_rect.model -j $(JOBS)
 
 views: venv
 	$(PY) -m aver_rect.views
