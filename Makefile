@@ -9,8 +9,9 @@ JOBS ?= $(shell nproc)
 .PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model layout gds drc lvs ring pex area clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
-# layout and sign-off, extracted re-run, and the datasheet that shows them all
-all: hand views datasheet
+# layout and sign-off, extracted re-run and the datasheet that shows them all, the planted faults,
+# and the Verilog-A model
+all: hand views datasheet faults model
 
 # tests: spec loader and freeze, short benches with real ngspice, layout DRC/LVS/ring checks
 test: tools venv

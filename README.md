@@ -6,7 +6,9 @@
 
 Both commands install what they need on a fresh machine: a venv in `.venv` from PyPI (jinja2, PyYAML,
 sympy, mpmath, numpy, matplotlib, pytest; klayout, docopt and pandas only where the EDA image's
-`/opt/eda/bin/python` is missing) and, where missing, ngspice, Magic and xschem from Debian. They use the IHP SG13G2 open PDK
+`/opt/eda/bin/python` is missing) and, where missing, ngspice, Magic and xschem from Debian. OpenVAF is served by neither PyPI nor Debian (PyPI has
+only `openvaf-py`, bindings without the compiler); it comes with the chip machine image, and `make tools`
+stops with a clear message where it is missing. They use the IHP SG13G2 open PDK
 at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and set `PDK=ihp-sg13g2` themselves — the machine
 default is sky130A. `.ci/run` runs `make test`.
 
@@ -22,7 +24,8 @@ then a biphasic current stimulator.
 | `benches/` | one Jinja2 SPICE template per bench (`rectifier_pce.sp.j2`) |
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
 | `aver_rect/` | the Python kit: spec loader, deck rendering and ngspice runs, checks against the spec, layout flow |
-| `layout/` | layout notes and committed small views (`views/rectifier.lef`) |
+| `layout/` | layout notes and committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
+| `models/` | the Verilog-A model of the rectifier and its fitted parameters |
 | `datasheet/` | the Jinja2 datasheet template; rendered into `docs/datasheet_rectifier.md` |
 | `scripts/` | the runner benchmark |
 | `tests/` | pytest |
@@ -44,6 +47,8 @@ then a biphasic current stimulator.
 | `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
 | `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) | 2–40 s |
+| `make faults` | five planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed), each caught by its own check | ~3 min |
+| `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` | ~12 min |
 | `make benchmark` | runner speed (below) | ~15 min |
 
 Monte Carlo uses the PDK's mismatch sections (`mos_tt_mismatch`, `cap_typ_mismatch`) at the typical
