@@ -107,7 +107,7 @@ at |Vds| = 3 V. Sizes as in the cell.
 | fs | 27 | 502 | 927 | 7.08e-15 | 3.85e-13 |
 | fs | 125 | 722 | 1049 | 1.49e-13 | 8.53e-11 |
 
-## Monte Carlo (mismatch, tt, 27 °C, fixed seeds 0 failing)
+## Monte Carlo (mismatch, tt, 27 °C, fixed seeds 1000 … 1299)
 
 Monte Carlo yield: 300/300 = 100.0 %  (95 % Wilson interval 98.7 … 100.0 %)
 
@@ -129,6 +129,11 @@ removes the variation). Each run checks every PCE/Vout/ripple/start-up row at A 
 | Area (bounding box, caps included) | 0.1104 mm² ≤ 0.15 mm² |
 
 ## Extracted (Magic, parasitic C) against schematic — typical and extreme corners
+
+Magic `extract` + `ext2spice` with coupling capacitance (`cthresh 0`); wire resistance is not extracted
+(Magic's `extresist` processed only a few nets reliably). Some top-level extracted caps to VSS are negative (tens of fF,
+Magic's hierarchical coupling subtraction); they are simulated as extracted, against 40 pF of cell caps. Same bench, same corners
+(tt/typ, ss/bcs, ff/bcs) and temperatures, same spec rows.
 
 | row | schematic worst | extracted worst | difference | limit | verdict (extracted) |
 |---|---|---|---|---|---|
