@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model stim layout gds drc lvs ring pex area clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run and the datasheet that shows them all, the planted faults,
@@ -43,14 +43,21 @@ sim-short: tools venv
 sim: tools venv
 	$(PY) -m aver_rect rectifier --corners all -j $(JOBS)
 
-# every bench over all corners × temperatures, device I-V, 300-run MC, layout + sign-off, extracted
-# re-run -> docs/datasheet_rectifier.md and docs/img/*.png (exit 1 on any FAIL)
+# rectifier: every bench over all corners × temperatures, device I-V, 300-run MC, layout + sign-off,
+# extracted re-run -> docs/datasheet_rectifier.md; stimulator: corners, 300-run MC ->
+# docs/datasheet_stimulator.md; plots in docs/img/ (exit 1 on any FAIL)
 datasheet: tools venv
 	$(PY) -m aver_rect.datasheet --runs 300 -j $(JOBS)
+	$(PY) -m aver_rect.stimulator datasheet --runs 300 -j $(JOBS)
 
 # fixed-seed Monte Carlo, 300 runs: same seeds, same numbers on every run
 yield: tools venv
 	$(PY) -m aver_rect mc --runs 300 -j $(JOBS)
+	$(PY) -m aver_rect.stimulator mc --runs 300 -j $(JOBS)
+
+# every stimulator spec row over all corners and temperatures, beside its limit and the brief's figure
+stim: tools venv
+	$(PY) -m aver_rect.stimulator --corners all -j $(JOBS)
 
 # runner speed: simulations/s, overhead over bare ngspice, -j speed-up (figures quoted in the README)
 benchmark: tools venv

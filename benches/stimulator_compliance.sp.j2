@@ -29,7 +29,10 @@ let err = 100*abs(i(VEL)/({{ lsb }}*{{ p.code }}) - 1)
 meas dc m_vc when err=5 rise=1
 meas dc m_e0 find err at=0
 echo "@@ {{ p.id }} v_comp=$&m_vc err0=$&m_e0 v_end=$&m_vend"
-destroy all
+{% if dump is defined and dump %}let vel = v(elb) - v(ela)
+let iout = 1e6*i(VEL)
+wrdata {{ dump }}_{{ p.id }}.txt iout
+{% endif %}destroy all
 {% endfor %}
 quit
 .endc

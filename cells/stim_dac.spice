@@ -4,9 +4,10 @@
 *       PDB  inverse of PD                   VSS ground/substrate
 * Reference: IREF -> node A (cascode gates) -> rhigh R (~400 kOhm) -> node B (mirror gates, diode via the
 * reference cascode). Self-biased wide-swing cascode: Vds(mirror) = Vgs(mirror) + I*R - Vgs(cascode).
-* Ratio: reference = 1 E (1 uA), bit k = 5*2^k E (5, 10, 20, 40 uA); E in stim_unit.spice.
+* Ratio: reference = 1 uA in stim_ref (one 3-finger 2u/30u mirror: the W/L of one E, 9x its area, for
+* matching), bit k = 5*2^k E (5, 10, 20, 40 uA); E in stim_unit.spice.
 .subckt stim_dac OUT IREF EN0 EN1 EN2 EN3 PD PDB VSS
-XREF B B PDB IREF VSS stim_unit n=1
+XREF B B PDB IREF VSS stim_ref
 XR IREF B VSS rhigh w=0.5u l=147u
 XB0 OUT B EN0 IREF VSS stim_unit n=5
 XB1 OUT B EN1 IREF VSS stim_unit n=10

@@ -7,8 +7,9 @@
 *       PD             power-down (high: reference and DAC off, IREF shunted to VSS)
 *       ELA ELB        electrode (cathodic: current pulled out of ELA; anodic: out of ELB)
 * The bit enables are ENk = Bk AND (PHC OR PHA): the DAC draws no current outside the phases.
-* Leaf cells: stim_unit, stim_dac, stim_bridge, stim_inv, stim_nor2 (one subcircuit per file).
+* Leaf cells: stim_unit, stim_ref, stim_dac, stim_bridge, stim_inv, stim_nor2 (one subcircuit per file).
 .include stim_unit.spice
+.include stim_ref.spice
 .include stim_dac.spice
 .include stim_bridge.spice
 .include stim_inv.spice

@@ -1,6 +1,8 @@
-"""The stimulator benches in their short form, with real ngspice, plus a planted fault and failure paths.
+"""The stimulator benches in their short form, with real ngspice, plus a planted fault and failure paths,
+and the 30-run fixed-seed Monte Carlo (yield, runs vary, seeds repeat, a planted fault fails it).
 
-Short form: typical corner at 27 C, ss at 125 C, ff at -40 C; every code and both supply ends."""
+Short form: typical corner at 27 C, ss at 125 C, ff at -40 C; every code and both supply ends (accuracy and
+charge on one transient per point, stimulator_pulse)."""
 import re
 import shutil
 
@@ -33,9 +35,11 @@ def test_short_form_meets_every_stimulator_row(short_run):
     assert {v.row_id for v in verdicts} >= {"accuracy", "charge_imbalance", "quiescent"}
     assert all(r.ok for r in results), [(r.corner, r.point.id, r.error) for r in results if not r.ok]
     assert all(v.passed for v in verdicts), st.report(verdicts)
-    # 3 corners x 4 benches, one deck (one ngspice process) each, progress shown as they finish
-    assert sum("stimulator_" in l and "points" in l for l in lines) == 12
-    assert (run_dir / "stimulator_linearity_tt_typ_typ.sp").is_file() and (run_dir / "results.json").is_file()
+    # 3 corners x 3 decks (pulse = accuracy + charge, compliance, quiescent), one ngspice each, progress shown
+    assert sum("stimulator_" in l and "points" in l for l in lines) == 9
+    assert (run_dir / "stimulator_pulse_tt_typ_typ.sp").is_file() and (run_dir / "results.json").is_file()
+    assert {r.bench for r in results} == {"stimulator_linearity", "stimulator_charge", "stimulator_quiescent",
+                                          "stimulator_compliance"}
     acc = next(v for v in verdicts if v.row_id == "accuracy")
     assert acc.n_points == 3 * 2 * 15
 
@@ -101,3 +105,76 @@ def test_corner_parsing():
     assert st.parse_corners("typical") == [st.TYPICAL] and len(st.parse_corners("all")) == 15 and len(st.parse_corners("full")) == 45
     with pytest.raises(ValueError, match="RES corner"):
         st.parse_corner("tt/typ/xx")
+
+
+def test_pulse_deck_matches_separate_benches(tmp_path):
+    # the merged deck must give the separate benches' numbers (same stimulus up to the linearity window)
+    kw = dict(temps=[27], cell=None, codes=[1, 15], progress=lambda s: None,
+              benches={"stimulator_linearity", "stimulator_charge"})
+    _, merged, _ = st.run([st.TYPICAL], run_dir=tmp_path / "m", **kw)
+    _, apart, _ = st.run([st.TYPICAL], run_dir=tmp_path / "a", merge=False, **kw)
+    assert (tmp_path / "a" / "stimulator_linearity_tt_typ_typ.sp").is_file()
+    a = {(r.bench, r.point.id): r.values for r in apart}
+    for r in merged:
+        for k, v in r.values.items():
+            if k != "t_end":
+                assert abs(v - a[(r.bench, r.point.id)][k]) <= 0.02 * abs(v) + 0.02, (r.bench, r.point.id, k)
+
+
+# ---------------------------------------------------------------- Monte Carlo
+
+@pytest.fixture(scope="module")
+def mc30(tmp_path_factory):
+    return st.run_mc(30, run_dir=tmp_path_factory.mktemp("mc"), progress=lambda s: None)
+
+
+def test_mc30_yield_has_no_failing_run(mc30):
+    y, results, run_dir = mc30
+    print("\n" + st.format_mc_yield(y))
+    assert y["runs"] == 30 and y["rows"] == ["accuracy", "charge_imbalance"]
+    assert all(r.ok for r in results), [(r.seed, r.point.id, r.error) for r in results if not r.ok]
+    assert not y["failures"] and y["passed"] == 30
+    lo, hi = y["ci95"]
+    assert 0.85 < lo < 0.9 and hi == 1.0                 # Wilson 95 % for 30/30: 88.6 ... 100 %
+    assert sorted({r.seed for r in results}) == list(range(st.MC_SEED0, st.MC_SEED0 + 30))
+    # mismatch really loaded: no subcircuit redefinition (stat + mismatch together silently removes it)
+    for log in {r.log for r in results}:
+        assert "redefinition" not in open(log).read()
+
+
+def test_mc_runs_vary(mc30):
+    _, results, _ = mc30
+    # every run's whole set of numbers differs from every other run's
+    runs = {}
+    for r in results:
+        runs.setdefault(r.seed, []).append(tuple(sorted(r.values.items())))
+    assert len({tuple(v) for v in runs.values()}) == 30
+    # per measure: values are echoed to 6 digits, so a rare tie is rounding, not a repeated draw
+    for key in ("code_error", "i_cath_uA", "imbalance", "vr_mV"):     # vr_mV: I*R on rhigh (resistor mismatch)
+        for pid, (mean, sigma, distinct, n) in st.mc_stats(results, key).items():
+            assert n == 30 and distinct >= 27 and sigma > 0, (key, pid, distinct, sigma)
+    # the LSB spreads as mirror mismatch predicts (0.2 ... 3 % sigma of the average current), not as noise
+    lsb = [r.values["i_cath_uA"] / 5 for r in results if r.point.code == 1 and r.point.vdd == 3.3]
+    import statistics
+    assert 0.002 < statistics.stdev(lsb) < 0.03
+
+
+def test_mc_same_seed_same_numbers(mc30, tmp_path):
+    _, results, _ = mc30
+    assert st.mc_repeat(results, run_dir=tmp_path, progress=lambda s: None) == 0.0
+
+
+def test_mc_planted_fault_fails_yield(tmp_path):
+    # planted fault: LSB branch 10 % too wide (n=5 -> 5.5): every run must fail accuracy at code 1, seeds named
+    cell = _copy_cells(tmp_path)
+    dac = tmp_path / "stim_dac.spice"
+    text = dac.read_text()
+    faulty = text.replace("XB0 OUT B EN0 IREF VSS stim_unit n=5", "XB0 OUT B EN0 IREF VSS stim_unit n=5.5")
+    assert faulty != text
+    dac.write_text(faulty)
+    y, results, _ = st.run_mc(3, run_dir=tmp_path / "run", cell=cell, points=st.mc_points(((3.3, 1),)),
+                              progress=lambda s: None)
+    text = st.format_mc_yield(y)
+    print("\n" + text)
+    assert all(r.ok for r in results) and y["passed"] == 0 and len(y["failures"]) == 3
+    assert "seed 2000 FAILS: accuracy = +" in text and "at code 1, VDD 3.3 V" in text

@@ -2,7 +2,8 @@
 
     make all      # main job: hand analysis, every rectifier bench over all corners × temperatures, 300-run Monte Carlo,
                   # layout + DRC/LVS/ring sign-off, extracted re-run, datasheet (docs/datasheet_rectifier.md)
-    make test     # tests: spec and freeze, short benches at typical + extreme corners, 30-run MC, layout sign-off
+    make test     # tests: spec and freeze, short benches at typical + extreme corners, 30-run MC, layout sign-off,
+                  # planted faults, Verilog-A model short comparison, stimulator short corners + 30-run MC
 
 Both commands install what they need on a fresh machine: a venv in `.venv` from PyPI (jinja2, PyYAML,
 sympy, mpmath, numpy, matplotlib, pytest; klayout, docopt and pandas only where the EDA image's
@@ -42,8 +43,9 @@ then a biphasic current stimulator.
 ## Other targets
 | target | what | time on 8 cores |
 |---|---|---|
-| `make datasheet` | all benches × 15 corners × 3 temperatures with sweeps, device I-V, 300-run MC, layout, sign-off, extracted re-run → `docs/datasheet_rectifier.md` + `docs/img/` | ~11 min |
-| `make yield` | 300-run fixed-seed Monte Carlo (seeds 1000…1299), yield with its 95 % Wilson interval, failing seeds and rows named | ~5 min |
+| `make datasheet` | rectifier: all benches × 15 corners × 3 temperatures with sweeps, device I-V, 300-run MC, layout, sign-off, extracted re-run → `docs/datasheet_rectifier.md`; stimulator: 15 corners × 3 temperatures × 2 supplies × codes 1–15, 300-run MC → `docs/datasheet_stimulator.md`; plots in `docs/img/` | ~22 min |
+| `make yield` | 300-run fixed-seed Monte Carlo of both blocks (rectifier seeds 1000…1299, stimulator 2000…2299), yield with its 95 % Wilson interval, failing seeds and rows named | ~8 min |
+| `make stim` | every stimulator spec row over all corners and temperatures | ~6 min |
 | `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
 | `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) | 2–40 s |

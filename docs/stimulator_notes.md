@@ -1,10 +1,11 @@
 # Biphasic current stimulator: design notes
 
-Cells: `cells/stimulator.spice` (top, `.include`s the leaves), `cells/stim_unit.spice`, `cells/stim_dac.spice`,
+Cells: `cells/stimulator.spice` (top, `.include`s the leaves), `cells/stim_unit.spice`, `cells/stim_ref.spice`, `cells/stim_dac.spice`,
 `cells/stim_bridge.spice`, `cells/stim_inv.spice`, `cells/stim_nor2.spice`. Devices: sg13_hv_nmos,
 sg13_hv_pmos and one rhigh; no capacitor, no ideal element inside the block.
-Benches: `benches/stimulator_{linearity,charge,quiescent,compliance}.sp.j2`; kit: `aver_rect/stimulator.py`;
-tests: `tests/test_stimulator.py`.
+Benches: `benches/stimulator_{linearity,charge,pulse,quiescent,compliance,mc}.sp.j2` (pulse, linearity, charge and mc share
+`benches/_stimulator_pulse.j2`); kit: `aver_rect/stimulator.py`; datasheet: `aver_rect/stim_datasheet.py` →
+`docs/datasheet_stimulator.md`; tests: `tests/test_stimulator.py`.
 
 ## Pins
 `stimulator VDD VSS IREF B0 B1 B2 B3 PHC PHA SHORT PD ELA ELB`
@@ -21,9 +22,12 @@ tests: `tests/test_stimulator.py`.
 
 ## Architecture
 - **Reference / DAC (stim_dac, stim_unit).** Elementary device E = mirror 2 µm / 10 µm (20 µm²) + bit switch
-  2/0.5 + cascode 2/1, at 1 µA. Reference branch 1 E, bits 5, 10, 20, 40 E (5/10/20/40 µA); 76 E in all
-  (mirror area 1520 µm²). Every branch is the same cell with `m = n`, so ratio is set by device count,
-  and the reference branch carries the same (always-on, gate = PDB) switch as the outputs.
+  2/0.5 + cascode 2/1, at 1 µA. Bits 5, 10, 20, 40 E (5/10/20/40 µA), each the same cell with `m = n`.
+  **Reference (stim_ref, issue 6):** one mirror device of 3 fingers 2 µm / 30 µm — the W/L of E (1/5) at 9× its
+  area (180 µm²), same finger width as the outputs — with E's switch (always on, gate = PDB) and cascode.
+  Mirror area 75 E + 180 µm² = 1680 µm². Rejected (simulated, tt/27 °C): 4 µm/20 µm (same W/L, wider finger)
+  −5.1 % code error from the narrow-width effect; 3 × 3 series-parallel stack of E −2.9 % (−3.9 % ss/−40 °C,
+  body effect of the stacked devices); 3 × 2/30 −0.2 … +2.3 % over the corners tried, kept.
 - **Self-biased wide-swing cascode:** IREF → node A (all cascode gates) → rhigh 0.5/147 µm → node B (all mirror
   gates and drain of the reference cascode). Mirror Vds = Vgs(M) + I·R − Vgs(C) ≈ 0.57 V (tt, 27 °C, sim),
   identical in reference and outputs, so the resistor's corner moves only the headroom, not the ratio.
@@ -52,6 +56,7 @@ off PMOS / drain-well diode would leak charge: a longer pulse needs a return-sid
 Electrode need (end of a phase, full scale): I·R + I·T/C = 75 µA·1 kΩ + 75 µA·50 µs/10 nF = 0.45 V.
 
 ## Measures (what each bench computes)
+- All pulse benches: `option method=gear reltol=1e-4 rshunt=1e12` (rshunt: 1 TΩ per node to ground, a solver aid, ≤ 3.3 pA per node).
 - `stimulator_linearity`: transient, cathodic + gap + anodic into 1 kΩ + 10 nF. code_error = the extreme of six
   deviations from 5 µA × code: min and max of the instantaneous electrode current in each phase after a 5 µs
   settling window, and each phase's whole charge (edges included) / 50 µs. `option method=gear`
@@ -76,14 +81,23 @@ Electrode need (end of a phase, full scale): I·R + I·T/C = 75 µA·1 kΩ + 75 
 | charge per phase, code 15 | 3.75 nC | 3.80 nC (edge transients add ~1.3 %, equal in both phases) |
 | quiescent | 1 µA reference + leakage | 1.00–1.01 µA |
 
-Mismatch (not simulated — no Monte Carlo in these benches): section 7 of hand_analysis gives σ(I)/I per
-20 µm² device at Vov ≈ 0.2 V of ≈ 1.6 %; the LSB (5 E) against the single-E reference is then σ ≈ 1.7 %,
-3σ ≈ 5.2 %, just **over** the ±5 % budget before the reference tolerance. The reference branch should be
-enlarged (e.g. 5 E in parallel fed with 5 µA only while PD is low, or a longer-L reference device) before
-layout. Charge balance is insensitive to mirror mismatch (one DAC, both phases).
+Mismatch: section 7 of hand_analysis gives σ(I)/I per 20 µm² device at Vov ≈ 0.2 V of ≈ 1.6 %. With the old
+single-E reference the LSB (5 E) against it was σ ≈ 1.7 %, 3σ ≈ 5.2 % — over ±5 %. With the 180 µm² reference
+the hand figure is σ ≈ 0.87 % (3σ ≈ 2.6 %); the Monte Carlo (below, and the datasheet) gives the simulated σ.
+Charge balance is insensitive to mirror mismatch (one DAC, both phases).
+
+## Monte Carlo
+`python -m aver_rect.stimulator mc --runs N`: `mos_tt_mismatch` + `res_typ_mismatch` (cap typ; never with `_stat`),
+27 °C, seeds 2000 + k (`setseed` then `reset` per run), chunks of consecutive runs, one ngspice per chunk in parallel.
+Per run: LSB and full scale at 2.0 and 3.3 V, each one transient measured with the corner benches' macros (accuracy
+and charge). Yield = runs meeting the accuracy and charge-imbalance rows, 95 % Wilson interval
+(`aver_rect.rectifier.wilson`). Codes 2–14 are not in the MC (time); their branches hold more devices than the LSB.
+**`reset` restores the deck's options** (trapezoidal, reltol 1e-3): set `option method=gear reltol=1e-4` after each
+`reset`, otherwise the current rings ±10 % and the code error reads ±10 % (seen; the rectifier MC bench sets no
+options after `reset`, worth a check there).
 
 ## Missing / known limits
-- No Monte Carlo run (mismatch only by hand, above; the LSB sits at ~3σ = 5.2 %).
+- Monte Carlo only at tt/27 °C and for codes 1 and 15 (mismatch on top of corners not simulated).
 - IREF is an external 1 µA ±1 % input; no in-block reference (an rhigh-based one would move ±25 % over the
   RES corners and could not meet ±5 % untrimmed).
 - Phase width fixed at 50 µs by the anodic over-VDD excursion; 100 µs+ needs a return-side regulator.
@@ -92,14 +106,25 @@ layout. Charge balance is insensitive to mirror mismatch (one DAC, both phases).
   `--corners full` runs all 45.
 
 ## Results, all corners (5 MOS × 3 RES, cap typ; −40/27/125 °C; VDD 2.0 and 3.3 V; codes 1–15)
-`.venv/bin/python -m aver_rect.stimulator --corners all -j 8` — 4140 points, 60 decks, 0 failed, 692 s on a
-shared 8-core machine.
+With the 180 µm² reference (issue 6). `python -m aver_rect.stimulator datasheet --runs 300 -j 8` (corners + MC +
+repeat check) → `docs/datasheet_stimulator.md`; 4140 bench results, 0 failed; 3 of 1350 pulse transients aborted
+("timestep too small", node iref at a phase edge / a logic source at t = 0) and passed when re-simulated alone with
+a 0.4 µs maximum step (named in the datasheet). Accuracy and charge share one transient per point
+(`stimulator_pulse`), which halved the corner time: 394 s for the corners, 187 s MC, 589 s in all, on a shared 8-core
+machine (load ~10 from other jobs; an earlier run under load 12–15 took 756 s); the previous separate benches took
+692 s for the corners alone.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| accuracy (code_error) | +2.43 % (all points +0.26 … +2.43 %) | code 15, 3.3 V, ff/typ/wcs, 125 °C | ±5 % |
-| charge imbalance | 0.62 % | code 15, 3.3 V, ff/typ/wcs, 125 °C | ≤ 2 % |
-| residual after anodic phase | +2.35 mV (−0.17 … +2.35 mV) | same | reported |
-| residual after 100 µs shorting | 0.048 mV | code 15, 2.0 V, sf/typ/wcs, 125 °C | reported |
-| quiescent iq (incl. 1 µA IREF) | 1.011 µA | 3.3 V, ff/typ/bcs, 125 °C | ≤ 2 µA |
-| compliance v_comp (no row) | ≥ 1.65 V vs 0.45 V needed | code 15, 2.0 V, ss/typ/bcs, 125 °C | ≥ need |
+| accuracy (code_error) | +2.59 % (all points −1.2 … +2.6 %) | code 15, 2.0 V, ss/typ/wcs, −40 °C | ±5 % |
+| charge imbalance | 0.59 % | code 15, 3.3 V, ff/typ/wcs, 125 °C | ≤ 2 % |
+| residual after anodic phase | +2.23 mV | same | reported |
+| residual after 100 µs shorting | 0.047 mV | code 15, 2.0 V, sf/typ/wcs, 125 °C | reported |
+| quiescent iq (incl. 1 µA IREF) | 1.01 µA | 3.3 V, ff/typ/typ, 125 °C | ≤ 2 µA |
+| compliance v_comp (no row) | ≥ 1.64 V vs 0.45 V needed | code 15, 2.0 V, ss/typ/bcs, 125 °C | ≥ need |
+
+Monte Carlo, 300 runs (seeds 2000–2299, codes 1 and 15 at 2.0 and 3.3 V): 300/300, 95 % Wilson interval
+98.7 … 100 %; σ of the LSB current 0.55 % (hand 0.88 %, single-E reference 1.72 %), full scale 0.36 % (hand 0.55 %);
+the hand Pelgrom estimate is ~1.6× above the simulated σ (cause not investigated; the assumed Vov = 0.2 V is the
+likely lever, as the Vt term dominates). 3 of 1200 MC transients re-simulated as above. Same seed → identical numbers (re-run check).
+The figures in this section are from the run of 2026-12-16; the datasheet is the live record.
