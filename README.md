@@ -58,6 +58,18 @@ process; process spread is covered by the corners, because loading a `*_stat` an
 together silently removes the variation (see the toolchain notes). Run k uses `setseed 1000+k` right before
 `reset`; a test checks that the same seeds give the same numbers and that the runs do vary.
 
+## Runner speed (`make benchmark`, measured 2026-12-16 on the 8-core chip machine, shared with other jobs)
+| figure | value |
+|---|---|
+| full corner set | 15 corner decks (5 MOS × 3 CAP), 225 transient points (spec rows, 3 temperatures) |
+| kit, `-j 8` | 116.8 s, 1.93 simulations/s |
+| bare `ngspice -b` on the same rendered decks, 8 in parallel | 115.0 s: kit overhead +1.6 % |
+| kit, `-j 1` | 430.1 s: `-j 8` is 3.68× faster |
+
+The speed-up is bounded by the granularity (one deck per corner: 15 decks on 8 cores run in two waves,
+at most 7.5×) and by the machine being shared during the run; `set num_threads=1` in the deck's
+`.spiceinit` keeps parallel ngspice processes from fighting over OpenMP threads.
+
 ## Running by hand
     .venv/bin/python -m aver_rect rectifier                      # typical corner, all spec temperatures
     .venv/bin/python -m aver_rect rectifier --corners all -j 8    # 5 MOS × 3 CAP corners × 3 temperatures
