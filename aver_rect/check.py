@@ -1,4 +1,5 @@
 """Hold measured points against the spec rows: each figure beside its limit and the brief's figure."""
+import math
 from dataclasses import dataclass
 
 from .corners import TYPICAL
@@ -79,3 +80,44 @@ def format_verdict(v):
     if v.n_points == 0:
         line += "\n    FAILED: no simulated point lies inside this row's condition"
     return line
+
+
+def wilson(k, n, z=1.96):
+    """95 % Wilson score interval for k successes in n trials."""
+    if n == 0:
+        return 0.0, 1.0
+    p = k / n
+    d = 1 + z * z / n
+    c = (p + z * z / (2 * n)) / d
+    h = z * math.sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / d
+    return max(0.0, c - h), min(1.0, c + h)
+
+
+def seed_yield(results, row_failures):
+    """Monte Carlo yield: a run (seed) passes when all its points simulated and row_failures(result) is empty.
+
+    Returns runs, passed, yield_, ci95 (Wilson) and failures {seed: [why, ...]}."""
+    by_seed = {}
+    for res in results:
+        by_seed.setdefault(res.seed, []).append(res)
+    fails = {}
+    for seed, rs in sorted(by_seed.items()):
+        why = []
+        for res in rs:
+            if not res.ok:
+                why.append(f"{res.point.id}: simulation failed ({res.error}; log {res.log})")
+            else:
+                why += row_failures(res)
+        if why:
+            fails[seed] = why
+    n = len(by_seed)
+    return dict(runs=n, passed=n - len(fails), yield_=(n - len(fails)) / n if n else 0.0,
+                ci95=wilson(n - len(fails), n), failures=fails)
+
+
+def format_yield(y):
+    s = (f"Monte Carlo yield: {y['passed']}/{y['runs']} = {100 * y['yield_']:.1f} %  "
+         f"(95 % Wilson interval {100 * y['ci95'][0]:.1f} … {100 * y['ci95'][1]:.1f} %)")
+    for seed, why in y["failures"].items():
+        s += f"\n    seed {seed} FAILS: " + "; ".join(why)
+    return s

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import ROOT
 from .bench import PCE_KEYS, Point, run_corner, run_mc_chunk, run_parallel, new_run_dir, render
 from .cells import rectifier_sizes
-from .check import evaluate, format_verdict, in_condition
+from .check import evaluate, format_verdict, format_yield, in_condition, seed_yield  # noqa: F401
 from .corners import TYPICAL, TEMPS_C
 from .ngspice import run_deck, parse_results
 from .spec import load_spec
@@ -163,44 +163,11 @@ def run_mc(n_runs, n_jobs=None, run_dir=None, cell=None, progress=print, temp=27
     return mc_yield(spec, results), results, run_dir
 
 
-def wilson(k, n, z=1.96):
-    """95 % Wilson score interval for k successes in n trials."""
-    if n == 0:
-        return 0.0, 1.0
-    p = k / n
-    d = 1 + z * z / n
-    c = (p + z * z / (2 * n)) / d
-    h = z * math.sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / d
-    return max(0.0, c - h), min(1.0, c + h)
-
-
 def mc_yield(spec, results):
     """Yield = fraction of runs meeting every row that applies to the MC points; failing seeds named."""
     rows = [r for r in spec.figures() if r.bench == BENCH and r.measure in PCE_KEYS]   # what MC measures
-    by_seed = {}
-    for res in results:
-        by_seed.setdefault(res.seed, []).append(res)
-    fails = {}
-    for seed, rs in sorted(by_seed.items()):
-        why = []
-        for res in rs:
-            if not res.ok:
-                why.append(f"{res.point.id}: simulation failed ({res.error}; log {res.log})")
-                continue
-            for row in rows:
-                if in_condition(row, res, spec.setup, any_corner=True) and not row.passes(res.values[row.measure]):
-                    why.append(f"{row.id} = {res.values[row.measure]:.4g} {row.unit} at {res.point.amp:g} V")
-        if why:
-            fails[seed] = why
-    n = len(by_seed)
-    lo, hi = wilson(n - len(fails), n)
-    return dict(runs=n, passed=n - len(fails), yield_=(n - len(fails)) / n if n else 0.0, ci95=(lo, hi),
-                failures=fails)
 
-
-def format_yield(y):
-    s = (f"Monte Carlo yield: {y['passed']}/{y['runs']} = {100 * y['yield_']:.1f} %  "
-         f"(95 % Wilson interval {100 * y['ci95'][0]:.1f} … {100 * y['ci95'][1]:.1f} %)")
-    for seed, why in y["failures"].items():
-        s += f"\n    seed {seed} FAILS: " + "; ".join(why)
-    return s
+    def failures(res):
+        return [f"{row.id} = {res.values[row.measure]:.4g} {row.unit} at {res.point.amp:g} V" for row in rows
+                if in_condition(row, res, spec.setup, any_corner=True) and not row.passes(res.values[row.measure])]
+    return seed_yield(results, failures)

@@ -27,6 +27,7 @@ import jinja2
 from . import ROOT, BUILD
 from .corners import MOS_CORNERS, CAP_CORNERS, TEMPS_C
 from .ngspice import run_deck, parse_results
+from .check import format_yield, seed_yield
 from .spec import load_spec
 
 SPEC = ROOT / "spec" / "stimulator.yaml"
@@ -129,6 +130,7 @@ class Result:
     deck: str
     log: str
     note: str = ""
+    seed: int = None        # Monte Carlo seed, None for corner runs
 
     @property
     def ok(self):
@@ -418,21 +420,6 @@ MC_KEYS = BENCH_KEYS[PULSE_BENCH] + ("vr_mV",)
 MC_ROWS = ("accuracy", "charge_imbalance")
 
 
-@dataclass
-class MCResult:
-    seed: int
-    point: Point
-    values: dict
-    error: str
-    deck: str
-    log: str
-    note: str = ""
-
-    @property
-    def ok(self):
-        return not self.error
-
-
 def mc_points(points=MC_POINTS, temp=MC_TEMP):
     return [Point(_pid(v, c, temp), float(v), int(c), float(temp)) for v, c in points]
 
@@ -456,7 +443,8 @@ def run_mc_chunk(runs, points, run_dir, cell, seed0=MC_SEED0, name=None, step=No
             else:
                 missing = [key for key in MC_KEYS if vals.get(key) is None]
                 err = (f"measurement(s) {', '.join(missing)} failed" if missing else "") or _incomplete(MC_BENCH, p, vals)
-            out.append(MCResult(seed0 + k, p, {} if err else vals, err, str(Path(run_dir) / f"{name}.sp"), str(log)))
+            out.append(Result("stimulator_mc", "tt mismatch", p, {} if err else vals, err,
+                              str(Path(run_dir) / f"{name}.sp"), str(log), seed=seed0 + k))
     if step is None:
         for r in [r for r in out if not r.ok]:
             k = r.seed - seed0
@@ -500,31 +488,15 @@ def run_mc(n_runs, n_jobs=None, run_dir=None, cell=None, progress=print, seed0=M
 
 def mc_yield(spec, results):
     """Yield = fraction of runs (seeds) meeting every accuracy and charge-balance row; failing seeds and rows
-    named; 95 % Wilson interval (aver_rect.rectifier.wilson). Same dict as the rectifier's, so
-    rectifier.format_yield prints it."""
-    from .rectifier import wilson
+    named; 95 % Wilson interval. Same dict as the rectifier's (check.seed_yield)."""
     rows = [spec.row(r) for r in MC_ROWS]
-    by_seed = {}
-    for res in results:
-        by_seed.setdefault(res.seed, []).append(res)
-    fails = {}
-    for seed, rs in sorted(by_seed.items()):
-        why = []
-        for res in rs:
-            if not res.ok:
-                why.append(f"{res.point.id}: simulation failed ({res.error}; log {res.log})")
-                continue
-            for row in rows:
-                if _point_in(row.condition, res.point) and not row.passes(res.values[row.measure]):
-                    why.append(f"{row.id} = {res.values[row.measure]:+.3g} {row.unit} at code {res.point.code}, "
-                               f"VDD {res.point.vdd:g} V")
-        if why:
-            fails[seed] = why
-    n = len(by_seed)
-    lo, hi = wilson(n - len(fails), n)
-    return dict(runs=n, passed=n - len(fails), yield_=(n - len(fails)) / n if n else 0.0, ci95=(lo, hi),
-                failures=fails, rows=[r.id for r in rows],
-                retried=[f"seed {r.seed} {r.point.id}: {r.note}" for r in results if r.note])
+
+    def failures(res):
+        return [f"{row.id} = {res.values[row.measure]:+.3g} {row.unit} at code {res.point.code}, VDD {res.point.vdd:g} V"
+                for row in rows if _point_in(row.condition, res.point) and not row.passes(res.values[row.measure])]
+    y = seed_yield(results, failures)
+    y.update(rows=[r.id for r in rows], retried=[f"seed {r.seed} {r.point.id}: {r.note}" for r in results if r.note])
+    return y
 
 
 def _point_in(cond, p):
@@ -537,7 +509,6 @@ def _point_in(cond, p):
 
 
 def format_mc_yield(y):
-    from .rectifier import format_yield
     s = format_yield(y).replace("Monte Carlo yield", f"Monte Carlo yield (rows {', '.join(y['rows'])})", 1)
     for note in y.get("retried", []):
         s += f"\n    re-simulated: {note}"
