@@ -22,16 +22,16 @@ import sys
 import time
 from pathlib import Path
 
+from . import ROOT
+from .ngspice import PDK, pdk_env
 from .spec import load_spec
 
-ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
 SPICE = ROOT / "cells" / "rectifier.spice"
 VIEWS = ROOT / "layout" / "views"
 PNG = ROOT / "docs" / "img" / "rectifier_layout.png"
 TOP = "rectifier"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PDK = "ihp-sg13g2"
+PDK_ROOT = pdk_env()["PDK_ROOT"]
 # The PDK's run_drc.py / run_lvs.py need a Python with klayout, docopt, pandas and PyYAML: the EDA image
 # ships one; elsewhere `make tools` installs them into the kit's venv and this falls back to it.
 KPY = os.environ.get("KLAYOUT_PYTHON") or ("/opt/eda/bin/python" if os.path.exists("/opt/eda/bin/python")
@@ -67,19 +67,12 @@ class FlowError(RuntimeError):
     """A flow step failed; the message names the step and its log file."""
 
 
-def _env():
-    env = dict(os.environ)
-    env["PDK_ROOT"] = PDK_ROOT
-    env["PDK"] = PDK
-    return env
-
-
 def _run(step, cmd, log, cwd, timeout):
     t0 = time.time()
     with open(log, "w") as fh:
         try:
             p = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
-                               env=_env(), timeout=timeout)
+                               env=pdk_env(), timeout=timeout)
         except subprocess.TimeoutExpired:
             raise FlowError(f"{step}: timed out after {timeout} s (log: {log})")
         except FileNotFoundError as e:
