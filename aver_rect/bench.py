@@ -125,7 +125,7 @@ def run_mc_chunk(runs, points, run_dir, cell, cell_name):
     return out
 
 
-def run_parallel(tasks, n_jobs=None, progress=print, what="decks"):
+def run_parallel(tasks, n_jobs=None, progress=print):
     """Run [(label, fn, args)] on a thread pool (each fn starts one ngspice); print progress as they end."""
     n_jobs = n_jobs or os.cpu_count() or 1
     results = []
