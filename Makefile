@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model stim layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield convergence benchmark views faults model layout gds drc lvs ring pex area clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run and the datasheet that shows them all, the planted faults,
@@ -17,14 +17,20 @@ all: hand views datasheet faults model
 test: tools venv
 	$(PY) -m pytest -v
 
-# tools from Debian where the machine lacks them; the PDK itself must be at $(PDK_ROOT)/$(PDK)
+# tools, each checked on its own: installed from Debian where Debian 13 serves it, otherwise named as missing
+# (Magic and OpenVAF come with the chip machine image: Debian 13 has no magic package, neither Debian nor PyPI
+# an OpenVAF compiler)
+DEBIAN_TOOLS := ngspice:ngspice xschem:xschem netgen:netgen-lvs klayout:klayout
+IMAGE_TOOLS := magic openvaf
 tools:
 	@test -d $(PDK_ROOT)/$(PDK)/libs.tech/ngspice || { echo "error: IHP PDK not found at $(PDK_ROOT)/$(PDK)"; exit 1; }
-	@missing=""; for t in ngspice magic xschem; do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
-	if [ -n "$$missing" ]; then echo "installing from Debian:$$missing"; \
-	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
-	@# OpenVAF is served by neither Debian nor PyPI: it must come with the machine (the chip image has it)
-	@command -v openvaf >/dev/null || { echo "error: openvaf not on PATH (needed to compile models/rectifier.va)"; exit 1; }
+	@updated=""; for pair in $(DEBIAN_TOOLS); do t=$${pair%%:*}; pkg=$${pair##*:}; \
+	  command -v $$t >/dev/null && continue; \
+	  echo "tools: $$t missing, installing Debian package $$pkg"; \
+	  [ -n "$$updated" ] || { apt-get update -qq && updated=1; }; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$pkg >/dev/null || { echo "error: cannot install $$pkg (for $$t) from Debian"; exit 1; }; \
+	  command -v $$t >/dev/null || { echo "error: $$pkg installed but $$t is not on PATH"; exit 1; }; done
+	@for t in $(IMAGE_TOOLS); do command -v $$t >/dev/null || { echo "error: $$t not on PATH: Debian 13 and PyPI serve no $$t; it comes with the chip machine image"; exit 1; }; done
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -37,27 +43,28 @@ $(VENV)/.stamp: pyproject.toml
 hand: tools venv
 	$(PY) analysis/hand_analysis.py
 
+# every block is one spec table in spec/ (the one place that lists them): each target below covers them all
 sim-short: tools venv
-	$(PY) -m aver_rect rectifier --temps 27 -j $(JOBS)
+	$(PY) -m aver_rect run --block rectifier --corners short -j $(JOBS)
+	$(PY) -m aver_rect run --block stimulator --corners short -j $(JOBS)
 
+# every spec row of every block over all its corners and temperatures, beside its limit and the brief's figure
 sim: tools venv
-	$(PY) -m aver_rect rectifier --corners all -j $(JOBS)
+	@for b in $$($(PY) -c "from aver_rect.spec import blocks; print(*blocks())"); do \
+	  $(PY) -m aver_rect run --block $$b --corners all -j $(JOBS) || exit 1; done
 
-# rectifier: every bench over all corners × temperatures, device I-V, 300-run MC, layout + sign-off,
-# extracted re-run -> docs/datasheet_rectifier.md; stimulator: corners, 300-run MC ->
-# docs/datasheet_stimulator.md; plots in docs/img/ (exit 1 on any FAIL)
+# every block: all corners x temperatures with sweeps, 300-run Monte Carlo, the block's extras, layout sign-off
+# and extracted re-run -> docs/datasheet_<block>.md, plots in docs/img/ (exit 1 on any FAIL)
 datasheet: tools venv
-	$(PY) -m aver_rect.datasheet --runs 300 -j $(JOBS)
-	$(PY) -m aver_rect.stimulator datasheet --runs 300 -j $(JOBS)
+	$(PY) -m aver_rect datasheet --block all --runs 300 -j $(JOBS)
 
-# fixed-seed Monte Carlo, 300 runs: same seeds, same numbers on every run
+# fixed-seed Monte Carlo of every block, 300 runs: same seeds, same numbers on every run
 yield: tools venv
-	$(PY) -m aver_rect mc --runs 300 -j $(JOBS)
-	$(PY) -m aver_rect.stimulator mc --runs 300 -j $(JOBS)
+	$(PY) -m aver_rect mc --block all --runs 300 -j $(JOBS)
 
-# every stimulator spec row over all corners and temperatures, beside its limit and the brief's figure
-stim: tools venv
-	$(PY) -m aver_rect.stimulator --corners all -j $(JOBS)
+# each transient bench's chosen settings against a 5x finer, 3x longer reference: error of every figure, CPU/point
+convergence: tools venv
+	$(PY) -m aver_rect.convergence --block all -j $(JOBS)
 
 # runner speed: simulations/s, overhead over bare ngspice, -j speed-up (figures quoted in the README)
 benchmark: tools venv

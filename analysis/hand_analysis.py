@@ -95,9 +95,9 @@ def fmt(x, n=3):
     return f"{x:.{n}g}"
 
 
-def main(out=OUT):
-    sizes = rectifier_sizes()
-    spec = load_spec(ROOT / "spec" / "rectifier.yaml")
+def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
+    spec = load_spec(spec_path)
+    sizes = rectifier_sizes(ROOT / spec.cell)
     figs = {c: device_figures(*c) for c in [("tt", 27), ("ss", 125), ("ss", -40), ("ff", -40)]}
     tt = figs[("tt", 27)]
     L = []
@@ -271,7 +271,7 @@ def main(out=OUT):
     w("| block | row | brief | limit in force | verdict |")
     w("|---|---|---|---|---|")
     for path in ("spec/rectifier.yaml", "spec/stimulator.yaml"):
-        s = load_spec(ROOT / path, check_benches=False)
+        s = load_spec(ROOT / path)
         for r in s.rows:
             lim = lambda d: " … ".join(f"{k} {v:g}" for k, v in d.items()) + f" {r.unit}" if d else "—"
             verdict = "confirmed" if r.status == "confirmed" else f"**revised**: {r.reason}"
@@ -282,5 +282,22 @@ def main(out=OUT):
     return spec
 
 
+def cli(argv=None):
+    """Command line: one clear line (file, row, what was expected) for bad input, never a traceback."""
+    import argparse
+    from aver_rect.ngspice import SimError
+    from aver_rect.spec import SpecError
+    ap = argparse.ArgumentParser(prog="analysis/hand_analysis.py", description=__doc__.split("\n")[0])
+    ap.add_argument("--spec", default=str(ROOT / "spec" / "rectifier.yaml"), help="the rectifier's spec table")
+    ap.add_argument("--out", default=str(OUT), help="report to write (default docs/hand_analysis.md)")
+    a = ap.parse_args(argv)
+    try:
+        main(Path(a.out), Path(a.spec))
+    except (SpecError, SimError, ValueError, FileNotFoundError) as e:
+        print(f"hand_analysis: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(cli())

@@ -1,8 +1,10 @@
 """Hold measured points against the spec rows: each figure beside its limit and the brief's figure."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
+from . import rel
 from .corners import TYPICAL
+from .spec import NON_SPICE_BENCHES, param_of
 
 
 @dataclass
@@ -13,53 +15,83 @@ class RowVerdict:
     n_points: int = 0
     failures: list = None      # failed simulations inside the row's condition
     passed: bool = False
+    notes: list = field(default_factory=list)    # re-simulated points, residual figures, ...
+    counts: bool = True        # False: a row this run does not measure (the layout's), shown, not judged
+    corners: int = 0           # corners the row's points cover
 
     @property
     def margin(self):
         return None if self.value is None else self.row.margin(self.value)
 
 
-def _bound(lim, unit):
-    parts = []
-    if "min" in lim:
-        parts.append(f"≥ {lim['min']:g}")
-    if "max" in lim:
-        parts.append(f"≤ {lim['max']:g}")
+def bound(lim, unit):
+    if not lim:
+        return "—"
+    if "min" in lim and "max" in lim and lim["min"] == -lim["max"]:
+        return f"±{lim['max']:g} {unit}"
+    parts = ([f"≥ {lim['min']:g}"] if "min" in lim else []) + ([f"≤ {lim['max']:g}"] if "max" in lim else [])
     return " and ".join(parts) + f" {unit}"
 
 
-def in_condition(row, res, setup, any_corner=False):
-    """Does a measured point lie inside a row's condition (amplitude, temperature, setup, corner scope)?"""
-    cond = row.condition
-    p = res.point
-    if not any_corner and res.bench != row.bench:
-        return False
-    if not any_corner and cond.get("corners", "typical") == "typical" and res.corner != TYPICAL.name:
-        return False
-    if "amplitude_V" in cond and not any(abs(p.amp - a) < 1e-9 for a in cond["amplitude_V"]):
-        return False
-    if "temps_C" in cond and p.temp not in cond["temps_C"]:
-        return False
-    # rows hold at the brief's setup unless they say otherwise
-    if abs(p.freq - cond.get("frequency_Hz", setup["frequency_Hz"])) > 1e-3:
-        return False
-    return abs(p.load - cond.get("load_ohm", setup["load_ohm"])) < 1e-6
+def where(spec, point, temp=True):
+    """A point's condition in words, without what the setup fixes: 'amplitude 1.5 V', 'supply 2 V code 15'."""
+    parts = []
+    for k, v in point.params.items():
+        if k == "temp" or (k in spec.setup and spec.setup[k] == v):
+            continue
+        if k == "code":
+            parts.append(f"code {v:g}")
+            continue
+        name, _, unit = k.rpartition("_")
+        if name and unit in ("V", "Hz", "ohm", "A", "s", "us", "F"):
+            parts.append(f"{name} {v:g} {unit}")
+    if temp:
+        parts.append(f"{point.temp:g} °C")
+    return " ".join(parts)
 
 
-def evaluate(spec, results, benches):
-    """One verdict per figure row measured by one of `benches`; a failed simulation inside a row fails it."""
+def in_condition(spec, row, res, any_corner=False):
+    """Does a measured point lie inside a row's condition (bench, corner scope, every condition key, and the
+    setup's values for the bench parameters the row does not name)?"""
+    if res.bench != row.bench:
+        return False
+    if not any_corner and row.scope == "typical" and res.corner != TYPICAL.name:
+        return False
+    p = res.point.params
+    for key, vals in row.condition.items():
+        if key == "corners":
+            continue
+        if not any(abs(p.get(param_of(key), math.nan) - v) <= 1e-9 * max(1.0, abs(v)) for v in vals):
+            return False
+    if "temps_C" not in row.condition and p.get("temp") != 27.0:
+        return False
+    for prm in spec.benches[row.bench].params:
+        if prm in row.condition:
+            continue
+        want = spec.setup.get(prm)
+        want = want if isinstance(want, list) else [want]
+        if not any(abs(p[prm] - w) <= 1e-9 * max(1.0, abs(w)) for w in want):
+            return False
+    return True
+
+
+def evaluate(spec, results):
+    """One verdict per figure row of the spec, in the spec's order; a failed simulation inside a row fails it;
+    a row measured elsewhere (the layout) is listed and not judged here."""
     verdicts = []
     for row in spec.figures():
-        if row.bench not in benches:
+        if row.bench in NON_SPICE_BENCHES:
+            verdicts.append(RowVerdict(row=row, counts=False, where=f"measured by the {row.bench} sign-off"))
             continue
-        mine = [r for r in results if in_condition(row, r, spec.setup)]
-        v = RowVerdict(row=row, n_points=len(mine), failures=[r for r in mine if not r.ok])
+        mine = [r for r in results if in_condition(spec, row, r)]
+        v = RowVerdict(row=row, n_points=len(mine), failures=[r for r in mine if not r.ok],
+                       corners=len({r.corner for r in mine}))
         good = [r for r in mine if r.ok]
         if good:
             worst = min(good, key=lambda r: row.margin(r.values[row.measure]))
             v.value = worst.values[row.measure]
-            p = worst.point
-            v.where = f"@{p.amp:g} V {worst.corner} {p.temp:g} °C"
+            v.where = f"@{where(spec, worst.point, temp=False)} {worst.corner} {worst.point.temp:g} °C".replace("@ ", "@")
+        v.notes += [f"{r.corner} {r.point.id}: {r.note}" for r in mine if r.note]
         v.passed = bool(good) and not v.failures and row.passes(v.value)
         verdicts.append(v)
     return verdicts
@@ -67,19 +99,26 @@ def evaluate(spec, results, benches):
 
 def format_verdict(v):
     row = v.row
-    brief = "  (revised)" if row.status == "revised" else "  (added)" if row.status == "added" else ""
-    if v.value is None:
-        value = "no result"
-    else:
-        value = f"{v.value:.4g} {row.unit}"
-    line = (f"{row.figure:<26} {v.where:<28} {value:>14}   limit {_bound(row.limit, row.unit):<14}"
-            f" brief {_bound(row.brief, row.unit) if row.brief else '—':<14} {'PASS' if v.passed else 'FAIL'}"
-            f"  [{row.id}: {v.n_points} pts{'' if v.margin is None else f', margin {v.margin:+.3g}'}]{brief}")
+    status = {"revised": "  (revised)", "added": "  (added)"}.get(row.status, "")
+    if not v.counts:
+        return f"{row.figure:<26} {v.where}   limit {bound(row.limit, row.unit)}   brief {bound(row.brief, row.unit)}" \
+               f"   [{row.id}]"
+    value = "no result" if v.value is None else f"{v.value:.4g} {row.unit}"
+    line = (f"{row.figure:<26} {v.where:<34} {value:>14}   limit {bound(row.limit, row.unit):<14}"
+            f" brief {bound(row.brief, row.unit):<14} {'PASS' if v.passed else 'FAIL'}"
+            f"  [{row.id}: {v.n_points} pts, {v.corners} corner{'s' if v.corners != 1 else ''}"
+            f"{'' if v.margin is None else f', margin {v.margin:+.3g}'}]{status}")
+    for n in v.notes:
+        line += f"\n    note: {n}"
     for r in v.failures or []:
-        line += f"\n    FAILED {r.corner} {r.point.id}: {r.error}\n      deck {r.deck}\n      log  {r.log}"
+        line += f"\n    FAILED {r.corner} {r.point.id}: {r.error}\n      deck {rel(r.deck)}\n      log  {rel(r.log)}"
     if v.n_points == 0:
         line += "\n    FAILED: no simulated point lies inside this row's condition"
     return line
+
+
+def report(verdicts):
+    return "\n".join(format_verdict(v) for v in verdicts)
 
 
 def wilson(k, n, z=1.96):
@@ -105,7 +144,7 @@ def seed_yield(results, row_failures):
         why = []
         for res in rs:
             if not res.ok:
-                why.append(f"{res.point.id}: simulation failed ({res.error}; log {res.log})")
+                why.append(f"{res.point.id}: simulation failed ({res.error}; log {rel(res.log)})")
             else:
                 why += row_failures(res)
         if why:
@@ -116,8 +155,11 @@ def seed_yield(results, row_failures):
 
 
 def format_yield(y):
-    s = (f"Monte Carlo yield: {y['passed']}/{y['runs']} = {100 * y['yield_']:.1f} %  "
+    rows = f" (rows {', '.join(y['rows'])})" if y.get("rows") else ""
+    s = (f"Monte Carlo yield{rows}: {y['passed']}/{y['runs']} = {100 * y['yield_']:.1f} %  "
          f"(95 % Wilson interval {100 * y['ci95'][0]:.1f} … {100 * y['ci95'][1]:.1f} %)")
     for seed, why in y["failures"].items():
         s += f"\n    seed {seed} FAILS: " + "; ".join(why)
+    for note in y.get("retried", []):
+        s += f"\n    re-simulated: {note}"
     return s

@@ -1,12 +1,14 @@
-"""The rectifier datasheet: run every bench, the Monte Carlo, layout sign-off and the extracted re-run,
-then render datasheet/rectifier.md.j2 into docs/datasheet_rectifier.md with PNG plots in docs/img/.
+"""One datasheet for every block: run every corner × temperature (with the block's sweeps), the Monte Carlo,
+the block's own extras and the layout sign-off, then render datasheet/<block>.md.j2 into docs/datasheet_<block>.md.
 
-    python -m aver_rect.datasheet [--runs 300] [-j N]
+The shared pieces (rows table, worst case per corner, Monte Carlo, hand-vs-sim, sign-off) are macros in
+datasheet/_shared.md.j2; plots go to docs/img/. Committed outputs carry no run path, run time or machine path:
+those are printed on the terminal.
+
+    python -m aver_rect datasheet --block NAME|all [--runs 300] [-j N]
 """
-import argparse
-import sys
+import time
 from collections import defaultdict
-from pathlib import Path
 
 import jinja2
 import matplotlib
@@ -15,199 +17,223 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import ROOT, layout, rectifier  # noqa: E402
-from .check import format_verdict  # noqa: E402
-from .corners import ALL, TYPICAL, parse_corner  # noqa: E402
-from .spec import load_spec  # noqa: E402
+from . import ROOT  # noqa: E402
+from . import engine  # noqa: E402
+from .check import bound, evaluate, format_verdict, format_yield, in_condition  # noqa: E402
+from .corners import TEMPS_C, TYPICAL, block_corners  # noqa: E402
 
-OUT = ROOT / "docs" / "datasheet_rectifier.md"
 IMG = ROOT / "docs" / "img"
-TEMPLATE = ROOT / "datasheet" / "rectifier.md.j2"
-EXTREMES = [(TYPICAL, None), (parse_corner("ss/bcs"), None), (parse_corner("ff/bcs"), None)]
+TEMPLATES = ROOT / "datasheet"
+TEMP_COLOURS = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
+# matplotlib writes its version into a PNG's metadata: leave it out so a re-run leaves the file as it was
+PNG_META = {"Software": None}
 
 
-def _save(fig, name):
+def out_path(block):
+    return ROOT / "docs" / f"datasheet_{block}.md"
+
+
+# ---------------------------------------------------------------- plots
+def save(fig, name):
     IMG.mkdir(parents=True, exist_ok=True)
-    path = IMG / name
-    fig.savefig(path, dpi=80)
+    fig.tight_layout()
+    fig.savefig(IMG / name, dpi=80, metadata=PNG_META)
     plt.close(fig)
     return f"img/{name}"
 
 
-def _limit_line(ax, row, horizontal=True):
+def limit_lines(ax, row, horizontal=True, span=None):
+    """A row's limit (red dashed) and, where it was revised, the brief's figure (grey dotted); over `span`
+    (x range) when the row holds only there."""
+    def line(v, **kw):
+        if not horizontal:
+            ax.axvline(v, **kw)
+        elif span:
+            ax.hlines(v, span[0], span[1], **kw)
+        else:
+            ax.axhline(v, **kw)
+    where = f" ({row.id})" if span else ""
     for k, v in row.limit.items():
-        (ax.axhline if horizontal else ax.axvline)(v, color="red", ls="--", lw=1, label=f"limit {k} {v:g} {row.unit}")
+        line(v, color="red", ls="--", lw=1.5, label=f"limit {'≥' if k == 'min' else '≤'} {v:g} {row.unit}{where}")
     for k, v in row.brief.items():
         if row.limit.get(k) != v:
-            (ax.axhline if horizontal else ax.axvline)(v, color="grey", ls=":", lw=1, label=f"brief {v:g} {row.unit}")
+            line(v, color="grey", ls=":", lw=1.5, label=f"brief {v:g} {row.unit}{where}")
 
 
-def plot_vs_amp(results, spec):
-    """PCE and Vout against amplitude: every corner × temperature, typical corner highlighted."""
+def plot_vs_param(spec, results, param, xlabel, keys, name, keep=lambda r: True):
+    """One panel per figure against a parameter: every corner × temperature (typical thick), every row that
+    judges the figure drawn as its limit over the parameter range the row holds."""
+    fig, axes = plt.subplots(1, len(keys), figsize=(4.2 * len(keys), 3.8))
     curves = defaultdict(list)
     for r in results:
-        if r.ok and r.point.load == spec.setup["load_ohm"] and r.point.freq == spec.setup["frequency_Hz"]:
-            curves[(r.corner, r.point.temp)].append((r.point.amp, r.values["pce"], r.values["vout"]))
-    fig, axes = plt.subplots(1, 2, figsize=(10, 4))
-    colours = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
-    for (corner, temp), pts in sorted(curves.items()):
-        pts.sort()
-        a, pce, vout = zip(*pts)
-        typ = corner == TYPICAL.name
-        kw = dict(color=colours.get(temp, "k"), lw=2 if typ else 0.6, alpha=1 if typ else 0.35,
-                  label=f"tt/typ {temp:g} °C" if typ else None)
-        axes[0].plot(a, pce, **kw)
-        axes[1].plot(a, vout, **kw)
-    # the PCE and Vout limits hold at A = 1.5 V: mark them there, not across the range
-    axes[0].hlines(spec.row("pce_corners").limit["min"], 1.35, 1.65, color="red", lw=2,
-                   label="PCE limit at 1.5 V, every corner")
-    axes[0].hlines(spec.row("pce_typ").limit["min"], 1.35, 1.65, color="purple", lw=2, label="PCE limit at 1.5 V, tt")
-    axes[1].hlines(spec.row("vout").limit["min"], 1.35, 1.65, color="red", lw=2, label="Vout limit at 1.5 V")
-    axes[0].set(xlabel="input amplitude A (V, differential peak)", ylabel="PCE (%)",
-                title="PCE vs amplitude (thin: other corners)")
-    axes[1].set(xlabel="input amplitude A (V, differential peak)", ylabel="Vout (V)", title="Vout vs amplitude")
-    for ax in axes:
+        if r.ok and keep(r) and r.point.temp in TEMPS_C:
+            curves[(r.corner, r.point.temp)].append(r)
+    for ax, key in zip(np.atleast_1d(axes), keys):
+        for (corner, temp), rs in sorted(curves.items()):
+            rs.sort(key=lambda r: r.point.params[param])
+            typ = corner == TYPICAL.name
+            ax.plot([r.point.params[param] for r in rs], [r.values[key] for r in rs], color=TEMP_COLOURS.get(temp, "k"),
+                    lw=2 if typ else 0.6, alpha=1 if typ else 0.35, label=f"tt/typ {temp:g} °C" if typ else None)
+        rows = [row for row in spec.spice_rows() if row.measure == key and row.bench == results[0].bench]
+        unit = rows[0].unit if rows else ""
+        for row in rows:
+            xs = row.condition.get(param)
+            limit_lines(ax, row, span=(min(xs) - 0.08, max(xs) + 0.08) if xs else None)
+        ax.set(xlabel=xlabel, ylabel=f"{key} ({unit})" if unit else key, title=f"{key} (thin: other corners)")
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=7)
-    fig.tight_layout()
-    return _save(fig, "rectifier_vs_amplitude.png")
+        ax.legend(fontsize=6)
+    return save(fig, name)
 
 
-def plot_sweep(results, sweep, key, xlabel, scale, logx, name):
-    """A load or frequency sweep; its point at the brief's setup is the typical spec point (run once)."""
-    pts = sorted((getattr(r.point, key) * scale, r.values["pce"], r.values["vout"]) for r in results
-                 if r.ok and r.corner == TYPICAL.name and r.point.amp == 1.5 and r.point.temp == 27
-                 and (r.point.sweep == sweep or r.point.sweep == "spec"))
+def sweep_table(results, keep, param, scale):
+    """[(x, pce, vout)] of a sweep at the typical corner, 27 C."""
+    return sorted((r.point.params[param] * scale, r.values["pce"], r.values["vout"]) for r in results
+                  if r.ok and r.point.temp == 27 and keep(r))
+
+
+def plot_sweep(pts, xlabel, logx, name, title):
     fig, ax = plt.subplots(figsize=(5, 3.5))
     if pts:
         x, pce, vout = zip(*pts)
-        ax.plot(x, pce, "o-", label="PCE (%)")
+        l1 = ax.plot(x, pce, "o-", label="PCE (%)")
         ax2 = ax.twinx()
-        ax2.plot(x, vout, "s--", color="tab:orange", label="Vout (V)")
+        l2 = ax2.plot(x, vout, "s--", color="tab:orange", label="Vout (V)")
         ax2.set_ylabel("Vout (V)")
+        ax.legend(l1 + l2, [ln.get_label() for ln in l1 + l2], fontsize=7, loc="lower center")
     if logx:
         ax.set_xscale("log")
-    ax.set(xlabel=xlabel, ylabel="PCE (%)", title=f"tt/typ 27 °C, A = 1.5 V")
+    ax.set(xlabel=xlabel, ylabel="PCE (%)", title=title)
     ax.grid(alpha=0.3)
-    fig.tight_layout()
-    return _save(fig, name), pts
+    return save(fig, name)
 
 
-def plot_startup(run_dir, results):
-    r = next((r for r in results if r.point.waves and r.ok), None)
-    if r is None:
-        return None
-    data = np.loadtxt(Path(run_dir) / f"{r.point.id}_waves.txt")
+def plot_startup(run_dir, r, name, title):
+    data = np.loadtxt(run_dir / f"{r.point.id}_waves.txt")
     t, v = data[:, 0] * 1e6, data[:, 1]
     fig, ax = plt.subplots(figsize=(6, 3.5))
     ax.plot(t, v, lw=0.8, label="V(VOUT)")
     ax.axhline(0.9 * r.values["vout"], color="grey", ls=":", label="90 % of final Vout")
     ax.axvline(r.values["t_startup"], color="tab:green", ls="--", label=f"t90 = {r.values['t_startup']:.2f} µs")
-    ax.set(xlabel="time (µs)", ylabel="V (V)", title="Start-up from a discharged output, tt/typ 27 °C, A = 1.5 V")
+    ax.set(xlabel="time (µs)", ylabel="V (V)", title=title)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
-    fig.tight_layout()
-    return _save(fig, "rectifier_startup.png")
+    return save(fig, name)
 
 
-def plot_mc(mc_results, spec):
-    panels = [(1.5, "pce", spec.row("pce_typ")), (1.5, "vout", spec.row("vout")), (3.0, "ripple", spec.row("ripple"))]
-    fig, axes = plt.subplots(1, 3, figsize=(12, 3.5))
-    for ax, (amp, key, row) in zip(axes, panels):
-        vals = [r.values[key] for r in mc_results if r.ok and r.point.amp == amp]
-        ax.hist(vals, bins=20, color="tab:blue", alpha=0.8)
-        _limit_line(ax, row, horizontal=False)
-        ax.set(xlabel=f"{row.figure} ({row.unit}) at A = {amp:g} V", ylabel="runs", title=f"{len(vals)} runs")
-        ax.legend(fontsize=7)
-    fig.tight_layout()
-    return _save(fig, "rectifier_mc.png")
+def plot_mc(spec, mc_results, name):
+    """Histogram of every row the Monte Carlo judges, per Monte Carlo point, with the limits drawn."""
+    rows = [row for row in spec.spice_rows() if row.bench == spec.monte_carlo["bench"]]
+    rows = [row for row in rows if any(r.ok and in_condition(spec, row, r, True) for r in mc_results)]
+    rows = list({row.measure: row for row in rows}.values())
+    fig, axes = plt.subplots(1, len(rows), figsize=(3.6 * len(rows), 3.4))
+    n = len({r.seed for r in mc_results})
+    for ax, row in zip(np.atleast_1d(axes), rows):
+        for pid in dict.fromkeys(r.point.id for r in mc_results):
+            vals = [r.values[row.measure] for r in mc_results if r.ok and r.point.id == pid
+                    and in_condition(spec, row, r, True)]
+            if vals:
+                ax.hist(vals, bins=20, alpha=0.6, label=pid)
+        limit_lines(ax, row, horizontal=False)
+        ax.set(xlabel=f"{row.figure} ({row.unit})", ylabel="runs", title=f"{row.id}, {n} runs")
+        ax.legend(fontsize=6)
+    return save(fig, name)
 
 
-def plot_iv(iv_dir):
-    fig, axes = plt.subplots(1, 2, figsize=(10, 3.8))
-    for ax, dev in zip(axes, ("n", "p")):
-        for f in sorted(Path(iv_dir).glob(f"iv_tt_{dev}_t27_vg*.txt")):
-            data = np.loadtxt(f)
-            vg = f.stem.split("_vg")[1]
-            vds = np.abs(data[:, 0])
-            ax.semilogy(data[:, 0] if dev == "n" else -data[:, 0], np.abs(data[:, 1]) + 1e-18,
-                        label=f"|Vgs| = {vg} V" if not vg.startswith("-") else f"Vgs = {vg} V (reverse)")
-        ax.set(xlabel="|Vds| (V) (sign: + = drain above source for NMOS)", ylabel="|Id| (A)",
-               title=f"{'NMOS' if dev == 'n' else 'PMOS'} switch, cell size, tt 27 °C")
-        ax.grid(alpha=0.3, which="both")
-        ax.legend(fontsize=7)
-    fig.tight_layout()
-    return _save(fig, "rectifier_device_iv.png")
+# ---------------------------------------------------------------- tables
+def corner_table(spec, results):
+    """Worst case of each row per corner (over the temperatures): [(corner, {row id: verdict})]."""
+    by = defaultdict(list)
+    for r in results:
+        by[r.corner].append(r)
+    return [(c.name, {v.row.id: v for v in evaluate(spec, by[c.name]) if v.counts})
+            for c in block_corners(spec.libraries) if c.name in by]
 
 
-def corner_table(results, spec):
-    """Worst case of each spec row per corner (over the temperatures)."""
-    table = []
-    for corner in sorted({r.corner for r in results}):
-        rs = [r for r in results if r.corner == corner]
-        verdicts = rectifier.evaluate_results(rs, spec)
-        table.append((corner, {v.row.id: v for v in verdicts}))
-    return table
+def limit_text(row):
+    return bound(row.limit, row.unit)
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(prog="aver_rect.datasheet", description=__doc__)
-    ap.add_argument("--runs", type=int, default=300, help="Monte Carlo runs (CI uses 30)")
-    ap.add_argument("-j", "--jobs", type=int, default=None)
-    args = ap.parse_args(argv)
-    spec = load_spec(rectifier.SPEC)
+def condition_text(row):
+    """A row's condition in words, for the rows table."""
+    parts = []
+    for k, v in row.condition.items():
+        if k == "corners":
+            parts.append("every corner" if v == "all" else "typical corner")
+        elif k == "temps_C":
+            parts.append("/".join(f"{t:g}" for t in v) + " °C")
+        elif k == "codes":
+            parts.append(f"codes {min(v)}–{max(v)}" if v == list(range(min(v), max(v) + 1)) else f"codes {v}")
+        else:
+            name, _, unit = k.rpartition("_")
+            parts.append(f"{name} " + ", ".join(f"{x:g}" for x in v) + f" {unit}")
+    return "; ".join(parts)
 
-    print("== schematic: every corner × temperature, with sweeps")
-    verdicts, results, run_dir = rectifier.run([(c, None) for c in ALL], args.jobs, sweeps=True)
-    print(rectifier.report(verdicts))
-    print("== switch device I-V")
-    iv, iv_dir = rectifier.run_device_iv(ALL)
-    print(f"== Monte Carlo, {args.runs} runs")
-    y, mc_results, _ = rectifier.run_mc(args.runs, args.jobs)
-    print(rectifier.format_yield(y))
-    print("== layout, DRC, LVS, ring check, area, extraction")
+
+def render(block, ctx):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["bound"] = lambda lim, unit: bound(lim, unit)
+    env.filters["num"] = lambda x, fmt="%.4g": "—" if x is None else fmt % x
+    env.globals.update(condition_text=condition_text)
+    return env.get_template(f"{block}.md.j2").render(**ctx)
+
+
+# ---------------------------------------------------------------- the whole datasheet
+def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=True, out=None):
+    """Run everything the datasheet shows for one block and write docs/datasheet_<block>.md; returns the context."""
+    import sys
+    t0 = time.time()
+    block = engine.load_block(name)
+    spec = block.spec
+    plan = [(c, None) for c in (corners or block_corners(spec.libraries))]
+    progress(f"== {name}: every corner × temperature, with the block's sweeps")
+    run = engine.run(block, plan, n_jobs, sweeps=True, progress=progress)
+    progress(engine_report(run))
+    mc = None
+    if spec.monte_carlo:
+        progress(f"== {name}: Monte Carlo, {n_runs} runs")
+        y, mc_res, _ = engine.run_mc(block, n_runs, n_jobs, progress=progress)
+        progress(format_yield(y))
+        mc = (y, mc_res)
+    lay = signoff_section(block, run, n_jobs, progress) if signoff else None
+    ctx = dict(block=name, spec=spec, run=run, verdicts=run.verdicts, extra=run.extra,
+               lines=[format_verdict(v) for v in run.verdicts + run.extra],
+               n_points=len(run.results), n_failed=sum(not r.ok for r in run.results),
+               n_corners=len({r.corner for r in run.results}),
+               corners=corner_table(spec, [r for r in run.results]), lay=lay,
+               y=mc[0] if mc else None, yield_line=format_yield(mc[0]) if mc else "",
+               mc_png=plot_mc(spec, mc[1], f"{name}_mc.png") if mc else None,
+               seeds=(spec.monte_carlo.get("seed0"), spec.monte_carlo.get("seed0", 0) + n_runs - 1), n_runs=n_runs)
+    own = block.hook("datasheet")
+    if own:
+        ctx.update(own(sys.modules[__name__], run, mc, engine.new_run_dir(None, name, "datasheet-extras")))
+    ctx["passed"] = run.passed and (not mc or not mc[0]["failures"]) and (lay is None or lay["passed"])
+    out = out or out_path(name)
+    out.write_text(render(name, ctx))
+    progress(f"wrote {engine.rel(out)} ({time.time() - t0:.0f} s; run folder {engine.rel(run.run_dir)})")
+    return ctx
+
+
+def engine_report(run):
+    from .check import report
+    return report(run.verdicts + run.extra)
+
+
+def signoff_section(block, run, n_jobs, progress):
+    """Layout sign-off of a block that has a layout generator, and its extracted netlist re-simulated at the
+    typical and extreme corners, judged against the same rows beside the schematic's figures."""
+    from . import layout
+    if block.name != layout.TOP:
+        return None
+    progress(f"== {block.name}: layout, DRC, LVS, ring check, area, extraction")
     lay = layout.all_steps()
-    print("== extracted netlist: the same benches at the typical and extreme corners")
-    pex_verdicts, pex_results, _ = rectifier.run(EXTREMES, args.jobs, cell=lay["pex"]["spice"])
-    sch_same = rectifier.evaluate_results([r for r in results if r.corner in {c.name for c, _ in EXTREMES}
-                                           and r.point.sweep == "spec"], spec)
-    print(rectifier.report(pex_verdicts))
-
-    load_png, load_pts = plot_sweep(results, "load", "load", "load R_L (kΩ)", 1e-3, True, "rectifier_vs_load.png")
-    freq_png, freq_pts = plot_sweep(results, "freq", "freq", "frequency (MHz)", 1e-6, False, "rectifier_vs_freq.png")
-    ctx = dict(
-        spec=spec, verdicts=verdicts, lines=[format_verdict(v) for v in verdicts],
-        passed=all(v.passed for v in verdicts), n_points=len(results),
-        corners=corner_table([r for r in results if r.point.sweep == "spec" or r.point.sweep == "amp"], spec),
-        amp_png=plot_vs_amp(results, spec), load_png=load_png, load_pts=load_pts, freq_png=freq_png,
-        freq_pts=freq_pts, startup_png=plot_startup(run_dir, results), mc_png=plot_mc(mc_results, spec),
-        iv_png=plot_iv(iv_dir), iv=iv, y=y, yield_line=rectifier.format_yield(y), lay=lay,
-        pex=list(zip(sch_same, pex_verdicts)), pex_lines=[format_verdict(v) for v in pex_verdicts],
-        hand=hand_vs_bench(results),
-    )
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)), undefined=jinja2.StrictUndefined,
-                             trim_blocks=True, lstrip_blocks=True)
-    OUT.write_text(env.get_template(TEMPLATE.name).render(**ctx))
-    print(f"wrote {OUT}")
-    ok = ctx["passed"] and all(s.passed and p.passed for s, p in ctx["pex"]) and not y["failures"] \
-        and lay["drc"]["errors"] == 0 and lay["lvs"]["match"] and lay["ring"]["ok"] and lay["area"]["ok"]
-    return 0 if ok else 1
-
-
-def hand_vs_bench(results):
-    """Hand-analysis model against the bench at tt 27 C (the model's purpose is the trend)."""
-    sys.path.insert(0, str(ROOT / "analysis"))
-    import hand_analysis as h
-    fig = h.device_figures("tt", 27)
-    sizes = h.rectifier_sizes()
-    rows = []
-    for r in sorted(results, key=lambda r: r.point.amp):
-        if r.ok and r.corner == TYPICAL.name and r.point.temp == 27 and r.point.sweep in ("spec", "amp") \
-                and r.point.amp in (1.0, 1.5, 2.0, 2.5, 3.0):
-            m = h.solve_point(r.point.amp, fig, sizes)
-            rows.append(dict(amp=r.point.amp, bench=r.values, model=m))
-    return rows
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    plan = [(TYPICAL, None)] + [(c, None) for c in block.spec.extremes]
+    progress(f"== {block.name}: extracted netlist, the same benches at the typical and extreme corners")
+    pex = engine.run(block, plan, n_jobs, cell=lay["pex"]["spice"], progress=progress)
+    names = {c.name for c, _ in plan}
+    sch = evaluate(block.spec, [r for r in run.results if r.corner in names])
+    lay["rows"] = [(s, p) for s, p in zip(sch, pex.verdicts) if s.counts]
+    lay["pex_lines"] = [format_verdict(v) for v in pex.verdicts]
+    lay["passed"] = (lay["drc"]["errors"] == 0 and lay["lvs"]["match"] and lay["ring"]["ok"] and lay["area"]["ok"]
+                     and pex.passed)
+    return lay

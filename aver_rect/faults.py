@@ -23,13 +23,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import engine
 from . import layout as L
-from . import rectifier
+from .check import report
 from .corners import TYPICAL
 
 OUT = L.ROOT / "build" / "faults"
 DRC_JSON = L.TECH / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-SPEC_PLAN = [(TYPICAL, [27])]        # the spec rows are held at the typical corner, 27 C
+SPEC_PLAN = [(TYPICAL, [27.0])]        # the spec rows are held at the typical corner, 27 C
 POLY_RULE = "Gat.b"                  # DRC category name written by the PDK deck (feol/5_8_gatpoly.drc)
 XSIDE = "A"                          # layout.NROW slot letter of the device with D=X, G=Y
 
@@ -67,7 +68,7 @@ def build_good(out=OUT):
     return Path(shutil.copy(g, Path(out) / "rectifier_good.gds"))
 
 
-def gen_nmos_quarter(out=OUT, cell=rectifier.CELL):
+def gen_nmos_quarter(out=OUT, cell=L.SPICE):
     """Every sg13_hv_nmos instance of the cell at a quarter of its width."""
     text = Path(cell).read_text()
     n = 0
@@ -232,7 +233,8 @@ def extract_gds(gds_path, work):
 
 # ================================================================ checks
 def _spec(cell, run_dir):
-    verdicts, results, _ = rectifier.run(SPEC_PLAN, run_dir=run_dir, cell=cell, progress=lambda s: None)
+    run = engine.run("rectifier", SPEC_PLAN, run_dir=run_dir, cell=cell, progress=lambda s: None)
+    verdicts, results = [v for v in run.verdicts if v.counts], run.results
     failed = [v.row.id for v in verdicts if not v.passed]
     sim_fail = [r.error for r in results if not r.ok]
     return failed, sim_fail, verdicts
@@ -247,7 +249,7 @@ def spec_good(cell, run_dir, case="good", what="spec rows (tt 27 °C)"):
     failed, sim_fail, verdicts = _spec(cell, run_dir)
     ok = not failed and not sim_fail and bool(verdicts)
     return Check(case, what, ok, "all rows pass" if ok else f"FAILED rows {failed} {sim_fail[:1]}",
-                 {"report": rectifier.report(verdicts)})
+                 {"report": report(verdicts)})
 
 
 def spec_fault(cell, run_dir, must_fail, case, what):
@@ -259,7 +261,7 @@ def spec_fault(cell, run_dir, must_fail, case, what):
     caught = (f"rows failing: {_fmt_rows(verdicts, failed)}" if failed else "nothing failed")
     if sim_fail:
         caught += f"; simulation failures {sim_fail[:1]} (not a catch)"
-    return Check(case, what, ok, caught, {"report": rectifier.report(verdicts), "failed_rows": failed})
+    return Check(case, what, ok, caught, {"report": report(verdicts), "failed_rows": failed})
 
 
 def lvs_good(gds, run_dir):

@@ -17,17 +17,19 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
 from . import ROOT, BUILD
-from . import rectifier
-from .bench import BENCH_DIR, Point, judge, run_corner, run_parallel, _points_ctx
-from .corners import TYPICAL
+from . import engine
+from .blocks import rectifier
+from .corners import TEMPS_C, TYPICAL
+from .engine import Result, judge, run_parallel, write_tables
 from .ngspice import run_deck, parse_results
-from .spec import load_spec
+from .spec import BENCH_DIR
 
 MODELS = ROOT / "models"
 VA = MODELS / "rectifier.va"
@@ -59,18 +61,19 @@ FIXED_FROM_SPEC = ("cc", "cl")          # the brief's 40 pF caps (spec setup), n
 
 def grid_points(short=False):
     """[Point] of the comparison grid (typical corner), kit settle times via rectifier.make_point."""
-    spec = load_spec(rectifier.SPEC)
+    block = engine.load_block("rectifier")
     pts = {}
 
     def add(a, t, f, r, sweep):
-        p = rectifier.make_point(spec, a, t, sweep=sweep, freq=f, load=r)
+        p = engine.make_point(block, rectifier.BENCH, dict(amplitude_V=a, temp=float(t), frequency_Hz=f, load_ohm=r,
+                                                           sweep=sweep))
         pts.setdefault(p.id, p)
 
     if short:
         for a, t, f, r in SHORT:
             add(a, t, f, r, "short")
         return list(pts.values())
-    for t in rectifier.TEMPS_C:
+    for t in TEMPS_C:
         for a in GRID_AMPS:
             add(a, t, F0, 20e3, "amp")
     for r in GRID_LOADS:
@@ -86,8 +89,7 @@ def grid_points(short=False):
 
 def _cost(p):
     """Relative simulation cost of a point: number of time steps."""
-    t = p.timing()
-    return t["tstop"] / t["tstep"]
+    return p.tstop / p.tstep
 
 
 # ------------------------------------------------------------------ transistor level (the kit's bench)
@@ -102,12 +104,13 @@ def _timed(fn, *args):
 
 def run_reference(points, run_dir, n_jobs=None, progress=print):
     """The transistor-level cell through the kit's PCE bench, one deck per point (so each is timed)."""
-    cell = ROOT / "cells" / "rectifier.spice"
-    tasks = [(f"cell {p.id}", _timed, (run_corner, "rectifier_pce", TYPICAL, [p], run_dir / f"ref_{p.id}", cell,
-                                       "rectifier", False))
+    block = engine.load_block("rectifier")
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    tasks = [(f"cell {p.id}", _timed, (engine.run_deck_points, block, rectifier.BENCH, TYPICAL, [p],
+                                       Path(run_dir) / f"ref_{p.id}", block.cell, f"{rectifier.BENCH}_{p.id}"))
              for p in sorted(points, key=_cost, reverse=True)]
     res = run_parallel(tasks, n_jobs, progress)
-    rectifier.write_tables(res, Path(run_dir) / "reference")
+    write_tables(res, Path(run_dir) / "reference")
     return res
 
 
@@ -130,7 +133,7 @@ def compile_model(out_dir=OUT, va=VA):
 
 
 def full_params(p):
-    spec = load_spec(rectifier.SPEC)
+    spec = engine.load_block("rectifier").spec
     return dict(p, cc=spec.setup["coupling_cap_F"], cl=spec.setup["load_cap_F"])
 
 
@@ -145,15 +148,18 @@ def write_cell(params, osdi, path, source="models/rectifier_params.json"):
 def run_model_deck(points, run_dir, name, cell, osdi):
     t = time.perf_counter()
     deck = _env.get_template("rectifier_model.sp.j2").render(
-        title=f"rectifier model {name}", points=_points_ctx(points), cell_path=str(Path(cell).resolve()),
+        title=f"rectifier model {name}", points=[dict(p.params, id=p.id) for p in points],
+        cell_path=str(Path(cell).resolve()),
         cell_name="rectifier", osdi=str(Path(osdi).resolve()))
     rc, log = run_deck(deck, run_dir, name, timeout=60 + 30 * len(points))
     dt = time.perf_counter() - t
     got = parse_results(Path(log).read_text(errors="replace"))
     out = []
-    from .bench import Result
+    bench = engine.load_block("rectifier").spec.benches[rectifier.BENCH]
+    bench = replace(bench, keys=list(KEYS), checks=[c for c in bench.checks if c["key"] in KEYS])
+    text = Path(log).read_text(errors="replace")
     for p in points:
-        err = judge(got.get(p.id), KEYS, rc)
+        err = judge(bench, got.get(p.id), text, rc)
         vals = {} if err else dict(got[p.id], cpu_s=dt / len(points))
         out.append(Result("rectifier_model", "model", p, vals, err, str(Path(run_dir) / f"{name}.sp"), str(log)))
     return out
@@ -281,12 +287,11 @@ def fit(ref, osdi, run_dir, n_jobs=None, start=None, progress=print, max_eval=(8
 # ------------------------------------------------------------------ tables, comparison, report
 def load_reference(run_dir):
     """Results back from a reference run's reference.json (so a fit can be re-run on the same tables)."""
-    from dataclasses import fields
-    from .bench import Result
-    names = {f.name for f in fields(Point)}
+    block = engine.load_block("rectifier")
     out = []
     for row in json.loads((Path(run_dir) / "reference.json").read_text()):
-        p = Point(**{k: row[k] for k in names})
+        p = engine.make_point(block, rectifier.BENCH, {k: row[k] for k in ("amplitude_V", "temp", "frequency_Hz",
+                                                                           "load_ohm", "sweep")})
         vals = {k: row[k] for k in KEYS + ("cpu_s",) if row.get(k) is not None}
         out.append(Result(row["bench"], row["corner"], p, vals if not row["error"] else {}, row["error"],
                           row["deck"], row["log"]))
@@ -303,12 +308,12 @@ def compare(ref, mod):
     m = {r.point.id: r for r in mod}
     rows = []
     for r in sorted(ref, key=lambda r: (["amp", "load", "freq", "cross", "short"].index(r.point.sweep),
-                                        r.point.temp, r.point.amp, r.point.load, r.point.freq)):
+                                        r.point.temp, r.point.amplitude_V, r.point.load_ohm, r.point.frequency_Hz)):
         q = m.get(r.point.id)
         ev = e[r.point.id]
         ok = ev is not None and abs(ev[0]) <= VOUT_TOL_PCT and abs(ev[1]) <= PCE_TOL_PT
-        rows.append(dict(id=r.point.id, sweep=r.point.sweep, amp=r.point.amp, load=r.point.load,
-                         freq=r.point.freq, temp=r.point.temp, ref=r.values, mod=q.values if q else {},
+        rows.append(dict(id=r.point.id, sweep=r.point.sweep, amp=r.point.amplitude_V, load=r.point.load_ohm,
+                         freq=r.point.frequency_Hz, temp=r.point.temp, ref=r.values, mod=q.values if q else {},
                          err=ev, ok=ok, why=r.error or (q.error if q else "model point missing")))
     good = [x for x in rows if x["err"] is not None]
     t_ref = sum(x["ref"].get("cpu_s", 0) for x in good)
@@ -363,7 +368,7 @@ def _fmt(v, f):
     return "—" if v is None else format(v, f)
 
 
-def report_md(rows, summ, params, fit_log, ref_dir):
+def report_md(rows, summ, params, fit_log):
     p = params
     ok = not summ["failed"]
     L = ["# Rectifier behavioural model (Verilog-A) against the transistor-level cell", "",
@@ -383,8 +388,9 @@ def report_md(rows, summ, params, fit_log, ref_dir):
          "gate still overdrives a switch after the peak. Temperature: `vth − tcv·(T−27 °C)`, "
          "`β·(T/Tnom)^(−bex)`.", "",
          "## Fitted parameters", "",
-         f"Fitted by numpy Nelder–Mead (fixed start, deterministic) to the transistor-level tables of "
-         f"`{ref_dir}` (`reference.csv`); every cost evaluation runs the compiled model through the bench. "
+         "Fitted by numpy Nelder–Mead (fixed start, deterministic) to the transistor-level tables of the reference "
+         "run (`reference.csv` in its run folder, named on the terminal); every cost evaluation runs the compiled "
+         "model through the bench. "
          "Cost: mean square of (Vout error / 3 %, PCE error / 3 points) plus 0.1 × its maximum.", "",
          "| parameter | value | meaning |", "|---|---|---|",
          f"| vthn | {p['vthn']:.4f} V | NMOS switch threshold-like voltage |",
@@ -398,28 +404,25 @@ def report_md(rows, summ, params, fit_log, ref_dir):
          f"| cc, cl | {full_params(p)['cc'] * 1e12:.4g} pF | coupling and output capacitors, from the spec setup (not fitted) |",
          "", "| fit stage | points | evaluations | final cost |", "|---|---|---|---|"]
     for s in fit_log:
-        L.append(f"| {', '.join(s['parameters'])} | {s['points']} | {s['evaluations']} | {s['cost']:.4g} |")
+        L.append(f"| {', '.join(s['parameters'])} | {s['points']} | {s['evaluations']} | {s['cost']:.2g} |")
     L += ["", "## Result", "",
           f"**{'PASS' if ok else 'FAIL'}**: {summ['points'] - len(summ['failed'])}/{summ['points']} points within "
           f"Vout ±{VOUT_TOL_PCT:g} % and PCE ±{PCE_TOL_PT:g} points. Largest Vout error "
           f"{summ['max_vout_pct']:.2f} % (`{summ['worst_vout']}`), largest PCE error {summ['max_pce_pt']:.2f} points "
           f"(`{summ['worst_pce']}`).", "",
-          f"Speed: the transistor-level cell took {summ['t_ref_s']:.1f} s of ngspice wall time over these points "
-          f"(one deck per point, PDK libraries loaded), the model {summ['t_mod_s']:.1f} s: **{summ['speedup']:.1f}×** "
-          "faster (same time steps; deck start-up included on both sides, and the model deck also loads the PDK's "
-          ".spiceinit, so the figure is conservative). Wall times on a shared 8-core machine: the cell's come from the "
-          "reference run, the model's from this run; repeated runs gave 7–10×.", "",
+          "Speed: `make model` prints the wall time of the transistor-level cell and of the model over these points "
+          "(one deck per point, same time steps; deck start-up included on both sides) and their ratio on the "
+          "terminal; run times stay out of this committed report, which a re-run leaves unchanged.", "",
           "![model vs cell](img/model_rectifier.png)", "",
           "## Every point (tt/typ)", "",
           "| sweep | A (V) | R_L (kΩ) | f (MHz) | T (°C) | Vout cell (V) | Vout model (V) | ΔVout (%) | PCE cell (%) | "
-          "PCE model (%) | ΔPCE (pt) | t cell (s) | t model (s) | verdict |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "PCE model (%) | ΔPCE (pt) | verdict |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for x in rows:
         r, m, e = x["ref"], x["mod"], x["err"]
         L.append(f"| {x['sweep']} | {x['amp']:g} | {x['load'] / 1e3:g} | {x['freq'] / 1e6:.2f} | {x['temp']:g} | "
                  f"{_fmt(r.get('vout'), '.4f')} | {_fmt(m.get('vout'), '.4f')} | {_fmt(e and e[0], '+.2f')} | "
                  f"{_fmt(r.get('pce'), '.2f')} | {_fmt(m.get('pce'), '.2f')} | {_fmt(e and e[1], '+.2f')} | "
-                 f"{_fmt(r.get('cpu_s'), '.2f')} | {_fmt(m.get('cpu_s'), '.2f')} | "
                  f"{'ok' if x['ok'] else '**FAIL** ' + (x['why'] or '')} |")
     L += ["", "Limits of the model: typical corner only (tt/typ); the caps are ideal and linear; ripple and start-up "
           "are measured by the same bench but not fitted or checked here.", ""]
@@ -455,14 +458,13 @@ def main(argv=None):
         params, fit_log = stored["parameters"], stored["fit"]
     else:
         params, fit_log = fit(ref, osdi, run_dir / "fit", args.jobs)
-        try:
-            src = str(ref_dir.relative_to(ROOT))
-        except ValueError:
-            src = str(ref_dir)
-        PARAMS.write_text(json.dumps(dict(parameters=params, fit=fit_log, reference=src), indent=1) + "\n")
-        print(f"wrote {PARAMS.relative_to(ROOT)}")
+        # rounded to what they mean: a re-run of the deterministic fit leaves the committed file as it was
+        params = {k: float(f"{v:.5g}") for k, v in params.items()}
+        fit_log = [dict(s, cost=float(f"{s['cost']:.2g}")) for s in fit_log]
+        PARAMS.write_text(json.dumps(dict(parameters=params, fit=fit_log), indent=1) + "\n")
+        print(f"wrote {PARAMS.relative_to(ROOT)} (fitted to the reference run {ref_dir})")
     mod = run_model(points, params, osdi, run_dir / "model", args.jobs, per_point=True)
-    rectifier.write_tables(mod, run_dir / "model_results")
+    write_tables(mod, run_dir / "model_results")
     rows, summ = compare(ref, mod)
     for x in rows:
         e = x["err"]
@@ -471,11 +473,7 @@ def main(argv=None):
     print(f"max |dVout| {summ['max_vout_pct']:.2f} %, max |dPCE| {summ['max_pce_pt']:.2f} pt, "
           f"speed-up {summ['speedup']:.1f}x, {len(summ['failed'])} point(s) out of bounds")
     if not args.short:
-        try:
-            src = str(ref_dir.relative_to(ROOT))
-        except ValueError:
-            src = str(ref_dir)
-        DOC.write_text(report_md(rows, summ, params, fit_log, src))
+        DOC.write_text(report_md(rows, summ, params, fit_log))
         plot(rows)
         print(f"wrote {DOC.relative_to(ROOT)}, {PNG.relative_to(ROOT)}")
     return 1 if summ["failed"] or bad else 0

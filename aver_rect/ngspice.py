@@ -8,6 +8,12 @@ from pathlib import Path
 
 PDK = "ihp-sg13g2"
 RESULT_RE = re.compile(r"^@@ (\S+) (.*)$", re.M)
+# the lines of an ngspice log that say why a simulation failed, in the order ngspice writes them
+# (the kit's own result lines, "@@ ...", are not ngspice's words)
+ERROR_RE = re.compile(r"^(?!@@).*(error|singular matrix|timestep too small|not a valid|unknown subckt|could not find|"
+                      r"no such|fatal|aborted|killed after).*$", re.M | re.I)
+# a netlist line ngspice skipped: the circuit simulated is not the one written, so no figure of it counts
+IGNORED_RE = re.compile(r"^(?!@@).*\b(ignored|not a valid)\b.*$", re.M | re.I)
 
 
 class SimError(RuntimeError):
@@ -53,15 +59,47 @@ def run_deck(deck_text, run_dir, name, timeout=900):
     deck = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        with open(log, "w") as fh:
-            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=pdk_env(), stdout=fh,
-                                stderr=subprocess.STDOUT, timeout=timeout, stdin=subprocess.DEVNULL).returncode
-    except subprocess.TimeoutExpired:
-        with open(log, "a") as fh:
-            fh.write(f"\naver-rect: ngspice killed after {timeout} s\n")
-        rc = None
+    killed = []
+
+    def kill():
+        killed.append(True)
+        proc.kill()
+    with open(log, "w") as fh:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, env=pdk_env(), stdout=fh,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            # wait4: the exit status and the process's own rusage (its CPU time is the cost of the deck)
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    with open(log, "a") as fh:
+        fh.write(f"\naver-rect: cpu {usage.ru_utime + usage.ru_stime:.3f} s\n")
+        if killed:
+            fh.write(f"aver-rect: ngspice killed after {timeout} s\n")
+            rc = None
     return rc, log
+
+
+def first_error(log_text):
+    """ngspice's first line saying what went wrong (a missing model, a syntax error, a singular matrix,
+    a too-small timestep), or '' when the log holds none."""
+    m = ERROR_RE.search(log_text)
+    return m.group(0).strip() if m else ""
+
+
+def ignored_line(log_text):
+    """ngspice's first complaint that it skipped part of the netlist, or ''."""
+    m = IGNORED_RE.search(log_text)
+    return m.group(0).strip() if m else ""
+
+
+def cpu_seconds(log_text):
+    """CPU time of the deck's ngspice process, as run_deck wrote it into the log (None if not recorded)."""
+    m = re.search(r"^aver-rect: cpu ([\d.]+) s$", log_text, re.M)
+    return float(m.group(1)) if m else None
 
 
 def parse_results(log_text):

@@ -1,22 +1,35 @@
-"""Spec tables (spec/<block>.yaml): loading and validation with file:line errors."""
+"""Spec tables (spec/<block>.yaml): loading and validation with file:line errors, and the freeze.
+
+A block's spec holds its rows (the brief's table), its setup, the library corners that matter to it, the
+benches that measure it (their point parameters and the figures they echo) and its Monte Carlo points.
+"""
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
 from . import ROOT
+from .corners import LIBRARIES, CornerError, parse_corner
 
+SPEC_DIR = ROOT / "spec"
 BENCH_DIR = ROOT / "benches"
+FROZEN = SPEC_DIR / "frozen.yaml"
 # Figures not measured by a SPICE bench but by another part of the kit.
 NON_SPICE_BENCHES = {"layout"}
 CORNER_SCOPES = {"typical", "all"}
+# condition keys that are not bench parameters; the plural keys name the point parameter they set
+SPECIAL_CONDITIONS = {"corners": None, "temps_C": "temp", "codes": "code"}
 
-TOP_FIELDS = {"block", "cell", "setup", "rows"}
+TOP_FIELDS = {"block", "cell", "corners", "setup", "benches", "monte_carlo", "rows"}
+CORNER_FIELDS = {"libraries", "extremes"}
+BENCH_FIELDS = {"params", "keys", "transient", "checks"}
+CHECK_FIELDS = {"key", "min", "max", "fail"}
+MC_FIELDS = {"bench", "seed0", "condition"}
 ROW_FIELDS = {"id", "brief_line", "kind", "figure", "unit", "measure", "bench", "condition",
-              "brief", "limit", "status", "reason", "__line__"}
+              "brief", "limit", "status", "reason"}
 LIMIT_FIELDS = {"min", "max"}
 KINDS = {"figure", "setup", "range"}
-STATUSES = {"confirmed", "revised", "added"}   # added: a row beyond the brief, after the freeze
+STATUSES = {"confirmed", "revised", "added"}   # added: a row beyond the brief's table
 
 
 class SpecError(ValueError):
@@ -30,6 +43,11 @@ class _LineLoader(yaml.SafeLoader):
         mapping = super().construct_mapping(node, deep=deep)
         mapping["__line__"] = node.start_mark.line + 1
         return mapping
+
+
+def param_of(key):
+    """Point parameter set by a condition key (codes -> code, temps_C -> temp, amplitude_V -> amplitude_V)."""
+    return SPECIAL_CONDITIONS.get(key) or key
 
 
 @dataclass
@@ -58,13 +76,34 @@ class Row:
         m += [self.limit["max"] - value] if "max" in self.limit else []
         return min(m)
 
+    @property
+    def scope(self):
+        return self.condition.get("corners", "typical")
+
+    def values(self, key):
+        """The list of values a condition key takes ('1-15' codes expanded); None if the row does not set it."""
+        return self.condition.get(key)
+
+
+@dataclass
+class Bench:
+    name: str
+    params: list            # point parameters the template reads (temperature always)
+    keys: list              # figures the template echoes for every point
+    transient: bool = True  # a failed point is re-simulated once with a smaller step
+    checks: list = field(default_factory=list)   # validity checks: a point outside them is a FAIL, never a number
+
 
 @dataclass
 class Spec:
     path: Path
     block: str
     cell: str
+    libraries: list         # library kinds whose corner matters to the block (mos, cap, res)
+    extremes: dict          # {Corner: [temps]}: the short form's corners beside the typical one
     setup: dict
+    benches: dict           # name -> Bench
+    monte_carlo: dict       # bench, seed0, condition (or empty)
     rows: list
 
     def row(self, row_id):
@@ -76,6 +115,13 @@ class Spec:
     def figures(self):
         return [r for r in self.rows if r.kind == "figure"]
 
+    def spice_rows(self):
+        return [r for r in self.figures() if r.bench not in NON_SPICE_BENCHES]
+
+    @property
+    def cell_path(self):
+        return ROOT / self.cell
+
 
 def _strip_lines(obj):
     if isinstance(obj, dict):
@@ -85,19 +131,71 @@ def _strip_lines(obj):
     return obj
 
 
+def _is_num(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def _mapping(where, name, obj, allowed, required=()):
+    if not isinstance(obj, dict):
+        raise SpecError(f"{where}: '{name}' must be a mapping, got {_strip_lines(obj)!r}")
+    unknown = set(obj) - allowed - {"__line__"}
+    if unknown:
+        raise SpecError(f"{where}: '{name}' has unknown field(s) {sorted(unknown)}; allowed: {sorted(allowed)}")
+    for req in required:
+        if req not in obj or obj[req] in (None, "", []):
+            raise SpecError(f"{where}: '{name}' is missing '{req}'")
+    return obj
+
+
 def _check_limit(where, name, lim):
-    if not isinstance(lim, dict) or not lim or set(lim) - LIMIT_FIELDS - {"__line__"}:
+    if not isinstance(lim, dict) or not set(lim) - {"__line__"} or set(lim) - LIMIT_FIELDS - {"__line__"}:
         raise SpecError(f"{where}: '{name}' must be a mapping with min and/or max, got {_strip_lines(lim)!r}")
     lim = _strip_lines(lim)
     for k, v in lim.items():
-        if not isinstance(v, (int, float)) or isinstance(v, bool):
+        if not _is_num(v):
             raise SpecError(f"{where}: '{name}.{k}' must be a number, got {v!r}")
     if "min" in lim and "max" in lim and lim["min"] > lim["max"]:
         raise SpecError(f"{where}: '{name}' has min {lim['min']} above max {lim['max']}")
     return lim
 
 
-def _check_row(path, raw, seen):
+def _codes(where, v):
+    """'1-15' or [1, 2, 3] -> list of ints."""
+    if isinstance(v, str):
+        lo, sep, hi = v.partition("-")
+        if lo.strip().isdigit() and (not sep or hi.strip().isdigit()):
+            return list(range(int(lo), int(hi or lo) + 1))
+    elif isinstance(v, list) and v and all(isinstance(c, int) and not isinstance(c, bool) for c in v):
+        return list(v)
+    raise SpecError(f"{where}: 'codes' must be a range such as 1-15 or a list of integers, got {v!r}")
+
+
+def _check_condition(where, cond, bench):
+    """Validate a row's (or the Monte Carlo's) condition against the bench's parameters."""
+    cond = _strip_lines(cond or {})
+    if not isinstance(cond, dict):
+        raise SpecError(f"{where}: 'condition' must be a mapping, got {cond!r}")
+    allowed = set(SPECIAL_CONDITIONS) | (set(bench.params) if bench else set())
+    out = {}
+    for key, v in cond.items():
+        if key not in allowed:
+            raise SpecError(f"{where}: condition key '{key}' is not a parameter of bench "
+                            f"'{bench.name if bench else '—'}' (allowed: {', '.join(sorted(allowed))})")
+        if key == "corners":
+            if v not in CORNER_SCOPES:
+                raise SpecError(f"{where}: condition.corners '{v}' is not one of {sorted(CORNER_SCOPES)}")
+            out[key] = v
+        elif key == "codes":
+            out[key] = _codes(where, v)
+        elif not isinstance(v, list) or not v or not all(_is_num(x) for x in v):
+            raise SpecError(f"{where}: condition '{key}' must be a non-empty list of numbers such as [1.5], "
+                            f"got {v!r}")
+        else:
+            out[key] = [float(x) for x in v]
+    return out
+
+
+def _check_row(path, raw, seen, benches):
     line = raw.get("__line__", "?")
     rid = raw.get("id")
     where = f"{path}:{line}: row '{rid}'"
@@ -106,9 +204,9 @@ def _check_row(path, raw, seen):
     if rid in seen:
         raise SpecError(f"{where}: duplicate id (first at line {seen[rid]})")
     seen[rid] = line
-    unknown = set(raw) - ROW_FIELDS
+    unknown = set(raw) - ROW_FIELDS - {"__line__"}
     if unknown:
-        raise SpecError(f"{where}: unknown field(s) {sorted(unknown)}; allowed: {sorted(ROW_FIELDS - {'__line__'})}")
+        raise SpecError(f"{where}: unknown field(s) {sorted(unknown)}; allowed: {sorted(ROW_FIELDS)}")
     kind = raw.get("kind", "figure")
     if kind not in KINDS:
         raise SpecError(f"{where}: kind '{kind}' is not one of {sorted(KINDS)}")
@@ -117,10 +215,10 @@ def _check_row(path, raw, seen):
         raise SpecError(f"{where}: status must be one of {sorted(STATUSES)}, got {status!r}")
     if not raw.get("brief_line"):
         raise SpecError(f"{where}: missing 'brief_line' (the brief's wording of this row)")
-    if status == "revised" and not str(raw.get("reason", "")).strip():
-        raise SpecError(f"{where}: revised row without a 'reason'")
+    if status in ("revised", "added") and not str(raw.get("reason", "")).strip():
+        raise SpecError(f"{where}: {status} row without a 'reason'")
     row = Row(id=rid, kind=kind, status=status, brief_line=raw["brief_line"], line=line,
-              reason=str(raw.get("reason", "")).strip())
+              reason=" ".join(str(raw.get("reason", "")).split()))
     if kind == "setup":
         return row
     required = ("figure", "unit", "limit") + (("measure", "bench") if kind == "figure" else ())
@@ -135,15 +233,47 @@ def _check_row(path, raw, seen):
     if status == "confirmed" and row.brief != row.limit:
         raise SpecError(f"{where}: status 'confirmed' but limit {row.limit} differs from brief {row.brief}")
     if kind == "figure":
-        row.measure, row.bench = raw["measure"], raw["bench"]
-        row.condition = _strip_lines(raw.get("condition") or {})
-        scope = row.condition.get("corners", "typical")
-        if scope not in CORNER_SCOPES:
-            raise SpecError(f"{where}: condition.corners '{scope}' is not one of {sorted(CORNER_SCOPES)}")
+        row.measure, row.bench = str(raw["measure"]), str(raw["bench"])
+        bench = benches.get(row.bench)
+        if row.bench not in NON_SPICE_BENCHES:
+            if bench is None:
+                raise SpecError(f"{where}: bench '{row.bench}' is not one of this block's benches "
+                                f"({', '.join(benches) or 'none declared'}; declare it under 'benches:')")
+            if row.measure not in bench.keys:
+                raise SpecError(f"{where}: measure '{row.measure}' is not echoed by bench '{row.bench}' "
+                                f"(its keys: {', '.join(bench.keys)})")
+        row.condition = _check_condition(where, raw.get("condition"), bench)
     return row
 
 
-def load_spec(path, check_benches=True):
+def _check_benches(path, raw):
+    benches = {}
+    if not isinstance(raw, dict):
+        raise SpecError(f"{path}: 'benches' must be a mapping of bench name to its parameters and keys")
+    for name, b in raw.items():
+        if name == "__line__":
+            continue
+        where = f"{path}:{b.get('__line__', '?') if isinstance(b, dict) else '?'}: bench '{name}'"
+        _mapping(where, name, b, BENCH_FIELDS, required=("keys",))
+        if not (BENCH_DIR / f"{name}.sp.j2").is_file():
+            raise SpecError(f"{where}: template {BENCH_DIR / (name + '.sp.j2')} does not exist")
+        params, keys = b.get("params") or [], b["keys"]
+        for what, lst in (("params", params), ("keys", keys)):
+            if not isinstance(lst, list) or not all(isinstance(x, str) for x in lst):
+                raise SpecError(f"{where}: '{what}' must be a list of names, got {_strip_lines(lst)!r}")
+        checks = []
+        for c in b.get("checks") or []:
+            cw = f"{path}:{c.get('__line__', '?') if isinstance(c, dict) else '?'}: bench '{name}' check"
+            _mapping(cw, "check", c, CHECK_FIELDS, required=("key", "fail"))
+            c = _strip_lines(c)
+            if c["key"] not in keys or not ("min" in c or "max" in c):
+                raise SpecError(f"{cw}: needs a key among the bench's keys and a min or max, got {c}")
+            checks.append(c)
+        benches[name] = Bench(name, list(params), list(keys), bool(b.get("transient", True)), checks)
+    return benches
+
+
+def load_spec(path):
     """Load and validate one spec table; raise SpecError naming file, line and row."""
     path = Path(path)
     try:
@@ -151,55 +281,94 @@ def load_spec(path, check_benches=True):
     except FileNotFoundError:
         raise SpecError(f"{path}: spec file not found") from None
     except yaml.YAMLError as e:
-        raise SpecError(f"{path}: not valid YAML: {e}") from None
+        mark = getattr(e, "problem_mark", None)
+        where = f"{path}:{mark.line + 1}:{mark.column + 1}" if mark else str(path)
+        what = " ".join(str(x) for x in (getattr(e, "context", None), getattr(e, "problem", None)) if x) or str(e)
+        raise SpecError(f"{where}: not valid YAML: {' '.join(what.split())}") from None
     if not isinstance(raw, dict):
         raise SpecError(f"{path}:1: top level must be a mapping with {sorted(TOP_FIELDS)}")
-    unknown = set(raw) - TOP_FIELDS - {"__line__"}
-    if unknown:
-        raise SpecError(f"{path}: unknown top-level field(s) {sorted(unknown)}")
-    for req in ("block", "cell", "rows"):
-        if req not in raw:
-            raise SpecError(f"{path}: missing top-level '{req}'")
+    _mapping(str(path), "top level", raw, TOP_FIELDS, required=("block", "cell", "corners", "rows"))
     if not isinstance(raw["rows"], list) or not raw["rows"]:
         raise SpecError(f"{path}: 'rows' must be a non-empty list")
+    if not (ROOT / str(raw["cell"])).is_file():
+        raise SpecError(f"{path}: cell '{raw['cell']}' does not exist (relative to {ROOT})")
     setup = _strip_lines(raw.get("setup") or {})
     for k, v in setup.items():
         # YAML 1.1 reads 13.56e6 (no sign in the exponent) as a string: catch it here, not in a bench
-        if k.endswith(("_Hz", "_F", "_ohm")) and (not isinstance(v, (int, float)) or isinstance(v, bool)):
+        if k.rpartition("_")[2] in ("Hz", "F", "ohm", "V", "A", "s", "us") and not (
+                _is_num(v) or (isinstance(v, list) and all(_is_num(x) for x in v))):
             raise SpecError(f"{path}: setup.{k} must be a number, got {v!r} (write exponents as 13.56e+6)")
+    cw = f"{path}:{raw['corners'].get('__line__', '?') if isinstance(raw['corners'], dict) else '?'}"
+    corners = _mapping(cw, "corners", raw["corners"], CORNER_FIELDS, required=("libraries",))
+    libraries = _strip_lines(corners["libraries"])
+    if not isinstance(libraries, list) or set(libraries) - set(LIBRARIES) or "mos" not in libraries:
+        raise SpecError(f"{cw}: corners.libraries must list mos and any of {sorted(LIBRARIES)}, got {libraries!r}")
+    extremes = {}
+    for name, temps in _strip_lines(corners.get("extremes") or {}).items():
+        try:
+            c = parse_corner(name)
+        except CornerError as e:
+            raise SpecError(f"{cw}: corners.extremes: {e}") from None
+        if not isinstance(temps, list) or not all(_is_num(t) for t in temps):
+            raise SpecError(f"{cw}: corners.extremes.{name} must be a list of temperatures, got {temps!r}")
+        extremes[c] = [float(t) for t in temps]
+    benches = _check_benches(path, raw.get("benches") or {})
     seen = {}
-    rows = [_check_row(path, r, seen) for r in raw["rows"]]
-    if check_benches:
-        for r in rows:
-            if r.kind == "figure" and r.bench not in NON_SPICE_BENCHES \
-                    and not (BENCH_DIR / f"{r.bench}.sp.j2").is_file():
-                raise SpecError(f"{path}:{r.line}: row '{r.id}': bench '{r.bench}' does not exist "
-                                f"(expected {BENCH_DIR / (r.bench + '.sp.j2')})")
-    return Spec(path=path, block=raw["block"], cell=raw["cell"],
-                setup=setup, rows=rows)
+    rows = [_check_row(path, r, seen, benches) for r in raw["rows"]]
+    mc = {}
+    if raw.get("monte_carlo"):
+        mw = f"{path}:{raw['monte_carlo'].get('__line__', '?')}: monte_carlo"
+        _mapping(mw, "monte_carlo", raw["monte_carlo"], MC_FIELDS, required=("bench", "seed0", "condition"))
+        bench = benches.get(raw["monte_carlo"]["bench"])
+        if bench is None:
+            raise SpecError(f"{mw}: bench '{raw['monte_carlo']['bench']}' is not one of this block's benches")
+        mc = dict(bench=bench.name, seed0=int(raw["monte_carlo"]["seed0"]),
+                  condition=_check_condition(mw, raw["monte_carlo"]["condition"], bench))
+    spec = Spec(path=path, block=str(raw["block"]), cell=str(raw["cell"]), libraries=libraries,
+                extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows)
+    if spec.block != path.stem and path.parent == SPEC_DIR:
+        raise SpecError(f"{path}: block '{spec.block}' must be named like its file ('{path.stem}')")
+    return spec
 
 
-FROZEN = ROOT / "spec" / "frozen.yaml"
+def spec_path(block):
+    return SPEC_DIR / f"{block}.yaml"
 
 
+def blocks():
+    """Every block of the kit: one spec table each, listed in one place (spec/)."""
+    return sorted(p.stem for p in SPEC_DIR.glob("*.yaml") if p.name != FROZEN.name)
+
+
+# ---------------------------------------------------------------- the freeze
 def freeze_record(spec):
-    """The part of a spec that the milestone freezes: every row's brief figure, limit and status."""
+    """The part of a spec that is frozen: every row's brief figure, limit and status."""
     return {r.id: dict(brief=r.brief, limit=r.limit, status=r.status) for r in spec.rows}
 
 
 def check_frozen(spec, frozen_path=FROZEN):
-    """List every difference between a spec and the milestone freeze (empty list: unchanged)."""
-    frozen = yaml.safe_load(Path(frozen_path).read_text())[spec.block]
+    """Every difference between a spec and the freeze (empty list: unchanged). Every row is frozen from the
+    moment it lands, added rows included; a row not in the freeze yet is named too."""
+    frozen = (yaml.safe_load(Path(frozen_path).read_text()) or {}).get(spec.block, {})
     now = freeze_record(spec)
     problems = [f"{spec.path}: row '{rid}' of the frozen table is missing" for rid in frozen if rid not in now]
     for rid, rec in now.items():
         line = spec.row(rid).line
         if rid not in frozen:
-            # rows may be added after the freeze, as 'added' rows; the brief's rows may not change
-            if rec["status"] != "added":
-                problems.append(f"{spec.path}:{line}: row '{rid}' is not in the freeze and not marked 'added'")
+            problems.append(f"{spec.path}:{line}: row '{rid}' is not in the freeze ({frozen_path.name}): "
+                            f"a row is frozen from its first landing")
             continue
         for key in ("brief", "limit", "status"):
             if rec[key] != frozen[rid][key]:
                 problems.append(f"{spec.path}:{line}: row '{rid}' {key} is {rec[key]}, frozen at {frozen[rid][key]}")
     return problems
+
+
+def load_block_spec(block, frozen_path=FROZEN):
+    """The spec a run uses: loaded, validated, and refused when a limit departs from the freeze."""
+    spec = load_spec(spec_path(block) if not str(block).endswith(".yaml") else block)
+    changed = [p for p in check_frozen(spec, frozen_path) if "not in the freeze" not in p]
+    if changed:
+        raise SpecError("the spec departs from the freeze (a limit changes only through a written revision at "
+                        "the milestone): " + "; ".join(changed))
+    return spec

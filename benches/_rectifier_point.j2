@@ -1,15 +1,19 @@
 {#- One rectifier operating point: drive, transient from a discharged output, and every measurement.
-    Shared by rectifier_pce.sp.j2 (corners) and rectifier_mc.sp.j2 (Monte Carlo). -#}
-{% macro point(p, tag, stress=True) -%}
+    Used by rectifier_pce.sp.j2 (corner and Monte Carlo decks). Timing (p.tstep, p.t0, p.t1, p.tp, p.tstop)
+    comes from aver_rect/blocks/rectifier.py; step_scale < 1 on a retry. -#}
+{% macro point(p, tag, step_scale=1.0, stress=True) -%}
+{% set tstep = p.tstep * step_scale -%}
 option temp={{ p.temp }}
-alter VP sin = [ 0 {{ p.amp / 2 }} {{ p.freq }} ]
-alter VN sin = [ 0 {{ -p.amp / 2 }} {{ p.freq }} ]
-alter RL {{ p.load }}
+alter VP sin = [ 0 {{ p.amplitude_V / 2 }} {{ p.frequency_Hz }} ]
+alter VN sin = [ 0 {{ -p.amplitude_V / 2 }} {{ p.frequency_Hz }} ]
+alter RL {{ p.load_ohm }}
 * start from a discharged output: the transient starts with every node at 0 V (uic)
-tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tstep }} uic
+tran {{ tstep }} {{ p.tstop }} 0 {{ tstep }} uic
+* end time reached: an aborted transient leaves a short time vector (the kit rejects the point)
+let m_tend = time[length(time)-1]
 * input power of both sources, load power, over an integer number of settled cycles [t0, t1]
 let pin = -v(RFP)*i(VP) - v(RFN)*i(VN)
-let pload = v(VOUT)*v(VOUT)/{{ p.load }}
+let pload = v(VOUT)*v(VOUT)/{{ p.load_ohm }}
 meas tran m_ein integ pin from={{ p.t0 }} to={{ p.t1 }}
 meas tran m_eload integ pload from={{ p.t0 }} to={{ p.t1 }}
 meas tran m_vout avg v(VOUT) from={{ p.t0 }} to={{ p.t1 }}
@@ -23,7 +27,7 @@ let m_ripple = 1000*(m_vmax-m_vmin)
 let m_t_us = 1e6*m_t_startup
 * drift of Vout between the last two windows, percent: the kit rejects a point that has not settled
 let m_drift = 100*abs(m_vout-m_vprev)/abs(m_vout)
-echo "@@ {{ tag }} pce=$&m_pce vout=$&m_vout ripple=$&m_ripple t_startup=$&m_t_us drift=$&m_drift"
+echo "@@ {{ tag }} pce=$&m_pce vout=$&m_vout ripple=$&m_ripple t_startup=$&m_t_us drift=$&m_drift t_end=$&m_tend t_stop={{ p.tstop }}"
 {% if stress -%}
 * device stress over the whole transient, start-up included (X, Y: the cell's coupled nodes)
 * NMOS: Vgs = V(Y), Vds = V(X); PMOS: Vgs = V(Y)-V(VOUT), Vds = V(X)-V(VOUT); both: Vgd = V(Y)-V(X)
@@ -40,4 +44,4 @@ meas tran m_vgd max s_vgd
 let m_stress = max(max(max(m_n_vgs, m_n_vds), max(m_p_vgs, m_p_vds)), m_vgd)
 echo "@@ {{ tag }} n_vgs=$&m_n_vgs n_vds=$&m_n_vds p_vgs=$&m_p_vgs p_vds=$&m_p_vds vgd=$&m_vgd stress=$&m_stress"
 {% endif -%}
-{% endmacro %}
+{%- endmacro %}

@@ -1,10 +1,10 @@
-{#- Shared text of the stimulator's pulse benches: stimulus netlist, point setup and the measurements.
-    Used by stimulator_linearity, stimulator_charge, stimulator_pulse (both on one transient) and
-    stimulator_mc (Monte Carlo), so every deck measures exactly the same way. -#}
+{#- Shared text of the stimulator's pulse bench (stimulator_pulse, corner and Monte Carlo decks): stimulus
+    netlist, point setup and the measurements. The timing t (phase edges, step) of each point comes from
+    aver_rect/blocks/stimulator.py. -#}
 
 {% macro stimulus(t, points, iref, cell_name, r_el, c_el) -%}
 * ideal bench elements: supply, reference current (from VDD, so it counts in I(VDD)), logic levels at VDD
-VDD vdd 0 dc {{ points[0].vdd }}
+VDD vdd 0 dc {{ points[0].supply_V }}
 IREF vdd iref dc {{ iref }}
 XDUT vdd 0 iref b0 b1 b2 b3 phc pha sh pd ela elb {{ cell_name }}
 {% for k in range(4) %}VC{{ k }} c{{ k }} 0 dc 0
@@ -35,15 +35,15 @@ option rshunt=1e12
 {%- endmacro %}
 
 {% macro setup(p) -%}
-* ---- point {{ p.id }}: VDD={{ p.vdd }} V, code {{ p.code }}, T={{ p.temp }} C
+* VDD={{ p.supply_V }} V, code {{ p.code }}, T={{ p.temp }} C
 option temp={{ p.temp }}
-alter VDD dc = {{ p.vdd }}
+alter VDD dc = {{ p.supply_V }}
 {% for k in range(4) %}alter VC{{ k }} dc = {{ (p.code // 2 ** k) % 2 }}
 {% endfor -%}
 {%- endmacro %}
 
-{% macro tran(t, stop) -%}
-tran {{ t.step }} {{ stop }} uic
+{% macro tran(t, stop, step_scale) -%}
+tran {{ t.step * step_scale }} {{ stop }} uic
 let iel = i(VM)
 * end time reached: an aborted transient leaves a short time vector (the kit rejects the point)
 let m_tend = time[length(time)-1]

@@ -1,27 +1,31 @@
 * {{ title }}
-* Bench: stimulator accuracy AND charge balance on one transient per point (the corner runs use it in place
-* of stimulator_linearity + stimulator_charge when both are asked for the same points: half the transients).
-* The stimulus is the charge bench's; up to the end of the linearity window (anodic end + 2 us) it is the
-* linearity bench's too (shorting starts {{ (t.s0 - t.a1) * 1e6 }} us after the anodic phase), and both measurement
-* blocks are the same macros (_stimulator_pulse.j2), so each gives the numbers of its own bench.
+* Bench: stimulator accuracy AND charge balance on one transient per point. Rendered by aver_rect.engine.
+* Per point: power up, cathodic phase, gap, anodic phase into the electrode model (1 kOhm + 10 nF), then
+* shorting. Accuracy: the electrode current's min and max over each phase (after the settling window) and
+* each phase's whole charge / phase width against 5 uA x code (code_error = the extreme of the six, %).
+* Charge: |Qc + Qa| / |Qc| (%), residual electrode voltage before and after shorting. Macros:
+* _stimulator_pulse.j2. vr_mV: the reference's I*R drop (shows the resistor mismatch is drawn in Monte Carlo).
 {% import "_stimulator_pulse.j2" as m -%}
-.lib cornerMOShv.lib mos_{{ corner.mos }}
-.lib cornerCAP.lib cap_{{ corner.cap }}
-.lib cornerRES.lib res_{{ corner.res }}
+{% from "_kit.j2" import each_point -%}
+{{ corner_libs }}
 .include {{ cell_path }}
 
-{{ m.stimulus(t, points, iref, cell_name, r_el, c_el) }}
+{{ m.stimulus(points[0].t, points, setup.iref_A, cell_name, setup.electrode_ohm, setup.electrode_F) }}
 
 .control
 set noaskquit
+{% call(p, tag) each_point(points, runs, seed0) %}
+* options after each reset: reset restores the deck's defaults (trapezoidal, reltol 1e-3; seen as +/-10 % ringing)
 {{ m.options() }}
-{% for p in points %}
 {{ m.setup(p) }}
-{{ m.tran(t, t.s1) }}
-{{ m.linearity(p, t, lsb, p.id) }}
-{{ m.charge(p, t, p.id) }}
-destroy all
-{% endfor %}
+{{ m.tran(p.t, p.t.s1, step_scale) }}
+{{ m.linearity(p, p.t, setup.lsb_A, tag) }}
+{{ m.charge(p, p.t, tag) }}
+let vrr = v(iref) - v(xdut.xdac.b)
+meas tran m_vr avg vrr from={{ p.t.c0 + p.t.settle }} to={{ p.t.c1 }}
+let m_vr_mv = 1000*m_vr
+echo "@@ {{ tag }} vr_mV=$&m_vr_mv t_stop={{ p.t.s1 }}"
+{%- endcall %}
 quit
 .endc
 .end

@@ -6,16 +6,16 @@
 .include {{ cell_path }}
 
 XDUT RFP RFN VOUT 0 {{ cell_name }}
-VP RFP 0 dc 0 sin(0 {{ points[0].amp / 2 }} {{ points[0].freq }})
-VN RFN 0 dc 0 sin(0 {{ -points[0].amp / 2 }} {{ points[0].freq }})
-RL VOUT 0 {{ points[0].load }}
+VP RFP 0 dc 0 sin(0 {{ points[0].amplitude_V / 2 }} {{ points[0].frequency_Hz }})
+VN RFN 0 dc 0 sin(0 {{ -points[0].amplitude_V / 2 }} {{ points[0].frequency_Hz }})
+RL VOUT 0 {{ points[0].load_ohm }}
 
 .control
 pre_osdi {{ osdi }}
 set noaskquit
 {% for p in points %}
-* ---- point {{ p.id }}: A={{ p.amp }} V, f={{ p.freq }} Hz, RL={{ p.load }} Ohm, T={{ p.temp }} C
-{{ point(p, p.id, False) }}
+* ---- point {{ p.id }}: A={{ p.amplitude_V }} V, f={{ p.frequency_Hz }} Hz, RL={{ p.load_ohm }} Ohm, T={{ p.temp }} C
+{{ point(p, p.id, 1.0, stress=False) }}
 destroy all
 {% endfor %}
 quit

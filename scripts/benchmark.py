@@ -12,15 +12,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from aver_rect import rectifier  # noqa: E402
-from aver_rect.__main__ import corners_arg  # noqa: E402
+from aver_rect import engine  # noqa: E402
+from aver_rect.corners import parse_corners  # noqa: E402
 from aver_rect.ngspice import pdk_env  # noqa: E402
 
 
 def kit_run(plan, jobs):
     t0 = time.time()
-    _, results, run_dir = rectifier.run(plan, jobs, progress=lambda s: None)
-    return time.time() - t0, len(results), run_dir
+    run = engine.run("rectifier", plan, jobs, progress=lambda s: None)
+    return time.time() - t0, len(run.results), run.run_dir
 
 
 def bare_run(run_dir, jobs):
@@ -41,11 +41,12 @@ def main():
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--corners", default="all")
     args = ap.parse_args()
-    plan = [(c, None) for c in corners_arg(args.corners)]
+    spec = engine.load_block("rectifier").spec
+    plan = [(c, None) for c in parse_corners(args.corners, spec.libraries, spec.extremes)]
     t_kit, n, run_dir = kit_run(plan, args.jobs)
     t_bare = bare_run(run_dir, args.jobs)
     t_one, _, _ = kit_run(plan, 1)
-    print(f"corner set: {len(plan)} corner decks, {n} transient points, machine: {os.cpu_count()} cores")
+    print(f"corner set: {len(plan)} corners, {n} transient points, machine: {os.cpu_count()} cores")
     print(f"kit -j {args.jobs}:  {t_kit:7.1f} s   {n / t_kit:6.2f} simulations/s")
     print(f"bare ngspice, same decks, {args.jobs} parallel: {t_bare:7.1f} s   kit overhead {100 * (t_kit / t_bare - 1):+.1f} %")
     print(f"kit -j 1:  {t_one:7.1f} s   speed-up of -j {args.jobs}: {t_one / t_kit:.2f}x")

@@ -1,5 +1,7 @@
 # Milestone-1 freeze (2026-12-16): limits confirmed or revised once by docs/hand_analysis.md.
-# Written once at the milestone; tests/test_spec.py fails if spec/*.yaml departs from it. Never regenerate.
+# Written once at the milestone; tests/test_spec.py fails if spec/*.yaml departs from it, and every run refuses
+# a spec whose limit departs from it. Never regenerate. A row added later (status added, or a new block's rows)
+# is appended here when it first lands and is frozen from then on.
 rectifier:
   setup:
     brief: {}
@@ -29,6 +31,10 @@ rectifier:
     brief: {max: 20}
     limit: {max: 20}
     status: confirmed
+  stress:          # added after the milestone (landed 2026-12-16)
+    brief: {}
+    limit: {max: 3.3}
+    status: added
   area:
     brief: {max: 0.15}
     limit: {max: 0.15}

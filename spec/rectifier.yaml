@@ -3,12 +3,31 @@
 # driven with half of it, in antiphase. Used by every bench, the hand analysis and the datasheet.
 block: rectifier
 cell: cells/rectifier.spice
+corners:
+  libraries: [mos, cap]            # no resistor in the cell: cornerRES stays at res_typ
+  # short form (tests): the typical corner at 27 C and the corners the full run shows worst, each at its
+  # worst temperature (ss/bcs hot: Vout; ff/bcs cold: ripple)
+  extremes: {ss/bcs: [125], ff/bcs: [-40]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6
   coupling_cap_F: 40.0e-12
   load_cap_F: 40.0e-12
   load_ohm: 20.0e+3
+benches:
+  rectifier_pce:
+    params: [amplitude_V, frequency_Hz, load_ohm]
+    keys: [pce, vout, ripple, t_startup, drift, t_end, t_stop, n_vgs, n_vds, p_vgs, p_vds, vgd, stress]
+    checks:
+      - {key: vout, min: 0.01, fail: "output dead: Vout {value:.3g} V, the cell does not rectify"}
+      - {key: drift, max: 0.5, fail: "Vout not settled: drifts {value:.2f} % between the last two windows"}
+  rectifier_device_iv:
+    keys: [ron_n, ron_p, irev_n, irev_p]
+    transient: false
+monte_carlo:
+  bench: rectifier_pce
+  seed0: 1000
+  condition: {amplitude_V: [1.5, 3.0], temps_C: [27]}
 rows:
   - id: setup
     brief_line: "Setup: differential 13.56 MHz drive, 40 pF coupling and load caps, 20 kOhm load, as in the thesis"

@@ -2,9 +2,38 @@
 # Accuracy reference point: ideal current = 5 uA x code.
 block: stimulator
 cell: cells/stimulator.spice
+corners:
+  libraries: [mos, res]            # no capacitor in the block (the 10 nF is a bench element): CAP stays typ
+  extremes: {ss: [125], ff: [-40]}
 setup:
   electrode: 1 kOhm in series with 10 nF (bench element, not part of the block)
   supply_V: [2.0, 3.3]
+  lsb_A: 5.0e-6                    # brief: 5 uA LSB
+  iref_A: 1.0e-6                   # reference current from the bench into pin IREF (system: 1 uA +/-1 %)
+  electrode_ohm: 1.0e+3
+  electrode_F: 10.0e-9
+  phase_s: 50.0e-6                 # width of each phase
+  gap_s: 10.0e-6                   # interphase gap
+benches:
+  # accuracy and charge balance on one transient per point
+  stimulator_pulse:
+    params: [supply_V]
+    keys: [code_error, i_cath_uA, i_anod_uA, imbalance, qc_nC, qa_nC, vres_mV, vshort_mV, vr_mV, t_end, t_stop]
+  stimulator_quiescent:
+    params: [supply_V]
+    keys: [iq]
+    transient: false
+  # design check without a spec row: the highest electrode voltage each code holds within 5 %
+  stimulator_compliance:
+    params: [supply_V]
+    keys: [v_comp, err0, v_end, v_stop]
+    transient: false
+monte_carlo:
+  bench: stimulator_pulse
+  seed0: 2000
+  # the LSB (largest relative mismatch) and full scale (largest systematic error, least headroom at 2.0 V)
+  # at both supply ends; codes 2-14 hold more devices than the LSB against the same reference
+  condition: {supply_V: [2.0, 3.3], codes: [1, 15], temps_C: [27]}
 rows:
   - id: dac
     brief_line: "Current DAC: 4 bits, 5 uA LSB, biphasic, driven into a 1 kOhm plus 10 nF electrode model"
@@ -15,7 +44,7 @@ rows:
     figure: code current error vs 5 uA x code
     unit: "%"
     measure: code_error
-    bench: stimulator_linearity
+    bench: stimulator_pulse
     condition: {supply_V: [2.0, 3.3], codes: 1-15, corners: all, temps_C: [-40, 27, 125]}
     brief: {min: -5, max: 5}
     limit: {min: -5, max: 5}
@@ -25,7 +54,7 @@ rows:
     figure: charge imbalance cathodic vs anodic
     unit: "%"
     measure: imbalance
-    bench: stimulator_charge
+    bench: stimulator_pulse
     condition: {supply_V: [2.0, 3.3], codes: 1-15, corners: all, temps_C: [-40, 27, 125]}
     brief: {max: 2}
     limit: {max: 2}

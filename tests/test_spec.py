@@ -4,7 +4,7 @@ import re
 import pytest
 
 from aver_rect import ROOT
-from aver_rect.spec import SpecError, load_spec, check_frozen
+from aver_rect.spec import SpecError, check_frozen, load_block_spec, load_spec
 
 RECT = ROOT / "spec" / "rectifier.yaml"
 STIM = ROOT / "spec" / "stimulator.yaml"
@@ -12,7 +12,7 @@ STIM = ROOT / "spec" / "stimulator.yaml"
 
 def test_good_specs_load():
     rect = load_spec(RECT)
-    stim = load_spec(STIM, check_benches=False)   # its benches arrive with the stimulator issue
+    stim = load_spec(STIM)
     assert {r.id for r in rect.rows} >= {"setup", "input_range", "pce_typ", "pce_corners", "vout", "ripple",
                                          "startup", "area"}
     assert {r.id for r in stim.rows} >= {"dac", "accuracy", "charge_imbalance", "quiescent"}
@@ -41,7 +41,17 @@ def _line_of(path, needle):
     ("    limit: {min: 1.0, max: 3.0}", "    limit: {min: 3.0, max: 1.0}", r"min 3.0 above max 1.0", "input_range"),
     ("bench: rectifier_pce\n    condition: {amplitude_V: [1.5], corners: typical",
      "bench: rectifier_nosuch\n    condition: {amplitude_V: [1.5], corners: typical",
-     r"bench 'rectifier_nosuch' does not exist", "pce_typ"),
+     r"bench 'rectifier_nosuch' is not one of this block's benches \(rectifier_pce, rectifier_device_iv", "pce_typ"),
+    # a row pointed at an existing bench of another block is refused, not dropped from the report
+    ("bench: rectifier_pce\n    condition: {amplitude_V: [1.5], corners: typical",
+     "bench: stimulator_pulse\n    condition: {amplitude_V: [1.5], corners: typical",
+     r"bench 'stimulator_pulse' is not one of this block's benches", "pce_typ"),
+    # a scalar where a list is meant, and a misspelt condition key, are named with what was expected
+    ("condition: {amplitude_V: [1.5], corners: typical", "condition: {amplitude_V: 1.5, corners: typical",
+     r"condition 'amplitude_V' must be a non-empty list of numbers such as \[1.5\], got 1.5", "pce_typ"),
+    ("corners: typical, temps_C: [27]}", "corners: typical, temp_C: [27]}",
+     r"condition key 'temp_C' is not a parameter of bench 'rectifier_pce' \(allowed: .*temps_C", "pce_typ"),
+    ("    measure: vout\n", "    measure: vout_avg\n", r"measure 'vout_avg' is not echoed by bench 'rectifier_pce'", "vout"),
     ("    status: revised\n", "    status: revisd\n", r"status must be one of", "ripple"),
     ("  - id: vout\n", "  - id: pce_typ\n", r"duplicate id", "pce_typ"),
     ("limit: {min: 50}", "limit: {min: fifty}", r"'limit.min' must be a number", "pce_typ"),
@@ -87,13 +97,30 @@ def test_unsigned_exponent_is_caught(tmp_path):
 
 def test_malformed_yaml(tmp_path):
     p = _broken(tmp_path, "rows:\n", "rows: [\n")
-    with pytest.raises(SpecError, match=rf"{re.escape(str(p))}: not valid YAML"):
+    with pytest.raises(SpecError, match=rf"{re.escape(str(p))}:\d+:\d+: not valid YAML"):
         load_spec(p)
 
 
 def test_specs_match_the_freeze():
-    assert check_frozen(load_spec(RECT)) == []
-    assert check_frozen(load_spec(STIM, check_benches=False)) == []
+    # every row of every block is frozen from its first landing, added rows included
+    from aver_rect.spec import blocks, spec_path
+    for block in blocks():
+        assert check_frozen(load_spec(spec_path(block))) == [], block
+
+
+def test_freeze_catches_an_edited_added_limit(tmp_path):
+    p = _broken(tmp_path, "    limit: {max: 3.3}\n    status: added", "    limit: {max: 3.6}\n    status: added")
+    problems = check_frozen(load_spec(p))
+    assert len(problems) == 1 and "row 'stress' limit is {'max': 3.6}, frozen at {'max': 3.3}" in problems[0]
+
+
+def test_a_run_refuses_a_spec_that_departs_from_the_freeze(tmp_path):
+    p = _broken(tmp_path, "    limit: {max: 3.3}\n    status: added", "    limit: {max: 3.6}\n    status: added")
+    with pytest.raises(SpecError, match=r"departs from the freeze.*row 'stress' limit is \{'max': 3.6\}, "
+                                        r"frozen at \{'max': 3.3\}"):
+        load_block_spec(p)
+    from aver_rect.__main__ import main
+    assert main(["run", "--block", str(p)]) == 2          # the CLI refuses before any simulation
 
 
 def test_freeze_catches_an_edited_limit(tmp_path):

@@ -1,0 +1,439 @@
+"""One bench engine for every block: points from the spec, one ngspice per corner (or chunk), results judged.
+
+A block is its spec (spec/<block>.yaml), its cells, its bench templates (benches/<bench>.sp.j2) and at most one
+small module aver_rect/blocks/<block>.py for what is truly its own. The module may define:
+  point_params(spec, bench, params) -> params   derived parameters of a point (transient timing, ...)
+  extra_points(spec, corner, temps, sweeps)      {bench: [params]}: points beyond the rows' (sweeps, design checks)
+  bench_context(spec)                            extra names for the bench templates (device sizes, ...)
+  extra_verdicts(spec, results)                  design checks without a spec row, notes on rows
+Everything else (corners, chunking, ngspice, retry, judging, Monte Carlo, yield) is here and shared.
+"""
+import csv
+import importlib
+import itertools
+import json
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import jinja2
+
+from . import BUILD, rel
+from .check import RowVerdict, evaluate, in_condition, seed_yield, where
+from .corners import TYPICAL, Corner
+from .ngspice import cpu_seconds, first_error, ignored_line, parse_results, run_deck
+from .spec import BENCH_DIR, SpecError, load_block_spec, param_of
+
+RETRY_STEP_SCALE = 0.5       # a failed transient is re-simulated once with half the maximum step
+DECKS_PER_JOB = 3            # chunk points so that each core gets about this many decks
+
+
+class RunError(ValueError):
+    """Bad input to a run (an option or a combination the spec does not hold): one clear line."""
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    spec: object
+    module: object = None
+
+    def hook(self, name, default=None):
+        return getattr(self.module, name, default) if self.module else default
+
+    @property
+    def cell(self):
+        return self.spec.cell_path
+
+
+def load_block(name):
+    """The block's spec (validated, held against the freeze) and its own module, if it has one."""
+    spec = load_block_spec(name)
+    try:
+        module = importlib.import_module(f"aver_rect.blocks.{spec.block}")
+    except ModuleNotFoundError as e:
+        if e.name != f"aver_rect.blocks.{spec.block}":
+            raise
+        module = None
+    return Block(spec.block, spec, module)
+
+
+class Point:
+    """One operating point of one bench: its parameters (temperature included) and an id unique in a deck."""
+    __slots__ = ("bench", "id", "params")
+
+    def __init__(self, bench, pid, params):
+        self.bench, self.id, self.params = bench, pid, dict(params)
+
+    def __getattr__(self, key):
+        try:
+            return self.params[key]
+        except KeyError:
+            raise AttributeError(key) from None
+
+    def __repr__(self):
+        return f"Point({self.bench}, {self.id})"
+
+    def __eq__(self, other):
+        return isinstance(other, Point) and (self.bench, self.id) == (other.bench, other.id)
+
+    def __hash__(self):
+        return hash((self.bench, self.id))
+
+
+@dataclass
+class Result:
+    bench: str
+    corner: str
+    point: Point
+    values: dict            # measured figures; empty when the point failed
+    error: str              # '' when the point is good
+    deck: str
+    log: str
+    note: str = ""          # e.g. re-simulated with a smaller step, and why
+    seed: int = None        # Monte Carlo seed, None for corner runs
+    cpu: float = None       # CPU seconds of the deck's ngspice divided by its number of points
+
+    @property
+    def ok(self):
+        return not self.error
+
+    def row(self):
+        """Flat record for CSV/JSON tables."""
+        params = {k: v for k, v in self.point.params.items() if not isinstance(v, dict)}
+        return dict(bench=self.bench, corner=self.corner, seed=self.seed, point=self.point.id, **params,
+                    **self.values, error=self.error, note=self.note, cpu_s=self.cpu, deck=self.deck, log=self.log)
+
+
+@dataclass
+class Run:
+    block: Block
+    verdicts: list
+    results: list
+    run_dir: Path
+    seconds: float = 0.0
+    extra: list = field(default_factory=list)     # design checks without a spec row
+
+    @property
+    def passed(self):
+        return all(v.passed for v in self.verdicts + self.extra if v.counts)
+
+
+# ---------------------------------------------------------------- points
+def _tag(key):
+    return key.split("_")[0][:4]
+
+
+def point_id(params, skip=()):
+    text = "_".join(f"{_tag(k)}{v:g}" for k, v in params.items()
+                    if k not in skip and isinstance(v, (int, float)) and not isinstance(v, bool))
+    return text.replace("-", "m").replace(".", "p").replace("+", "")
+
+
+def make_point(block, bench, params):
+    """A point of `bench` from the given parameters, the setup's defaults and the block's derived ones."""
+    spec = block.spec
+    b = spec.benches[bench]
+    full = {}
+    for prm in b.params:
+        if prm in params:
+            full[prm] = params[prm]
+        elif prm in spec.setup and not isinstance(spec.setup[prm], list):
+            full[prm] = spec.setup[prm]
+        else:
+            raise SpecError(f"{spec.path}: bench '{bench}' needs parameter '{prm}': give it in the row's "
+                            f"condition or as a number in setup")
+    full.update({k: v for k, v in params.items() if k not in full})
+    full.setdefault("temp", 27.0)
+    # defaults of the setup do not name the point: a sweep point at the setup's value is the spec point itself
+    skip = {k for k, v in full.items() if k in spec.setup and spec.setup[k] == v}
+    pid = point_id({k: full[k] for k in sorted(full, key=lambda k: (k == "temp", k))}, skip)
+    derive = block.hook("point_params")
+    if derive:
+        full = derive(spec, bench, full)
+    return Point(bench, pid, full)
+
+
+def _product(cond_lists):
+    keys = list(cond_lists)
+    for combo in itertools.product(*(cond_lists[k] for k in keys)):
+        yield dict(zip(keys, combo))
+
+
+def condition_params(spec, bench, condition, temps=None):
+    """Every parameter set inside a condition: its lists × the setup's list defaults × its temperatures."""
+    lists = {}
+    for key, vals in condition.items():
+        if key != "corners":
+            lists[param_of(key)] = vals
+    for prm in spec.benches[bench].params:
+        if prm not in lists and isinstance(spec.setup.get(prm), list):
+            lists[prm] = spec.setup[prm]
+    lists.setdefault("temp", [27.0])
+    if temps is not None:
+        lists["temp"] = [t for t in lists["temp"] if t in temps]
+    return list(_product(lists))
+
+
+def plan_points(block, plan, extra=True, sweeps=False):
+    """{(bench, corner): [Point]} for plan = [(Corner, temps or None for the rows')]."""
+    spec = block.spec
+    jobs = {}
+    for corner, temps in plan:
+        for row in spec.spice_rows():
+            if row.scope == "typical" and corner != TYPICAL:
+                continue
+            pts = jobs.setdefault((row.bench, corner), {})
+            for params in condition_params(spec, row.bench, row.condition, temps):
+                p = make_point(block, row.bench, params)
+                pts.setdefault(p.id, p)
+        more = block.hook("extra_points")
+        if extra and more:
+            for bench, plist in more(spec, corner, temps, sweeps).items():
+                pts = jobs.setdefault((bench, corner), {})
+                for params in plist:
+                    p = make_point(block, bench, params)
+                    pts.setdefault(p.id, p)
+    return {k: list(v.values()) for k, v in jobs.items() if v}
+
+
+# ---------------------------------------------------------------- decks
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCH_DIR)), undefined=jinja2.StrictUndefined,
+                          keep_trailing_newline=True)
+
+
+def render(block, bench, corner, points, cell, runs=(None,), step_scale=1.0, **extra):
+    """The deck text of one bench for one corner and its points (runs: Monte Carlo run numbers, or None)."""
+    try:
+        tpl = _env.get_template(f"{bench}.sp.j2")
+    except jinja2.TemplateNotFound:
+        raise SpecError(f"bench template {BENCH_DIR / (bench + '.sp.j2')} does not exist") from None
+    mc = runs != (None,)
+    ctx = dict(title=f"{block.name} {bench} {corner.name}" + (" mismatch" if mc else ""), block=block.name,
+               corner=corner, corner_libs=corner.libs(block.spec.libraries, mismatch=mc), runs=list(runs),
+               seed0=block.spec.monte_carlo.get("seed0", 0), points=[dict(p.params, id=p.id) for p in points],
+               cell_path=str(Path(cell).resolve()), cell_name=block.name, setup=block.spec.setup,
+               step_scale=step_scale)
+    ctx.update((block.hook("bench_context") or (lambda spec: {}))(block.spec))
+    ctx.update(extra)
+    try:
+        return tpl.render(**ctx)
+    except jinja2.TemplateError as e:
+        raise SpecError(f"bench template {tpl.filename} does not render: {e}") from e
+
+
+def judge(bench, vals, log_text, rc):
+    """'' for a good point, else why it failed. A failed figure never becomes a number."""
+    cause = first_error(log_text)
+    cause = f": ngspice says '{cause}'" if cause else ""
+    if vals is None:
+        return f"no result (ngspice exit {rc}){cause or ': the log holds no error line'}"
+    skipped = ignored_line(log_text)
+    if skipped:
+        return f"ngspice skipped part of the netlist: '{skipped}'"
+
+    def broken(c):
+        v = vals.get(c["key"])
+        return v is not None and (("min" in c and v < c["min"]) or ("max" in c and v > c["max"]))
+    # a dead output is named as such before the measurements it makes impossible
+    for c in bench.checks:
+        if broken(c):
+            return c["fail"].format(value=vals[c["key"]])
+    missing = [k for k in bench.keys if vals.get(k) is None]
+    if missing:
+        return f"measurement(s) {', '.join(missing)} failed{cause}"
+    for end, stop, what in (("t_end", "t_stop", "transient"), ("v_end", "v_stop", "sweep")):
+        if end in vals and stop in vals and vals[end] < vals[stop] - 1e-5 * abs(vals[stop]):
+            return f"{what} aborted at {vals[end]:.4g} of {vals[stop]:.4g}{cause}"
+    return ""
+
+
+def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(None,), step_scale=1.0):
+    """One ngspice process: one model load, every (run,) point of the deck; one Result per (run, point)."""
+    b = block.spec.benches[bench]
+    deck = render(block, bench, corner, points, cell, runs, step_scale)
+    rc, log = run_deck(deck, run_dir, name, timeout=600 + 300 * len(points) * len(runs))
+    text = Path(log).read_text(errors="replace")
+    got = parse_results(text)
+    mc = runs != (None,)
+    seed0 = block.spec.monte_carlo.get("seed0", 0)
+    cpu = cpu_seconds(text)
+    cpu = cpu / (len(points) * len(runs)) if cpu is not None else None
+    out = []
+    for run in runs:
+        for p in points:
+            tag = f"mc{run}_{p.id}" if mc else p.id
+            vals = got.get(tag)
+            err = judge(b, vals, text, rc)
+            out.append(Result(bench, corner.name + (" mismatch" if mc else ""), p,
+                              {} if err else {k: vals[k] for k in vals}, err, str(Path(run_dir) / f"{name}.sp"),
+                              str(log), seed=seed0 + run if mc else None, cpu=cpu))
+    # a deck ngspice could not even read (exit code, no result at all) is not a convergence problem: no retry
+    if b.transient and step_scale == 1.0 and (rc == 0 or got):
+        out = _retry(block, bench, corner, out, run_dir, cell, name, runs)
+    return out
+
+
+def _retry(block, bench, corner, results, run_dir, cell, name, runs):
+    """Re-simulate each failed transient point once, alone, with a smaller step; say so in the result."""
+    mc = runs != (None,)
+    out = []
+    for r in results:
+        if r.ok:
+            out.append(r)
+            continue
+        run = (r.seed - block.spec.monte_carlo["seed0"]) if mc else None
+        again = run_deck_points(block, bench, corner, [r.point], run_dir, cell,
+                                f"{name}_retry_{('mc%d_' % run) if mc else ''}{r.point.id}", (run,),
+                                RETRY_STEP_SCALE)[0]
+        out.append(replace(again, note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step after: {r.error} "
+                                       f"(log {rel(r.log)})"))
+    return out
+
+
+def chunks(jobs, n_jobs):
+    """Split each (bench, corner) list of points so that all cores are busy; one model load per chunk."""
+    total = sum(len(p) for p in jobs.values())
+    size = max(1, math.ceil(total / (DECKS_PER_JOB * n_jobs)))
+    out = []
+    for (bench, corner), pts in jobs.items():
+        parts = [pts[i:i + size] for i in range(0, len(pts), size)]
+        for k, part in enumerate(parts):
+            out.append((bench, corner, part, f"{bench}_{corner.tag}" + (f"_p{k}" if len(parts) > 1 else "")))
+    return out
+
+
+def run_parallel(tasks, n_jobs=None, progress=print):
+    """Run [(label, fn, args)] on a thread pool (each fn starts one ngspice); print progress as they end."""
+    n_jobs = n_jobs or os.cpu_count() or 1
+    results = []
+    t_start = time.time()
+    with ThreadPoolExecutor(max_workers=n_jobs) as ex:
+        futs = {ex.submit(fn, *args): label for label, fn, args in tasks}
+        for i, fut in enumerate(as_completed(futs), 1):
+            res = fut.result()
+            bad = sum(not r.ok for r in res)
+            retried = sum(bool(r.note) for r in res)
+            progress(f"[{i}/{len(futs)}] {futs[fut]}: {len(res)} points, {bad} failed"
+                     + (f", {retried} re-simulated" if retried else "") + f" ({time.time() - t_start:.0f} s)")
+            results += res
+    return results
+
+
+def new_run_dir(run_dir, block, what):
+    d = Path(run_dir) if run_dir else BUILD / "runs" / f"{time.strftime('%Y%m%d-%H%M%S')}-{block}-{what}"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_tables(results, stem):
+    """Every point as JSON and CSV (stem.json, stem.csv)."""
+    rows = [r.row() for r in results]
+    Path(f"{stem}.json").write_text(json.dumps(rows, indent=1))
+    keys = list(dict.fromkeys(k for r in rows for k in r))
+    with open(f"{stem}.csv", "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=keys)
+        w.writeheader()
+        w.writerows(rows)
+
+
+# ---------------------------------------------------------------- runs
+def check_temps(spec, temps):
+    """Temperatures asked for on the command line must be ones the rows hold."""
+    if temps is None:
+        return
+    held = sorted({t for r in spec.spice_rows() for t in r.condition.get("temps_C", [27.0])})
+    bad = [t for t in temps if t not in held]
+    if bad:
+        raise RunError(f"--temps {','.join(f'{t:g}' for t in bad)}: no row of {rel(spec.path)} is held there "
+                       f"(its rows hold {', '.join(f'{t:g}' for t in held)} °C)")
+
+
+def run(block, plan=((TYPICAL, None),), n_jobs=None, run_dir=None, cell=None, sweeps=False, extra=True,
+        progress=print, benches=None):
+    """Run the block's benches over plan = [(Corner, temps or None for the rows')]; judge every row.
+
+    benches: only these benches (None: all). Returns a Run."""
+    t0 = time.time()
+    if isinstance(block, str):
+        block = load_block(block)
+    for _, temps in plan:
+        check_temps(block.spec, temps)
+    cell = Path(cell or block.cell)
+    if not cell.is_file():
+        raise RunError(f"cell netlist {cell} does not exist")
+    jobs = plan_points(block, plan, extra=extra, sweeps=sweeps)
+    if benches is not None:
+        jobs = {k: v for k, v in jobs.items() if k[0] in benches}
+    run_dir = new_run_dir(run_dir, block.name, "run")
+    n_jobs = n_jobs or os.cpu_count() or 1
+    tasks = [(f"{name} ({len(pts)} points)", run_deck_points, (block, bench, corner, pts, run_dir, cell, name))
+             for bench, corner, pts, name in chunks(jobs, n_jobs)]
+    progress(f"{block.name}: {sum(len(p) for p in jobs.values())} points in {len(tasks)} deck(s) over "
+             f"{len({c for _, c in jobs})} corner(s), cell {rel(cell)}, run folder {rel(run_dir)}")
+    results = run_parallel(tasks, n_jobs, progress)
+    results.sort(key=lambda r: (r.bench, r.corner, r.point.id))
+    write_tables(results, run_dir / "results")
+    verdicts = evaluate(block.spec, results)
+    extra_v = (block.hook("extra_verdicts") or (lambda spec, res, verdicts: []))(block.spec, results, verdicts)
+    return Run(block, verdicts, results, run_dir, time.time() - t0, extra_v)
+
+
+def mc_points(block):
+    spec = block.spec
+    mc = spec.monte_carlo
+    if not mc:
+        raise RunError(f"{rel(spec.path)}: no 'monte_carlo' section: this block has no Monte Carlo")
+    return [make_point(block, mc["bench"], prm) for prm in condition_params(spec, mc["bench"], mc["condition"])]
+
+
+def run_mc(block, n_runs, n_jobs=None, run_dir=None, cell=None, progress=print, first=0):
+    """Fixed-seed Monte Carlo (the PDK's mismatch sections at the typical corner): runs first..first+n_runs-1
+    use seeds seed0 + k (`setseed` right before `reset`), in chunks of consecutive runs, one ngspice each.
+
+    Returns (yield dict, results, run_dir)."""
+    if isinstance(block, str):
+        block = load_block(block)
+    if n_runs < 1:
+        raise RunError(f"--runs {n_runs}: at least one Monte Carlo run")
+    spec = block.spec
+    cell = Path(cell or block.cell)
+    points = mc_points(block)
+    n_jobs = n_jobs or os.cpu_count() or 1
+    run_dir = new_run_dir(run_dir, block.name, f"mc{n_runs}")
+    runs = list(range(first, first + n_runs))
+    size = math.ceil(n_runs / max(1, min(n_runs, DECKS_PER_JOB * n_jobs)))
+    parts = [runs[i:i + size] for i in range(0, n_runs, size)]
+    seed0 = spec.monte_carlo["seed0"]
+    bench = spec.monte_carlo["bench"]
+    progress(f"{block.name} Monte Carlo: {n_runs} runs (seeds {seed0 + runs[0]}…{seed0 + runs[-1]}) × "
+             f"{len(points)} points in {len(parts)} decks, run folder {rel(run_dir)}")
+    tasks = [(f"MC runs {c[0]}-{c[-1]}", run_deck_points,
+              (block, bench, TYPICAL, points, run_dir, cell, f"{bench}_mc_{c[0]:04d}_{c[-1]:04d}", tuple(c)))
+             for c in parts]
+    results = run_parallel(tasks, n_jobs, progress)
+    results.sort(key=lambda r: (r.seed, r.point.id))
+    write_tables(results, run_dir / "mc")
+    return mc_yield(spec, results), results, run_dir
+
+
+def mc_yield(spec, results):
+    """Yield = fraction of runs meeting every row whose condition holds the run's points (any corner scope);
+    failing seeds and rows named; 95 % Wilson interval."""
+    rows = [r for r in spec.spice_rows() if r.bench == spec.monte_carlo["bench"]]
+
+    def failures(res):
+        return [f"{row.id} = {res.values[row.measure]:.4g} {row.unit} at {where(spec, res.point, temp=False)}"
+                for row in rows if in_condition(spec, row, res, any_corner=True)
+                and not row.passes(res.values[row.measure])]
+    y = seed_yield(results, failures)
+    y.update(rows=sorted({row.id for row in rows for r in results if r.ok and in_condition(spec, row, r, True)}),
+             retried=[f"seed {r.seed} {r.point.id}: {r.note}" for r in results if r.note])
+    return y
+
+
+__all__ = ["Block", "Point", "Result", "Run", "RunError", "RowVerdict", "load_block", "run", "run_mc", "render",
+           "plan_points", "make_point", "where", "rel", "Corner"]
