@@ -103,9 +103,11 @@ class Result:
 
     def row(self):
         """Flat record for CSV/JSON tables."""
-        params = {k: v for k, v in self.point.params.items() if not isinstance(v, dict)}
-        return dict(bench=self.bench, corner=self.corner, seed=self.seed, point=self.point.id, **params,
-                    **self.values, error=self.error, note=self.note, cpu_s=self.cpu, deck=self.deck, log=self.log)
+        row = dict(bench=self.bench, corner=self.corner, seed=self.seed, point=self.point.id)
+        row.update((k, v) for k, v in self.point.params.items() if not isinstance(v, dict))
+        row.update(self.values)
+        row.update(error=self.error, note=self.note, cpu_s=self.cpu, deck=self.deck, log=self.log)
+        return row
 
 
 @dataclass

@@ -53,11 +53,12 @@ def test_pex_subckt(gds):
 
 def test_extracted_rectifier_meets_the_spec_at_typical_and_extremes(gds, tmp_path):
     """The extracted netlist (parasitic C) runs the same bench, held against the same spec rows."""
-    from aver_rect import rectifier
+    from aver_rect import engine
+    from aver_rect.check import report
     from aver_rect.corners import TYPICAL, parse_corner
     pex = L.pex()
-    plan = [(TYPICAL, [27]), (parse_corner("ss/bcs"), [125]), (parse_corner("ff/bcs"), [-40])]
-    verdicts, results, _ = rectifier.run(plan, run_dir=tmp_path, cell=pex["spice"], progress=lambda s: None)
-    print("\n" + rectifier.report(verdicts))
-    assert len(results) == 15 and all(r.ok for r in results)
-    assert all(v.passed for v in verdicts), rectifier.report(verdicts)
+    plan = [(TYPICAL, [27.0]), (parse_corner("ss/bcs"), [125.0]), (parse_corner("ff/bcs"), [-40.0])]
+    run = engine.run("rectifier", plan, run_dir=tmp_path, cell=pex["spice"], progress=lambda s: None)
+    print("\n" + report(run.verdicts))
+    assert len(run.results) == 15 and all(r.ok for r in run.results)
+    assert run.passed, report(run.verdicts)

@@ -1,90 +1,119 @@
 # aver-rect
 
-    make all      # main job: hand analysis, every rectifier bench over all corners × temperatures, 300-run Monte Carlo,
-                  # layout + DRC/LVS/ring sign-off, extracted re-run, datasheet (docs/datasheet_rectifier.md)
-    make test     # tests: spec and freeze, short benches at typical + extreme corners, 30-run MC, layout sign-off,
-                  # planted faults, Verilog-A model short comparison, stimulator short corners + 30-run MC
+    make all      # main job: hand analysis, every block's benches over all corners × temperatures, 300-run Monte
+                  # Carlo, layout + DRC/LVS/ring sign-off, extracted re-run, datasheets (docs/datasheet_<block>.md)
+    make test     # tests: spec and freeze, bad input, short benches at typical + extreme corners, 30-run MC,
+                  # layout sign-off and planted faults, Verilog-A model short comparison, datasheet re-render
 
 Both commands install what they need on a fresh machine: a venv in `.venv` from PyPI (jinja2, PyYAML,
 sympy, mpmath, numpy, matplotlib, pytest; klayout, docopt and pandas only where the EDA image's
-`/opt/eda/bin/python` is missing) and, where missing, ngspice, Magic and xschem from Debian. OpenVAF is served by neither PyPI nor Debian (PyPI has
-only `openvaf-py`, bindings without the compiler); it comes with the chip machine image, and `make tools`
-stops with a clear message where it is missing. They use the IHP SG13G2 open PDK
-at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and set `PDK=ihp-sg13g2` themselves — the machine
-default is sky130A. `.ci/run` runs `make test`.
+`/opt/eda/bin/python` is missing) and, each checked on its own by `make tools`, ngspice, xschem, Netgen
+(`netgen-lvs`) and KLayout from Debian where missing. Magic and OpenVAF are served by neither Debian 13 nor PyPI
+(Debian 13 has no `magic` package; PyPI has only `openvaf-py`, bindings without the compiler): they come with the
+chip machine image, and `make tools` names the one it cannot find. They use the IHP SG13G2 open PDK at
+`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and set `PDK=ihp-sg13g2` themselves — the machine default
+is sky130A. `.ci/run` runs `make test`.
 
 aver-rect is a verification kit that proves an implant power front end on SG13G2 (3.3 V devices,
-−40…125 °C, 1.0–3.0 V coil input): first a differential-drive cross-coupled CMOS rectifier at 13.56 MHz,
-then a biphasic current stimulator.
+−40…125 °C, 1.0–3.0 V coil input): a differential-drive cross-coupled CMOS rectifier at 13.56 MHz and a biphasic
+current stimulator, then the phase-2 blocks.
 
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block (`rectifier.yaml`, `stimulator.yaml`); `frozen.yaml` is the milestone-1 freeze |
-| `cells/` | our netlists, one subcircuit per file (`rectifier.spice`) |
-| `benches/` | one Jinja2 SPICE template per bench (`rectifier_pce.sp.j2`) |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`); `frozen.yaml` is the freeze |
+| `cells/` | our netlists, one subcircuit per file |
+| `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
+| `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
+| `aver_rect/blocks/` | each block's one small module: what is truly its own (timing of a point, sweeps, design checks, plots) |
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
-| `aver_rect/` | the Python kit: spec loader, deck rendering and ngspice runs, checks against the spec, layout flow |
 | `layout/` | layout notes and committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
 | `models/` | the Verilog-A model of the rectifier and its fitted parameters |
-| `datasheet/` | the Jinja2 datasheet template; rendered into `docs/datasheet_rectifier.md` |
+| `datasheet/` | one Jinja2 datasheet template per block; `_shared.md.j2` holds the pieces every datasheet shares |
 | `scripts/` | the runner benchmark |
 | `tests/` | pytest |
-| `build/` | everything generated (decks, logs, GDS, extraction): git-ignored |
+| `build/` | everything generated (decks, logs, GDS, extraction, run folders): git-ignored |
+
+## A new block: what a designer adds
+Nothing in the engine, the runner, the Monte Carlo or the datasheet module changes; a block is data:
+1. `spec/<block>.yaml`: its rows (the brief's table: brief figure, limit, status, condition, bench, measure), its
+   `setup` (numbers every bench point starts from), `corners.libraries` (which of cornerMOShv / cornerCAP /
+   cornerRES matter to it) and `corners.extremes` (the short form's corners and temperatures), its `benches`
+   (each bench's point parameters, the figures it echoes, and validity checks such as a settled or a dead
+   output) and its `monte_carlo` (bench, first seed, points). The loader checks every field, with file:line.
+   Append its rows to `spec/frozen.yaml` when they first land: from then on they are frozen.
+2. `cells/<block>.spice` (top subckt named like the block) and its sub-cells, one per file.
+3. `benches/<bench>.sp.j2` per bench: `{{ corner_libs }}`, `.include {{ cell_path }}`, the bench elements, and a
+   control loop `{% call(p, tag) each_point(points, runs, seed0) %}` (from `_kit.j2`) that runs a point and echoes
+   `@@ {{ tag }} key=value ...`; the same template serves corner and Monte Carlo decks.
+4. `datasheet/<block>.md.j2`, built from the macros in `datasheet/_shared.md.j2`.
+5. Where needed, one module `aver_rect/blocks/<block>.py`: `point_params` (derived timing), `extra_points`
+   (sweeps, design checks), `bench_context`, `extra_verdicts`, `datasheet` (its own plots), and its transient
+   `SETTINGS` / `BEFORE` / `REFERENCE` / `TOLERANCE` for `make convergence`.
+6. Its layout generator (see `layout/README.md`).
+
+Then `python -m aver_rect run|mc|datasheet --block <block>` work, and `make sim`, `make yield`,
+`make datasheet` cover it, because they take every block of `spec/`.
 
 ## Conventions
 - Input amplitude A is the peak of V(RFP) − V(RFN); each side is driven with A/2 in antiphase.
-- Each corner is one ngspice process: it loads `cornerMOShv.lib mos_<c>` and `cornerCAP.lib cap_<c>` once and
-  runs every (amplitude, temperature) point of that corner in its control loop (`option temp`, `alter`).
+- A corner is one section of each library, named `mos/cap/res` (`ss/wcs/typ`; `ss/wcs` and `ss` are short forms,
+  the missing sections typical). Each deck is one ngspice process that loads its corner once and runs every point
+  of its chunk in the control loop (`option temp`, `alter`); points are chunked so that every core is busy.
 - Every deck runs beside a copy of the PDK's `.spiceinit` with `set num_threads=1` added, so parallel runs scale.
-- A point whose simulation fails, whose measurement fails or whose Vout has not settled (drift > 0.5 %
-  between the last two windows) is a FAIL with its deck and log path, never a number.
+- A point whose simulation fails, whose measurement fails, whose transient stopped early, whose output is dead or
+  has not settled is a FAIL with ngspice's first error line, its deck and its log, never a number. A failed
+  transient is re-simulated once with half the maximum step, and the report says so.
+- Every run checks the spec against the freeze first and refuses a limit that departs from it.
+- Committed outputs carry no run path, run time or machine path; `make datasheet` run twice leaves `git status`
+  clean.
+
+## Simulate only what accuracy needs (`make convergence`)
+Each transient bench's settings are held against a reference run with a 5× finer maximum step and a 3× longer
+settle at the typical and extreme corners (every spec amplitude / code and supply), and every figure's error is
+printed beside its tolerance (rectifier: ±0.2 points of PCE, ±2 mV of Vout, ±5 % of ripple). Chosen settings and
+the CPU per point (ngspice's own user + system time, read from its rusage), measured in one run:
+
+SETTINGS_TABLE
 
 ## Other targets
-| target | what | time on 8 cores |
-|---|---|---|
-| `make datasheet` | rectifier: all benches × 15 corners × 3 temperatures with sweeps, device I-V, 300-run MC, layout, sign-off, extracted re-run → `docs/datasheet_rectifier.md`; stimulator: 15 corners × 3 temperatures × 2 supplies × codes 1–15, 300-run MC → `docs/datasheet_stimulator.md`; plots in `docs/img/` | ~22 min |
-| `make yield` | 300-run fixed-seed Monte Carlo of both blocks (rectifier seeds 1000…1299, stimulator 2000…2299), yield with its 95 % Wilson interval, failing seeds and rows named | ~8 min |
-| `make stim` | every stimulator spec row over all corners and temperatures | ~6 min |
-| `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
-| `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
-| `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) | 2–40 s |
-| `make faults` | five planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed), each caught by its own check | ~3 min |
-| `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` | ~12 min |
-| `make benchmark` | runner speed (below) | ~15 min |
-
-Monte Carlo uses the PDK's mismatch sections (`mos_tt_mismatch`, `cap_typ_mismatch`) at the typical
-process; process spread is covered by the corners, because loading a `*_stat` and a `*_mismatch` section
-together silently removes the variation (see the toolchain notes). Run k uses `setseed 1000+k` right before
-`reset`; a test checks that the same seeds give the same numbers and that the runs do vary.
-
-## Runner speed (`make benchmark`, measured 2026-12-16 on the 8-core chip machine, shared with other jobs)
-| figure | value |
+| target | what |
 |---|---|
-| full corner set | 15 corner decks (5 MOS × 3 CAP), 225 transient points (spec rows, 3 temperatures) |
-| kit, `-j 8` | 116.8 s, 1.93 simulations/s |
-| bare `ngspice -b` on the same rendered decks, 8 in parallel | 115.0 s: kit overhead +1.6 % |
-| kit, `-j 1` | 430.1 s: `-j 8` is 3.68× faster |
-
-The speed-up is bounded by the granularity (one deck per corner: 15 decks on 8 cores run in two waves,
-at most 7.5×) and by the machine being shared during the run; `set num_threads=1` in the deck's
-`.spiceinit` keeps parallel ngspice processes from fighting over OpenMP threads.
+| `make datasheet` | every block: all corners × temperatures with its sweeps, 300-run MC, its extras, layout sign-off and extracted re-run → `docs/datasheet_<block>.md`, plots in `docs/img/` |
+| `make yield` | 300-run fixed-seed Monte Carlo of every block (rectifier seeds 1000…1299, stimulator 2000…2299), yield with its 95 % Wilson interval, failing seeds and rows named |
+| `make sim` | every spec row of every block over all corners and temperatures, beside its limit and the brief's figure |
+| `make sim-short` | the short form (typical at 27 °C + each block's extreme corners) |
+| `make convergence` | the transient settings against the fine reference (above) |
+| `make hand` | regenerates `docs/hand_analysis.md` from the sympy model |
+| `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) |
+| `make faults` | planted faults, each caught by its own check |
+| `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` |
+| `make benchmark` | runner speed |
 
 ## Running by hand
-    .venv/bin/python -m aver_rect rectifier                      # typical corner, all spec temperatures
-    .venv/bin/python -m aver_rect rectifier --corners all -j 8    # 5 MOS × 3 CAP corners × 3 temperatures
-    .venv/bin/python -m aver_rect rectifier --corners tt/typ,ss/wcs --temps 125 --sweeps
-    .venv/bin/python -m aver_rect mc --runs 30                    # fixed-seed Monte Carlo
-    .venv/bin/python -m aver_rect iv --corners all                # switch device I-V: R_on vs reverse current
-    .venv/bin/python analysis/hand_analysis.py                    # regenerates docs/hand_analysis.md
-    .venv/bin/python -m aver_rect.layout all                      # GDS, DRC, LVS, ring check, area, PEX, PNG
+    .venv/bin/python -m aver_rect run --block rectifier                        # typical corner, the rows' temperatures
+    .venv/bin/python -m aver_rect run --block rectifier --corners all -j 8     # 5 MOS × 3 CAP corners × 3 temperatures
+    .venv/bin/python -m aver_rect run --block stimulator --corners short       # typical 27 °C + extremes
+    .venv/bin/python -m aver_rect run --corners tt/typ,ss/wcs --temps 125 --sweeps
+    .venv/bin/python -m aver_rect mc --block all --runs 30                     # fixed-seed Monte Carlo
+    .venv/bin/python -m aver_rect datasheet --block stimulator
+    .venv/bin/python -m aver_rect iv --corners all                             # rectifier switch I-V: R_on vs reverse current
+    .venv/bin/python analysis/hand_analysis.py                                 # regenerates docs/hand_analysis.md
+    .venv/bin/python -m aver_rect.layout all                                   # GDS, DRC, LVS, ring check, area, PEX, PNG
 
-Each run writes `build/runs/<timestamp>/` with every rendered deck, its log and `results.json`, so any
-figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).
+Each run writes `build/runs/<time>-<block>-<what>/` with every rendered deck, its log and `results.json/.csv`,
+so any figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).
+
+## Monte Carlo
+The PDK's mismatch sections (`mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`, as the block's libraries
+say) at the typical process; process spread is covered by the corners, because loading a `*_stat` and a
+`*_mismatch` section together silently removes the variation (see the toolchain notes). Run k uses
+`setseed seed0+k` right before `reset`; a test checks that the same seeds give the same numbers and that the runs
+do vary. A run passes when every row whose condition holds its points passes.
 
 ## Status
 - Milestone 1 (spec tables, hand analysis, limits frozen): see `docs/hand_analysis.md`. One limit revised:
   rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in `spec/rectifier.yaml`.
-  One row added after the freeze (status `added`, no brief figure): device stress ≤ 3.3 V.
-- Rectifier: every row passes over 15 corners × 3 temperatures, 300/300 Monte Carlo runs, DRC 0, LVS match,
-  and the extracted netlist at tt/typ, ss/bcs, ff/bcs: `docs/datasheet_rectifier.md`.
+  One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
+- Rectifier and stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo runs:
+  `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`.
