@@ -3,7 +3,8 @@
 and the CPU per point of the settings before, chosen and reference.
 
 A block's module holds its transient settings: SETTINGS (in use), BEFORE (before this check chose them),
-REFERENCE (the fine run) and TOLERANCE {figure: (abs|rel, tolerance)}; point_params reads SETTINGS.
+REFERENCE (the fine run) and TOLERANCE {figure: (abs|rel|mag, tolerance)} (mag: difference of magnitudes, for a
+signed extreme); point_params reads SETTINGS.
 
     python -m aver_rect.convergence [--block NAME|all] [-j N]
 """
@@ -47,7 +48,9 @@ def compare(block, chosen, reference):
                 errs[key] = (None, tol, False)
                 continue
             e = r.values[key] - q.values[key]
-            if kind == "rel":
+            if kind == "mag":          # a signed extreme (e.g. the largest deviation) compares by magnitude
+                e = abs(r.values[key]) - abs(q.values[key])
+            elif kind == "rel":
                 e = 100 * e / abs(q.values[key]) if q.values[key] else float("inf")
             errs[key] = (e, tol, abs(e) <= tol)
         out.append((r, q, errs))

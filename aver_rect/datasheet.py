@@ -124,7 +124,10 @@ def plot_mc(spec, mc_results, name):
     """Histogram of every row the Monte Carlo judges, per Monte Carlo point, with the limits drawn."""
     rows = [row for row in spec.spice_rows() if row.bench == spec.monte_carlo["bench"]]
     rows = [row for row in rows if any(r.ok and in_condition(spec, row, r, True) for r in mc_results)]
-    rows = list({row.measure: row for row in rows}.values())
+    first = {}
+    for row in rows:                    # one panel per figure: the first (tightest, typical) row that judges it
+        first.setdefault(row.measure, row)
+    rows = list(first.values())
     fig, axes = plt.subplots(1, len(rows), figsize=(3.6 * len(rows), 3.4))
     n = len({r.seed for r in mc_results})
     for ax, row in zip(np.atleast_1d(axes), rows):

@@ -30,6 +30,17 @@ def _copy_cells(dst):
     return dst / "stimulator.spice"
 
 
+def _lsb_units(dst, n):
+    """A copy of the cells with the LSB branch at n elementary devices instead of 5 (a planted fault)."""
+    cell = _copy_cells(dst)
+    dac = dst / "stim_dac.spice"
+    text = dac.read_text()
+    faulty = text.replace("XB0 OUT B EN0 IREF VSS stim_unit n=5", f"XB0 OUT B EN0 IREF VSS stim_unit n={n}")
+    assert faulty != text
+    dac.write_text(faulty)
+    return cell
+
+
 def test_short_form_meets_every_stimulator_row(short_run):
     run, lines = short_run
     print("\n" + report(run.verdicts + run.extra))
@@ -66,12 +77,7 @@ def test_report_line_format(short_run):
 
 def test_lsb_branch_halved_fails_accuracy(tmp_path):
     # planted fault: the LSB branch gets half its elementary devices (n=5 -> 2.5): code 1 is 50 % low
-    cell = _copy_cells(tmp_path)
-    dac = tmp_path / "stim_dac.spice"
-    text = dac.read_text()
-    faulty = text.replace("XB0 OUT B EN0 IREF VSS stim_unit n=5", "XB0 OUT B EN0 IREF VSS stim_unit n=2.5")
-    assert faulty != text
-    dac.write_text(faulty)
+    cell = _lsb_units(tmp_path, 2.5)
     run = engine.run(BLOCK, [(TYPICAL, [27.0])], run_dir=tmp_path / "run", cell=cell, extra=False,
                      benches={"stimulator_pulse"}, progress=lambda s: None)
     acc = run.verdicts[0]
@@ -146,12 +152,7 @@ def test_mc_same_seed_same_numbers(mc30, tmp_path):
 
 def test_mc_planted_fault_fails_yield(tmp_path):
     # planted fault: LSB branch 10 % too wide (n=5 -> 5.5): every run must fail accuracy at code 1, seeds named
-    cell = _copy_cells(tmp_path)
-    dac = tmp_path / "stim_dac.spice"
-    text = dac.read_text()
-    faulty = text.replace("XB0 OUT B EN0 IREF VSS stim_unit n=5", "XB0 OUT B EN0 IREF VSS stim_unit n=5.5")
-    assert faulty != text
-    dac.write_text(faulty)
+    cell = _lsb_units(tmp_path, 5.5)
     y, results, _ = engine.run_mc(BLOCK, 3, run_dir=tmp_path / "run", cell=cell, progress=lambda s: None)
     text = format_yield(y)
     print("\n" + text)

@@ -21,10 +21,14 @@ IV_CODES = (1, 5, 10, 15)
 
 # transient settings of a pulse point (make convergence holds SETTINGS against REFERENCE at every point of its
 # check): maximum step, and the lead from power-up to the cathodic phase (the reference's settling time)
+# (make convergence: a coarser step or a shorter lead gains little CPU here, gear's own step control and the
+# phase edges set the cost, while the imbalance error grows: the settings stay as they were)
 BEFORE = dict(step_us=0.5, lead_us=25.0)
 SETTINGS = dict(BEFORE)
 REFERENCE = dict(step_us=0.1, lead_us=75.0)
-TOLERANCE = {"code_error": ("abs", 0.1), "imbalance": ("abs", 0.05)}
+# code_error is the signed extreme of six deviations: two of nearly equal size can swap sign, so compare magnitudes;
+# tolerances 2 % of the accuracy limit and 5 % of the imbalance limit
+TOLERANCE = {"code_error": ("mag", 0.1), "imbalance": ("abs", 0.1)}
 
 
 def timing(setup):

@@ -74,7 +74,18 @@ settle at the typical and extreme corners (every spec amplitude / code and suppl
 printed beside its tolerance (rectifier: ±0.2 points of PCE, ±2 mV of Vout, ±5 % of ripple). Chosen settings and
 the CPU per point (ngspice's own user + system time, read from its rusage), measured in one run:
 
-SETTINGS_TABLE
+| bench | settings before | chosen | worst error against the reference (tolerance) | CPU per point before → chosen (reference) |
+|---|---|---|---|---|
+| rectifier_pce | settle 10 µs / 6 τ, 40 cycles, T/200 | settle 5 µs / 4 τ, 10 cycles, T/60 | PCE 0.087 pt (0.2), Vout 0.82 mV (2), ripple 1.27 % (5) over 25 points | 3.11 s → 0.54 s, **5.8× less** (38.3 s) |
+| stimulator_pulse | 0.5 µs step, 25 µs lead | unchanged | \|code error\| 0.045 pt (0.1), imbalance 0.099 pt (0.1) over 150 points | 2.12 s → 2.13 s (4.73 s) |
+
+Measured with `make convergence` on the 8-core chip machine while other jobs loaded it (CPU times are the decks'
+own; the stimulator's 0.5 s per point on an idle machine). The rectifier point starts from a discharged output on
+purpose: the start-up row needs the whole start-up, so no pre-charged initial condition is used; the drift check
+(Vout may move at most 0.5 % between the last two windows) still judges settling at every point. The stimulator
+gains nothing from a coarser step (gear's own step control and the phase edges set the cost) while its imbalance
+error grows (1 µs: 0.11 pt, 2 µs: 0.38 pt), so its settings stay. `code_error` is the signed extreme of six
+deviations; two of nearly equal size can swap sign, so it is compared by magnitude.
 
 ## Other targets
 | target | what |
