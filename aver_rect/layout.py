@@ -1,377 +1,223 @@
-"""Rectifier layout flow for IHP SG13G2: generate, DRC, LVS, guard-ring check, PEX, area.
+"""Layout sign-off for every block (IHP SG13G2): build, DRC, LVS, own layout checks, area, extraction
+(C-only and R+C), extracted re-simulation against every spec row, LEF, PNG.
 
-Python writes a Magic Tcl script that places PDK-generated devices
-(magic::gencell sg13g2::sg13_hv_nmos / sg13_hv_pmos / cap_cmim), draws the
-guard rings with the PDK's own ring procs, routes, labels the pins and writes
-GDS / LEF / extracted SPICE.  KLayout parts (PDK DRC/LVS decks, ring check,
-PNG) run through /opt/eda/bin/python in a subprocess.
+The block's layout generator is data of the block: layout/<block>.py (Python writing Magic Tcl, built on the
+shared pieces of aver_rect.magic), loaded here by path and keyed by block name. Everything block-specific
+(top cell, expected devices, own checks) comes from that file and spec/<block>.yaml (cell netlist, area
+limit, spec rows); nothing here names a block except the default.
 
-    python -m aver_rect.layout {gds,drc,lvs,ring,pex,area,png,all}
+    python -m aver_rect.layout <step> [--block NAME] [--gds FILE] [-j N]
+    steps: build drc lvs ring checks area pex resim lef png all
 
-All generated output goes to build/layout/ (git-ignored).  Small committed
-views: layout/views/rectifier.lef, docs/img/rectifier_layout.png.
+`--gds FILE` signs off a GDS drawn elsewhere. Without it, every step uses build/layout/<block>/<top>.gds and
+rebuilds it first when the generator, aver_rect/magic.py, the cell netlist(s) or the PDK's Magic files are
+newer: a stale GDS is never signed off. Exit code 0 only when every check of the step passes.
 """
 from __future__ import annotations
 
+import argparse
+import importlib.util
 import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT
-from .ngspice import PDK, pdk_env
+from . import ROOT, magic
+from .corners import TEMPS_C, TYPICAL, Corner
+from .magic import TECH, FlowError, run_tool
 from .spec import load_spec
 
+LAYOUT_DIR = ROOT / "layout"
 BUILD = ROOT / "build" / "layout"
-SPICE = ROOT / "cells" / "rectifier.spice"
-VIEWS = ROOT / "layout" / "views"
-PNG = ROOT / "docs" / "img" / "rectifier_layout.png"
-TOP = "rectifier"
-PDK_ROOT = pdk_env()["PDK_ROOT"]
+SPEC_DIR = ROOT / "spec"
 # The PDK's run_drc.py / run_lvs.py need a Python with klayout, docopt, pandas and PyYAML: the EDA image
-# ships one; elsewhere `make tools` installs them into the kit's venv and this falls back to it.
+# ships one; elsewhere `make venv` installs them into the kit's venv and this falls back to it.
 KPY = os.environ.get("KLAYOUT_PYTHON") or ("/opt/eda/bin/python" if os.path.exists("/opt/eda/bin/python")
                                            else sys.executable)
-MAGIC = os.environ.get("MAGIC", "magic")
-TECH = Path(PDK_ROOT) / PDK / "libs.tech"
-MAGICRC = TECH / "magic" / "ihp-sg13g2.magicrc"
 RUN_DRC = TECH / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
-
-# ---------------------------------------------------------------- design data
-# Devices of cells/rectifier.spice, drawn as nf=1 unit fingers (w per finger).
-NMOS = dict(gen="sg13g2::sg13_hv_nmos", w=3.0, l=0.45)
-PMOS = dict(gen="sg13g2::sg13_hv_pmos", w=3.0, l=0.4)
-# A = device driving X (D=X, G=Y), B = device driving Y (D=Y, G=X), D = dummy.
-# Common-centroid rows: NMOS  D A B B A D ; PMOS  D A B B A A B B A D
-NROW = "DABBAD"
-PROW = "DABBAABBAD"
-NPITCH = 2.2
-PPITCH = 2.6
-# Dummies have gate, drain, source and bulk on the row rail; KLayout's LVS drops
-# such fully shorted devices from the layout netlist, so the CDL does not list them.
-
-CAP_W = 29.8          # cap_cmim plate w = l (um), as in rectifier.spice
-CAP_NX, CAP_NY = 5, 6  # 30 plates per cap
-CAP_PITCH = 31.6      # measured: 31.0 um Metal5 plate + 0.6 um gap
-CAP_M5 = 31.0
-CAP_TM1_IN = 0.8      # TopMetal1 plate inset from the Metal5 plate edge
-CAP_GAP = 6.0         # between arrays
+R_MERGE = 1.0                       # ohm: R+C pieces below this are merged before simulation (reduce_netlist)
+DRC_THREADS = 2                     # run_drc.py --mp: processes of one DRC run (shared machine)
+# Extracted re-simulation: the spec's conditions at these corners and temperatures
+RESIM_PLAN = [(TYPICAL, list(TEMPS_C)), (Corner("ss", "wcs"), list(TEMPS_C)), (Corner("ff", "bcs"), list(TEMPS_C))]
 
 
-class FlowError(RuntimeError):
-    """A flow step failed; the message names the step and its log file."""
+# ================================================================ blocks
+@dataclass
+class Block:
+    """One block's layout: its generator module, spec and where its outputs go."""
+    name: str
+    gen: object                 # the loaded layout/<block>.py module
+    spec: object                # spec/<block>.yaml
+    build: Path                 # build/layout/<block>/
+    cells: list = field(default_factory=list)   # cell netlists (first: the top cell's)
+
+    @property
+    def top(self):
+        return getattr(self.gen, "TOP", self.name)
+
+    @property
+    def gds(self):
+        return self.build / f"{self.top}.gds"
+
+    @property
+    def lef(self):
+        """The committed LEF view, beside the generator: <layout dir>/views/<block>.lef."""
+        return Path(self.gen.__file__).parent / getattr(self.gen, "LEF", f"views/{self.name}.lef")
+
+    @property
+    def png(self):
+        return ROOT / getattr(self.gen, "PNG", f"docs/img/{self.name}_layout.png")
+
+    @property
+    def devices(self):
+        return dict(getattr(self.gen, "DEVICES", {}))
+
+    @property
+    def pins(self):
+        """Pin order of the top cell's .subckt line (the bench connects by this order)."""
+        for path in self.cells:
+            m = re.search(rf"^\.subckt\s+{re.escape(self.top)}\s+(.*)$", path.read_text(), re.M | re.I)
+            if m:
+                return m.group(1).split()
+        raise FlowError(f"{self.name}: no .subckt {self.top} in {[str(c) for c in self.cells]}")
+
+    def deps(self):
+        """Files the generated GDS depends on."""
+        return [Path(self.gen.__file__), Path(magic.__file__), *self.cells, *magic.PDK_MAGIC_FILES]
 
 
-def _run(step, cmd, log, cwd, timeout):
+def load_block(name="rectifier", layout_dir=LAYOUT_DIR, build=None):
+    """The block `name`: layout_dir/<name>.py (its generator) and spec/<name>.yaml."""
+    path = Path(layout_dir) / f"{name}.py"
+    if not path.is_file():
+        have = sorted(p.stem for p in Path(layout_dir).glob("*.py"))
+        raise FlowError(f"no layout generator {path} (generators: {', '.join(have) or 'none'})")
+    mod_name = f"aver_rect_layout_{name}_{abs(hash(str(path.resolve())))}"
+    spec_ = importlib.util.spec_from_file_location(mod_name, path)
+    gen = importlib.util.module_from_spec(spec_)
+    sys.modules[mod_name] = gen
+    spec_.loader.exec_module(gen)
+    spec = load_spec(SPEC_DIR / f"{name}.yaml")
+    cells = [ROOT / c for c in getattr(gen, "CELLS", [spec.cell])]
+    return Block(name, gen, spec, Path(build or BUILD / name), cells)
+
+
+def _block(block):
+    return block if isinstance(block, Block) else load_block(block)
+
+
+# ================================================================ build and staleness
+def stale(block):
+    """Why the block's GDS must be rebuilt: [] when it exists and is newer than every dependency."""
+    block = _block(block)
+    if not block.gds.exists():
+        return [f"{block.gds} does not exist"]
+    t = block.gds.stat().st_mtime
+    return [f"{p} is newer than {block.gds.name}" for p in block.deps() if p.exists() and p.stat().st_mtime > t]
+
+
+def build(block):
+    """Run the block's generator with Magic; writes build/layout/<block>/<top>.gds and the LEF view.
+
+    Returns {gds, lef, magic_drc, seconds}. The GDS is replaced only after a good build."""
+    block = _block(block)
     t0 = time.time()
-    with open(log, "w") as fh:
-        try:
-            p = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
-                               env=pdk_env(), timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{step}: timed out after {timeout} s (log: {log})")
-        except FileNotFoundError as e:
-            raise FlowError(f"{step}: cannot run {cmd[0]}: {e}")
-    return p.returncode, time.time() - t0
+    work = block.build / "magic"
+    if work.exists():          # a stale top .mag in the folder produced empty device cells once
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    t = block.gen.draw(work)
+    magic.finish(t, block.top, f"{block.top}.gds", f"{block.top}.lef")
+    log = magic.run_magic("build", t.text(), work, block.name)
+    g = work / f"{block.top}.gds"
+    if not g.exists() or g.stat().st_size < 1000:
+        raise FlowError(f"build: magic wrote no GDS (log: {work / (block.name + '.log')})")
+    m = re.search(r"^MAGICDRC (\d+)", log, re.M)
+    os.replace(shutil.copy(g, block.build / f".{block.top}.gds.tmp"), block.gds)
+    block.lef.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(work / f"{block.top}.lef", block.lef)
+    return {"gds": str(block.gds), "lef": str(block.lef), "magic_drc": int(m.group(1)) if m else None,
+            "seconds": round(time.time() - t0, 1)}
 
 
-def _kpy(step, code, log, timeout=120):
-    """Run a KLayout-python snippet; it prints one JSON line starting with RESULT."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    script = Path(str(log).replace(".log", ".py"))
-    script.write_text(code)
-    rc, _ = _run(step, [KPY, str(script)], log, BUILD, timeout)
-    out = Path(log).read_text()
-    m = re.search(r"^RESULT (.*)$", out, re.M)
+def ensure_gds(block, gds=None, progress=print):
+    """The GDS a step signs off: `gds` when given (must exist), else the block's own, rebuilt when stale."""
+    block = _block(block)
+    if gds is not None:
+        gds = Path(gds).resolve()
+        if not gds.is_file():
+            raise FlowError(f"GDS {gds} does not exist")
+        return gds
+    why = stale(block)
+    if why:
+        progress(f"{block.name}: rebuilding the GDS: {why[0]}" + (f" (+{len(why) - 1} more)" if len(why) > 1 else ""))
+        build(block)
+    return block.gds
+
+
+# ================================================================ KLayout helpers
+GDS_PRELUDE = """
+ly = kdb.Layout(); ly.read(GDS)
+top = ly.top_cell()
+dbu = ly.dbu
+def reg(l, d):
+    li = ly.find_layer(l, d)
+    return kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li)).merged()
+"""
+
+
+def kpy(step, code, log, timeout=180, gds=None):
+    """Run a KLayout-Python snippet (kdb and json imported); it prints one line 'RESULT {json}'.
+    With `gds`, the snippet starts with GDS (path), ly, top (its top cell), dbu and reg(layer, datatype)
+    (the merged flat Region of a layer) defined."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    script = log.with_suffix(".py")
+    prelude = f"GDS = {str(gds)!r}\n" + GDS_PRELUDE if gds is not None else ""
+    script.write_text("import klayout.db as kdb, json\n" + prelude + code)
+    rc, _ = run_tool(step, [KPY, str(script)], log, log.parent, timeout)
+    m = re.search(r"^RESULT (.*)$", log.read_text(errors="replace"), re.M)
     if rc != 0 or not m:
         raise FlowError(f"{step}: klayout python failed rc={rc} (log: {log})")
     return json.loads(m.group(1))
 
 
-# ---------------------------------------------------------------- Magic Tcl
-class Tcl:
-    def __init__(self):
-        self.lines = ["units microns", "snap internal", "drc off"]
-
-    def __call__(self, s):
-        self.lines.append(s)
-
-    def box(self, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self(f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um")
-
-    def paint(self, layer, x1, y1, x2, y2):
-        self.box(x1, y1, x2, y2)
-        self(f"paint {layer}")
-
-    def hwire(self, layer, x1, x2, y, w):
-        self.paint(layer, x1, y - w / 2, x2, y + w / 2)
-
-    def vwire(self, layer, x, y1, y2, w):
-        self.paint(layer, x - w / 2, y1, x + w / 2, y2)
-
-    def via(self, x, y, lo, hi):
-        """Via stack from metal `lo` to metal `hi` (1..6, 6 = TopMetal1)."""
-        for m in range(lo, hi + 1):      # metal pads a little larger than the cuts
-            s = 0.26 if m < 5 else 0.6
-            if m == 6:
-                s = 1.0
-            self.paint(f"m{m}", x - s, y - s, x + s, y + s)
-        for m in range(lo, hi):
-            s = 0.2 if m < 5 else 0.5
-            if m == 5:
-                s = 0.5
-            self.paint(f"via{m}", x - s, y - s, x + s, y + s)
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
+def _fresh(d):
+    d = Path(d)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
 
 
-def _probe(work):
-    """Measure the generated device cells: pin offsets from the cell's lower-left."""
-    t = Tcl()
-    t("load probe")
-    res = {}
-    for name, d, extra in (("PN", NMOS, ""), ("PP", PMOS, "")):
-        t("box 0um 0um 0um 0um")
-        t(f"magic::gencell {d['gen']} {name} w {d['w']} l {d['l']} nf 1 m 1 guard 0 "
-          f"topc 1 botc 0 full_metal 1 viagate 0 conn_gates 0 {extra}")
-        t(f"select cell {name}")
-        t(f'puts "PROBE {name} bbox [box values]"')
-        for p in "GDS":
-            t(f"goto {name}/{p}")
-            t(f'puts "PROBE {name} {p} [box values]"')
-    t("quit -noprompt")
-    (work / "probe.tcl").write_text(t.text())
-    log = work / "probe.log"
-    rc, _ = _run("probe", [MAGIC, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "probe.tcl"],
-                 log, work, 60)
-    for line in log.read_text().splitlines():
-        m = re.match(r"PROBE (\w+) (\w+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", line)
-        if m:
-            res.setdefault(m.group(1), {})[m.group(2)] = [float(m.group(i)) for i in range(3, 7)]
-    for name in ("PN", "PP"):
-        if name not in res or len(res[name]) != 4:
-            raise FlowError(f"gds: device probe failed (log: {log})")
-        bx = res[name]["bbox"]
-        res[name] = {"w": bx[2] - bx[0], "h": bx[3] - bx[1],
-                     **{p: (res[name][p][0] - bx[0], res[name][p][1] - bx[1]) for p in "GDS"}}
-    return res
+def _run_dir(block, gds, step):
+    """build/layout/<block>/<step>/<gds stem>: runs on different GDS files never share a folder."""
+    return block.build / step / Path(gds).stem
 
 
-def _row(t, geo, kind, slots, pitch, x0, yc, rail):
-    """Place one transistor row centred at y=yc starting at x0 and route it onto
-    M3 tracks.  Returns a dict of track y positions and device x centres."""
-    d = NMOS if kind == "n" else PMOS
-    g = geo["PN" if kind == "n" else "PP"]
-    nets = {"A": ("X", "Y"), "B": ("Y", "X"), "D": (rail, rail)}  # (drain, gate)
-    ll_y = yc - g["h"] / 2
-    gy = ll_y + g["G"][1]
-    sdy = ll_y + g["D"][1]
-    top = ll_y + g["h"]
-    bot = ll_y
-    # tracks: above gates: rail, X, Y ; below S/D: X, Y, rail
-    tr = {"T_" + rail: top + 0.9, "T_X": top + 1.9, "T_Y": top + 2.9,
-          "B_X": bot - 0.9, "B_Y": bot - 1.9, "B_" + rail: bot - 2.9}
-    xs = []
-    for i, s in enumerate(slots):
-        name = f"M{kind.upper()}{i}"
-        llx = x0 + i * pitch
-        t("box 0um 0um 0um 0um")
-        t(f"magic::gencell {d['gen']} {name} w {d['w']} l {d['l']} nf 1 m 1 guard 0 "
-          f"topc 1 botc 0 full_metal 1 viagate 0 conn_gates 0")
-        t(f"select cell {name}")
-        t(f"move to {llx:.3f}um {ll_y:.3f}um")
-        xg, xd, xsrc = llx + g["G"][0], llx + g["D"][0], llx + g["S"][0]
-        xs.append(xg)
-        dnet, gnet = nets[s]
-        # gate: Metal1 up to its track, via1+via2 onto Metal3
-        gt = tr["T_" + gnet]
-        t.vwire("m1", xg, gy, gt, 0.26)
-        t.via(xg, gt, 1, 3)
-        # drain / source: Metal2 (generator strip) down to the track, via2
-        for x, net in ((xd, dnet), (xsrc, rail)):
-            ty = tr["B_" + net]
-            t.vwire("m2", x, ty, sdy, 0.26)
-            t.via(x, ty, 2, 3)
-    return tr, xs
+# ================================================================ DRC
+def drc(block, gds=None, run_dir=None, timeout=900):
+    """The PDK's KLayout DRC: main + maximal + antenna decks, density excluded by the deck's --no_density.
 
-
-def _cap_array(t, name, llx, lly):
-    """cap_cmim array with Metal5 plate lower-left at (llx, lly); straps columns."""
-    t("box 0um 0um 0um 0um")
-    t(f"magic::gencell sg13g2::cap_cmim {name} w {CAP_W} l {CAP_W} nx {CAP_NX} ny {CAP_NY}")
-    t(f"select cell {name}")
-    # the instance bbox includes 0.3 um Metal5 tabs below the bottom row
-    t(f"move to {llx:.3f}um {lly - 0.3:.3f}um")
-    W = CAP_NX * CAP_PITCH - (CAP_PITCH - CAP_M5)
-    H = CAP_NY * CAP_PITCH - (CAP_PITCH - CAP_M5)
-    for c in range(CAP_NX - 1):
-        xr = llx + c * CAP_PITCH + CAP_M5
-        xn = llx + (c + 1) * CAP_PITCH
-        t.paint("m5", xr, lly, xn, lly + H)  # bottom-plate strap: fill column gap
-        for r in range(CAP_NY):   # top-plate bridges, one per row
-            yc = lly + r * CAP_PITCH + CAP_M5 / 2
-            t.paint("m6", xr - CAP_TM1_IN, yc - 3, xn + CAP_TM1_IN, yc + 3)
-    return (llx, lly, llx + W, lly + H)
-
-
-def build_tcl(geo, work):
-    t = Tcl()
-    t(f"load {TOP}")
-    # ---------------- transistor block, origin (0,0) = lower-left of NMOS ring
-    gN, gP = geo["PN"], geo["PP"]
-    wN = len(NROW) * NPITCH
-    wP = len(PROW) * PPITCH
-    wmax = max(wN, wP)
-    xX, xY = 1.6, 1.6 + 1.4 + wmax + 1.4       # M4 columns for nets X, Y
-    ring_x1, ring_x2 = 0.0, xY + 1.6
-    # NMOS row
-    yN = 0.0 + 1.4 + 2.9 + gN["h"] / 2           # row centre
-    x0N = (xX + xY) / 2 - wN / 2 + (NPITCH - gN["w"]) / 2
-    trN, _ = _row(t, geo, "n", NROW, NPITCH, x0N, yN, "VSS")
-    ring_y1, ring_y2 = trN["B_VSS"] - 1.4, trN["T_Y"] + 1.4
-    # PMOS row, above with room for the n-well ring
-    yP = ring_y2 + 4.5 + 1.4 + 2.9 + gP["h"] / 2
-    x0P = (xX + xY) / 2 - wP / 2 + (PPITCH - gP["w"]) / 2
-    trP, _ = _row(t, geo, "p", PROW, PPITCH, x0P, yP, "VOUT")
-    pring_y1, pring_y2 = trP["B_VOUT"] - 1.4, trP["T_Y"] + 1.4
-    # guard rings (PDK procs: box = ring contact centreline)
-    t.box(ring_x1, ring_y1, ring_x2, ring_y2)
-    t("sg13g2::subconn_guard_draw")
-    t.box(ring_x1, pring_y1, ring_x2, pring_y2)
-    t("sg13g2::nwell_draw")
-    # tracks on Metal3
-    for tr, rail in ((trN, "VSS"), (trP, "VOUT")):
-        for key, y in tr.items():
-            net = key[2:]
-            if net == rail:
-                t.hwire("m3", ring_x1, ring_x2, y, 0.4)
-                for xr in (ring_x1, ring_x2):       # rail onto the ring
-                    t.via(xr, y, 1, 3)
-            elif net == "X":
-                t.hwire("m3", xX, xY - 1.6, y, 0.4)
-                t.via(xX, y, 3, 4)
-            else:
-                t.hwire("m3", xX + 1.6, xY, y, 0.4)
-                t.via(xY, y, 3, 4)
-    # X / Y Metal4 columns up to the routing channel
-    ych = pring_y2 + 3.0
-    t.vwire("m4", xX, trN["B_X"] - 0.2, ych + 0.6, 0.6)
-    t.vwire("m4", xY, trN["B_Y"] - 0.2, ych + 0.6, 0.6)
-    # ---------------- caps above the block: CCP | CL | CCN
-    Wc = CAP_NX * CAP_PITCH - (CAP_PITCH - CAP_M5)
-    xc = (ring_x1 + ring_x2) / 2
-    ycap = ych + 6.0
-    cl = _cap_array(t, "CL", xc - Wc / 2, ycap)
-    ccp = _cap_array(t, "CCP", cl[0] - CAP_GAP - Wc, ycap)
-    ccn = _cap_array(t, "CCN", cl[2] + CAP_GAP, ycap)
-    # X: Metal4 in the channel to under CCP, Metal5 up to its bottom plate
-    xpx = ccp[2] - 15.0
-    t.hwire("m4", xpx, xX + 0.3, ych, 0.8)
-    t.via(xpx, ych, 4, 5)
-    t.vwire("m5", xpx, ych, ycap + 2.0, 2.0)
-    xpy = ccn[0] + 15.0
-    t.hwire("m4", xY - 0.3, xpy, ych, 0.8)
-    t.via(xpy, ych, 4, 5)
-    t.vwire("m5", xpy, ych, ycap + 2.0, 2.0)
-    # VSS: NMOS bottom rail -> Metal5 up to CL bottom plate
-    xvss = xc - 5.0
-    t.via(xvss, trN["B_VSS"], 3, 5)
-    t.vwire("m5", xvss, trN["B_VSS"] - 0.5, ycap + 2.0, 2.0)
-    # VOUT: PMOS top rail -> TopMetal1 up to CL top plate
-    xvo = xc + 5.0
-    t.via(xvo, trP["T_VOUT"], 3, 6)
-    t.vwire("m6", xvo, trP["T_VOUT"] - 1.0, ycap + CAP_TM1_IN + 3.0, 2.0)
-    # ---------------- pins (top cell labels on Metal5 / TopMetal1 -> pin purpose)
-    def pin(name, layer, x, y):
-        # paint in the top cell under the label so Magic's extraction ties the
-        # port to the (sub-cell) plate it sits on
-        t.paint(layer, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-        t.box(x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-        t(f"label {name} c {layer}")
-        t(f"port make")
-    cy = ycap + CAP_M5 / 2
-    pin("RFP", "metal6", ccp[0] + CAP_M5 / 2, cy)
-    pin("RFN", "metal6", ccn[0] + CAP_M5 / 2, cy)
-    pin("VOUT", "metal6", cl[0] + CAP_M5 / 2, cy)
-    pin("VSS", "metal5", xvss, ych)
-    # internal net names (plain labels, not ports) for readable extraction / LVS
-    for name, x in (("X", xX), ("Y", xY)):
-        t.box(x - 0.2, ych - 2.2, x + 0.2, ych - 1.8)
-        t(f"label {name} c metal4")
-    t("port RFP index 1; port RFN index 2; port VOUT index 3; port VSS index 4")
-    t("select top cell")
-    t('puts "TOPBBOX [box values]"')
-    return t
-
-
-def _finish_tcl(t):
-    """Save, strip labels from device cells, write GDS, LEF, extract."""
-    t("save")
-    t("set kids [cellname list children rectifier]")
-    t("foreach c $kids { load $c; select top cell; erase labels; save }")
-    t(f"load {TOP}")
-    t("select top cell")
-    t("drc on; drc check; drc catchup")
-    t('puts "MAGICDRC [drc list count total]"')
-    t(f"gds write {TOP}.gds")
-    t(f"lef write {TOP}.lef")
-    t("extract path ext")
-    t("extract all")
-    t("ext2spice lvs")
-    t("ext2spice cthresh 0")
-    t(f"ext2spice -p ext -o {TOP}_pex.spice")
-    t("quit -noprompt")
-
-
-def gds():
-    """Build the layout with Magic; returns path of the GDS."""
-    work = BUILD / "magic"
-    if work.exists():
-        shutil.rmtree(work)
-    (work / "ext").mkdir(parents=True)
-    geo = _probe(work)
-    t = build_tcl(geo, work)
-    _finish_tcl(t)
-    (work / "rectifier.tcl").write_text(t.text())
-    log = work / "magic.log"
-    rc, dt = _run("gds", [MAGIC, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "rectifier.tcl"],
-                  log, work, 300)
-    g = work / f"{TOP}.gds"
-    if rc != 0 or not g.exists() or g.stat().st_size < 1000:
-        raise FlowError(f"gds: magic failed rc={rc} (log: {log})")
-    txt = log.read_text()
-    if "Error" in txt and "error while" in txt.lower():
-        raise FlowError(f"gds: magic reported errors (log: {log})")
-    shutil.copy(g, BUILD / f"{TOP}.gds")
-    VIEWS.mkdir(parents=True, exist_ok=True)
-    shutil.copy(work / f"{TOP}.lef", VIEWS / f"{TOP}.lef")
-    return BUILD / f"{TOP}.gds"
-
-
-# ---------------------------------------------------------------- DRC
-def drc(gds_path=None, timeout=600, run_dir=None):
-    gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    rd = Path(run_dir) if run_dir else BUILD / "drc" / gds_path.stem
-    if rd.exists():
-        shutil.rmtree(rd)
-    rd.mkdir(parents=True)
+    Returns {ok, errors, rules {name: count}, message, ...}. A crash or a timeout raises FlowError."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    rd = _fresh(run_dir or _run_dir(block, gds, "drc"))
     log = rd / "run_drc.log"
-    rc, dt = _run("drc", [KPY, str(RUN_DRC), f"--path={gds_path}", f"--topcell={TOP}",
-                          f"--run_dir={rd}", "--antenna", "--no_density", "--mp=4"],
-                  log, rd, timeout)
+    rc, dt = run_tool("drc", [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}",
+                              "--antenna", "--no_density", f"--mp={DRC_THREADS}"], log, rd, timeout,
+                     slots=DRC_THREADS)
     dbs = sorted(rd.glob("*.lyrdb"))
     if rc not in (0, 1) or not dbs:
         raise FlowError(f"drc: run_drc.py crashed or wrote no report rc={rc} (log: {log})")
     code = f"""
-import klayout.rdb as rdb, json, collections
+import klayout.rdb as rdb, collections
 cnt = collections.Counter()
 for f in {[str(d) for d in dbs]!r}:
     db = rdb.ReportDatabase("drc"); db.load(f)
@@ -379,115 +225,179 @@ for f in {[str(d) for d in dbs]!r}:
         cnt[db.category_by_id(it.category_id()).name()] += 1
 print("RESULT " + json.dumps(dict(cnt)))
 """
-    res = _kpy("drc-count", code, rd / "count.log")
-    return {"errors": sum(res.values()), "rules": res, "rc": rc, "seconds": round(dt, 1),
-            "reports": [str(d) for d in dbs], "log": str(log)}
+    rules = kpy("drc-count", code, rd / "count.log")
+    n = sum(rules.values())
+    return {"ok": n == 0, "errors": n, "rules": rules, "gds": str(gds), "rc": rc, "seconds": round(dt, 1),
+            "reports": [str(d) for d in dbs], "log": str(log),
+            "message": "0 violations" if n == 0 else "violations: " + ", ".join(f"{k} x{v}" for k, v in rules.items())}
 
 
-# ---------------------------------------------------------------- LVS
+# ================================================================ LVS
 def _num(v):
     m = re.match(r"([-+\d.eE]+)([a-zA-Z]*)", v)
-    x = float(m.group(1))
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return x * scale[m.group(2).lower()[:1]] if m.group(2) else x
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(m.group(1)) * (scale[m.group(2).lower()[:1]] if m.group(2) else 1)
 
 
-def make_cdl(spice=SPICE, out=None):
-    """CDL from cells/rectifier.spice: X..sg13_hv_* -> M (W total, L, ng),
-    X..cap_cmim -> C (w, l, m)."""
-    out = Path(out or BUILD / f"{TOP}.cdl")
+def make_cdl(cells, out):
+    """CDL for the PDK LVS from our cell netlists: X..sg13_hv_* -> M (W total, L, ng), X..cap_cmim -> C (w, l, m);
+    X calls of subckts defined in `cells` stay subckt calls."""
+    texts = [Path(c).read_text() for c in cells]
+    subckts = {m.lower() for t in texts for m in re.findall(r"^\.subckt\s+(\S+)", t, re.M | re.I)}
     lines = []
-    for raw in Path(spice).read_text().splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        tok = s.split()
-        if tok[0].lower() in (".subckt", ".ends"):
-            lines.append(s)
-            continue
-        params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
-        nodes = [p for p in tok[1:] if "=" not in p]
-        model = nodes.pop()
-        if model.startswith("sg13_") and "mos" in model:
-            ng = int(params.get("ng", params.get("nf", "1")))
-            w = _num(params["w"]) * 1e6
-            l = _num(params["l"]) * 1e6
-            lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={w:g}u L={l:g}u ng={ng}")
-        elif model.startswith("cap_"):
-            w = _num(params["w"]) * 1e6
-            l = _num(params["l"]) * 1e6
-            m = int(params.get("m", "1"))
-            lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={w:g}u l={l:g}u m={m}")
-        else:
-            raise FlowError(f"cdl: unsupported element in {spice}: {s}")
+    for spice, text in zip(cells, texts):
+        for raw in text.splitlines():
+            s = raw.strip()
+            if not s or s.startswith("*"):
+                continue
+            tok = s.split()
+            if tok[0].lower() in (".subckt", ".ends"):
+                lines.append(s)
+                continue
+            params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
+            nodes = [p for p in tok[1:] if "=" not in p]
+            model = nodes.pop()
+            if model.startswith("sg13_") and "mos" in model:
+                ng = int(params.get("ng", params.get("nf", "1")))
+                lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={_num(params['w']) * 1e6:g}u "
+                             f"L={_num(params['l']) * 1e6:g}u ng={ng}")
+            elif model.startswith("cap_"):
+                lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                             f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
+            elif tok[0][0].upper() == "X" and model.lower() in subckts:
+                lines.append(s)
+            else:
+                raise FlowError(f"cdl: unsupported element in {spice}: {s}")
+    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-def lvs(gds_path=None, timeout=300, run_dir=None):
-    gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    rd = Path(run_dir) if run_dir else BUILD / "lvs"
-    if rd.exists():
-        shutil.rmtree(rd)
-    rd.mkdir(parents=True)
-    cdl = make_cdl(out=rd / f"{TOP}.cdl")
+LVS_READ = r"""
+lvs = kdb.LayoutVsSchematic(); lvs.read(LVSDB)
+xref = lvs.xref()
+S = kdb.NetlistCrossReference
+NAMES = {S.Match: "Match", S.NoMatch: "NoMatch", S.Mismatch: "Mismatch", S.MatchWithWarning: "MatchWithWarning",
+         S.Skipped: "Skipped", S.None_: "None"}
+def st(s):
+    return NAMES.get(s, str(s))
+def nm(o):
+    return None if o is None else o.name
+def dev(d):
+    if d is None:
+        return None
+    pars = {p.name: round(d.parameter(p.name), 6) for p in d.device_class().parameter_definitions()
+            if d.parameter(p.name)}
+    return {"name": d.expanded_name(), "class": d.device_class().name, "params": pars}
+out = {"circuits": [], "nets": [], "devices": [], "pins": []}
+for cp in xref.each_circuit_pair():
+    a, b = cp.first(), cp.second()
+    out["circuits"].append([nm(a), nm(b), st(cp.status())])
+    for np in xref.each_net_pair(cp):
+        out["nets"].append([nm(np.first()), nm(np.second()), st(np.status())])
+    for dp in xref.each_device_pair(cp):
+        if dp.status() != S.Match:
+            out["devices"].append([dev(dp.first()), dev(dp.second()), st(dp.status())])
+    for pp in xref.each_pin_pair(cp):
+        pa, pb = pp.first(), pp.second()
+        out["pins"].append([pa.name() if pa else None, pb.name() if pb else None, st(pp.status()),
+                            nm(a.net_for_pin(pa)) if pa is not None and a is not None else None,
+                            nm(b.net_for_pin(pb)) if pb is not None and b is not None else None])
+print("RESULT " + json.dumps(out))
+"""
+LOG_ENTRY = re.compile(r"M\(([EWI])\s+B\('((?:[^'\\]|\\.)*)'\)")
+
+
+def lvs_problems(res, top):
+    """Every reason the LVS fails, each naming what is wrong (pin, net, device and its sizes)."""
+    probs = []
+    if not res["circuits"]:
+        probs.append("no circuit pair in the lvsdb")
+    for a, b, s in res["circuits"]:
+        if s != "Match" or (a or "").lower() != (b or "").lower():
+            probs.append(f"circuit {a} (layout) vs {b} (schematic): {s}")
+    schematic_nets = {(b or "").upper() for _, b, _ in res["nets"]}
+    layout_pins = {(a or "").upper() for a, *_ in res["pins"] if a}
+    for a, b, s, net_a, _ in res["pins"]:
+        if b is None:
+            # a layout label on the pin layer without a schematic pin: allowed only as the name of the
+            # schematic net it sits on (X, Y: internal net names); anything else is a stray pin
+            if a.upper() not in schematic_nets or (net_a or "").upper() != a.upper():
+                probs.append(f"layout pin {a} has no schematic pin (stray or misnamed label)")
+        elif a is None:
+            probs.append(f"pin {b}: no layout pin on its net (label missing, or on a floating pad)"
+                         + (f"; a label {b} exists but is not on the net of the schematic pin" if b.upper() in layout_pins else ""))
+        elif a.upper() != b.upper():
+            probs.append(f"pin {b}: the layout pin on its net is labelled {a} (swapped or misnamed pin label)")
+        elif s != "Match":
+            probs.append(f"pin {b}: {s}")
+    for a, b, s in res["nets"]:
+        if s != "Match":
+            probs.append(f"net {a} (layout) vs {b} (schematic): {s}")
+    for a, b, s in res["devices"]:
+        if a and b:
+            diff = {k: (a["params"].get(k), v) for k, v in b["params"].items() if a["params"].get(k) != v}
+            sizes = ", ".join(f"{k} layout {x:g} vs schematic {y:g}" for k, (x, y) in diff.items()
+                              if x is not None and y is not None)
+            probs.append(f"device {b['name']} ({b['class']}) vs layout {a['name']}: {s}" + (f": {sizes}" if sizes else ""))
+        else:
+            d = a or b
+            side = "layout only" if a else "schematic only"
+            probs.append(f"device {d['name']} ({d['class']} {d['params']}): {side}, {s}")
+    for kind, text in res["log"]:
+        if kind == "E":
+            probs.append(f"lvsdb error: {text}")
+    if res["outcome"] is None:
+        probs.append("the PDK run's log holds no outcome line (crashed or interrupted run)")
+    elif "FAIL" in res["outcome"].upper() or "PASS" not in res["outcome"].upper():
+        probs.append(f"the PDK run's own outcome: {res['outcome']}")
+    return probs
+
+
+def lvs(block, gds=None, run_dir=None, timeout=300):
+    """The PDK's KLayout LVS against the block's cell netlist(s), read from the lvsdb AND the run log.
+
+    ok only when every circuit pair is Match, every pin pair matched by name, no net/device mismatch
+    (device sizes W, L, cap w/l/m), no error entry in the lvsdb and the PDK run's outcome is PASS.
+    Returns {ok, problems [str], outcome, circuits, pins, nets, devices, log, lvsdb, ...}. A crash, a
+    timeout or a missing lvsdb raises FlowError."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    rd = _fresh(run_dir or _run_dir(block, gds, "lvs"))
+    cdl = make_cdl(block.cells, rd / f"{block.top}.cdl")
     log = rd / "run_lvs.log"
-    rc, dt = _run("lvs", [KPY, str(RUN_LVS), f"--layout={gds_path}", f"--netlist={cdl}",
-                          f"--topcell={TOP}", f"--run_dir={rd}"], log, rd, timeout)
+    rc, dt = run_tool("lvs", [KPY, str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={block.top}",
+                              f"--run_dir={rd}"], log, rd, timeout)
     dbs = sorted(rd.glob("*.lvsdb"))
     if not dbs:
         raise FlowError(f"lvs: no .lvsdb written rc={rc} (log: {log})")
-    code = f"""
-import klayout.db as kdb, json
-lvs = kdb.LayoutVsSchematic(); lvs.read({str(dbs[0])!r})
-xref = lvs.xref()
-S = kdb.NetlistCrossReference
-def st(s):
-    return {{S.Match: "Match", S.NoMatch: "NoMatch", S.Mismatch: "Mismatch",
-            S.MatchWithWarning: "MatchWithWarning", S.Skipped: "Skipped", S.None_: "None"}}.get(s, str(s))
-out = {{"circuits": [], "bad_nets": [], "bad_devices": [], "bad_pins": []}}
-for cp in xref.each_circuit_pair():
-    a, b = cp.first(), cp.second()
-    out["circuits"].append([a.name if a else None, b.name if b else None, st(cp.status())])
-    for np in xref.each_net_pair(cp):
-        if np.status() not in (S.Match,):
-            out["bad_nets"].append([np.first().name if np.first() else None,
-                                   np.second().name if np.second() else None, st(np.status())])
-    for dp in xref.each_device_pair(cp):
-        if dp.status() not in (S.Match,):
-            out["bad_devices"].append([dp.first().expanded_name() if dp.first() else None,
-                                      dp.second().expanded_name() if dp.second() else None,
-                                      st(dp.status())])
-    for pp in xref.each_pin_pair(cp):
-        if pp.status() not in (S.Match,):
-            out["bad_pins"].append([pp.first().name() if pp.first() else None,
-                                   pp.second().name() if pp.second() else None, st(pp.status())])
-out["match"] = bool(out["circuits"]) and all(c[2] == "Match" for c in out["circuits"])
-print("RESULT " + json.dumps(out))
-"""
-    res = _kpy("lvs-read", code, rd / "read.log")
-    res.update(rc=rc, seconds=round(dt, 1), lvsdb=str(dbs[0]), log=str(log), cdl=str(cdl))
+    res = kpy("lvs-read", f"LVSDB = {str(dbs[0])!r}\n" + LVS_READ, rd / "read.log")
+    text = log.read_text(errors="replace")
+    m = re.findall(r"Outcome\s*\|\s*(.*?)\s*\|", text)
+    res["outcome"] = m[-1] if m else None
+    res["log"] = [(k, v.replace("\\'", "'")) for k, v in LOG_ENTRY.findall(dbs[0].read_text(errors="replace"))]
+    res["problems"] = lvs_problems(res, block.top)
+    if rc != 0:
+        res["problems"].append(f"run_lvs.py exited {rc}")
+    res.update(ok=not res["problems"], gds=str(gds), rc=rc, seconds=round(dt, 1), lvsdb=str(dbs[0]),
+               run_log=str(log), cdl=str(cdl))
+    res["match"] = res["ok"]
+    res["message"] = "match (circuits, pins by name, nets, devices and sizes; PDK outcome PASS)" if res["ok"] \
+        else "; ".join(res["problems"])
     return res
 
 
-# ---------------------------------------------------------------- guard-ring check
+# ================================================================ own layout checks
 RING_CODE = r"""
-import klayout.db as kdb, json, sys
-ly = kdb.Layout(); ly.read(GDS)
-top = ly.top_cell()
-def reg(l, d):
-    li = ly.find_layer(l, d)
-    return kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li)).merged()
-act, gatpoly, psd, nsd, nw, tgo = reg(1,0), reg(5,0), reg(14,0), None, reg(31,0), reg(44,0)
-cont = reg(6, 0)
-# taps: Activ not under poly; p-tap = Activ & pSD outside n-well; n-tap = Activ in n-well not pSD
+act, gatpoly, psd, nw, cont = reg(1, 0), reg(5, 0), reg(14, 0), reg(31, 0), reg(6, 0)
+# taps: Activ not under poly; p-tap = Activ & pSD outside the n-well; n-tap = Activ in the n-well, not pSD
 gates = act & gatpoly
 tap_act = act - gatpoly
 ptap = (tap_act & psd) - nw
 ntap = (tap_act & nw) - psd
-res = {"rings": [], "gates": gates.count(), "outside": []}
-# a guard ring is a tap polygon with a hole (closed loop) that is contacted
+res = {"rings": [], "outside": []}
+# a guard ring is a contacted tap polygon with a hole (a closed loop)
 def rings_of(r, kind):
     out = []
     for p in r.each():
@@ -495,195 +405,505 @@ def rings_of(r, kind):
             out.append(p)
             res["rings"].append({"kind": kind, "bbox": str(p.bbox().to_dtype(ly.dbu)), "holes": p.holes()})
     return out
-pr, nr = rings_of(ptap, "ptap"), rings_of(ntap, "ntap")
-def hull(p):
-    return kdb.Region(kdb.Polygon(list(p.each_point_hull())))
-inside_p = kdb.Region(); [inside_p.insert(hull(p)) for p in pr]
-inside_n = kdb.Region(); [inside_n.insert(hull(p)) for p in nr]
-nmos_g = gates - nw
-pmos_g = gates & nw
-for g in nmos_g.each():
-    if (kdb.Region(g) - inside_p).count():
-        res["outside"].append(["nmos", str(g.bbox().to_dtype(ly.dbu))])
-for g in pmos_g.each():
-    if (kdb.Region(g) - inside_n).count():
-        res["outside"].append(["pmos", str(g.bbox().to_dtype(ly.dbu))])
+def inside(rings):
+    r = kdb.Region()
+    for p in rings:
+        r.insert(kdb.Polygon(list(p.each_point_hull())))
+    return r
+inside_p, inside_n = inside(rings_of(ptap, "ptap")), inside(rings_of(ntap, "ntap"))
+nmos_g, pmos_g = gates - nw, gates & nw
+for kind, g, ins in (("nmos", nmos_g, inside_p), ("pmos", pmos_g, inside_n)):
+    for p in g.each():
+        if not (kdb.Region(p) - ins).is_empty():
+            res["outside"].append([kind, str(p.bbox().to_dtype(ly.dbu))])
 res["nmos_gates"], res["pmos_gates"] = nmos_g.count(), pmos_g.count()
-res["ok"] = bool(pr) and bool(nr) and nmos_g.count() > 0 and pmos_g.count() > 0 and not res["outside"]
 print("RESULT " + json.dumps(res))
 """
 
 
-def ring(gds_path=None):
-    """Own guard-ring check: a closed contacted p-tap ring around every NMOS
-    gate and a closed n-tap ring (in n-well) around every PMOS gate."""
-    gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    d = BUILD / "ring"
-    d.mkdir(parents=True, exist_ok=True)
-    return _kpy("ring", f"GDS = {str(gds_path)!r}\n" + RING_CODE, d / f"{gds_path.stem}.log")
-
-
-def strip_rings(gds_in=None, gds_out=None):
-    """Test helper: copy of the GDS with the tap rings' Activ removed."""
-    gds_in = Path(gds_in or BUILD / f"{TOP}.gds")
-    gds_out = Path(gds_out or BUILD / "ring" / "rectifier_noring.gds")
-    gds_out.parent.mkdir(parents=True, exist_ok=True)
-    code = f"""
-import klayout.db as kdb, json
-ly = kdb.Layout(); ly.read({str(gds_in)!r})
-top = ly.top_cell()
-li = ly.find_layer(1, 0)
-act = kdb.Region(top.begin_shapes_rec(li)).merged()
-gat = kdb.Region(top.begin_shapes_rec(ly.find_layer(5, 0)))
-keep = kdb.Region()
-n = 0
-for p in act.each():
-    if p.holes() > 0: n += 1
-    else: keep.insert(p)
-top.flatten(True)
-top.shapes(li).clear()
-top.shapes(li).insert(keep)
-ly.write({str(gds_out)!r})
-print("RESULT " + json.dumps({{"removed": n}}))
-"""
-    res = _kpy("strip-rings", code, gds_out.with_suffix(".log"))
-    return gds_out, res
-
-
-# ---------------------------------------------------------------- area, PEX, PNG
-def area(gds_path=None):
-    gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    code = f"""
-import klayout.db as kdb, json
-ly = kdb.Layout(); ly.read({str(gds_path)!r})
-b = ly.top_cell().dbbox()
-print("RESULT " + json.dumps({{"w_um": b.width(), "h_um": b.height(), "mm2": b.width()*b.height()*1e-6}}))
-"""
-    res = _kpy("area", code, BUILD / "area.log")
-    row = load_spec(ROOT / "spec" / "rectifier.yaml").row("area")   # the limit lives in the spec only
-    res["limit_mm2"], res["brief_mm2"] = row.limit["max"], row.brief["max"]
-    res["ok"] = row.passes(res["mm2"])
-    print(f"area (bounding box, caps included)   {res['mm2']:.4f} mm2   limit <= {row.limit['max']:g} mm2   "
-          f"brief <= {row.brief['max']:g} mm2   {'PASS' if res['ok'] else 'FAIL'}")
+def ring(block, gds=None):
+    """Own guard-ring check: a closed, contacted p-tap ring around every NMOS gate and a closed n-tap ring
+    (in n-well) around every PMOS gate; the gate counts must be the generator's DEVICES."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    res = kpy("ring", RING_CODE, _run_dir(block, gds, "ring") / "ring.log", gds=gds)
+    want = {k: sum(n for m, n in block.devices.items() if k in m) for k in ("nmos", "pmos")}
+    probs = [f"{len(res['outside'])} gate(s) outside a guard ring: "
+             + ", ".join(f"{k} at {b}" for k, b in res["outside"][:4])] if res["outside"] else []
+    for k in ("nmos", "pmos"):
+        if res[f"{k}_gates"] != want[k]:
+            probs.append(f"{res[f'{k}_gates']} {k} gates, the generator draws {want[k]}")
+    if want["nmos"] and not any(r["kind"] == "ptap" for r in res["rings"]):
+        probs.append("no closed p-tap ring")
+    if want["pmos"] and not any(r["kind"] == "ntap" for r in res["rings"]):
+        probs.append("no closed n-tap ring")
+    res.update(ok=not probs, problems=probs, gds=str(gds),
+               message="; ".join(probs) or f"{len(res['rings'])} rings, every gate inside its ring")
     return res
 
 
-def pex():
-    """Magic extraction (done in the gds step) -> build/layout/rectifier_pex.spice;
-    checks it is a subckt `rectifier` with the 4 pins and simulates it with ngspice
-    when ngspice is available."""
-    src = BUILD / "magic" / f"{TOP}_pex.spice"
-    if not src.exists():
-        raise FlowError(f"pex: {src} missing; run the gds step (log: {BUILD / 'magic' / 'magic.log'})")
-    dst = BUILD / f"{TOP}_pex.spice"
-    shutil.copy(src, dst)
-    txt = dst.read_text()
-    m = re.search(r"^\.subckt\s+rectifier\s+(.*)$", txt, re.M | re.I)
+def block_checks(block, gds=None):
+    """The block's own checks (generator's CHECKS): {name: {ok, message, ...}}."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    out = {}
+    for name, code in getattr(block.gen, "CHECKS", {}).items():
+        r = kpy(f"check-{name}", code, _run_dir(block, gds, "checks") / f"{name}.log", gds=gds)
+        if "ok" not in r or "message" not in r:
+            raise FlowError(f"check {name} of {block.name}: result lacks ok/message: {r}")
+        out[name] = r
+    return out
+
+
+def area(block, gds=None):
+    """Bounding box area of the top cell against the spec row `area` (the limit lives in the spec only)."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    code = """
+b = top.dbbox()
+print("RESULT " + json.dumps({"w_um": b.width(), "h_um": b.height(), "mm2": b.width()*b.height()*1e-6}))
+"""
+    res = kpy("area", code, _run_dir(block, gds, "area") / "area.log", gds=gds)
+    row = block.spec.row("area")
+    res.update(limit_mm2=row.limit["max"], brief_mm2=row.brief.get("max"), ok=row.passes(res["mm2"]), gds=str(gds))
+    res["message"] = (f"{res['mm2']:.4f} mm2 ({res['w_um']:.1f} x {res['h_um']:.1f} um), limit <= "
+                      f"{row.limit['max']:g} mm2: {'PASS' if res['ok'] else 'FAIL'}")
+    return res
+
+
+# ================================================================ extraction
+def _normalise(block, netlist, subckt):
+    """Rename the extracted subckt to the top cell with the cell netlist's pin order (a port list is only
+    names: reordering is exact; extra ports Magic made of labelled internal nets are dropped from it)."""
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
     if not m:
-        raise FlowError(f"pex: no .subckt rectifier in {dst}")
-    pins = m.group(1).split()
-    body = txt[m.end():txt.find(".ends", m.end())]
-    body = body.replace("\n+", " ")
-    inst = re.findall(r"^X\S*\s.*\s(\S+)\s*$", body, re.M)
-    res = {"spice": str(dst), "pins": pins,
-           "instances": {k: sum(1 for c in inst if c.startswith(k))
-                         for k in ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")},
-           "parasitic_caps": len(re.findall(r"^C\S*\s", body, re.M))}
-    if sorted(pins) != sorted(["RFP", "RFN", "VOUT", "VSS"]):
-        raise FlowError(f"pex: subckt pins {pins} != RFP RFN VOUT VSS ({dst})")
-    if shutil.which("ngspice"):
-        res["sim"] = _pex_sim(dst, pins)
+        raise FlowError(f"extract: no .subckt {subckt} in {netlist}")
+    pins, want = m.group(1).split(), block.pins
+    missing = [p for p in want if p not in pins]
+    if missing:
+        raise FlowError(f"extract: extracted subckt has no port(s) {missing} (ports {pins}; {netlist})")
+    text = text[:m.start()] + f".subckt {block.top} {' '.join(want)}" + text[m.end():]
+    text = re.sub(rf"^\.ends\s+{re.escape(subckt)}\b", f".ends {block.top}", text, flags=re.M | re.I)
+    netlist.write_text(text)
+    return pins
+
+
+def extract(block, gds=None, mode="c", work=None):
+    """Magic extraction of a flattened copy of a GDS. mode "c": devices + parasitic C (coupling included);
+    mode "rc": the same + wire resistance (`extresist` on every net).
+
+    Returns {netlist, mode, ports, stats, seconds}."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    work = _fresh(work or _run_dir(block, gds, f"pex_{mode}"))
+    (work / "ext").mkdir()
+    top = block.top
+    out = f"{top}_{mode}.spice"
+    cell = f"{top}_flat"        # both on a flattened copy: the same parasitic C, R+C adds only the wiring R
+    body = [f"load {top}", f"flatten {cell}", f"load {cell}", "select top cell", "extract path ext"]
+    if mode == "c":
+        body += ["extract all"]
+    elif mode == "rc":
+        body += ["extract do resistance", "extract all", "extresist tolerance 1", "extresist all",
+                 "ext2spice extresist on"]
+    else:
+        raise ValueError(f"extract mode {mode!r}: c or rc")
+    # `short resistor`: ports shorted in the layout stay ports, joined by a 0-ohm resistor
+    script = "\n".join([f"gds read {Path(gds).resolve()}", *body, "ext2spice lvs", "ext2spice short resistor",
+                        "ext2spice cthresh 0", f"ext2spice -p ext -o {out}", "quit -noprompt"]) + "\n"
+    t0 = time.time()
+    log = magic.run_magic(f"extract-{mode}", script, work, "extract")
+    netlist = work / out
+    if not netlist.exists():
+        raise FlowError(f"extract-{mode}: magic wrote no netlist (log: {work / 'extract.log'})")
+    ports = _normalise(block, netlist, cell)
+    res = {"netlist": str(netlist), "mode": mode, "gds": str(gds), "ports": ports,
+           "seconds": round(time.time() - t0, 1), "stats": netlist_stats(netlist, block)}
+    red, merged = reduce_netlist(netlist, work / f"{top}_{mode}_sim.spice", R_MERGE if mode == "rc" else 0.0)
+    res.update(sim_netlist=str(red), reduced=merged, stats_sim=netlist_stats(red, block))
+    m = re.findall(r"Nets extracted: (\d+)", log)
+    if mode == "rc":
+        total = re.findall(r"Total Nets: (\d+)", log)
+        res["nets_resistance"] = f"{m[-1]}/{total[-1]}" if m and total else "unknown"
     return res
 
 
-def _pex_sim(pex_spice, pins):
-    d = BUILD / "pexsim"
-    d.mkdir(parents=True, exist_ok=True)
-    init = TECH / "ngspice" / ".spiceinit"
-    if init.exists():
-        (d / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    lib = TECH / "ngspice" / "models"
-    conn = {"RFP": "rfp", "RFN": "rfn", "VOUT": "vout", "VSS": "0"}
-    deck = f"""* rectifier extracted netlist smoke test
-.lib {lib}/cornerMOShv.lib mos_tt
-.lib {lib}/cornerCAP.lib cap_typ
-.include {pex_spice}
-VP rfp 0 SIN(0 1.5 100MEG)
-VN rfn 0 SIN(0 -1.5 100MEG)
-RL vout 0 10k
-XR {' '.join(conn[p] for p in pins)} rectifier
-.control
-tran 0.1n 300n
-meas tran vavg AVG v(vout) from=250n to=300n
-echo "PEXSIM vavg=$&vavg"
-quit
-.endc
-.end
-"""
-    (d / "tb.spice").write_text(deck)
-    log = d / "tb.log"
-    rc, dt = _run("pex-sim", ["ngspice", "-b", "tb.spice"], log, d, 240)
-    m = re.search(r"PEXSIM vavg=([-\d.eE+]+)", log.read_text())
-    if rc != 0 or not m:
-        raise FlowError(f"pex: ngspice simulation of the extracted netlist failed (log: {log})")
-    return {"vout_avg_V": float(m.group(1)), "seconds": round(dt, 1), "log": str(log)}
+def reduce_netlist(netlist, out, r_min=0.0):
+    """Simulation copy of an extracted netlist, exact but for the resistors below r_min ohm:
+    * nodes joined by a resistor below r_min are merged (a short: the pieces between them are dropped, their
+      capacitances add up). Magic's extresist writes hundreds of milliohm pieces (plate straps, via arrays)
+      whose femtosecond time constants only slow the transient down. Two named nodes (ports shorted in the
+      layout) are never merged; a merged node keeps its plain name (X, VOUT) when it has one.
+    * devices with the same model, parameters and nodes (the 30 plates of a cap array, fingers on the same
+      nodes) become one instance with their m summed, parallel R / C one element: exact.
+    Returns (out, {"merged_nodes", "merged_devices"})."""
+    lines = Path(netlist).read_text().replace("\n+", " ").splitlines()
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    def rank(n):
+        return ("." in n, len(n), n)      # plain names first
+    merged = 0
+    for tok in (ln.split() for ln in lines):
+        if tok and tok[0][0].upper() == "R" and len(tok) >= 4 and abs(_num(tok[3])) < r_min:
+            a, b = find(tok[1]), find(tok[2])
+            if a != b and ("." in a or "." in b):
+                keep, drop = sorted((a, b), key=rank)
+                parent[drop] = keep
+                merged += 1
+    out_lines, devices, passives = [], {}, {}
+    for line in lines:
+        tok = line.split()
+        kind = tok[0][0].upper() if tok and not tok[0].startswith(("*", ".")) else ""
+        if kind not in ("R", "C", "X"):
+            out_lines.append(line)
+            continue
+        n_nodes = len([t for t in tok[1:] if "=" not in t]) - 1 if kind == "X" else 2
+        nodes = [find(t) for t in tok[1:1 + n_nodes]]
+        rest = tok[1 + n_nodes:]
+        if kind in "RC" and nodes[0] == nodes[1]:
+            continue                       # a piece inside one merged node
+        if kind == "X":
+            params = [t for t in rest if not t.lower().startswith("m=")]
+            m = sum(_num(t[2:]) for t in rest if t.lower().startswith("m=")) or 1
+            key = (tuple(nodes), tuple(params))
+            if key in devices:
+                devices[key][1] += m
+                continue
+            devices[key] = [len(out_lines), m, tok[0]]
+            out_lines.append(None)
+            continue
+        key = (kind, *sorted(nodes))       # parallel R / C between the same two nodes: one element
+        if key in passives:
+            j, v = passives[key]
+            passives[key] = (j, v + _num(rest[0]) if kind == "C" else 1 / (1 / v + 1 / _num(rest[0])))
+            continue
+        passives[key] = (len(out_lines), _num(rest[0]))
+        out_lines.append([tok[0], *nodes])
+    for (kind, *_), (j, v) in passives.items():
+        out_lines[j] = " ".join(out_lines[j] + [f"{v:.6g}"])
+    for (nodes, params), (i, m, name) in devices.items():
+        out_lines[i] = " ".join([name, *nodes, *params] + ([f"m={m:g}"] if m != 1 else []))
+    Path(out).write_text("\n".join(out_lines) + "\n")
+    n_dev = sum(1 for t in (ln.split() for ln in lines) if t and t[0][0].upper() == "X")
+    return Path(out), {"merged_nodes": merged, "merged_devices": n_dev - len(devices)}
 
 
-def png(gds_path=None, out=PNG):
-    gds_path = Path(gds_path or BUILD / f"{TOP}.gds")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
+def netlist_stats(netlist, block):
+    """Device counts, and per net: R elements, the largest resistance from the net's own node to any node
+    of the net, and the capacitance on the net (grounded + coupling, negative extracted caps counted)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    devices, res, caps = {}, {}, {}
+    neg = 0
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", ".")):
+            continue
+        kind = tok[0][0].upper()
+        if kind == "X":
+            model = next((t for t in reversed(tok) if "=" not in t), "")
+            m = next((_num(t[2:]) for t in tok if t.lower().startswith("m=")), 1)
+            devices[model] = devices.get(model, 0) + int(m)
+        elif kind == "R" and len(tok) >= 4:
+            res.setdefault(_net(tok[1]), []).append((tok[1], tok[2], _num(tok[3])))
+        elif kind == "C" and len(tok) >= 4:
+            c = _num(tok[3])
+            neg += c < 0
+            for n in {_net(tok[1]), _net(tok[2])}:
+                caps[n] = caps.get(n, 0.0) + c
+    nets = {}
+    for n in sorted(set(res) | set(caps)):
+        nets[n] = {"r_elements": len(res.get(n, [])), "r_max_ohm": round(_r_max(n, res.get(n, [])), 2),
+                   "c_fF": round(caps.get(n, 0.0) * 1e15, 2)}
+    want = block.devices
+    return {"devices": devices, "nets": nets, "negative_caps": neg,
+            "devices_ok": all(devices.get(k, 0) == v for k, v in want.items()),
+            "devices_expected": want}
+
+
+def _net(node):
+    """Net of an extracted node: Magic names them NET.t3 / NET.n12, KLayout-PEX NET.P0.pSD."""
+    return node.split(".")[0].split("#")[0]
+
+
+def _r_max(net, elems):
+    """Largest effective resistance from the node named `net` (its port / label node) to any node."""
+    import numpy as np
+    if not elems:
+        return 0.0
+    nodes = sorted({a for a, b, _ in elems} | {b for a, b, _ in elems})
+    ref = net if net in nodes else nodes[0]
+    idx = {n: i for i, n in enumerate(n for n in nodes if n != ref)}
+    g = np.zeros((len(idx), len(idx)))
+    for a, b, r in elems:
+        y = 1.0 / max(r, 1e-6)
+        for p, q in ((a, b), (b, a)):
+            if p in idx:
+                g[idx[p], idx[p]] += y
+                if q in idx:
+                    g[idx[p], idx[q]] -= y
+    if not idx:
+        return 0.0
+    # nodes not connected to the reference make g singular: leave them out (lstsq per node is overkill)
+    try:
+        z = np.linalg.inv(g)
+    except np.linalg.LinAlgError:
+        z = np.linalg.pinv(g)
+    return float(max(z[i, i] for i in range(len(idx))))
+
+
+# ================================================================ extracted re-simulation
+def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=None):
+    """The one place a netlist (schematic or extracted) runs the block's benches for sign-off: every spec
+    row, at the spec's conditions, over RESIM_PLAN (tt/typ, ss/wcs, ff/bcs x -40/27/125 C) unless `plan`
+    [(Corner, [temps])] says otherwise. One deck per corner and temperature; each takes one of the tool
+    slots (aver_rect.magic.SLOTS: at most AVER_TOOL_JOBS=4 ngspice/KLayout/Magic processes at a time).
+
+    Returns (verdicts, results, run_dir) as the bench runner does; ngspice missing raises (never skipped)."""
+    block = _block(block)
+    if shutil.which("ngspice") is None:
+        raise FlowError("resimulate: ngspice is not on PATH: the extracted re-simulation cannot be skipped")
+    bench = importlib.import_module(f"aver_rect.{block.name}")
+    run_dir = Path(run_dir or BUILD / block.name / "resim" / Path(netlist).stem)
+    parts = [(c, [t]) for c, temps in (plan or RESIM_PLAN) for t in temps]
+
+    def one(part):
+        c, temps = part
+        with magic.SLOTS():
+            _, results, _ = bench.run([part], n_jobs=1, run_dir=_fresh(run_dir / f"{c.mos}_{c.cap}_{temps[0]:g}"),
+                                      cell=netlist, progress=progress or (lambda s: None))
+        return results
+    with ThreadPoolExecutor(n_jobs or len(parts)) as ex:
+        results = [r for rs in ex.map(one, parts) for r in rs]
+    return bench.evaluate_results(results), results, run_dir
+
+
+def compare(columns):
+    """Per spec row, side by side: columns = {label: verdicts} (e.g. schematic, C, RC). Returns a list of
+    {id, figure, unit, limit, <label>: {value, where, passed}, diff_<label>: value - first column's value}."""
+    labels = list(columns)
+    first = {v.row.id: v for v in columns[labels[0]]}
+    rows = []
+    for rid, v0 in first.items():
+        row = {"id": rid, "figure": v0.row.figure, "unit": v0.row.unit, "limit": v0.row.limit}
+        for lab in labels:
+            v = next((x for x in columns[lab] if x.row.id == rid), None)
+            row[lab] = None if v is None else {"value": v.value, "where": v.where, "passed": v.passed,
+                                               "n_points": v.n_points}
+            if lab != labels[0]:
+                row[f"diff_{lab}"] = (None if v is None or v.value is None or v0.value is None
+                                      else v.value - v0.value)
+        row["passed"] = all(row[lab] is not None and row[lab]["passed"] for lab in labels)
+        rows.append(row)
+    return rows
+
+
+def format_compare(rows, labels):
+    """Text table of compare(): value and verdict per column, difference to the first, worst point of the last."""
+    out = [f"{'row':<12}" + "".join(f"{lab:>22}" for lab in labels) + "".join(f"{'d ' + lab:>11}" for lab in labels[1:])
+           + f"   worst point ({labels[-1]})"]
+    for r in rows:
+        def cell(lab):
+            v = r[lab]
+            val = "—" if v is None or v["value"] is None else f"{v['value']:.4g}"
+            return f"{val} {r['unit']} {'PASS' if v and v['passed'] else 'FAIL'}".rjust(22)
+        diffs = "".join(("—" if r[f"diff_{lab}"] is None else f"{r[f'diff_{lab}']:+.3g}").rjust(11) for lab in labels[1:])
+        last = r[labels[-1]]
+        out.append(f"{r['id']:<12}" + "".join(cell(lab) for lab in labels) + diffs + f"   {last['where'] if last else ''}")
+    return "\n".join(out)
+
+
+def extract_both(block, gds=None):
+    """C-only and R+C extraction side by side: {c, rc, ok, message}."""
+    with ThreadPoolExecutor(2) as ex:
+        xc, xrc = ex.map(lambda m: extract(block, gds, m), ("c", "rc"))
+    ok = xc["stats"]["devices_ok"] and xrc["stats"]["devices_ok"]
+    msg = "" if ok else f"extracted devices {xc['stats']['devices']} / {xrc['stats']['devices']}, " \
+                        f"the generator draws {xc['stats']['devices_expected']}"
+    return {"c": xc, "rc": xrc, "ok": ok, "message": msg}
+
+
+def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print):
+    """Extraction (C-only and R+C) and the re-simulation of schematic, C and R+C against every spec row.
+
+    Returns {extract: {c, rc}, rows (compare()), verdicts {schematic, c, rc}, ok, failed [row/label]}."""
+    block = _block(block)
+    gds = ensure_gds(block, gds, progress)
+    rd = Path(run_dir or _run_dir(block, gds, "resim"))
+    x = extract_both(block, gds)
+    xc, xrc = x["c"], x["rc"]
+    nets = {"schematic": block.cells[0], "c": xc["sim_netlist"], "rc": xrc["sim_netlist"]}
+
+    def sim(label):
+        t0 = time.time()
+        v, _, _ = resimulate(block, nets[label], rd / label, n_jobs)
+        progress(f"{block.name}: {label} re-simulation, {len(v)} rows ({time.time() - t0:.0f} s)")
+        return v
+    with ThreadPoolExecutor(3) as ex:       # the tool slots bound the ngspice processes of all three
+        cols = dict(zip(["rc", "c", "schematic"], ex.map(sim, ["rc", "c", "schematic"])))
+    cols = {k: cols[k] for k in nets}
+    rows = compare(cols)
+    failed = [f"{r['id']} ({lab})" for r in rows for lab in cols if not (r[lab] and r[lab]["passed"])]
+    if not x["ok"]:
+        failed.append(x["message"])
+    return {"extract": {"c": xc, "rc": xrc}, "rows": rows, "verdicts": cols, "ok": not failed, "failed": failed,
+            "table": format_compare(rows, list(cols)), "gds": str(gds)}
+
+
+# ================================================================ views
+def lef(block, gds=None):
+    """LEF of the block: written by the build for the block's own GDS (layout/views/<block>.lef); for a given
+    GDS, Magic reads it and writes build/layout/<block>/lef/<stem>.lef."""
+    block = _block(block)
+    if gds is None:
+        ensure_gds(block)
+        return {"ok": block.lef.exists(), "lef": str(block.lef), "message": str(block.lef)}
+    gds = ensure_gds(block, gds)
+    work = _fresh(_run_dir(block, gds, "lef"))
+    magic.run_magic("lef", f"gds read {Path(gds).resolve()}\nload {block.top}\nlef write {gds.stem}.lef\n"
+                           "quit -noprompt\n", work, "lef")
+    out = work / f"{gds.stem}.lef"
+    return {"ok": out.exists(), "lef": str(out), "message": str(out)}
+
+
+def png(block, gds=None, out=None, view=True):
+    """Picture of the layout: the block's committed view (docs/img/<block>_layout.png) for its own GDS when
+    `view`, else build/layout/<block>/png/<stem>/<stem>.png."""
+    block = _block(block)
+    gds = ensure_gds(block, gds)
+    out = Path(out or (block.png if view and Path(gds) == block.gds else _run_dir(block, gds, "png") / f"{gds.stem}.png"))
+    out.parent.mkdir(parents=True, exist_ok=True)
     lyp = TECH / "klayout" / "tech" / "sg13g2.lyp"
     code = f"""
-import klayout.lay as lay, json, os
+import klayout.lay as lay, os
 v = lay.LayoutView()
-v.load_layout({str(gds_path)!r}, True)
+v.load_layout({str(gds)!r}, True)
 if os.path.exists({str(lyp)!r}):
     v.load_layer_props({str(lyp)!r})
 v.max_hier(); v.zoom_fit()
 v.save_image({str(out)!r}, 900, 520)
 print("RESULT " + json.dumps({{"png": {str(out)!r}}}))
 """
-    return _kpy("png", code, BUILD / "png.log")
+    res = kpy("png", code, _run_dir(block, gds, "png") / "png.log")
+    res.update(ok=Path(out).exists(), message=str(out))
+    return res
 
 
-def all_steps():
+# ================================================================ whole sign-off
+def _safe(fn, *args, **kw):
+    """A crashed or timed-out check is a failed check naming the error, never a pass."""
+    try:
+        return fn(*args, **kw)
+    except Exception as e:       # noqa: BLE001 - reported as a failure
+        return {"ok": False, "message": f"CHECK CRASHED: {type(e).__name__}: {e}", "crashed": True}
+
+
+def signoff(block="rectifier", gds=None, n_jobs=None, resim=True, progress=print, views=False):
+    """Every sign-off step on one GDS. Returns {block, gds, drc, lvs, ring, checks, area, pex, lef, png, ok,
+    failures [step: message]}. Geometry checks run side by side, then extraction and re-simulation.
+    views: write the PNG to the committed docs/img/<block>_layout.png (else under build/)."""
+    block = _block(block)
     t0 = time.time()
-    out = {}
-    g = gds()
-    out["gds"] = str(g)
-    out["drc"] = drc(g)
-    out["lvs"] = lvs(g)
-    out["ring"] = ring(g)
-    out["area"] = area(g)
-    out["pex"] = pex()
-    out["png"] = png(g)
-    out["seconds"] = round(time.time() - t0, 1)
+    g = ensure_gds(block, gds, progress)
+    out = {"block": block.name, "gds": str(g)}
+    steps = {"drc": drc, "lvs": lvs, "ring": ring, "area": area, "checks": block_checks,
+             "png": lambda b, g: png(b, g, view=views)}
+    if gds is not None:
+        steps["lef"] = lef
+    with ThreadPoolExecutor(3) as ex:
+        futs = {k: ex.submit(_safe, fn, block, gds) for k, fn in steps.items()}
+        out.update({k: f.result() for k, f in futs.items()})
+    if gds is None:
+        out["lef"] = lef(block)
+    if resim:
+        out["pex"] = _safe(pex, block, gds, n_jobs, progress=progress)
+    fails = []
+    for k, r in out.items():
+        if k == "checks" and "crashed" not in r:
+            fails += [f"check {n}: {c['message']}" for n, c in r.items() if not c["ok"]]
+        elif isinstance(r, dict) and not r.get("ok", True):
+            fails.append(f"{k}: {r.get('message') or ', '.join(r.get('failed', []))}")
+    out.update(ok=not fails, failures=fails, seconds=round(time.time() - t0, 1))
     return out
 
 
+def all_steps(block="rectifier"):
+    """Transition shim for the current datasheet (aver_rect/datasheet.py calls this and re-runs
+    lay["pex"]["spice"] itself): the geometry sign-off with the committed PNG, and the R+C-extracted
+    simulation netlist as "spice". New callers use signoff() / pex()."""
+    out = signoff(block, resim=False, views=True)
+    x = _safe(extract, block, None, "rc")
+    out["pex"] = dict(x, spice=x.get("sim_netlist"))
+    return out
+
+
+# ================================================================ CLI
+def _summary(step, res):
+    if step in ("pex", "extract"):
+        x = res["extract"] if step == "pex" else res
+        lines = [f"extraction C:  {x['c']['netlist']}", f"extraction RC: {x['rc']['netlist']} "
+                 f"(resistance on {x['rc'].get('nets_resistance')} nets)"]
+        for n, s in x["rc"]["stats"]["nets"].items():
+            c = x["c"]["stats"]["nets"].get(n, {}).get("c_fF")
+            lines.append(f"  net {n:<6} R max {s['r_max_ohm']:8.2f} ohm ({s['r_elements']} R)   C {s['c_fF']:9.2f} fF"
+                         f"   (C-only {c} fF)")
+        if step == "extract":
+            return "\n".join(lines + [f"devices C {x['c']['stats']['devices']}, RC {x['rc']['stats']['devices']}, "
+                                      f"expected {x['c']['stats']['devices_expected']}"])
+        return "\n".join(lines + [res["table"]] + [f"FAILED: {f}" for f in res["failed"]])
+    if step == "all":
+        return "\n".join([f"{k:<7} {'PASS' if v.get('ok') else 'FAIL'}  {v.get('message', '')}"
+                          for k, v in res.items() if isinstance(v, dict) and k not in ("checks", "pex")]
+                         + [f"check {n:<8} {'PASS' if c['ok'] else 'FAIL'}  {c['message']}"
+                            for n, c in res.get("checks", {}).items() if isinstance(c, dict)]
+                         + ([_summary("pex", res["pex"])] if "extract" in res.get("pex", {}) else
+                            [f"pex     FAIL  {res.get('pex', {}).get('message', '')}"])
+                         + [f"sign-off {'PASS' if res['ok'] else 'FAIL'} ({res['seconds']} s)"]
+                         + [f"  FAILED {f}" for f in res["failures"]])
+    if step == "checks":
+        return "\n".join(f"{n}: {'PASS' if c['ok'] else 'FAIL'}  {c['message']}" for n, c in res.items())
+    return f"{step}: {'PASS' if res.get('ok') else 'FAIL'}  {res.get('message', '')}"
+
+
+STEPS = ("build", "drc", "lvs", "ring", "checks", "area", "extract", "pex", "lef", "png", "all")
+
+
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    step = argv[0] if argv else "all"
-    steps = {"gds": lambda: {"gds": str(gds())}, "drc": drc, "lvs": lvs, "ring": ring,
-             "pex": pex, "area": area, "png": png, "all": all_steps}
-    if step not in steps:
-        print(f"usage: python -m aver_rect.layout {{{','.join(steps)}}}", file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(prog="python -m aver_rect.layout", description=__doc__.split("\n\n")[0])
+    ap.add_argument("step", choices=STEPS + ("gds",))
+    ap.add_argument("--block", default="rectifier")
+    ap.add_argument("--gds", default=None, help="sign off this GDS instead of the block's generated one")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice decks in the re-simulation")
+    ap.add_argument("--json", action="store_true", help="print the whole result as JSON")
+    args = ap.parse_args(argv)
+    step = "build" if args.step == "gds" else args.step
     try:
-        res = steps[step]()
+        block = load_block(args.block)
+        if step == "build":
+            if args.gds:
+                raise FlowError("build takes no --gds: it writes the block's own GDS")
+            res = build(block)
+            res["ok"], res["message"] = True, f"{res['gds']} (Magic DRC {res['magic_drc']})"
+        elif step == "all":
+            res = signoff(block, args.gds, args.jobs, views=True)
+        elif step == "pex":
+            res = pex(block, args.gds, args.jobs)
+        elif step == "extract":
+            res = extract_both(block, args.gds)
+        elif step == "checks":
+            res = block_checks(block, args.gds)
+        else:
+            res = globals()[step](block, args.gds)
     except FlowError as e:
         print(f"FAILED: {e}", file=sys.stderr)
         return 1
-    print(json.dumps(res, indent=1))
-    ok = True
-    if step in ("drc", "all"):
-        ok &= (res["drc"] if step == "all" else res)["errors"] == 0
-    if step in ("lvs", "all"):
-        ok &= (res["lvs"] if step == "all" else res)["match"]
-    if step in ("ring", "all"):
-        ok &= (res["ring"] if step == "all" else res)["ok"]
-    if step in ("area", "all"):
-        ok &= (res["area"] if step == "all" else res)["ok"]
+    print(json.dumps(res, indent=1, default=str) if args.json else _summary(step, res))
+    ok = all(c["ok"] for c in res.values()) if step == "checks" else res.get("ok", False)
     return 0 if ok else 1
 
 
