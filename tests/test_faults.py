@@ -1,25 +1,28 @@
-"""Planted faults (issue 5): every check must catch the fault planted for it, and the good design must
-pass the same checks in the same run. One GDS build, one DRC on the good GDS and one on the poly fault;
-the runner is aver_rect.faults.run (also `python -m aver_rect.faults`)."""
+"""Planted faults (issues 5 and 10): every check must catch the fault planted for it with a message naming
+what is wrong. The good design's verdicts come from the sign-off (tests/test_layout.py); the runner is
+aver_rect.faults.run (also `python -m aver_rect.faults`, which runs the good design's checks too)."""
 import pytest
 
 from aver_rect import faults as F
+from signoff_shared import fault_checks
 
-# (case, catcher) pairs the runner must report: a check that disappears from the runner fails here too
 EXPECTED = [
-    ("good", "PDK DRC"), ("good", "PDK LVS"), ("good", "own ring check"),
-    ("good", "spec rows (tt 27 °C)"), ("good", "extracted spec rows"),
     ("nmos_quarter", "spec row vout"),
     ("open_gate", "PDK LVS"),
     ("short_out_rf", "PDK LVS"), ("short_out_rf", "extracted spec row vout"),
     ("poly_space", f"PDK DRC {F.POLY_RULE}"),
     ("no_ring", "own ring check"),
+    ("swap_pins", "PDK LVS"),
+    ("float_pin", "PDK LVS"),
+    ("w_change", "PDK LVS"),
+    ("narrow_vout", "PDK LVS (must pass: same net)"), ("narrow_vout", "R+C extracted spec rows"),
+    ("stale_gds", "stale GDS -> rebuild -> LVS"),
 ]
 
 
 @pytest.fixture(scope="module")
 def checks():
-    res, secs = F.run(out=F.OUT / "pytest", progress=print)
+    res, secs = fault_checks()
     print(f"\n{F.table(res)}\n({secs} s)")
     return {(c.case, c.catcher): c for c in res}
 
@@ -34,15 +37,17 @@ def test_check(checks, case, catcher):
     assert c.ok, f"{case} / {catcher}: {c.caught}"
 
 
-def test_catches_are_specific(checks):
-    """What was caught names the rule, the nets/devices or the spec row, not just 'failed'."""
+def test_messages_name_what_is_wrong(checks):
     assert "vout=" in checks[("nmos_quarter", "spec row vout")].caught
-    lvs_open = checks[("open_gate", "PDK LVS")].detail
-    assert not lvs_open["match"] and any("Y" in p[:2] for p in lvs_open["bad_nets"]) and lvs_open["bad_devices"]
-    lvs_short = checks[("short_out_rf", "PDK LVS")].detail
-    named = {n for p in lvs_short["bad_nets"] for n in p[:2] if n}
-    assert {"VOUT", "RFP"} <= named
-    assert "vout=" in checks[("short_out_rf", "extracted spec row vout")].caught
-    drc = checks[("poly_space", f"PDK DRC {F.POLY_RULE}")].detail
-    assert drc["rules"].get(F.POLY_RULE, 0) > 0
-    assert checks[("no_ring", "own ring check")].detail["outside"]
+    assert "Y" in checks[("open_gate", "PDK LVS")].caught
+    assert "VOUT" in checks[("short_out_rf", "PDK LVS")].caught and "RFP" in checks[("short_out_rf", "PDK LVS")].caught
+    swap = checks[("swap_pins", "PDK LVS")].caught
+    assert "pin RFP: the layout pin on its net is labelled RFN" in swap and "pin RFN" in swap
+    assert "pin RFP: no layout pin" in checks[("float_pin", "PDK LVS")].caught
+    assert "W layout 5.5 vs schematic 6" in checks[("w_change", "PDK LVS")].caught
+    assert "Gat.b" in checks[("poly_space", f"PDK DRC {F.POLY_RULE}")].caught
+    assert "outside a guard ring" in checks[("no_ring", "own ring check")].caught
+    nv = checks[("narrow_vout", "R+C extracted spec rows")]
+    assert "vout=" in nv.caught and "C-only passes every row" in nv.caught
+    st = checks[("stale_gds", "stale GDS -> rebuild -> LVS")].caught
+    assert "rectifier.py is newer" in st and "rebuilt" in st and "W layout 7 vs schematic 6" in st
