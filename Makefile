@@ -5,8 +5,12 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
+BLOCK ?= rectifier
+BLOCK_GDS := build/layout/$(BLOCK)/$(BLOCK).gds
+LAYOUT_STEPS := drc lvs ring checks area extract pex lef png
+GDS_ARG = $(if $(GDS),--gds $(GDS))
 
-.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model stim layout gds drc lvs ring pex area clean
+.PHONY: all test tools venv hand sim-short sim datasheet yield benchmark views faults model stim layout gds $(LAYOUT_STEPS) clean
 
 # main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run and the datasheet that shows them all, the planted faults,
@@ -63,7 +67,8 @@ stim: tools venv
 benchmark: tools venv
 	$(PY) scripts/benchmark.py -j $(JOBS)
 
-# planted faults: each must be caught by its own check (spec row, LVS net, DRC rule, ring check)
+# planted faults: each must be caught by its own check (spec row, LVS pin/net/device size, DRC rule, ring
+# check, R+C-extracted row, stale-GDS rebuild)
 faults: tools venv
 	$(PY) -m aver_rect.faults -j $(JOBS)
 
@@ -74,11 +79,23 @@ model: tools venv
 views: venv
 	$(PY) -m aver_rect.views
 
-layout: tools venv
-	$(PY) -m aver_rect.layout all
+# layout sign-off of one block (BLOCK=rectifier by default; its generator is layout/$(BLOCK).py):
+# every step signs off the block's GDS, which is rebuilt when the generator, aver_rect/magic.py, the cell
+# netlist or the PDK's Magic files are newer (the Python step checks this too). GDS=FILE signs off a GDS
+# drawn elsewhere: make lvs GDS=other.gds
 
-gds drc lvs ring pex area: tools venv
-	$(PY) -m aver_rect.layout $@
+$(BLOCK_GDS): layout/$(BLOCK).py aver_rect/magic.py $(wildcard cells/$(BLOCK)*.spice) | venv
+	$(PY) -m aver_rect.layout build --block $(BLOCK)
+
+gds: tools venv $(BLOCK_GDS)
+
+# all steps: build, DRC, LVS, ring and block checks, area, C-only and R+C extraction, schematic / C / R+C
+# re-simulation against every spec row, LEF, PNG (exit 1 on any failure)
+layout: tools venv $(if $(GDS),,$(BLOCK_GDS))
+	$(PY) -m aver_rect.layout all --block $(BLOCK) $(GDS_ARG) -j $(JOBS)
+
+$(LAYOUT_STEPS): tools venv $(if $(GDS),,$(BLOCK_GDS))
+	$(PY) -m aver_rect.layout $@ --block $(BLOCK) $(GDS_ARG)
 
 clean:
 	rm -rf build
