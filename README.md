@@ -25,7 +25,7 @@ then a biphasic current stimulator.
 | `benches/` | one Jinja2 SPICE template per bench (`rectifier_pce.sp.j2`) |
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
 | `aver_rect/` | the Python kit: spec loader, deck rendering and ngspice runs, checks against the spec, layout flow |
-| `layout/` | layout notes and committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
+| `layout/` | one layout generator per block (`rectifier.py`, Magic Tcl), sign-off notes, committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
 | `models/` | the Verilog-A model of the rectifier and its fitted parameters |
 | `datasheet/` | the Jinja2 datasheet template; rendered into `docs/datasheet_rectifier.md` |
 | `scripts/` | the runner benchmark |
@@ -48,8 +48,8 @@ then a biphasic current stimulator.
 | `make stim` | every stimulator spec row over all corners and temperatures | ~6 min |
 | `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
-| `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) | 2–40 s |
-| `make faults` | five planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed), each caught by its own check | ~3 min |
+| `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` | 2 s–12 min (`pex`: schematic, C-only and R+C re-simulation) |
+| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check | ~10 min |
 | `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` | ~12 min |
 | `make benchmark` | runner speed (below) | ~15 min |
 
@@ -77,7 +77,8 @@ at most 7.5×) and by the machine being shared during the run; `set num_threads=
     .venv/bin/python -m aver_rect mc --runs 30                    # fixed-seed Monte Carlo
     .venv/bin/python -m aver_rect iv --corners all                # switch device I-V: R_on vs reverse current
     .venv/bin/python analysis/hand_analysis.py                    # regenerates docs/hand_analysis.md
-    .venv/bin/python -m aver_rect.layout all                      # GDS, DRC, LVS, ring check, area, PEX, PNG
+    .venv/bin/python -m aver_rect.layout all                      # DRC, LVS, ring, area, C and R+C extraction + re-run, LEF, PNG
+    .venv/bin/python -m aver_rect.layout lvs --gds other.gds      # sign off a GDS drawn elsewhere
 
 Each run writes `build/runs/<timestamp>/` with every rendered deck, its log and `results.json`, so any
 figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).

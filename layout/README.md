@@ -1,19 +1,87 @@
-# rectifier layout (IHP SG13G2)
+# Layouts and their sign-off (IHP SG13G2)
 
-Generated, never hand-drawn: `aver_rect/layout.py` writes a Magic Tcl script
-(`build/layout/magic/rectifier.tcl`) and runs Magic 8.3 in batch. Only PDK
-generators/procs are used: `magic::gencell sg13g2::sg13_hv_nmos / sg13_hv_pmos /
-cap_cmim`, `sg13g2::subconn_guard_draw` (p+ tap ring) and `sg13g2::nwell_draw`
-(n-well + n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
+Generated, never hand-drawn. Each block has one generator, `layout/<block>.py` (Python writing Magic Tcl
+for that block only); the shared pieces a generator needs (Tcl writer, via stacks, PDK device generation and
+probing, cap_cmim arrays with straps, guard rings, pins, running Magic) are in `aver_rect/magic.py`. One
+sign-off module, `aver_rect/layout.py`, loads the generator by path, keyed by block name, and runs every
+step on the block's GDS. Only PDK generators/procs are used: `magic::gencell sg13g2::sg13_hv_nmos /
+sg13_hv_pmos / cap_cmim`, `sg13g2::subconn_guard_draw` (p+ tap ring) and `sg13g2::nwell_draw` (n-well +
+n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 
-    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2      # the module sets these itself as well
-    python -m aver_rect.layout all               # gds drc lvs ring area pex png, ~40-55 s
-    python -m aver_rect.layout {gds,drc,lvs,ring,pex,area,png}
-    python -m pytest -q tests/test_layout.py     # ~55 s
+    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2          # the module sets PDK itself as well
+    python -m aver_rect.layout <step> [--block NAME] [--gds FILE] [-j N] [--json]
+    make <step> [BLOCK=rectifier] [GDS=file.gds]     # the same through make
 
-Exit code 0 only if DRC = 0, LVS match, ring check ok and area <= 0.15 mm².
+| step | what | exit 0 when |
+| --- | --- | --- |
+| `build` (`gds`) | Magic runs the generator: `build/layout/<block>/<top>.gds`, `layout/views/<block>.lef` | GDS written |
+| `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density` | 0 violations |
+| `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`) | see below |
+| `ring` | own check: a closed, contacted p-tap ring around every NMOS gate, n-tap ring (in n-well) around every PMOS gate; gate counts = generator's `DEVICES` | all inside, counts equal |
+| `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
+| `area` | bounding box against the spec row `area` of `spec/<block>.yaml` | ≤ limit |
+| `extract` | Magic extraction of a flattened copy: C-only, and R+C (`extresist` on every net) | device counts = `DEVICES` |
+| `pex` | `extract` + the schematic, C-only and R+C netlists through the same bench at the spec's conditions, tt/typ, ss/wcs, ff/bcs × −40/27/125 °C, every spec amplitude; each judged against every spec row, side by side with the difference | every row passes in all three |
+| `lef`, `png` | LEF (from the build; for `--gds`, Magic reads the GDS), picture `docs/img/<block>_layout.png` | written |
+| `all` | every step above on one GDS (geometry checks side by side, then extraction and re-simulation) | everything passes |
 
-## Floorplan
+**Which GDS.** `--gds FILE` signs off a GDS drawn elsewhere (top cell = the generator's `TOP`). Without it,
+every step uses the block's own GDS and rebuilds it first when the generator, `aver_rect/magic.py`, the
+cell netlist(s) or the PDK's Magic files (magicrc, tech files, device generator Tcl) are newer than it: a
+stale GDS is never signed off (the step prints which file was newer). The make targets depend on the GDS too.
+
+**LVS passes only when all of these hold**, read from the lvsdb and the PDK run's log: every circuit pair
+Match; every schematic pin paired with a layout pin of the same name (a swapped, missing or floating pin
+label fails naming the pin; a layout pin-layer label without a schematic pin is allowed only when it names
+the schematic net it sits on, like the rectifier's X and Y); every net and device pair Match (a W, L or cap
+w/l/m difference shows as `MatchWithWarning` and fails with the sizes, e.g. `device MN1 (sg13_hv_nmos) vs
+layout $1: MatchWithWarning: W layout 5.5 vs schematic 6`); no error entry in the lvsdb; and the log's
+`Outcome` line says PASS ("Comparison mode: FAIL" fails even when every pair reads Match, as it does for
+swapped pin labels). A crash, a timeout or a missing lvsdb raises, never passes.
+
+## Adding a block (phase 2: hybrid_rectifier, cascade, stimulator)
+
+Write `layout/<block>.py` with `TOP` (= the cell's `.subckt` name), `DEVICES` ({model: count drawn,
+dummies included}), `draw(work) -> aver_rect.magic.Tcl`, and optionally `CHECKS` ({name: KLayout-Python
+code printing `RESULT {"ok": ..., "message": ...}`}), `CELLS` (netlists, when the block has more than
+`spec/<block>.yaml`'s `cell`), `PNG` (relative to the repository), `LEF` (relative to `layout/`). The area limit comes from the spec's `area` row. The
+re-simulation imports `aver_rect.<block>` and calls its `run(plan, n_jobs, run_dir, cell, progress)`
+(`layout.resimulate` is the one place to change when the bench engine changes). Nothing in the sign-off
+module names a block.
+
+## Extraction: Magic `extresist` kept, KLayout-PEX tried
+
+Both were run on the rectifier GDS (Dec 2026, this machine, shared with other jobs):
+
+| | Magic 8.3 `extresist` (flattened copy) | KLayout-PEX 0.6.12 (`kpex --2.5D`, PyPI, Python 3.12) |
+| --- | --- | --- |
+| nets with resistance | 6/6 (`Nets extracted: 6 (1.000000)`) | 6/6 |
+| MIM cap devices | 90/90 | **87/90** (its own LVS step: "Netlists don't match"; one plate lost per array) |
+| R max pin → any node (Ω) VOUT / VSS / X / Y | 57 / 75 / 49 / 50 | 87 / 103 / 97 / 98 |
+| C per net (fF) RFP / VOUT / VSS / X / Y | 261 / 201 / 1218 / 507 / 510 (R+C), C-only 146 / 172 / 696 / 376 / 378 | 151 / 175 / 946 / 382 / 384 |
+| runtime | ~1 s per mode | `--mode R` 89 s; `--mode RC --blackbox` 136 s; `--mode RC` without blackbox: not done after 600 s (stopped) |
+| robustness | crashes on IHP antenna diodes (we draw none); double-counts coupling C as grounded C in R+C (+112 fF on RFP/RFN/X/Y, < 0.3 % of the 40 pF caps) | without `--blackbox` the MIM caps are removed ("whiteboxed") and the R network has no caps at all; wells left out of the R network; second Python, 15 k-line netlist |
+| simulated Vout, 1.5 V ss/wcs 125 °C (schematic 1.066 V) | 1.0415 V (PCE 68.6 %) | full netlist: no result within the bench's 180 s per point; after the same node merge (below) 1.0452 V (PCE 68.6 %), with 3 plates missing |
+
+Kept: **Magic**. It is complete (every device, every net), fast enough to run on every sign-off and every
+planted fault, needs no second Python, and its figures agree with KLayout-PEX to 4 mV in Vout. KLayout-PEX
+lost one MIM plate per array on this layout and reported its own LVS mismatch; its RC netlist did not
+simulate within the bench's timeout. Its installation is therefore not part of `make venv`; to repeat the
+comparison: `/root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex && build/kpex/bin/pip install
+klayout-pex`, then `build/kpex/bin/kpex extract --pdk ihp-sg13g2 --gds build/layout/rectifier/rectifier.gds
+--schematic build/layout/rectifier/lvs/rectifier/rectifier.cdl --cell rectifier --2.5D --mode RC
+--blackbox True --out-dir build/kpex_out`.
+
+**Simulated copy of the R+C netlist.** Magic writes ~1000 resistors, half of them below 0.1 Ω (plate
+straps, via arrays); the full netlist took 60 s per bench point (the whole re-simulation hit the bench's
+timeout). `layout.reduce_netlist` merges the nodes joined by less than `R_MERGE` = 1 Ω and sums parallel
+devices (the 30 plates of an array on the same nodes -> m=30) and parallel R/C exactly: 993 -> 294 R,
+331 -> 76 C; one bench point (3.0 V ss/wcs 125 °C) 63 s -> 17 s, side by side on this machine. The largest
+pin-to-node resistance moves by at most 1.5 Ω (VSS 75.0 -> 73.5 Ω, X 49.2 -> 48.7 Ω), Vout by 0.3 mV
+(1.5 V tt 27 °C) and 0.6 mV (3.0 V ss/wcs 125 °C). Both netlists are kept (`build/layout/<block>/pex_rc/<stem>/<top>_rc.spice` and `_rc_sim.spice`)
+and the step reports the per-net R and C of both.
+
+## Rectifier floorplan
 * Three cap_cmim arrays (5 x 6 plates of 29.8 x 29.8 um each = 30 plates) side
   by side: CCP | CL | CCN. The generator joins rows only; columns are strapped
   by filling the 0.6 um Metal5 column gaps (bottom plate) and with 6 um
@@ -29,7 +97,7 @@ Exit code 0 only if DRC = 0, LVS match, ring check ok and area <= 0.15 mm².
   TopMetal1 to the CL top plate.
 * Pins RFP RFN VOUT (TopMetal1) and VSS (Metal5) are Magic ports -> pin purpose
   (126/25, 67/25). Labels inside generated device cells are erased before
-  `gds write`. X / Y are plain Metal4 net labels (names in LVS / PEX).
+  `gds write`. X / Y are net labels on Metal4 (names in LVS / PEX).
 
 ## Notes / traps met
 * `hvsubconn_guard_draw` / `hvnwell_draw` (ThickGateOx rings) fail TGO.f
@@ -40,6 +108,13 @@ Exit code 0 only if DRC = 0, LVS match, ring check ok and area <= 0.15 mm².
   (made from cells/rectifier.spice by `make_cdl`) lists no dummies.
 * Magic extraction ties a top-level port label only to top-cell paint: each pin
   label has a small patch of its metal painted in the top cell.
+* Magic writes the X / Y net labels on the pin purpose (50/25): the LVS pin
+  check accepts them because each names the schematic net it sits on.
 
-Outputs: build/layout/ (GDS, .mag, ext, lyrdb, lvsdb, PEX netlist; ignored).
+## Planted faults (`make faults`, tests/test_faults.py)
+Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
+message naming what is wrong; see `aver_rect/faults.py` for the list and `build/faults/faults.json` for the
+last run.
+
+Outputs: build/layout/<block>/ (GDS, magic/, drc/, lvs/, ring/, pex_c/, pex_rc/, resim/; ignored).
 Committed views: layout/views/rectifier.lef, docs/img/rectifier_layout.png.
