@@ -48,8 +48,8 @@ then a biphasic current stimulator.
 | `make stim` | every stimulator spec row over all corners and temperatures | ~6 min |
 | `make sim` | every spec row over all corners and temperatures, printed beside its limit and the brief's figure | ~2 min |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model | 5 s |
-| `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` | 2 s–12 min (`pex`: schematic, C-only and R+C re-simulation) |
-| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check | ~10 min |
+| `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` | 2 s–12 min (`pex` and `layout`: schematic, C-only and R+C re-simulation, 11.5 min on the shared machine) |
+| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check | ~7 min (6.5 min inside `make test`, shared machine) |
 | `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` | ~12 min |
 | `make benchmark` | runner speed (below) | ~15 min |
 
