@@ -198,7 +198,7 @@ def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=T
         y, mc_res, _ = engine.run_mc(block, n_runs, n_jobs, progress=progress)
         progress(format_yield(y))
         mc = (y, mc_res)
-    lay = signoff_section(block, run, n_jobs, progress) if signoff else None
+    lay = signoff_section(block, n_jobs, progress) if signoff else None
     ctx = dict(block=name, spec=spec, run=run, verdicts=run.verdicts, extra=run.extra,
                lines=[format_verdict(v) for v in run.verdicts + run.extra],
                n_points=len(run.results), n_failed=sum(not r.ok for r in run.results),
@@ -222,21 +222,14 @@ def engine_report(run):
     return report(run.verdicts + run.extra)
 
 
-def signoff_section(block, run, n_jobs, progress):
-    """Layout sign-off of a block that has a layout generator, and its extracted netlist re-simulated at the
-    typical and extreme corners, judged against the same rows beside the schematic's figures."""
+def signoff_section(block, n_jobs, progress):
+    """The block's layout sign-off (aver_rect.layout.signoff: DRC, LVS, own checks, area, C-only and R+C
+    extraction re-simulated against every row beside the schematic), for a block with a layout generator."""
     from . import layout
-    if block.name != layout.TOP:
+    if not (ROOT / "layout" / f"{block.name}.py").is_file():
         return None
-    progress(f"== {block.name}: layout, DRC, LVS, ring check, area, extraction")
-    lay = layout.all_steps()
-    plan = [(TYPICAL, None)] + [(c, None) for c in block.spec.extremes]
-    progress(f"== {block.name}: extracted netlist, the same benches at the typical and extreme corners")
-    pex = engine.run(block, plan, n_jobs, cell=lay["pex"]["spice"], progress=progress)
-    names = {c.name for c, _ in plan}
-    sch = evaluate(block.spec, [r for r in run.results if r.corner in names])
-    lay["rows"] = [(s, p) for s, p in zip(sch, pex.verdicts) if s.counts]
-    lay["pex_lines"] = [format_verdict(v) for v in pex.verdicts]
-    lay["passed"] = (lay["drc"]["errors"] == 0 and lay["lvs"]["match"] and lay["ring"]["ok"] and lay["area"]["ok"]
-                     and pex.passed)
+    progress(f"== {block.name}: layout sign-off (DRC, LVS, checks, area, C-only and R+C extraction, re-simulation)")
+    lay = layout.signoff(block.name, n_jobs=n_jobs, progress=progress, views=True)
+    progress("\n".join([f"sign-off {'PASS' if lay['ok'] else 'FAIL'}"] + [f"  FAILED {f}" for f in lay["failures"]]))
+    lay["passed"] = lay["ok"]
     return lay

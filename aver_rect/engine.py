@@ -27,7 +27,8 @@ from .corners import TYPICAL, Corner
 from .ngspice import cpu_seconds, first_error, ignored_line, parse_results, run_deck
 from .spec import BENCH_DIR, SpecError, load_block_spec, param_of
 
-RETRY_STEP_SCALE = 0.5       # a failed transient is re-simulated once with half the maximum step
+RETRY_STEP_SCALE = 0.5       # a failed transient is re-simulated once with half the maximum step, and with the
+                             # block's retry timing (point_params sees retry=True: e.g. a longer settle)
 DECKS_PER_JOB = 3            # chunk points so that each core gets about this many decks
 
 
@@ -63,10 +64,11 @@ def load_block(name):
 
 class Point:
     """One operating point of one bench: its parameters (temperature included) and an id unique in a deck."""
-    __slots__ = ("bench", "id", "params")
+    __slots__ = ("bench", "id", "params", "base")
 
-    def __init__(self, bench, pid, params):
+    def __init__(self, bench, pid, params, base=None):
         self.bench, self.id, self.params = bench, pid, dict(params)
+        self.base = dict(base or params)         # the parameters before the block derived its own (timing)
 
     def __getattr__(self, key):
         try:
@@ -153,10 +155,11 @@ def make_point(block, bench, params):
     # defaults of the setup do not name the point: a sweep point at the setup's value is the spec point itself
     skip = {k for k, v in full.items() if k in spec.setup and spec.setup[k] == v}
     pid = point_id({k: full[k] for k in sorted(full, key=lambda k: (k == "temp", k))}, skip)
+    base = dict(full)
     derive = block.hook("point_params")
     if derive:
         full = derive(spec, bench, full)
-    return Point(bench, pid, full)
+    return Point(bench, pid, full, base)
 
 
 def _product(cond_lists):
@@ -288,11 +291,14 @@ def _retry(block, bench, corner, results, run_dir, cell, name, runs):
             out.append(r)
             continue
         run = (r.seed - block.spec.monte_carlo["seed0"]) if mc else None
-        again = run_deck_points(block, bench, corner, [r.point], run_dir, cell,
+        p = make_point(block, bench, dict(r.point.base, retry=True))
+        again = run_deck_points(block, bench, corner, [p], run_dir, cell,
                                 f"{name}_retry_{('mc%d_' % run) if mc else ''}{r.point.id}", (run,),
                                 RETRY_STEP_SCALE)[0]
-        out.append(replace(again, note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step after: {r.error} "
-                                       f"(log {rel(r.log)})"))
+        out.append(replace(again, point=r.point,
+                           note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step"
+                                f"{' and ' + p.retry_note if 'retry_note' in p.params else ''} after: {r.error} "
+                                f"(log {rel(r.log)})"))
     return out
 
 

@@ -68,19 +68,42 @@ points passes.
 
 | check | result |
 |---|---|
-| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; deck's own `--no_density` switch) | {{ lay.drc.errors }} errors — **{{ "PASS" if lay.drc.errors == 0 else "FAIL" }}** |
-| LVS, PDK KLayout deck, against the cell netlist (pins by name, W/L/ng, cap w/l/m) | **{{ "match" if lay.lvs.match else "MISMATCH" }}** |
-| Guard rings closed and enclosing every gate (own check) | **{{ "PASS" if lay.ring.ok else "FAIL" }}** |
+| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch) | {{ lay.drc.errors if lay.drc.errors is defined else "—" }} errors — **{{ "PASS" if lay.drc.ok else "FAIL" }}** |
+| LVS, PDK KLayout deck, against the cell netlists: every circuit pair, every pin by name, W/L/ng and cap w/l/m, the PDK run's own outcome | **{{ "PASS" if lay.lvs.ok else "FAIL" }}** {{ lay.lvs.message }} |
+| Guard rings closed and enclosing every gate (own check) | **{{ "PASS" if lay.ring.ok else "FAIL" }}** {{ lay.ring.message }} |
+{% for name, c in lay.checks.items() if c is mapping %}
+| Block check `{{ name }}` | **{{ "PASS" if c.ok else "FAIL" }}** {{ c.message }} |
+{% endfor %}
 | Area (bounding box, caps included) | {{ "%.4f" | format(lay.area.mm2) }} mm² ≤ {{ lay.area.limit_mm2 }} mm² — **{{ "PASS" if lay.area.ok else "FAIL" }}** |
 
-Extracted netlist against the schematic: the same benches, at the typical corner and the block's extreme corners,
-every temperature of the rows, judged against the same rows.
+Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
+see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, at tt/typ,
+ss/wcs and ff/bcs × −40/27/125 °C, judged against every row (a row that fails extracted fails sign-off).
 
-| row | schematic worst | extracted worst | difference | limit | verdict (extracted) |
-|---|---|---|---|---|---|
-{% for s, p in lay.rows %}
-| {{ s.row.id }} | {{ value(s) }} | {{ value(p) }} | {{ ((p.value - s.value) | num("%+.3g")) if p.value is not none and s.value is not none else "—" }} | {{ p.row.limit | bound(p.row.unit) }} | **{{ "PASS" if p.passed else "FAIL" }}** |
+{% if lay.pex.rows is defined %}
+| row | schematic | C-only | R+C | Δ C-only | Δ R+C | limit | verdict (all three) | worst point (R+C) |
+|---|---|---|---|---|---|---|---|---|
+{% for r in lay.pex.rows %}
+| {{ r.id }} | {{ r.schematic.value | num }} {{ r.unit }} | {{ r.c.value | num }} {{ r.unit }} | {{ r.rc.value | num }} {{ r.unit }} | {{ r.diff_c | num("%+.3g") }} | {{ r.diff_rc | num("%+.3g") }} | {{ r.limit | bound(r.unit) }} | **{{ "PASS" if r.passed else "FAIL" }}** | {{ r.rc.where }} |
 {% endfor %}
+
+Wiring per net (R+C extraction): largest resistance from the net's pin to any of its nodes, and its capacitance.
+
+| net | R max (Ω) | C, R+C (fF) | C, C-only (fF) |
+|---|---|---|---|
+{% for n, st in lay.pex.extract.rc.stats.nets.items() %}
+| {{ n }} | {{ "%.1f" | format(st.r_max_ohm) }} | {{ "%.0f" | format(st.c_fF) }} | {{ "%.0f" | format(lay.pex.extract.c.stats.nets[n].c_fF) if n in lay.pex.extract.c.stats.nets else "—" }} |
+{% endfor %}
+{% else %}
+Extraction or re-simulation FAILED: {{ lay.pex.message }}
+{% endif %}
+
+{% if lay.failures %}
+Sign-off failures:
+{% for f in lay.failures %}
+- {{ f }}
+{% endfor %}
+{% endif %}
 {% else %}
 No layout of this block yet.
 {% endif %}

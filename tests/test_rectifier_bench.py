@@ -99,12 +99,13 @@ def test_missing_pdk_is_a_clear_error(tmp_path, monkeypatch):
 
 
 def test_unsettled_point_is_rejected(tmp_path, monkeypatch):
-    # a 0.3 us settle window is far shorter than the start-up: the drift check must reject it, retry or not
-    monkeypatch.setitem(rectifier.SETTINGS, "settle_us", 0.3)
+    # a 0.1 us settle window (0.3 us on the retry) is far shorter than the start-up: the drift check must reject
+    # it, retry or not
+    monkeypatch.setitem(rectifier.SETTINGS, "settle_us", 0.1)
     monkeypatch.setitem(rectifier.SETTINGS, "settle_tau", 0)
     monkeypatch.setitem(rectifier.SETTINGS, "cycles", 2)
     res = engine.run_deck_points(BLOCK, rectifier.BENCH, TYPICAL, [point()], tmp_path, CELL, "early")[0]
-    assert not res.ok and "not settled" in res.error and "re-simulated" in res.note
+    assert not res.ok and "not settled" in res.error and "re-simulated" in res.note and "3× longer settle" in res.note
 
 
 def test_parse_results_keeps_failed_measurements_as_none():

@@ -42,7 +42,11 @@ def point_params(spec, bench, params):
     if bench != BENCH:
         return params
     out = dict(params)
-    out.update(timing(params["frequency_Hz"], params["load_ohm"], spec.setup["load_cap_F"], **SETTINGS))
+    settings = dict(SETTINGS)
+    if params.get("retry"):          # a point that failed (e.g. not settled) is re-simulated with 3x the settle
+        settings.update(settle_us=3 * settings["settle_us"], settle_tau=3 * settings["settle_tau"])
+        out["retry_note"] = "a 3× longer settle"
+    out.update(timing(params["frequency_Hz"], params["load_ohm"], spec.setup["load_cap_F"], **settings))
     # the start-up waveform at the brief's nominal point, for the datasheet
     out["waves"] = (params["amplitude_V"] == 1.5 and params["temp"] == 27 and
                     params["frequency_Hz"] == spec.setup["frequency_Hz"] and params["load_ohm"] == spec.setup["load_ohm"])

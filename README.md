@@ -27,7 +27,7 @@ current stimulator, then the phase-2 blocks.
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
 | `aver_rect/blocks/` | each block's one small module: what is truly its own (timing of a point, sweeps, design checks, plots) |
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
-| `layout/` | layout notes and committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
+| `layout/` | one layout generator per block (`rectifier.py`, Magic Tcl), sign-off notes, committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
 | `models/` | the Verilog-A model of the rectifier and its fitted parameters |
 | `datasheet/` | one Jinja2 datasheet template per block; `_shared.md.j2` holds the pieces every datasheet shares |
 | `scripts/` | the runner benchmark |
@@ -96,8 +96,8 @@ deviations; two of nearly equal size can swap sign, so it is compared by magnitu
 | `make sim-short` | the short form (typical at 27 °C + each block's extreme corners) |
 | `make convergence` | the transient settings against the fine reference (above) |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model |
-| `make gds drc lvs ring pex area` | one layout step each (`python -m aver_rect.layout <step>`) |
-| `make faults` | planted faults, each caught by its own check |
+| `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` |
+| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check |
 | `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` |
 | `make benchmark` | runner speed |
 
@@ -110,7 +110,8 @@ deviations; two of nearly equal size can swap sign, so it is compared by magnitu
     .venv/bin/python -m aver_rect datasheet --block stimulator
     .venv/bin/python -m aver_rect iv --corners all                             # rectifier switch I-V: R_on vs reverse current
     .venv/bin/python analysis/hand_analysis.py                                 # regenerates docs/hand_analysis.md
-    .venv/bin/python -m aver_rect.layout all                                   # GDS, DRC, LVS, ring check, area, PEX, PNG
+    .venv/bin/python -m aver_rect.layout all                                   # DRC, LVS, ring, area, C and R+C extraction + re-run, LEF, PNG
+    .venv/bin/python -m aver_rect.layout lvs --gds other.gds                   # sign off a GDS drawn elsewhere
 
 Each run writes `build/runs/<time>-<block>-<what>/` with every rendered deck, its log and `results.json/.csv`,
 so any figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).
