@@ -5,7 +5,7 @@ small module aver_rect/blocks/<block>.py for what is truly its own. The module m
   point_params(spec, bench, params) -> params   derived parameters of a point (transient timing, ...)
   extra_points(spec, corner, temps, sweeps)      {bench: [params]}: points beyond the rows' (sweeps, design checks)
   bench_context(spec)                            extra names for the bench templates (device sizes, ...)
-  extra_verdicts(spec, results)                  design checks without a spec row, notes on rows
+  extra_verdicts(spec, results, verdicts)       design checks without a spec row, notes on rows
 Everything else (corners, chunking, ngspice, retry, judging, Monte Carlo, yield) is here and shared.
 """
 import csv

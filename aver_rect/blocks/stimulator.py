@@ -133,22 +133,21 @@ def hand_sigma(spec, code, a_ref=None):
 SUPPLY_COLOURS = {2.0: "tab:green", 3.3: "tab:purple"}
 
 
-def _curves(results, bench, keys):
+def _curves(np, results, bench, keys):
+    """Per corner x temperature x supply, sorted by code: (vdd, typical?, line style, code, *figures)."""
     curves = defaultdict(list)
     for r in results:
         if r.ok and r.bench == bench:
             curves[(r.corner, r.point.temp, r.point.supply_V)].append((r.point.code,) + tuple(r.values[k] for k in keys))
-    return curves
+    for (corner, temp, vdd), pts in sorted(curves.items()):
+        typ = corner == TYPICAL.name and temp == 27
+        yield (vdd, typ, dict(lw=2 if typ else 0.5, alpha=1 if typ else 0.3)) + tuple(map(np.array, zip(*sorted(pts))))
 
 
 def plot_current(ds, spec, results):
     np, plt = ds.np, ds.plt
     fig, axes = plt.subplots(1, 2, figsize=(11, 4))
-    for (corner, temp, vdd), pts in sorted(_curves(results, PULSE, ("i_cath_uA", "i_anod_uA", "code_error")).items()):
-        pts.sort()
-        c, ic, ia, err = map(np.array, zip(*pts))
-        typ = corner == TYPICAL.name and temp == 27
-        kw = dict(lw=2 if typ else 0.5, alpha=1 if typ else 0.3)
+    for vdd, typ, kw, c, ic, ia, err in _curves(np, results, PULSE, ("i_cath_uA", "i_anod_uA", "code_error")):
         ls = "-" if vdd < 3 else "--"
         axes[0].plot(c, -ic, color="tab:blue", ls=ls, label=f"cathodic tt 27 °C {vdd:g} V" if typ else None, **kw)
         axes[0].plot(c, ia, color="tab:orange", ls=ls, label=f"anodic tt 27 °C {vdd:g} V" if typ else None, **kw)
@@ -171,11 +170,7 @@ def plot_current(ds, spec, results):
 def plot_charge(ds, spec, results):
     np, plt = ds.np, ds.plt
     fig, axes = plt.subplots(1, 2, figsize=(11, 4))
-    for (corner, temp, vdd), pts in sorted(_curves(results, PULSE, ("qc_nC", "qa_nC", "imbalance")).items()):
-        pts.sort()
-        c, qc, qa, imb = map(np.array, zip(*pts))
-        typ = corner == TYPICAL.name and temp == 27
-        kw = dict(lw=2 if typ else 0.5, alpha=1 if typ else 0.3)
+    for vdd, typ, kw, c, qc, qa, imb in _curves(np, results, PULSE, ("qc_nC", "qa_nC", "imbalance")):
         col = SUPPLY_COLOURS.get(vdd, "k")
         axes[0].plot(c, qc, color=col, label=f"cathodic, VDD {vdd:g} V" if typ else None, **kw)
         axes[0].plot(c, qa, color=col, ls="--", label=f"anodic, VDD {vdd:g} V" if typ else None, **kw)
@@ -217,12 +212,8 @@ def plot_compliance(ds, spec, results, iv):
         axes[0].axhline(0.95 * lsb * code, color=line.get_color(), ls="--", lw=0.6)
     axes[0].set(xlabel="electrode voltage ELB − ELA (V)", ylabel="output current (µA)",
                 title="Compliance, tt 27 °C, VDD 2.0 V (dotted: need; dashed: −5 %)")
-    for (corner, temp, vdd), pts in sorted(_curves(results, COMPLIANCE, ("v_comp",)).items()):
-        pts.sort()
-        c, vc = zip(*pts)
-        typ = corner == TYPICAL.name and temp == 27
-        axes[1].plot(c, vc, color=SUPPLY_COLOURS.get(vdd, "k"), lw=2 if typ else 0.5, alpha=1 if typ else 0.3,
-                     label=f"v_comp, VDD {vdd:g} V" if typ else None)
+    for vdd, typ, kw, c, vc in _curves(np, results, COMPLIANCE, ("v_comp",)):
+        axes[1].plot(c, vc, color=SUPPLY_COLOURS.get(vdd, "k"), label=f"v_comp, VDD {vdd:g} V" if typ else None, **kw)
     codes = np.arange(1, 16)
     axes[1].plot(codes, [needed_voltage(spec, c) for c in codes], "r--", label="needed (limit of the design check)")
     axes[1].set(xlabel="code", ylabel="V", title="Compliance v_comp (±5 % kept) vs need (thick: tt 27 °C)")
