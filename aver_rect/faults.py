@@ -342,12 +342,16 @@ def spec_good(cell, run_dir, case="good", what="spec rows (tt 27 °C)"):
 
 
 def spec_fault(cell, run_dir, must_fail, case, what, plan=SPEC_PLAN):
-    """Caught only if every row in must_fail fails on a real measured value (not a failed simulation)."""
+    """Caught only if every row in must_fail fails on a real measured value, or because the bench's own check
+    named the output dead (a shorted output has no figure to measure); any other failed simulation is not a catch."""
     failed, sim_fail, verdicts = _spec(cell, run_dir, plan)
     measured = {v.row.id for v in verdicts if v.value is not None and not v.failures}
-    ok = all(r in failed and r in measured for r in must_fail) and not sim_fail
+    dead = bool(sim_fail) and all(e.startswith("output dead") for e in sim_fail)
+    ok = all(r in failed and (r in measured or dead) for r in must_fail) and (dead or not sim_fail)
     caught = f"rows failing: {_fmt_rows(verdicts, failed)}" if failed else "nothing failed"
-    if sim_fail:
+    if dead:
+        caught += f"; every point named by the bench: {sim_fail[0]}"
+    elif sim_fail:
         caught += f"; simulation failures {sim_fail[:1]} (not a catch)"
     return Check(case, what, ok, caught, {"report": report(verdicts), "failed_rows": failed,
                                           "verdicts": verdicts})

@@ -41,6 +41,7 @@ def test_messages_name_what_is_wrong(checks):
     assert "vout=" in checks[("nmos_quarter", "spec row vout")].caught
     assert "Y" in checks[("open_gate", "PDK LVS")].caught
     assert "VOUT" in checks[("short_out_rf", "PDK LVS")].caught and "RFP" in checks[("short_out_rf", "PDK LVS")].caught
+    assert "output dead" in checks[("short_out_rf", "extracted spec row vout")].caught
     swap = checks[("swap_pins", "PDK LVS")].caught
     assert "pin RFP: the layout pin on its net is labelled RFN" in swap and "pin RFN" in swap
     assert "pin RFP: no layout pin" in checks[("float_pin", "PDK LVS")].caught
