@@ -89,7 +89,7 @@ def main(argv=None):
         plan = plan_of(block.spec, a.corners or "typical", temps)
         if a.what == "iv":
             from .blocks import rectifier
-            res, run_dir = rectifier.device_iv(block, [c for c, _ in plan], temps or (-40, 27, 125), a.jobs, a.run_dir)
+            res, run_dir = rectifier.device_iv(engine, block, [c for c, _ in plan], temps or (-40, 27, 125), a.jobs, a.run_dir)
             for r in sorted(res, key=lambda r: (r.corner, r.point.temp)):
                 print(f"{r.corner:>12} {r.point.temp:>5g} °C  " + (r.error or
                       f"R_on n {r.values['ron_n']:.0f} Ω  p {r.values['ron_p']:.0f} Ω   I_rev(Vgs=-0.5 V, |Vds|=3 V) "

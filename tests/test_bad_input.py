@@ -92,3 +92,18 @@ def test_hand_analysis_bad_spec_is_one_line(tmp_path):
                         "--out", str(tmp_path / "h.md")], capture_output=True, text=True)
     assert r.returncode == 2 and "Traceback" not in r.stderr
     assert len(r.stderr.strip().splitlines()) == 1 and "not valid YAML" in r.stderr, r.stderr
+
+
+def test_make_tools_names_the_tool_it_cannot_get(tmp_path):
+    # every tool on PATH but Magic, which Debian 13 does not serve: make tools stops and names it
+    import os
+    import shutil
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    for t in ("ngspice", "xschem", "netgen", "klayout", "openvaf"):
+        os.symlink(shutil.which(t), bin_dir / t)
+    env = dict(os.environ, PATH=f"{bin_dir}:/usr/bin:/bin")
+    r = subprocess.run(["make", "-s", "tools"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "error: magic not on PATH: Debian 13 and PyPI serve no magic; it comes with the chip machine image" \
+        in r.stdout + r.stderr, r.stdout + r.stderr

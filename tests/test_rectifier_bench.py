@@ -123,7 +123,7 @@ def test_a_failed_deck_does_not_stop_the_batch(tmp_path):
 
 
 def test_device_iv_forward_against_reverse(tmp_path):
-    res, _ = rectifier.device_iv(BLOCK, [TYPICAL], temps=(27,), run_dir=tmp_path, progress=lambda s: None)
+    res, _ = rectifier.device_iv(engine, BLOCK, [TYPICAL], temps=(27,), run_dir=tmp_path, progress=lambda s: None)
     r = res[0]
     assert r.ok, r.error
     v = r.values

@@ -72,9 +72,9 @@ def bench_context(spec):
     return dict(s=rectifier_sizes(ROOT / spec.cell), iv=IV)
 
 
-def device_iv(block, corners=(TYPICAL,), temps=TEMPS_C, n_jobs=None, run_dir=None, progress=print):
-    """Forward R_on and reverse current of the switch devices: one deck per MOS corner (caps play no part)."""
-    from .. import engine
+def device_iv(engine, block, corners=(TYPICAL,), temps=TEMPS_C, n_jobs=None, run_dir=None, progress=print):
+    """Forward R_on and reverse current of the switch devices: one deck per MOS corner (caps play no part).
+    engine: aver_rect.engine (passed in, so that this module imports nothing that imports it back)."""
     mos = [Corner(m) for m in dict.fromkeys((c if isinstance(c, str) else c.name).split("/")[0] for c in corners)]
     pts = [engine.make_point(block, "rectifier_device_iv", dict(temp=float(t))) for t in temps]
     run_dir = engine.new_run_dir(run_dir, block.name, "device_iv")
@@ -111,7 +111,7 @@ def datasheet(ds, run, mc, extra_dir):
     """The rectifier's own plots and tables for datasheet/rectifier.md.j2 (ds: aver_rect.datasheet)."""
     spec = run.block.spec
     res = [r for r in run.results if r.bench == BENCH]
-    iv, _ = device_iv(run.block, sorted({r.corner for r in res}), run_dir=extra_dir / "device_iv")
+    iv, _ = device_iv(ds.engine, run.block, sorted({r.corner for r in res}), run_dir=extra_dir / "device_iv")
     ctx = dict(
         amp_png=ds.plot_vs_param(spec, res, "amplitude_V", "input amplitude A (V, differential peak)",
                                  ("pce", "vout", "ripple", "stress"), "rectifier_vs_amplitude.png",

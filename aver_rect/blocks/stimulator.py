@@ -10,6 +10,7 @@ from .. import ROOT
 from ..check import RowVerdict, where
 from ..corners import TYPICAL
 from ..ngspice import pdk_path
+from ..points import condition_params, make_point
 from ..spec import Row
 
 PULSE = "stimulator_pulse"
@@ -49,7 +50,6 @@ def point_params(spec, bench, params):
 
 def extra_points(spec, corner, temps, sweeps):
     """Compliance (a design check, no spec row) over the accuracy row's supply, codes and temperatures."""
-    from ..engine import condition_params
     acc = spec.row("accuracy")
     if acc.scope == "typical" and corner != TYPICAL:
         return {}
@@ -187,12 +187,11 @@ def plot_charge(ds, spec, results):
     return ds.save(fig, "stimulator_charge.png")
 
 
-def compliance_iv(block, run_dir, codes=IV_CODES, vdd=2.0):
+def compliance_iv(ds, block, run_dir, codes=IV_CODES, vdd=2.0):
     """Typical-corner I(V) of the compliance bench (27 C, VDD 2.0 V) for the plot: {code: (v, i_uA)}."""
-    from .. import engine
-    np = __import__("numpy")
-    pts = [engine.make_point(block, COMPLIANCE, dict(supply_V=vdd, code=c, temp=27.0, dump=True)) for c in codes]
-    res = engine.run_deck_points(block, COMPLIANCE, TYPICAL, pts, run_dir, block.cell, "stimulator_compliance_iv")
+    np = ds.np
+    pts = [make_point(block, COMPLIANCE, dict(supply_V=vdd, code=c, temp=27.0, dump=True)) for c in codes]
+    res = ds.engine.run_deck_points(block, COMPLIANCE, TYPICAL, pts, run_dir, block.cell, "stimulator_compliance_iv")
     out = {}
     for r in res:
         f = Path(run_dir) / f"iv_{r.point.id}.txt"
@@ -227,7 +226,7 @@ def datasheet(ds, run, mc, extra_dir):
     """The stimulator's own plots and tables for datasheet/stimulator.md.j2 (ds: aver_rect.datasheet)."""
     block, spec, results = run.block, run.block.spec, run.results
     y, mc_res = mc
-    iv = compliance_iv(block, extra_dir)
+    iv = compliance_iv(ds, block, extra_dir)
     ratio = {}        # sigma of the average cathodic current / ideal, per MC point (%)
     for pid in dict.fromkeys(r.point.id for r in mc_res):
         rs = [r for r in mc_res if r.point.id == pid and r.ok]
