@@ -29,7 +29,7 @@ from .spec import BENCH_DIR, SpecError, load_block_spec
 
 RETRY_STEP_SCALE = 0.5       # a failed transient is re-simulated once with half the maximum step, and with the
                              # block's retry timing (point_params sees retry=True: e.g. a longer settle)
-DECKS_PER_JOB = 3            # chunk points so that each core gets about this many decks
+DECKS_PER_JOB = 6            # chunk points so that each core gets about this many decks (balance over model loads)
 
 
 class RunError(ValueError):
@@ -216,8 +216,7 @@ def _retry(block, bench, corner, results, run_dir, cell, name, runs):
                                 RETRY_STEP_SCALE)[0]
         out.append(replace(again, point=r.point,
                            note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step"
-                                f"{' and ' + p.retry_note if 'retry_note' in p.params else ''} after: {r.error} "
-                                f"(log {rel(r.log)})"))
+                                f"{' and ' + p.retry_note if 'retry_note' in p.params else ''} after: {r.error}"))
     return out
 
 

@@ -660,8 +660,9 @@ def _r_max(net, elems):
 # ================================================================ extracted re-simulation
 def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=None):
     """The one place a netlist (schematic or extracted) runs the block's benches for sign-off: every spec
-    row, at the spec's conditions, over RESIM_PLAN (tt/typ, ss/wcs, ff/bcs x -40/27/125 C) unless `plan`
-    [(Corner, [temps])] says otherwise, through the shared engine (one model load per deck, every core busy).
+    row, at the spec's conditions, over RESIM_PLAN (tt/typ, ss/wcs, ff/bcs x -40/27/125 C) and the corners the
+    block's spec names as its extremes (where the full schematic run is worst), unless `plan` [(Corner, [temps])]
+    says otherwise, through the shared engine (one model load per deck, every core busy).
 
     Returns (verdicts, results, run_dir); ngspice missing raises (never skipped)."""
     from . import engine
@@ -669,7 +670,9 @@ def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=No
     if shutil.which("ngspice") is None:
         raise FlowError("resimulate: ngspice is not on PATH: the extracted re-simulation cannot be skipped")
     run_dir = _fresh(Path(run_dir or BUILD / block.name / "resim" / Path(netlist).stem))
-    run = engine.run(block.name, plan or RESIM_PLAN, n_jobs, run_dir, cell=netlist, extra=False,
+    if plan is None:
+        plan = RESIM_PLAN + [(c, list(TEMPS_C)) for c in block.spec.extremes if c not in dict(RESIM_PLAN)]
+    run = engine.run(block.name, plan, n_jobs, run_dir, cell=netlist, extra=False,
                      progress=progress or (lambda s: None))
     return [v for v in run.verdicts if v.counts], run.results, run_dir
 
@@ -820,16 +823,6 @@ def signoff(block="rectifier", gds=None, n_jobs=None, resim=True, progress=print
         elif isinstance(r, dict) and not r.get("ok", True):
             fails.append(f"{k}: {r.get('message') or ', '.join(r.get('failed', []))}")
     out.update(ok=not fails, failures=fails, seconds=round(time.time() - t0, 1))
-    return out
-
-
-def all_steps(block="rectifier"):
-    """Transition shim for the current datasheet (aver_rect/datasheet.py calls this and re-runs
-    lay["pex"]["spice"] itself): the geometry sign-off with the committed PNG, and the R+C-extracted
-    simulation netlist as "spice". New callers use signoff() / pex()."""
-    out = signoff(block, resim=False, views=True)
-    x = _safe(extract, block, None, "rc")
-    out["pex"] = dict(x, spice=x.get("sim_netlist"))
     return out
 
 

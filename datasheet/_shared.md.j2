@@ -78,7 +78,8 @@ points passes.
 
 Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
 see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, at tt/typ,
-ss/wcs and ff/bcs × −40/27/125 °C, judged against every row (a row that fails extracted fails sign-off).
+ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst) × −40/27/125 °C, judged
+against every row (a row that fails extracted fails sign-off).
 
 {% if lay.pex.rows is defined %}
 | row | schematic | C-only | R+C | Δ C-only | Δ R+C | limit | verdict (all three) | worst point (R+C) |

@@ -21,7 +21,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
 | `area` | bounding box against the spec row `area` of `spec/<block>.yaml` | ≤ limit |
 | `extract` | Magic extraction of a flattened copy: C-only, and R+C (`extresist` on every net) | device counts = `DEVICES` |
-| `pex` | `extract` + the schematic, C-only and R+C netlists through the same bench at the spec's conditions, tt/typ, ss/wcs, ff/bcs × −40/27/125 °C, every spec amplitude; each judged against every spec row, side by side with the difference | every row passes in all three |
+| `pex` | `extract` + the schematic, C-only and R+C netlists through the same bench at the spec's conditions, tt/typ, ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst; ss/bcs for the rectifier) × −40/27/125 °C, every spec amplitude; each judged against every spec row, side by side with the difference | every row passes in all three |
 | `lef`, `png` | LEF (from the build; for `--gds`, Magic reads the GDS), picture `docs/img/<block>_layout.png` | written |
 | `all` | every step above on one GDS (geometry checks side by side, then extraction and re-simulation) | everything passes |
 
@@ -45,9 +45,9 @@ Write `layout/<block>.py` with `TOP` (= the cell's `.subckt` name), `DEVICES` ({
 dummies included}), `draw(work) -> aver_rect.magic.Tcl`, and optionally `CHECKS` ({name: KLayout-Python
 code printing `RESULT {"ok": ..., "message": ...}`}), `CELLS` (netlists, when the block has more than
 `spec/<block>.yaml`'s `cell`), `PNG` (relative to the repository), `LEF` (relative to `layout/`). The area limit comes from the spec's `area` row. The
-re-simulation imports `aver_rect.<block>` and calls its `run(plan, n_jobs, run_dir, cell, progress)`
-(`layout.resimulate` is the one place to change when the bench engine changes). Nothing in the sign-off
-module names a block.
+re-simulation runs the block's benches through the shared engine (`aver_rect.engine.run` with the extracted
+netlist as the cell; `layout.resimulate` is the one place that calls it). Nothing in the sign-off module names
+a block.
 
 ## Extraction: Magic `extresist` kept, KLayout-PEX tried
 
