@@ -31,6 +31,7 @@ current stimulator, then the phase-2 blocks.
 | `models/` | the Verilog-A model of the rectifier and its fitted parameters |
 | `datasheet/` | one Jinja2 datasheet template per block; `_shared.md.j2` holds the pieces every datasheet shares |
 | `scripts/` | the runner benchmark |
+| `docs/` | generated datasheets and reports; `design/` holds circuit studies of blocks not yet in the kit |
 | `tests/` | pytest |
 | `build/` | everything generated (decks, logs, GDS, extraction, run folders): git-ignored |
 
@@ -128,4 +129,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in `spec/rectifier.yaml`.
   One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
 - Rectifier and stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo runs:
-  `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`.
+  `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
+  density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
+  every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
+- Phase 2: circuit studies in `docs/design/` (cascade with limiter: every proposed row passes in the study);
+  not yet blocks of the kit.
