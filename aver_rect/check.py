@@ -3,7 +3,6 @@ import math
 from dataclasses import dataclass, field
 
 from . import rel
-from .corners import TYPICAL
 from .spec import NON_SPICE_BENCHES, param_of
 
 
@@ -55,7 +54,7 @@ def in_condition(spec, row, res, any_corner=False):
     setup's values for the bench parameters the row does not name)?"""
     if res.bench != row.bench:
         return False
-    if not any_corner and row.scope == "typical" and res.corner != TYPICAL.name:
+    if not any_corner and not row.holds_corner(res.corner):
         return False
     p = res.point.params
     for key, vals in row.condition.items():

@@ -21,6 +21,7 @@ from pathlib import Path
 import jinja2
 
 from . import BUILD, rel
+from .cells import flat_devices, stress_lets
 from .check import RowVerdict, evaluate, in_condition, seed_yield, where
 from .corners import TYPICAL, Corner
 from .ngspice import cpu_seconds, first_error, ignored_line, parse_results, run_deck
@@ -108,7 +109,7 @@ def plan_points(block, plan, extra=True, sweeps=False):
     jobs = {}
     for corner, temps in plan:
         for row in spec.spice_rows():
-            if row.scope == "typical" and corner != TYPICAL:
+            if not row.holds_corner(corner.name):
                 continue
             pts = jobs.setdefault((row.bench, corner), {})
             for params in condition_params(spec, row.bench, row.condition, temps):
@@ -136,17 +137,25 @@ def render(block, bench, corner, points, cell, runs=(None,), step_scale=1.0, **e
     except jinja2.TemplateNotFound:
         raise SpecError(f"bench template {BENCH_DIR / (bench + '.sp.j2')} does not exist") from None
     mc = runs != (None,)
+    top = cell_top(cell, block.name)
     ctx = dict(title=f"{block.name} {bench} {corner.name}" + (" mismatch" if mc else ""), block=block.name,
                corner=corner, corner_libs=corner.libs(block.spec.libraries, mismatch=mc), runs=list(runs),
                seed0=block.spec.monte_carlo.get("seed0", 0), points=[dict(p.params, id=p.id) for p in points],
-               cell_path=str(Path(cell).resolve()), cell_name=block.name, setup=block.spec.setup,
-               step_scale=step_scale)
+               cell_path=str(Path(cell).resolve()), cell_name=top, setup=block.spec.setup,
+               step_scale=step_scale,
+               device_stress=lambda nets: stress_lets(flat_devices(cell, top, nets)))
     ctx.update((block.hook("bench_context") or (lambda spec: {}))(block.spec))
     ctx.update(extra)
     try:
         return tpl.render(**ctx)
     except jinja2.TemplateError as e:
         raise SpecError(f"bench template {tpl.filename} does not render: {e}") from e
+
+
+def cell_top(cell, name):
+    """The subckt a bench instantiates: the block's own name, or a variant file's name (cells/cascade_sub.spice)."""
+    text = Path(cell).read_text(errors="replace").lower()
+    return name if f".subckt {name.lower()} " in text else Path(cell).stem
 
 
 def judge(bench, vals, log_text, rc):

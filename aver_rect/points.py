@@ -1,6 +1,7 @@
 """Operating points of a bench: parameters from a row's condition, the setup's defaults and the block's own
 derived ones (timing), with an id unique in a deck. Shared by the engine and the blocks' own modules."""
 import itertools
+import math
 
 from .spec import SpecError, param_of
 
@@ -85,3 +86,12 @@ def condition_params(spec, bench, condition, temps=None):
     return list(_product(lists))
 
 
+def timing(freq, load, load_cap, settle_us, settle_tau, cycles, steps_per_period):
+    """Transient timing of a driven point (rectifying benches): max step, settle window (at least settle_us and settle_tau load time constants, whole cycles) and the
+    measurement window [t0, t1] of `cycles` cycles; [tp, t0] is the window before it (drift check)."""
+    steps = steps_per_period
+    period = 1.0 / freq
+    settle = max(settle_us * 1e-6, settle_tau * load * load_cap)
+    t0 = math.ceil(settle / period) * period
+    t1 = t0 + cycles * period
+    return dict(tstep=period / steps, t0=t0, t1=t1, tp=t0 - cycles * period, tstop=t1)

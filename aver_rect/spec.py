@@ -9,7 +9,7 @@ from pathlib import Path
 import yaml
 
 from . import ROOT
-from .corners import LIBRARIES, CornerError, parse_corner
+from .corners import LIBRARIES, TYPICAL, CornerError, parse_corner
 
 SPEC_DIR = ROOT / "spec"
 BENCH_DIR = ROOT / "benches"
@@ -78,7 +78,13 @@ class Row:
 
     @property
     def scope(self):
+        """'typical', 'all', or a tuple of corner names ('ss/bcs/typ', ...)."""
         return self.condition.get("corners", "typical")
+
+    def holds_corner(self, name):
+        """Is a corner (its name, 'tt/typ/typ') inside this row's corner scope?"""
+        scope = self.scope
+        return scope == "all" or (name == TYPICAL.name if scope == "typical" else name in scope)
 
     def values(self, key):
         """The list of values a condition key takes ('1-15' codes expanded); None if the row does not set it."""
@@ -182,9 +188,16 @@ def _check_condition(where, cond, bench):
             raise SpecError(f"{where}: condition key '{key}' is not a parameter of bench "
                             f"'{bench.name if bench else '—'}' (allowed: {', '.join(sorted(allowed))})")
         if key == "corners":
-            if v not in CORNER_SCOPES:
-                raise SpecError(f"{where}: condition.corners '{v}' is not one of {sorted(CORNER_SCOPES)}")
-            out[key] = v
+            if isinstance(v, list) and v:
+                try:
+                    out[key] = tuple(parse_corner(str(c)).name for c in v)
+                except CornerError as e:
+                    raise SpecError(f"{where}: condition.corners: {e}") from None
+            elif v not in CORNER_SCOPES:
+                raise SpecError(f"{where}: condition.corners '{v}' is not one of {sorted(CORNER_SCOPES)} "
+                                f"nor a list of corners such as [tt/typ/typ, ss/bcs/wcs]")
+            else:
+                out[key] = v
         elif key == "codes":
             out[key] = _codes(where, v)
         elif not isinstance(v, list) or not v or not all(_is_num(x) for x in v):

@@ -18,3 +18,8 @@ destroy all
 {% endfor %}
 {% endfor %}
 {%- endmacro %}
+
+{#- max(a, max(b, c)) of a list of ngspice vectors (one level per name: ngspice's max takes two) -#}
+{% macro nested_max(names) -%}
+{% if names|length == 1 %}{{ names[0] }}{% else %}max({{ names[0] }}, {{ nested_max(names[1:]) }}){% endif %}
+{%- endmacro %}

@@ -1,12 +1,12 @@
 """What is the rectifier's own: transient timing of a point, the characterisation sweeps, the switch device
 I-V and its datasheet pieces (plots, hand analysis beside the bench). Runs go through aver_rect.engine."""
-import math
 import sys
 from pathlib import Path
 
 from .. import ROOT
 from ..cells import rectifier_sizes
 from ..corners import TEMPS_C, TYPICAL, Corner
+from ..points import timing
 
 BENCH = "rectifier_pce"
 SWEEP_AMPS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
@@ -25,17 +25,6 @@ TOLERANCE = {"pce": ("abs", 0.2), "vout": ("abs", 2e-3), "ripple": ("rel", 5.0)}
 
 # switch device I-V (reverse leakage against on-resistance)
 IV = dict(gate_biases=(-0.5, -0.25, 0.0, 0.75, 1.5), vds_min=-0.5, vds_max=3.0, vds_step=0.02, v_on=0.1, v_rev=3.0)
-
-
-def timing(freq, load, load_cap, settle_us, settle_tau, cycles, steps_per_period):
-    """Max step, settle window (at least settle_us and settle_tau load time constants, whole cycles) and the
-    measurement window [t0, t1] of `cycles` cycles; [tp, t0] is the window before it (drift check)."""
-    steps = steps_per_period
-    period = 1.0 / freq
-    settle = max(settle_us * 1e-6, settle_tau * load * load_cap)
-    t0 = math.ceil(settle / period) * period
-    t1 = t0 + cycles * period
-    return dict(tstep=period / steps, t0=t0, t1=t1, tp=t0 - cycles * period, tstop=t1)
 
 
 def point_params(spec, bench, params):

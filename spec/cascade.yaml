@@ -1,0 +1,155 @@
+# Cascade specification (issue 13): two rectifier stages (parallel at the RF input, in series on the DC path)
+# and a shunt over-voltage limiter; the rail the stimulator runs from. The rows are this block's own, set with
+# their reasons in issue 13 and frozen from their first landing (spec/frozen.yaml). Input amplitude = peak of
+# V(RFP) - V(RFN), each side A/2 in antiphase, as for the rectifier.
+block: cascade
+cell: cells/cascade.spice
+corners:
+  libraries: [mos, cap, res]       # caps of the stages; the limiter's rhigh/rppd divider and pull-up
+  # short form (tests): typical at 27 C and the worst points of the full run: ss/bcs/bcs cold (start-up
+  # peak, PCE at 1.0 V), ss/bcs/typ hot (Vout at 1.5 V), ff/wcs/wcs hot (PCE at 1.5 V, lowest trip)
+  extremes: {ss/bcs/bcs: [-40], ss/bcs/typ: [125], ff/wcs/wcs: [125]}
+setup:
+  drive: differential sine, each side A/2 in antiphase
+  frequency_Hz: 13.56e+6
+  coupling_cap_F: 40.0e-12
+  load_cap_F: 40.0e-12
+  # 40 kOhm: each of the two stages then carries the single cell's current (55 uA at 2.2 V)
+  load_ohm: 40.0e+3
+benches:
+  cascade_pce:
+    params: [amplitude_V, frequency_Hz, load_ohm]
+    keys: [pce, vout, ripple, t_startup, drift, t_end, t_stop, vpeak, stress, cap_v]
+    checks:
+      - {key: vout, min: 0.01, fail: "output dead: Vout {value:.3g} V, the cascade does not rectify"}
+      - {key: drift, max: 0.5, fail: "Vout not settled: drifts {value:.2f} % between the last two windows"}
+monte_carlo:
+  bench: cascade_pce
+  seed0: 1000
+  condition: {amplitude_V: [1.0, 1.5, 3.0], temps_C: [27]}
+rows:
+  - id: setup
+    brief_line: "Setup (issue 13): 13.56 MHz differential drive, 40 pF per coupling cap and per stage output cap, 40 kOhm load"
+    kind: setup
+    status: added
+    reason: >-
+      A 40 kOhm load makes each stage carry the single cell's current at twice the voltage, so the single
+      stage's sizing and the brief's rectifier rows carry over to each stage.
+  - id: vout_15
+    brief_line: "Vout at least 2.0 V at 1.5 V input (issue 13)"
+    figure: Vout at 1.5 V input
+    unit: V
+    measure: vout
+    bench: cascade_pce
+    condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}
+    limit: {min: 2.0}
+    status: added
+    reason: The stimulator needs a 2.0-3.3 V supply; one stage gives 1.06 V worst case at 1.5 V input.
+  - id: vout_10
+    brief_line: "Vout at least 1.0 V at 1.0 V input (issue 13)"
+    figure: Vout at 1.0 V input
+    unit: V
+    measure: vout
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {min: 1.0}
+    status: added
+    reason: The bottom of the coil range must still give the single cell's 1.0 V (the brief's Vout row).
+  - id: vpeak
+    brief_line: "Vout at most 3.3 V at every input up to 3.0 V, start-up overshoot included (issue 13)"
+    figure: peak rail, whole transient from 0 V
+    unit: V
+    measure: vpeak
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0, 1.25, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 3.3}
+    status: added
+    reason: >-
+      Without a limiter two stages reach 4.47 V in start-up at 3.0 V input; the 3.3 V devices and the
+      stimulator on the rail are rated 3.3 V.
+  - id: pce_typ
+    brief_line: "PCE at least 60 % at 1.5 V, tt 27 C (issue 13)"
+    figure: PCE at 1.5 V, typical
+    unit: "%"
+    measure: pce
+    bench: cascade_pce
+    condition: {amplitude_V: [1.5], corners: typical, temps_C: [27]}
+    limit: {min: 60}
+    status: added
+    reason: Two stages in series must keep the single cell's efficiency (62-68 % at 1.5 V); the limiter's current below its trip counts as loss.
+  - id: pce_15
+    brief_line: "PCE at least 55 % at 1.5 V at every corner (issue 13)"
+    figure: PCE at 1.5 V
+    unit: "%"
+    measure: pce
+    bench: cascade_pce
+    condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}
+    limit: {min: 55}
+    status: added
+    reason: The single cell's worst 61.6 % less the second stage's and the limiter's losses.
+  - id: pce_10
+    brief_line: "PCE at least 50 % at 1.0 V at every corner (issue 13)"
+    figure: PCE at 1.0 V
+    unit: "%"
+    measure: pce
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {min: 50}
+    status: added
+    reason: At the bottom of the range the stage-2 body effect and the limiter's bias weigh most; 50 % keeps the brief's 40 % with margin.
+  - id: startup
+    brief_line: "Start-up to 90 % within 20 us at 1.0 V input (issue 13)"
+    figure: start-up to 90 % of Vout at 1.0 V
+    unit: us
+    measure: t_startup
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 20}
+    status: added
+    reason: The brief's start-up row, at the input where start-up is slowest.
+  - id: ripple
+    brief_line: "Ripple at most 100 mV up to 1.5 V input (issue 13)"
+    figure: ripple (peak-to-peak) up to 1.5 V input
+    unit: mV
+    measure: ripple
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0, 1.25, 1.5], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 100}
+    status: added
+    reason: >-
+      The brief's 100 mV where the rail is below the limiter's trip; above it the shunt sets the rail and the
+      stimulator's 100 nF reservoir filters it.
+  - id: stress
+    brief_line: "Device stress at most 3.3 V (issue 13): |Vgs| |Vds| |Vgd| |Vdb| |Vsb| of every transistor"
+    figure: device stress, every transistor
+    unit: V
+    measure: stress
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0, 1.25, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 3.3}
+    status: added
+    reason: >-
+      sg13_hv_nmos / sg13_hv_pmos 3.3 V rating; junctions (drain/source to bulk) included because a stage-2
+      NMOS on the substrate sees the rail across its drain junction.
+  - id: mim_voltage
+    brief_line: "Voltage across every cap_cmim within the MIM rating the PDK documents (issue 13)"
+    figure: largest |V| across any cap_cmim
+    unit: V
+    measure: cap_v
+    bench: cascade_pce
+    condition: {amplitude_V: [1.0, 1.25, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    limit: {max: 3.3}
+    status: added
+    reason: >-
+      The PDK documents no operating rating for cap_cmim: libs.doc/doc/SG13G2_os_process_spec.pdf section 2.12
+      gives only the breakdown BVMIM min 15 V; the layout rules and model files give none. As the issue says,
+      3.3 V (the devices' rating) is used.
+  - id: area
+    brief_line: "Area at most 0.25 mm2 with caps (issue 13)"
+    figure: area (layout bounding box, caps included)
+    unit: mm2
+    measure: area
+    bench: layout
+    limit: {max: 0.25}
+    status: added
+    reason: Six 40 pF MIM arrays (0.163 mm2 of MIM) plus the limiter, wells and rings.
