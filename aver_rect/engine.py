@@ -122,6 +122,15 @@ def plan_points(block, plan, extra=True, sweeps=False):
                 for params in plist:
                     p = make_point(block, bench, params)
                     pts.setdefault(p.id, p)
+    # a bench that runs after another needs that bench's point of the same parameters (same id)
+    for (bench, corner), pts in list(jobs.items()):
+        after = spec.benches[bench].after
+        if after:
+            dep = jobs.setdefault((after, corner), {})
+            for p in pts.values():
+                q = make_point(block, after, {k: v for k, v in p.base.items() if k in spec.benches[after].params
+                                               or k == "temp"})
+                dep.setdefault(q.id, q)
     return {k: list(v.values()) for k, v in jobs.items() if v}
 
 
@@ -130,7 +139,7 @@ _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCH_DIR)), undefi
                           keep_trailing_newline=True)
 
 
-def render(block, bench, corner, points, cell, runs=(None,), step_scale=1.0, **extra):
+def render(block, bench, corner, points, cell, runs=(None,), step_scale=1.0, prior=None, **extra):
     """The deck text of one bench for one corner and its points (runs: Monte Carlo run numbers, or None)."""
     try:
         tpl = _env.get_template(f"{bench}.sp.j2")
@@ -142,7 +151,7 @@ def render(block, bench, corner, points, cell, runs=(None,), step_scale=1.0, **e
                corner=corner, corner_libs=corner.libs(block.spec.libraries, mismatch=mc), runs=list(runs),
                seed0=block.spec.monte_carlo.get("seed0", 0), points=[dict(p.params, id=p.id) for p in points],
                cell_path=str(Path(cell).resolve()), cell_name=top, setup=block.spec.setup,
-               step_scale=step_scale,
+               step_scale=step_scale, prior=prior or {},
                device_stress=lambda nets: stress_lets(flat_devices(cell, top, nets)))
     ctx.update((block.hook("bench_context") or (lambda spec: {}))(block.spec))
     ctx.update(extra)
@@ -184,10 +193,27 @@ def judge(bench, vals, log_text, rc):
     return ""
 
 
-def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(None,), step_scale=1.0):
-    """One ngspice process: one model load, every (run,) point of the deck; one Result per (run, point)."""
+def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(None,), step_scale=1.0, prior=None):
+    """One ngspice process: one model load, every (run,) point of the deck; one Result per (run, point).
+    prior: {point id: Result} of the bench this one runs after (its figures reach the template as `prior`)."""
     b = block.spec.benches[bench]
-    deck = render(block, bench, corner, points, cell, runs, step_scale)
+    if b.after:
+        ready, out = [], []
+        for p in points:
+            r = (prior or {}).get(p.id)
+            if r is not None and r.ok:
+                ready.append(p)
+            else:
+                why = r.error if r is not None else "not simulated"
+                out.append(Result(bench, corner.name, p, {}, f"needs {b.after} at the same point, which failed: {why}",
+                                  "", ""))
+        if not ready:
+            return out
+        points = ready
+    else:
+        out = []
+    deck = render(block, bench, corner, points, cell, runs, step_scale,
+                  {p.id: prior[p.id].values for p in points} if b.after else None)
     rc, log = run_deck(deck, run_dir, name, timeout=600 + 300 * len(points) * len(runs))
     text = Path(log).read_text(errors="replace")
     got = parse_results(text)
@@ -195,7 +221,6 @@ def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(Non
     seed0 = block.spec.monte_carlo.get("seed0", 0)
     cpu = cpu_seconds(text)
     cpu = cpu / (len(points) * len(runs)) if cpu is not None else None
-    out = []
     for run in runs:
         for p in points:
             tag = f"mc{run}_{p.id}" if mc else p.id
@@ -206,23 +231,23 @@ def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(Non
                               str(log), seed=seed0 + run if mc else None, cpu=cpu))
     # a deck ngspice could not even read (exit code, no result at all) is not a convergence problem: no retry
     if b.transient and step_scale == 1.0 and (rc == 0 or got):
-        out = _retry(block, bench, corner, out, run_dir, cell, name, runs)
+        out = _retry(block, bench, corner, out, run_dir, cell, name, runs, prior)
     return out
 
 
-def _retry(block, bench, corner, results, run_dir, cell, name, runs):
+def _retry(block, bench, corner, results, run_dir, cell, name, runs, prior=None):
     """Re-simulate each failed transient point once, alone, with a smaller step; say so in the result."""
     mc = runs != (None,)
     out = []
     for r in results:
-        if r.ok:
+        if r.ok or not r.deck:          # no deck: a prerequisite failed, nothing to re-simulate
             out.append(r)
             continue
         run = (r.seed - block.spec.monte_carlo["seed0"]) if mc else None
         p = make_point(block, bench, dict(r.point.base, retry=True))
         again = run_deck_points(block, bench, corner, [p], run_dir, cell,
                                 f"{name}_retry_{('mc%d_' % run) if mc else ''}{r.point.id}", (run,),
-                                RETRY_STEP_SCALE)[0]
+                                RETRY_STEP_SCALE, prior)[0]
         out.append(replace(again, point=r.point,
                            note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step"
                                 f"{' and ' + p.retry_note if 'retry_note' in p.params else ''} after: {r.error}"))
@@ -305,11 +330,24 @@ def run(block, plan=((TYPICAL, None),), n_jobs=None, run_dir=None, cell=None, sw
         jobs = {k: v for k, v in jobs.items() if k[0] in benches}
     run_dir = new_run_dir(run_dir, block.name, "run")
     n_jobs = n_jobs or os.cpu_count() or 1
+    later = {k: v for k, v in jobs.items() if block.spec.benches[k[0]].after}
+    first = {k: v for k, v in jobs.items() if k not in later}
     tasks = [(f"{name} ({len(pts)} points)", run_deck_points, (block, bench, corner, pts, run_dir, cell, name))
-             for bench, corner, pts, name in chunks(jobs, n_jobs)]
+             for bench, corner, pts, name in chunks(first, n_jobs)]
     progress(f"{block.name}: {sum(len(p) for p in jobs.values())} points in {len(tasks)} deck(s) over "
-             f"{len({c for _, c in jobs})} corner(s), cell {rel(cell)}, run folder {rel(run_dir)}")
+             f"{len({c for _, c in jobs})} corner(s), cell {rel(cell)}, run folder {rel(run_dir)}"
+             + (f"; then {sum(len(p) for p in later.values())} point(s) of {', '.join(sorted({b for b, _ in later}))}"
+                if later else ""))
     results = run_parallel(tasks, n_jobs, progress)
+    if later:       # benches that run after another: each deck gets the prerequisite's results of its corner
+        done = {}
+        for r in results:
+            done.setdefault((r.bench, r.corner), {})[r.point.id] = r
+        tasks = [(f"{name} ({len(pts)} points)", run_deck_points,
+                  (block, bench, corner, pts, run_dir, cell, name, (None,), 1.0,
+                   done.get((block.spec.benches[bench].after, corner.name), {})))
+                 for bench, corner, pts, name in chunks(later, n_jobs)]
+        results += run_parallel(tasks, n_jobs, progress)
     results.sort(key=lambda r: (r.bench, r.corner, r.point.id))
     write_tables(results, run_dir / "results")
     verdicts = evaluate(block.spec, results)

@@ -22,7 +22,7 @@ SPECIAL_CONDITIONS = {"corners": None, "temps_C": "temp", "codes": "code"}
 
 TOP_FIELDS = {"block", "cell", "corners", "setup", "benches", "monte_carlo", "rows"}
 CORNER_FIELDS = {"libraries", "extremes"}
-BENCH_FIELDS = {"params", "keys", "transient", "checks"}
+BENCH_FIELDS = {"params", "keys", "transient", "checks", "after"}
 CHECK_FIELDS = {"key", "min", "max", "fail"}
 MC_FIELDS = {"bench", "seed0", "condition"}
 ROW_FIELDS = {"id", "brief_line", "kind", "figure", "unit", "measure", "bench", "condition",
@@ -98,6 +98,7 @@ class Bench:
     keys: list              # figures the template echoes for every point
     transient: bool = True  # a failed point is re-simulated once with a smaller step
     checks: list = field(default_factory=list)   # validity checks: a point outside them is a FAIL, never a number
+    after: str = ""         # a bench whose point of the same parameters runs first; its figures reach the deck
 
 
 @dataclass
@@ -282,7 +283,15 @@ def _check_benches(path, raw):
             if c["key"] not in keys or not ("min" in c or "max" in c):
                 raise SpecError(f"{cw}: needs a key among the bench's keys and a min or max, got {c}")
             checks.append(c)
-        benches[name] = Bench(name, list(params), list(keys), bool(b.get("transient", True)), checks)
+        benches[name] = Bench(name, list(params), list(keys), bool(b.get("transient", True)), checks,
+                              str(b.get("after") or ""))
+    for name, b in benches.items():
+        if b.after and (b.after not in benches or benches[b.after].after or b.after == name):
+            raise SpecError(f"{path}: bench '{name}' after '{b.after}': must name another bench of this block "
+                            f"that itself runs first (no 'after' of its own)")
+        if b.after and set(benches[b.after].params) - set(b.params):
+            raise SpecError(f"{path}: bench '{name}' after '{b.after}': needs its parameters "
+                            f"{sorted(set(benches[b.after].params) - set(b.params))} to find the same point")
     return benches
 
 

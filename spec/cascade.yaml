@@ -23,6 +23,15 @@ benches:
     checks:
       - {key: vout, min: 0.01, fail: "output dead: Vout {value:.3g} V, the cascade does not rectify"}
       - {key: drift, max: 0.5, fail: "Vout not settled: drifts {value:.2f} % between the last two windows"}
+  # the cascade's average output current against a forced rail (transistor level): the system bench's source
+  cascade_iv:
+    params: [amplitude_V, frequency_Hz]
+    keys: [i_2v, t_end, t_stop]
+  # cascade (averaged, from cascade_iv) + 100 nF reservoir + our stimulator at code 15, from the coil turning on
+  cascade_system:
+    params: [amplitude_V, frequency_Hz]
+    keys: [rail_min, rail_max, rail_peak, t_rail_ms, code_error, imbalance, t_end, t_stop]
+    after: cascade_iv
 monte_carlo:
   bench: cascade_pce
   seed0: 1000
@@ -144,6 +153,52 @@ rows:
       The PDK documents no operating rating for cap_cmim: libs.doc/doc/SG13G2_os_process_spec.pdf section 2.12
       gives only the breakdown BVMIM min 15 V; the layout rules and model files give none. As the issue says,
       3.3 V (the devices' rating) is used.
+  - id: sys_rail_min
+    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses (issue 13), low side"
+    figure: system rail, lowest during and between pulses
+    unit: V
+    measure: rail_min
+    bench: cascade_system
+    condition: &system {amplitude_V: [1.5, 3.0], temps_C: [-40, 125],
+                        corners: [tt/typ/typ, ss/bcs/bcs, ss/bcs/wcs, ss/wcs/bcs, ss/wcs/wcs, ff/bcs/bcs, ff/bcs/wcs,
+                                  ff/wcs/bcs, ff/wcs/wcs, sf/bcs/bcs, sf/wcs/wcs, fs/bcs/bcs, fs/wcs/wcs]}
+    limit: {min: 2.0}
+    status: added
+    reason: >-
+      The stimulator's supply range. Corners: the MOS corners that bound the limiter's trip and the cascade's
+      strength (ss, ff) with every CAP x RES extreme, sf and fs with the matched extremes, and typical; each
+      system point costs a transistor-level I-V and a 25 ms transient (about 3 CPU minutes), so the 45 x 3
+      corner points of the block's rows are not repeated here.
+  - id: sys_rail_max
+    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses (issue 13), high side"
+    figure: system rail, highest during and between pulses
+    unit: V
+    measure: rail_max
+    bench: cascade_system
+    condition: *system
+    limit: {max: 3.3}
+    status: added
+    reason: The stimulator's supply range and the 3.3 V device rating.
+  - id: sys_accuracy
+    brief_line: "System: the stimulator's accuracy row still passes on this rail (issue 13)"
+    figure: stimulator accuracy on the cascade's rail, code 15
+    unit: "%"
+    measure: code_error
+    bench: cascade_system
+    condition: *system
+    limit: {min: -5, max: 5}
+    status: added
+    reason: The stimulator's own accuracy row (+-5 %, brief), held on the rail the cascade makes.
+  - id: sys_imbalance
+    brief_line: "System: the stimulator's charge-balance row still passes on this rail (issue 13)"
+    figure: stimulator charge imbalance on the cascade's rail, code 15
+    unit: "%"
+    measure: imbalance
+    bench: cascade_system
+    condition: *system
+    limit: {max: 2}
+    status: added
+    reason: The stimulator's own charge-balance row (2 %, brief), held on the rail the cascade makes.
   - id: area
     brief_line: "Area at most 0.25 mm2 with caps (issue 13)"
     figure: area (layout bounding box, caps included)

@@ -1,5 +1,6 @@
 """What is the cascade's own: transient timing of a point, the limiter's DC trip and the system bench,
 and its datasheet pieces. Runs go through aver_rect.engine."""
+from .. import ROOT
 from ..points import timing
 
 BENCH = "cascade_pce"
@@ -23,3 +24,18 @@ def point_params(spec, bench, params):
     out["waves"] = (params["amplitude_V"] in (1.5, 3.0) and params["temp"] == 27 and
                     params["frequency_Hz"] == spec.setup["frequency_Hz"] and params["load_ohm"] == spec.setup["load_ohm"])
     return out
+
+
+# ---------------------------------------------------------------- system bench
+IV = dict(levels=[0.0, 0.5, 1.0, 1.5, 1.8, 2.0, 2.1, 2.2, 2.3, 2.35, 2.4, 2.45, 2.5, 2.55, 2.6, 2.65, 2.7, 2.75,
+                  2.8, 2.85, 2.9, 2.95, 3.0, 3.05, 3.1, 3.2, 3.3, 3.5],
+          hold=4e-6, ramp=0.1e-6, cycles=27, steps_per_period=100)
+# pulse k at pulses[k]; inside each pulse the stimulator bench's offsets: PD and SHORT low at +5 us, cathodic
+# +25..+75 us, gap 10 us, anodic +85..+135 us, shorting from +140 us; 100 pulses per second
+SYSTEM = dict(code=15, lsb_A=5e-6, iref_A=1e-6, reservoir_F=100e-9, period=10e-3, phase=50e-6,
+              pulses=[5e-3, 15e-3, 25e-3], stop=25.3e-3, step=0.5e-6, edge=10e-9, settle=5e-6, v_ready=2.0,
+              pd_off=5e-6, c0=25e-6, c1=75e-6, a0=85e-6, a1=135e-6, s0=140e-6)
+
+
+def bench_context(spec):
+    return dict(iv=IV, sys=SYSTEM, stim_path=str(ROOT / "cells" / "stimulator.spice"))
