@@ -32,6 +32,10 @@ benches:
     params: [amplitude_V, frequency_Hz]
     keys: [rail_min, rail_max, rail_peak, t_rail_ms, code_error, imbalance, t_end, t_stop]
     after: cascade_iv
+  # the limiter alone, DC: its trip (1 mA) and its current below the trip (datasheet; Monte Carlo distribution)
+  cascade_limiter:
+    keys: [trip, i_2v2_uA, i_2v35_uA, v_end, v_stop]
+    transient: false
 monte_carlo:
   bench: cascade_pce
   seed0: 1000

@@ -38,4 +38,6 @@ SYSTEM = dict(code=15, lsb_A=5e-6, iref_A=1e-6, reservoir_F=100e-9, period=10e-3
 
 
 def bench_context(spec):
-    return dict(iv=IV, sys=SYSTEM, stim_path=str(ROOT / "cells" / "stimulator.spice"))
+    return dict(iv=IV, sys=SYSTEM, lim=LIMITER, stim_path=str(ROOT / "cells" / "stimulator.spice"))
+
+LIMITER = dict(v0=1.8, v1=3.6, dv=0.005, i_trip=1e-3)
