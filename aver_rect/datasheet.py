@@ -19,8 +19,8 @@ import numpy as np  # noqa: E402
 
 from . import ROOT  # noqa: E402
 from . import engine  # noqa: E402
-from .check import bound, evaluate, format_verdict, format_yield, in_condition  # noqa: E402
-from .corners import TEMPS_C, TYPICAL, block_corners  # noqa: E402
+from .check import bound, evaluate, format_verdict, format_yield, in_condition  # noqa: E402,F401 (blocks use ds.evaluate)
+from .corners import TEMPS_C, TYPICAL, Corner, block_corners  # noqa: E402,F401 (blocks use ds.Corner)
 
 IMG = ROOT / "docs" / "img"
 TEMPLATES = ROOT / "datasheet"
@@ -161,7 +161,8 @@ def condition_text(row):
     parts = []
     for k, v in row.condition.items():
         if k == "corners":
-            parts.append("every corner" if v == "all" else "typical corner")
+            parts.append({"all": "every corner", "typical": "typical corner"}.get(v) if isinstance(v, str)
+                         else f"corners {', '.join(v)}")
         elif k == "temps_C":
             parts.append("/".join(f"{t:g}" for t in v) + " °C")
         elif k == "codes":

@@ -6,9 +6,11 @@ the script, writes GDS/LEF and checks the result. Nothing here knows about a par
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import subprocess
+import sys
 import threading
 import time
 from contextlib import contextmanager
@@ -22,6 +24,12 @@ TECH = Path(pdk_env()["PDK_ROOT"]) / PDK / "libs.tech"
 MAGICRC = TECH / "magic" / "ihp-sg13g2.magicrc"
 # PDK files a generated layout depends on: the magicrc, the tech files and the device generator procs
 PDK_MAGIC_FILES = (MAGICRC, *sorted((TECH / "magic").glob("*.tech")), *sorted((TECH / "magic").glob("*.tcl")))
+# A Python with the klayout module (the EDA image ships one; elsewhere the kit's venv after `make venv`): runs
+# the PDK's KLayout decks and its KLayout PCell library (sg13g2_pycell_lib)
+KPY = os.environ.get("KLAYOUT_PYTHON") or ("/opt/eda/bin/python" if os.path.exists("/opt/eda/bin/python")
+                                           else sys.executable)
+PCELL_PATHS = (TECH / "klayout" / "python", TECH / "klayout" / "python" / "pycell4klayout-api" / "source" / "python")
+PDK_PCELL_FILES = tuple(sorted((TECH / "klayout" / "python" / "sg13g2_pycell_lib").rglob("*.py")))
 
 
 class FlowError(RuntimeError):
@@ -156,6 +164,19 @@ class Tcl:
         self.box(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self(f"label {name} c {layer}")
 
+    def read_cells(self, gds):
+        """Read a GDS library of PDK KLayout PCells (pcells()) as read-only cells: Magic places them like its own
+        cells but writes their GDS data unchanged (the marker, text and implant layers Magic's own output style
+        does not write: Recog.diode, the 'isolbox' text, EXTBlock, nSD of rhigh)."""
+        self("gds readonly true")
+        self(f"gds read {Path(gds).resolve()}")
+
+    def instance(self, cell, name, x, y):
+        """Place cell `cell` (e.g. from read_cells) as instance `name` with its origin at (x, y)."""
+        self(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
+        self(f"getcell {cell} child 0 0")
+        self(f"identify {name}")
+
     def port_order(self, names):
         self("; ".join(f"port {n} index {i}" for i, n in enumerate(names, 1)))
 
@@ -208,6 +229,59 @@ def probe(work, devices, pins="GDS"):
         geo[name] = {"w": bx[2] - bx[0], "h": bx[3] - bx[1],
                      **{p: (got[p][0] - bx[0], got[p][1] - bx[1]) for p in pins}}
     return geo
+
+
+# ---------------------------------------------------------------- PDK KLayout PCells
+PCELL_CODE = r"""
+import sys, json
+sys.path[:0] = PATHS
+import pya
+import sg13g2_pycell_lib  # registers the PDK library SG13_dev
+lib = pya.Library.library_by_name("SG13_dev")
+src = pya.Layout(); src.dbu = 0.001
+out = pya.Layout(); out.dbu = 0.001
+res = {}
+for name, (pcell, params) in CELLS.items():
+    decl = lib.layout().pcell_declaration(pcell)
+    if decl is None:
+        raise SystemExit(f"no PCell {pcell} in SG13_dev")
+    var = src.cell(src.add_pcell_variant(lib, decl.id(), params))
+    cell = out.create_cell(name)
+    cell.copy_tree(var)
+    pins = {}
+    for li in out.layer_indexes():
+        info = out.get_info(li)
+        if info.datatype == 2:          # pin purpose
+            boxes = [s.dbbox() for s in cell.shapes(li).each()]
+            if boxes:
+                pins[f"{info.layer}/{info.datatype}"] = [[p.left, p.bottom, p.right, p.top] for p in boxes]
+    b = cell.dbbox()
+    res[name] = {"bbox": [b.left, b.bottom, b.right, b.top],
+                 "pins": pins}
+out.write(GDS)
+print("RESULT " + json.dumps(res))
+"""
+
+
+def pcells(work, cells, name="pcells"):
+    """Generate PDK KLayout PCells (sg13g2_pycell_lib, library SG13_dev) into work/<name>.gds, one top-level
+    cell per entry, for Tcl.read_cells / Tcl.instance.
+
+    cells = {cell name: (pcell, {param: value})}, e.g. {"R1SEG": ("rhigh", {"w": "0.5u", "l": "39.73u"})}.
+    Returns (gds path, {cell name: {"bbox": [x1, y1, x2, y2], "pins": {"8/2": [[x1, y1, x2, y2], ...]}}}),
+    coordinates in um relative to the cell origin."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    gds = work / f"{name}.gds"
+    script = work / f"{name}.py"
+    script.write_text(f"PATHS = {[str(p) for p in PCELL_PATHS]!r}\nGDS = {str(gds)!r}\nCELLS = {cells!r}\n"
+                      + PCELL_CODE)
+    log = work / f"{name}.log"
+    rc, _ = run_tool("pcells", [KPY, str(script)], log, work, 120)
+    m = re.search(r"^RESULT (.*)$", log.read_text(errors="replace"), re.M)
+    if rc != 0 or not m or not gds.exists():
+        raise FlowError(f"pcells: KLayout PCell generation failed rc={rc} (log: {log})")
+    return gds, json.loads(m.group(1))
 
 
 # ---------------------------------------------------------------- cap_cmim arrays

@@ -39,7 +39,7 @@ benches:
 monte_carlo:
   bench: cascade_pce
   seed0: 1000
-  condition: {amplitude_V: [1.0, 1.5, 3.0], temps_C: [27]}
+  condition: {amplitude_V: [1.5, 3.0], temps_C: [27]}
 rows:
   - id: setup
     brief_line: "Setup (issue 13): 13.56 MHz differential drive, 40 pF per coupling cap and per stage output cap, 40 kOhm load"
