@@ -4,7 +4,8 @@ and the CPU per point of the settings before, chosen and reference.
 
 A block's module holds its transient settings: SETTINGS (in use), BEFORE (before this check chose them),
 REFERENCE (the fine run) and TOLERANCE {figure: (abs|rel|mag, tolerance)} (mag: difference of magnitudes, for a
-signed extreme); point_params reads SETTINGS.
+signed extreme); point_params reads SETTINGS. SETTINGS_BENCHES (optional) names the benches the settings apply
+to (default: every transient bench of the block).
 
     python -m aver_rect.convergence [--block NAME|all] [-j N]
 """
@@ -19,7 +20,8 @@ from .spec import blocks
 
 
 def transient_benches(block):
-    return [b for b, bench in block.spec.benches.items() if bench.transient]
+    named = getattr(block.module, "SETTINGS_BENCHES", None)
+    return list(named) if named else [b for b, bench in block.spec.benches.items() if bench.transient]
 
 
 def run_with(block, settings, plan, n_jobs, progress):

@@ -8,6 +8,7 @@ BENCH = "cascade_pce"
 BEFORE = dict(settle_us=20.0, settle_tau=0, cycles=40, steps_per_period=200)     # the design study's
 SETTINGS = dict(settle_us=16.0, settle_tau=8, cycles=10, steps_per_period=100)
 REFERENCE = dict(settle_us=48.0, settle_tau=24, cycles=40, steps_per_period=500)
+SETTINGS_BENCHES = (BENCH,)      # the system and I-V benches have their own fixed timing (IV, SYSTEM)
 TOLERANCE = {"pce": ("abs", 0.2), "vout": ("abs", 2e-3), "ripple": ("rel", 5.0), "vpeak": ("abs", 5e-3)}
 
 
