@@ -525,3 +525,23 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ================================================================ cell faults of any block (spec rows)
+def gen_cell_edit(block, name, file, pattern, repl, out=OUT):
+    """A copy of the block's cell netlists (the cell and every file it includes, same folder layout) into
+    out/<block>_<name>/, with `pattern` -> `repl` applied to cells/<file> (regex, multiline). Returns (top cell
+    path, number of lines changed); no match raises (a fault that plants nothing is no fault)."""
+    from .engine import load_block
+    spec_cell = L.ROOT / load_block(block).spec.cell
+    dst = Path(out) / f"{block}_{name}"
+    shutil.rmtree(dst, ignore_errors=True)
+    dst.mkdir(parents=True)
+    for f in spec_cell.parent.glob("*.spice"):
+        shutil.copy(f, dst / f.name)
+    text = (dst / file).read_text()
+    new, n = re.subn(pattern, repl, text, flags=re.M)
+    if n == 0:
+        raise L.FlowError(f"faults: pattern {pattern!r} matches nothing in cells/{file}")
+    (dst / file).write_text(new)
+    return dst / spec_cell.name, n

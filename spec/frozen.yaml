@@ -56,3 +56,69 @@ stimulator:
     brief: {max: 2}
     limit: {max: 2}
     status: confirmed
+# issue 13 (cascade): the block's own rows, set with their reasons in the issue; frozen from this first landing
+cascade:
+  setup:
+    brief: {}
+    limit: {}
+    status: added
+  vout_15:
+    brief: {}
+    limit: {min: 2.0}
+    status: added
+  vout_10:
+    brief: {}
+    limit: {min: 1.0}
+    status: added
+  vpeak:
+    brief: {}
+    limit: {max: 3.3}
+    status: added
+  pce_typ:
+    brief: {}
+    limit: {min: 60}
+    status: added
+  pce_15:
+    brief: {}
+    limit: {min: 55}
+    status: added
+  pce_10:
+    brief: {}
+    limit: {min: 50}
+    status: added
+  startup:
+    brief: {}
+    limit: {max: 20}
+    status: added
+  ripple:
+    brief: {}
+    limit: {max: 100}
+    status: added
+  stress:
+    brief: {}
+    limit: {max: 3.3}
+    status: added
+  mim_voltage:
+    brief: {}
+    limit: {max: 3.3}
+    status: added
+  sys_rail_min:
+    brief: {}
+    limit: {min: 2.0}
+    status: added
+  sys_rail_max:
+    brief: {}
+    limit: {max: 3.3}
+    status: added
+  sys_accuracy:
+    brief: {}
+    limit: {min: -5, max: 5}
+    status: added
+  sys_imbalance:
+    brief: {}
+    limit: {max: 2}
+    status: added
+  area:
+    brief: {}
+    limit: {max: 0.25}
+    status: added
