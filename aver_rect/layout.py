@@ -37,8 +37,7 @@ BUILD = ROOT / "build" / "layout"
 SPEC_DIR = ROOT / "spec"
 # The PDK's run_drc.py / run_lvs.py need a Python with klayout, docopt, pandas and PyYAML: the EDA image
 # ships one; elsewhere `make venv` installs them into the kit's venv and this falls back to it.
-KPY = os.environ.get("KLAYOUT_PYTHON") or ("/opt/eda/bin/python" if os.path.exists("/opt/eda/bin/python")
-                                           else sys.executable)
+KPY = magic.KPY
 RUN_DRC = TECH / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
 R_MERGE = 1.0                       # ohm: R+C pieces below this are merged before simulation (reduce_netlist)
@@ -89,7 +88,8 @@ class Block:
 
     def deps(self):
         """Files the generated GDS depends on."""
-        return [Path(self.gen.__file__), Path(magic.__file__), *self.cells, *magic.PDK_MAGIC_FILES]
+        return [Path(self.gen.__file__), Path(magic.__file__), *self.cells, *magic.PDK_MAGIC_FILES,
+                *magic.PDK_PCELL_FILES]
 
 
 def load_block(name="rectifier", layout_dir=LAYOUT_DIR, build=None):
@@ -240,8 +240,9 @@ def _num(v):
 
 
 def make_cdl(cells, out):
-    """CDL for the PDK LVS from our cell netlists: X..sg13_hv_* -> M (W total, L, ng), X..cap_cmim -> C (w, l, m);
-    X calls of subckts defined in `cells` stay subckt calls."""
+    """CDL for the PDK LVS from our cell netlists: X..sg13_hv_* -> M (W total, L, ng), X..cap_cmim -> C (w, l, m),
+    X..rhigh/rppd/rsil -> R (w, l; 3 terminals), X..isolbox -> D (a, p; private I net, see below); X calls of
+    subckts defined in `cells` stay subckt calls; dot cards other than .subckt / .ends are dropped."""
     texts = [Path(c).read_text() for c in cells]
     subckts = {m.lower() for t in texts for m in re.findall(r"^\.subckt\s+(\S+)", t, re.M | re.I)}
     lines = []
@@ -254,6 +255,8 @@ def make_cdl(cells, out):
             if tok[0].lower() in (".subckt", ".ends"):
                 lines.append(s)
                 continue
+            if tok[0].startswith("."):          # .include / .param ...: the CDL holds every cell already
+                continue
             params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
             nodes = [p for p in tok[1:] if "=" not in p]
             model = nodes.pop()
@@ -264,6 +267,18 @@ def make_cdl(cells, out):
             elif model.startswith("cap_"):
                 lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
                              f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
+            elif model in ("rhigh", "rppd", "rsil"):
+                # three terminals (a, b, substrate); series segments are combined by the PDK deck
+                lines.append(f"R{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                             f"l={_num(params['l']) * 1e6:g}u")
+            elif model == "isolbox":
+                # the PDK deck extracts isolbox with terminals S (isolated p-well), I (nBuLay), Bn (substrate)
+                # and a = w*l, p = 2(w+l) of its Recog.diode ring; it connects nBuLay to nothing else, so its
+                # I terminal is a net of its own in the layout: the schematic's I net (NWell ring bias) is
+                # replaced by a private net here, and the block checks its bias itself (e.g. cascade's vout_tie)
+                w, l = _num(params["w"]) * 1e6, _num(params["l"]) * 1e6
+                lines.append(f"D{tok[0][1:]} {nodes[0]} {tok[0]}_nbl {nodes[2]} isolbox a={w * l:.6g}p "
+                             f"p={2 * (w + l):.6g}u")
             elif tok[0][0].upper() == "X" and model.lower() in subckts:
                 lines.append(s)
             else:

@@ -242,12 +242,18 @@ src = pya.Layout(); src.dbu = 0.001
 out = pya.Layout(); out.dbu = 0.001
 res = {}
 for name, (pcell, params) in CELLS.items():
-    decl = lib.layout().pcell_declaration(pcell)
-    if decl is None:
-        raise SystemExit(f"no PCell {pcell} in SG13_dev")
-    var = src.cell(src.add_pcell_variant(lib, decl.id(), params))
     cell = out.create_cell(name)
-    cell.copy_tree(var)
+    if pcell == "shapes":             # plain boxes {"layer/datatype": [[x1, y1, x2, y2], ...]}
+        for ld, boxes in params.items():
+            li = out.layer(*map(int, ld.split("/")))
+            for b in boxes:
+                cell.shapes(li).insert(pya.DBox(*b))
+    else:
+        decl = lib.layout().pcell_declaration(pcell)
+        if decl is None:
+            raise SystemExit(f"no PCell {pcell} in SG13_dev")
+        var = src.cell(src.add_pcell_variant(lib, decl.id(), params))
+        cell.copy_tree(var)
     pins = {}
     for li in out.layer_indexes():
         info = out.get_info(li)
@@ -267,7 +273,8 @@ def pcells(work, cells, name="pcells"):
     """Generate PDK KLayout PCells (sg13g2_pycell_lib, library SG13_dev) into work/<name>.gds, one top-level
     cell per entry, for Tcl.read_cells / Tcl.instance.
 
-    cells = {cell name: (pcell, {param: value})}, e.g. {"R1SEG": ("rhigh", {"w": "0.5u", "l": "39.73u"})}.
+    cells = {cell name: (pcell, {param: value})}, e.g. {"R1SEG": ("rhigh", {"w": "0.5u", "l": "39.73u"})};
+    pcell "shapes" makes a cell of plain boxes, {"14/0": [[x1, y1, x2, y2], ...]} (layers Magic cannot write).
     Returns (gds path, {cell name: {"bbox": [x1, y1, x2, y2], "pins": {"8/2": [[x1, y1, x2, y2], ...]}}}),
     coordinates in um relative to the cell origin."""
     work = Path(work)
@@ -308,7 +315,8 @@ def cap_array(t, name, cap, llx, lly):
     """Place a cap_cmim array with its Metal5 lower-left at (llx, lly) and strap it: the generator joins rows
     only, so the Metal5 column gaps are filled (bottom plate) and each row gets 6 um TopMetal1 bridges (top
     plate). Returns the Metal5 bounding box (x1, y1, x2, y2)."""
-    t.gencell("sg13g2::cap_cmim", name, w=cap.w, l=cap.w, nx=cap.nx, ny=cap.ny)
+    big = {"wmax": cap.w, "lmax": cap.w} if cap.w > 30.0 else {}     # the generator's default limit is 30 um
+    t.gencell("sg13g2::cap_cmim", name, w=cap.w, l=cap.w, nx=cap.nx, ny=cap.ny, **big)
     # the instance bbox includes 0.3 um Metal5 tabs below the bottom row
     t.place(name, llx, lly - 0.3)
     for c in range(cap.nx - 1):

@@ -11,6 +11,6 @@
 .subckt cascade RFP RFN VOUT VSS
 XS1 RFP RFN MID VSS VSS rect_stage
 XS2 RFP RFN VOUT MID MID rect_stage
-XISO MID VOUT VSS isolbox w=16u l=12u
+XISO MID VOUT VSS isolbox w=18.05u l=37.62u
 XLIM VOUT VSS ovlim
 .ends cascade
