@@ -75,11 +75,11 @@ def gen_nmos_quarter(out=OUT, cell=L.ROOT / "cells" / "rectifier.spice"):
     return dst, {"nmos_changed": n}
 
 
-def _mutate(name, good, out, body):
-    """KLayout-Python edit of the good GDS into out/<name>/rectifier_<name>.gds; `body` sees ly, top, kdb, dbu,
+def _mutate(name, good, out, body, top_name="rectifier"):
+    """KLayout-Python edit of the good GDS into out/<name>/<top_name>_<name>.gds; `body` sees ly, top, kdb, dbu,
     reg(layer, datatype) -> merged flat Region (layout.GDS_PRELUDE), slot_device(kind, slot) and info (dict,
     returned)."""
-    dst = Path(out) / name / f"rectifier_{name}.gds"
+    dst = Path(out) / name / f"{top_name}_{name}.gds"
     dst.parent.mkdir(parents=True, exist_ok=True)
     code = f"""
 info = {{}}
@@ -256,7 +256,7 @@ def drc_rule_value(rule=POLY_RULE):
     raise L.FlowError(f"faults: rule {rule} not in {DRC_JSON}")
 
 
-def gen_poly_space(good, out=OUT):
+def gen_poly_space(good, out=OUT, top_name="rectifier"):
     """A GatPoly rectangle (field poly, off Activ) at half the Gat.b space beyond the end of an existing gate."""
     space, width_min, grid = drc_rule_value(POLY_RULE), drc_rule_value("Gat.a"), drc_rule_value("grid")
     body = f"""
@@ -279,7 +279,7 @@ if not done:
 top.shapes(ly.layer(5, 0)).insert(done[1])
 info.update(gate=str(done[0].to_dtype(dbu)), added=str(done[1].to_dtype(dbu)), gap_um=gap * dbu, rule_um={space})
 """
-    return _mutate("poly_space", good, out, body)
+    return _mutate("poly_space", good, out, body, top_name)
 
 
 def gen_no_ring(good, out=OUT):
@@ -377,10 +377,10 @@ def rc_row_fault(gds, run_dir, must_fail=("vout",), case="narrow_vout"):
                   "c_report": c.detail["report"]})
 
 
-def lvs_check(gds, run_dir, case, names=(), device=None, must_pass=False):
+def lvs_check(gds, run_dir, case, names=(), device=None, must_pass=False, block=BLOCK):
     """Good (or a fault LVS must not flag, must_pass): LVS passes. Fault: LVS fails and its problems name each
     of `names` (pins / nets) and match `device` (e.g. 'W layout 5.5 vs schematic 6')."""
-    r = L.lvs(BLOCK, gds, run_dir=run_dir)
+    r = L.lvs(block, gds, run_dir=run_dir)
     if case == "good" or must_pass:
         return Check(case, "PDK LVS" + (" (must pass: same net)" if must_pass else ""), r["ok"], r["message"], r)
     text = " | ".join(r["problems"])
@@ -389,8 +389,8 @@ def lvs_check(gds, run_dir, case, names=(), device=None, must_pass=False):
     return Check(case, "PDK LVS", not r["ok"] and named and dev_ok, text or "LVS passed", r)
 
 
-def drc_check(gds, run_dir, case, rule=None):
-    r = L.drc(BLOCK, gds, run_dir=run_dir)
+def drc_check(gds, run_dir, case, rule=None, block=BLOCK):
+    r = L.drc(block, gds, run_dir=run_dir)
     if case == "good":
         return Check("good", "PDK DRC", r["ok"], r["message"], r)
     return Check(case, f"PDK DRC {rule}", r["rules"].get(rule, 0) > 0, r["message"], r)
@@ -545,3 +545,62 @@ def gen_cell_edit(block, name, file, pattern, repl, out=OUT):
         raise L.FlowError(f"faults: pattern {pattern!r} matches nothing in cells/{file}")
     (dst / file).write_text(new)
     return dst / spec_cell.name, n
+
+
+# ================================================================ layout faults of any block (generator's FAULTS)
+def block_check_fault(gds, case, check, block):
+    """Caught when the block's own check `check` fails on the fault GDS (its message says why)."""
+    r = L.block_checks(block, gds)
+    c = r.get(check)
+    if c is None:
+        raise L.FlowError(f"faults: block {block} has no check {check!r} (checks: {sorted(r)})")
+    return Check(case, f"own check {check}", not c["ok"], c["message"], c)
+
+
+def run_layout_faults(block, out=None, progress=print, good=None, n_jobs=4):
+    """The layout faults a block's generator declares in FAULTS, each made from the good GDS (the block's own,
+    rebuilt if stale, unless `good` is given) and held against its catchers:
+
+        FAULTS = {name: {"edit": KLayout-Python body for _mutate | "poly_space" (the generic DRC fault),
+                         "catchers": [("lvs", {"names": [...], "device": regex}), ("lvs_pass", {}),
+                                      ("drc", {"rule": "Gat.b"}), ("check", {"check": "vout_tie"})]}}
+
+    "lvs_pass": the PDK LVS must still match (the fault is invisible to it: the reason for an own check).
+    Returns (checks, seconds); a crash of a catcher is a failed row, never a catch."""
+    t0 = time.time()
+    b = L.load_block(block)
+    out = Path(out or OUT / block)
+    out.mkdir(parents=True, exist_ok=True)
+    good = Path(good or L.ensure_gds(b, progress=progress))
+    faults = getattr(b.gen, "FAULTS", {})
+    gds = {}
+    for name, f in faults.items():
+        if f["edit"] == "poly_space":
+            gds[name] = gen_poly_space(good, out, b.top)[0]
+        else:
+            gds[name] = _mutate(name, good, out, f["edit"], b.top)[0]
+    progress(f"{block}: {len(gds)} layout faults generated ({time.time() - t0:.0f} s)")
+    jobs = []
+    for name, f in faults.items():
+        for kind, kw in f["catchers"]:
+            rd = out / name / kind
+            if kind == "lvs":
+                jobs.append((name, "PDK LVS", lvs_check, (gds[name], rd, name), {**kw, "block": block}))
+            elif kind == "lvs_pass":
+                jobs.append((name, "PDK LVS (must pass: invisible to it)", lvs_check, (gds[name], rd, name),
+                             {"must_pass": True, "block": block}))
+            elif kind == "drc":
+                jobs.append((name, f"PDK DRC {kw['rule']}", drc_check, (gds[name], rd, name),
+                             {"rule": kw["rule"], "block": block}))
+            elif kind == "check":
+                jobs.append((name, f"own check {kw['check']}", block_check_fault, (gds[name], name, kw["check"],
+                                                                                 block), {}))
+            else:
+                raise L.FlowError(f"faults: unknown catcher {kind!r} for {block}/{name}")
+    with ThreadPoolExecutor(max_workers=max(1, min(n_jobs, len(jobs)))) as ex:   # tool slots bound processes
+        futs = [ex.submit(_safe, fn, case, catcher, *args, **kw) for case, catcher, fn, args, kw in jobs]
+        checks = [f.result() for f in futs]
+    secs = round(time.time() - t0, 1)
+    (out / "faults.json").write_text(json.dumps(
+        [dict(case=c.case, catcher=c.catcher, ok=c.ok, caught=c.caught, seconds=c.seconds) for c in checks], indent=1))
+    return checks, secs

@@ -429,6 +429,7 @@ print("RESULT " + json.dumps(res))
 # net of its own). This check does: every NWell ring over nBuLay (the isolbox) has a contacted n+ tap, and that
 # tap is connected through metal to the pin labelled VOUT (and to no other pin).
 VOUT_TIE = r"""
+top.flatten(True)              # one flat circuit: net identities comparable across the PCells' shapes
 l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
 def L(l, d):
     return l2n.make_layer(ly.layer(l, d), f"{l}_{d}")
@@ -486,3 +487,54 @@ res["message"] = "; ".join(bad) or f"{len(res['rings'])} isolation ring(s) tied 
 print("RESULT " + json.dumps(res))
 """
 CHECKS = {"centroid": CENTROID, "vout_tie": VOUT_TIE}
+
+
+# ---------------------------------------------------------------- planted layout faults (aver_rect.faults)
+# The isolated p-well of stage 2: the hole of the NWell ring over nBuLay; its p-tap ring (MID, the stage-2
+# NMOS bulk) and the isolation ring's n+ contact ring (VOUT) are found in the GDS.
+_ISO = """
+nw, nbl = reg(31, 0), reg(32, 0)
+iso = [p for p in nw.each() if p.holes() > 0 and not (kdb.Region(p) & nbl).is_empty()]
+if len(iso) != 1:
+    raise SystemExit("expected one isolation ring, found %d" % len(iso))
+ring_nw = kdb.Region(iso[0])
+hole = kdb.Region(kdb.Polygon(list(iso[0].each_point_hole(0))))
+ptap = (reg(1, 0) & reg(14, 0)) & hole
+ptap_ring = [p for p in ptap.each() if p.holes() > 0]
+if len(ptap_ring) != 1:
+    raise SystemExit("expected one p-tap ring in the isolated p-well, found %d" % len(ptap_ring))
+pr = ptap_ring[0]
+"""
+FAULTS = {
+    # stage-2 NMOS bulk on the wrong net: the isolated p-well's tap ring unhooked from MID (its Via1 removed)
+    # and strapped by Metal1 to the isolation ring's n+ ring (VOUT)
+    "s2_bulk_vout": {"edit": _ISO + """
+v1 = ly.find_layer(19, 0)
+ringr = kdb.Region(pr)
+gone = [s for s in top.shapes(v1).each() if not (kdb.Region(s.bbox()) & ringr).is_empty()]
+for s in gone:
+    top.shapes(v1).erase(s)
+hb, rb = hole.bbox(), pr.bbox()
+um = lambda v: int(round(v / dbu))
+yc = rb.center().y
+top.shapes(ly.layer(8, 0)).insert(kdb.Box(hb.left - um(0.8), yc - um(0.5), rb.left + um(0.3), yc + um(0.5)))
+info.update(vias_removed=len(gone), strap=str(kdb.Box(hb.left - um(0.8), yc, rb.left, yc).to_dtype(dbu)))
+if not gone:
+    raise SystemExit("no Via1 on the p-tap ring")
+""", "catchers": [("lvs", {"names": ("MID", "VOUT"), "device": r"device S2\.MN\d \(sg13_hv_nmos\)"})]},
+    # a spacing cut: GatPoly at half the Gat.b space from a gate
+    "poly_space": {"edit": "poly_space", "catchers": [("drc", {"rule": "Gat.b"})]},
+    # the isolation ring left floating: the Metal1 ties from its n+ ring to the PMOS n-well ring (VOUT) removed.
+    # The PDK LVS still matches (nBuLay / the ring's bias is not part of its isolbox device): own check vout_tie
+    "nwell_untied": {"edit": _ISO + """
+m1 = ly.find_layer(8, 0)
+ob = ring_nw.bbox()
+ties = [s for s in top.shapes(m1).each() if s.bbox().bottom < ob.top < s.bbox().top
+        and ob.left < s.bbox().center().x < ob.right]
+for s in ties:
+    top.shapes(m1).erase(s)
+info.update(ties_removed=len(ties))
+if len(ties) < 1:
+    raise SystemExit("no Metal1 tie leaving the isolation ring")
+""", "catchers": [("check", {"check": "vout_tie"}), ("lvs_pass", {})]},
+}
