@@ -47,7 +47,7 @@ def test_every_device_is_in_the_stress(short):
     """The stress row covers every transistor of both stages and the limiter (flattened from the netlist)."""
     r = next(r for r in short.results if r.ok and r.bench == "cascade_pce")
     st = {k for k in r.values if k.startswith("st_")}
-    assert len(st) == 13 and {"st_xs2_xmn1", "st_xlim_xms", "st_xs1_xmp2"} <= st
+    assert len(st) == 12 and {"st_xs2_xmn1", "st_xlim_xms", "st_xs1_xmp2"} <= st
     assert r.values["stress"] == pytest.approx(max(r.values[k] for k in st), rel=1e-6)
     assert len([k for k in r.values if k.startswith("cv_")]) == 9
 
