@@ -12,7 +12,7 @@ GDS_ARG = $(if $(GDS),--gds $(GDS))
 
 .PHONY: all test tools venv hand sim-short sim datasheet yield convergence benchmark views faults model layout gds $(LAYOUT_STEPS) clean
 
-# main job: hand analysis, every rectifier bench over all corners and temperatures, 300-run Monte Carlo,
+# main job: hand analysis, every block's benches over all corners and temperatures, 300-run Monte Carlo,
 # layout and sign-off, extracted re-run and the datasheet that shows them all, the planted faults,
 # and the Verilog-A model
 all: hand views datasheet faults model
@@ -49,8 +49,8 @@ hand: tools venv
 
 # every block is one spec table in spec/ (the one place that lists them): each target below covers them all
 sim-short: tools venv
-	$(PY) -m aver_rect run --block rectifier --corners short -j $(JOBS)
-	$(PY) -m aver_rect run --block stimulator --corners short -j $(JOBS)
+	@for b in $$($(PY) -c "from aver_rect.spec import blocks; print(*blocks())"); do \
+	  $(PY) -m aver_rect run --block $$b --corners short -j $(JOBS) || exit 1; done
 
 # every spec row of every block over all its corners and temperatures, beside its limit and the brief's figure
 sim: tools venv
