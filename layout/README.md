@@ -111,6 +111,55 @@ and the step reports the per-net R and C of both.
 * Magic writes the X / Y net labels on the pin purpose (50/25): the LVS pin
   check accepts them because each names the schematic net it sits on.
 
+## Cascade floorplan (layout/cascade.py, cells/cascade.spice)
+
+    row B (stage 2)   CCP2 | CL2 | CCN2          5 x 6 plates of 29.8 um each, as the rectifier
+    band (66 um)      limiter MOS + MIM plates | stage 1 | stage 2 (isolbox) | limiter resistor chain
+    row A (stage 1)   CCP1 | CL1 | CCN1
+
+* 484.2 x 444.6 um = 0.2153 mm2 (spec row `area` <= 0.25 mm2). Six arrays in two rows of three, 6 um apart;
+  everything else in a 66 um band between the rows. TopMetal1 straps at the outer edges join CCP1/CCP2 (RFP)
+  and CCN1/CCN2 (RFN) across the band; a TopMetal1 bus along the top of the band is VOUT (>= 1.64 um from the
+  row-B plate tabs, TM1.b).
+* Stages: the rectifier's rows (NMOS `D A B B A D`, PMOS `D A B B A A B B A D`, nf=1 fingers, dummies on the
+  rail) in their own rings. Stage 1 (bulk VSS) sits low in the band: X1/Y1 Metal4 down to channel A, Metal5 onto
+  the row-A coupling arrays; VSS Metal5 onto CL1's bottom plate, MID TopMetal1 onto CL1's top plate. Stage 2
+  sits high: X2/Y2 to channel B and row B; MID (its NMOS rail and tap ring) Metal5 onto CL2's bottom plate and
+  over to stage 1's MID; VOUT TopMetal1 onto CL2's top plate. Own check `centroid`: the four stage rows
+  mirror-symmetric.
+* Isolated p-well of stage 2: the PDK's KLayout PCell `isolbox` (nBuLay, 1.05 um NWell ring, n+ contact ring
+  "O", Recog.diode over the ring, text "isolbox") around the stage-2 NMOS p-tap ring (1.9 um from the ring's
+  centreline to the NWell ring). Its size follows from the ring: w=18.05u l=37.62u in cells/cascade.spice
+  (a=679.041p p=111.34u in the CDL, as the PDK LVS extracts it). The n+ ring is tied by two Metal1 straps to the
+  stage-2 PMOS n-well ring (VOUT). The PDK LVS extracts `isolbox` (S = MID, I = its own net, Bn = VSS) and the
+  stage-2 NMOS with bulk MID; it connects nBuLay to nothing else, so `make_cdl` writes the isolbox's I terminal
+  as a private net (`XISO_nbl`) and the own check `vout_tie` verifies the bias: the isolation ring's n+ tap is
+  connected through metal to the VOUT pin and to no other pin (KLayout, flattened connectivity).
+* Limiter (cells/ovlim.spice): the three long resistors are equal series segments of the PDK KLayout PCells
+  `rhigh` / `rppd` (w=0.5u, b=0), one chain D -(RP 57 x 40.085u)- VOUT -(R1 43 x 39.73u)- G -(R2 32 x 38.27u)-
+  VSS at 0.75 um pitch with Metal1 joints, in the right part of the band; boxes of pSD / EXTBlock / SalBlock (and
+  nSD for rhigh) cover each group (the segments' own shapes leave pSD.b / EXTB.b notches at this pitch). The PDK
+  LVS combines series segments (same w, ps, b) on both sides. MOS (M1, M3, 12 shunt fingers; M2) in a p-tap ring
+  and an n-well ring, three MIM plates (XCB 33u: the Magic generator's 30 um limit is lifted by its wmax/lmax),
+  Metal3 cross lines D / G / VSS along the bottom of the band to the resistor chain.
+* Antenna (Ant.b, cumulative metal / gate <= 200): G has no diffusion (resistors, caps, M1's 9 um2 gate). XCB's
+  TopMetal1 plate (~1060 um2) and XCT's Metal5 plate (~940 um2) are joined to each other by TopVia1 and to the gate
+  network only on TopMetal1 (a jumper), so they are not on the gate before TopMetal1.
+
+PDK KLayout PCells in a Magic build: `magic.pcells()` generates them (sg13g2_pycell_lib, /opt/eda/bin/python)
+into a GDS library, `Tcl.read_cells()` reads it with `gds readonly true` and `Tcl.instance()` places them; Magic
+writes their GDS unchanged. Needed because Magic's own output lacks layers the PDK LVS needs: its rhigh / rppd
+come out without EXTBlock (111/0) and nSD (7/0) and are not extracted by the KLayout deck, and it cannot write
+Recog.diode (99/31) nor the TEXT layer 63/0 (IHP-Open-PDK issue 1221). Magic's extraction reads them back as
+rhigh / rppd with the drawn l (every segment), and extracts the stage-2 NMOS with bulk MID; it does not extract
+an isolbox device (the C / R+C netlists have no isolation diode).
+
+Planted layout faults (generator's `FAULTS`, run by `aver_rect.faults.run_layout_faults("cascade")`,
+tests/test_layout_cascade.py): `s2_bulk_vout` (the isolated p-well's tap ring unhooked from MID and strapped to
+the isolation ring, VOUT) -> PDK LVS fails naming S2.MN1/S2.MN2, MID and VOUT; `poly_space` -> PDK DRC Gat.b;
+`nwell_untied` (the Metal1 ties of the isolation ring removed) -> `vout_tie` fails ("reaches pins none") while
+the PDK LVS still matches.
+
 ## Planted faults (`make faults`, tests/test_faults.py)
 Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
 message naming what is wrong; see `aver_rect/faults.py` for the list and `build/faults/faults.json` for the
