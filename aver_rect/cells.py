@@ -120,12 +120,14 @@ def stress_lets(devices):
         if kind == "mos":
             pairs = (("g", "s"), ("d", "s"), ("g", "d"), ("d", "b"), ("s", "b"))
             terms = [f"vecmax(abs({v(t[a])}-{v(t[b])}))" for a, b in pairs if t[a] != t[b]]
+            if not terms:           # every terminal on one net (a dummy): no voltage across it
+                continue
             expr = terms[0]
             for x in terms[1:]:
                 expr = f"max({expr}, {x})"
             lines.append(f"let st_{tag} = {expr}")
             mos.append(f"st_{tag}")
-        elif kind == "cap":
+        elif kind == "cap" and t["p"] != t["m"]:
             lines.append(f"let cv_{tag} = vecmax(abs({v(t['p'])}-{v(t['m'])}))")
             caps.append(f"cv_{tag}")
     return lines, mos, caps
