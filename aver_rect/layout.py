@@ -686,7 +686,9 @@ def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=No
         raise FlowError("resimulate: ngspice is not on PATH: the extracted re-simulation cannot be skipped")
     run_dir = _fresh(Path(run_dir or BUILD / block.name / "resim" / Path(netlist).stem))
     if plan is None:
-        plan = RESIM_PLAN + [(c, list(TEMPS_C)) for c in block.spec.extremes if c not in dict(RESIM_PLAN)]
+        # the generator may name its own plan (a block whose every point is dear); else the shared one
+        plan = getattr(block.gen, "RESIM_PLAN", None) or (
+            RESIM_PLAN + [(c, list(TEMPS_C)) for c in block.spec.extremes if c not in dict(RESIM_PLAN)])
     run = engine.run(block.name, plan, n_jobs, run_dir, cell=netlist, extra=False,
                      progress=progress or (lambda s: None))
     return [v for v in run.verdicts if v.counts], run.results, run_dir
@@ -737,8 +739,9 @@ def extract_both(block, gds=None):
     return {"c": xc, "rc": xrc, "ok": ok, "message": msg}
 
 
-def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print):
-    """Extraction (C-only and R+C) and the re-simulation of schematic, C and R+C against every spec row.
+def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print, plan=None):
+    """Extraction (C-only and R+C) and the re-simulation of schematic, C and R+C against every spec row
+    (over resimulate's plan, or `plan` [(Corner, [temps])], e.g. a short one in the tests).
 
     Returns {extract: {c, rc}, rows (compare()), verdicts {schematic, c, rc}, ok, failed [row/label]}."""
     block = _block(block)
@@ -750,7 +753,7 @@ def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print):
 
     def sim(label):
         t0 = time.time()
-        v, _, _ = resimulate(block, nets[label], rd / label, n_jobs)
+        v, _, _ = resimulate(block, nets[label], rd / label, n_jobs, plan=plan)
         progress(f"{block.name}: {label} re-simulation, {len(v)} rows ({time.time() - t0:.0f} s)")
         return v
     with ThreadPoolExecutor(3) as ex:       # the tool slots bound the ngspice processes of all three
