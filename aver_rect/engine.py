@@ -214,7 +214,7 @@ def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(Non
         out = []
     deck = render(block, bench, corner, points, cell, runs, step_scale,
                   {p.id: prior[p.id].values for p in points} if b.after else None)
-    rc, log = run_deck(deck, run_dir, name, timeout=600 + 300 * len(points) * len(runs))
+    rc, log = run_deck(deck, run_dir, name, timeout=900 + 1200 * len(points) * len(runs))
     text = Path(log).read_text(errors="replace")
     got = parse_results(text)
     mc = runs != (None,)
