@@ -513,6 +513,12 @@ def main(argv=None):
     n_jobs = int(argv[argv.index("-j") + 1]) if "-j" in argv else 4
     try:
         checks, secs = run(n_jobs=n_jobs)
+        # the layout faults every other block's generator declares (FAULTS)
+        for block in sorted(p.stem for p in L.LAYOUT_DIR.glob("*.py")):
+            if block == BLOCK or not getattr(L.load_block(block).gen, "FAULTS", None):
+                continue
+            more, s = run_layout_faults(block, n_jobs=n_jobs)
+            checks, secs = checks + more, secs + s
     except L.FlowError as e:
         print(f"FAILED: {e}", file=sys.stderr)
         return 1
@@ -522,9 +528,6 @@ def main(argv=None):
           + ("" if not bad else f"; FAILING: {', '.join(f'{c.case}/{c.catcher}' for c in bad)}"))
     return 1 if bad else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # ================================================================ cell faults of any block (spec rows)
@@ -604,3 +607,7 @@ def run_layout_faults(block, out=None, progress=print, good=None, n_jobs=4):
     (out / "faults.json").write_text(json.dumps(
         [dict(case=c.case, catcher=c.catcher, ok=c.ok, caught=c.caught, seconds=c.seconds) for c in checks], indent=1))
     return checks, secs
+
+
+if __name__ == "__main__":
+    sys.exit(main())

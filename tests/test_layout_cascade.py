@@ -1,8 +1,9 @@
 """Layout sign-off of the cascade (layout/cascade.py) through the block-generic aver_rect.layout: build, PDK DRC
 (full deck, density excluded by the deck's --no_density), PDK LVS (pins by name, sizes, the isolbox device
 recognised), own ring check, own checks (common-centroid stage rows, isolation ring tied to VOUT), area; and the
-planted layout faults of the generator's FAULTS (aver_rect.faults.run_layout_faults). The extraction and the
-extracted re-simulation are the `pex` step (long: not in CI)."""
+planted layout faults of the generator's FAULTS (aver_rect.faults.run_layout_faults); C-only and R+C extraction
+re-simulated beside the schematic at the typical corner, 27 C (an R+C point costs ~4 minutes of CPU; the
+datasheet's sign-off runs the generator's RESIM_PLAN: typical at every temperature and the spec's extremes)."""
 import functools
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ import pytest
 
 from aver_rect import faults as F
 from aver_rect import layout as L
+from aver_rect.corners import TYPICAL
 
 BLOCK = "cascade"
 _EX = ThreadPoolExecutor(2)
@@ -26,8 +28,9 @@ def _started():
     g = _build()["gds"]
     b = L.load_block(BLOCK)
     steps = {"drc": L.drc, "lvs": L.lvs, "ring": L.ring, "checks": L.block_checks, "area": L.area}
+    pex = _EX.submit(L.pex, b, None, None, None, print, [(TYPICAL, [27.0])])
     return ({k: _EX.submit(fn, b, g) for k, fn in steps.items()},
-            _EX.submit(F.run_layout_faults, BLOCK, F.OUT / "pytest_cascade", print, g, 2))
+            _EX.submit(F.run_layout_faults, BLOCK, F.OUT / "pytest_cascade", print, g, 2), pex)
 
 
 @pytest.fixture(scope="module")
@@ -105,3 +108,34 @@ def test_fault_messages_name_what_is_wrong(faults):
     assert "S2.MN1" in bulk and "MID" in bulk
     assert "Gat.b" in faults[("poly_space", "PDK DRC Gat.b")].caught
     assert "reaches pins none, must reach VOUT only" in faults[("nwell_untied", "own check vout_tie")].caught
+
+
+@pytest.fixture(scope="module")
+def pex():
+    p = _started()[2].result()
+    print("\n" + p["table"])
+    return p
+
+
+def test_extraction_c_and_rc(pex):
+    x = pex["extract"]
+    for k in ("c", "rc"):
+        assert x[k]["stats"]["devices_ok"] and x[k]["stats_sim"]["devices_ok"], x[k]["stats"]["devices"]
+    nets = x["rc"]["stats"]["nets"]
+    assert set(nets) >= {"RFP", "RFN", "VOUT", "VSS", "MID"}
+    for n in ("VOUT", "MID"):            # the wiring is there: tens of ohm on the rails
+        assert nets[n]["r_max_ohm"] > 10
+
+
+def test_rows_pass_schematic_c_and_rc_at_typical(pex):
+    """Every row with a point at the typical corner, 27 C (the cascade_pce rows) passes in all three netlists;
+    the system rows hold at -40/125 C only: their extracted points are the datasheet's sign-off."""
+    spec = L.load_block(BLOCK).spec
+    here = {r.id for r in spec.spice_rows() if r.bench == "cascade_pce"}
+    rows = {r["id"]: r for r in pex["rows"]}
+    assert set(rows) >= here
+    for rid in here:
+        for lab in ("schematic", "c", "rc"):
+            assert rows[rid][lab]["passed"] and rows[rid][lab]["n_points"] > 0, (rid, lab, rows[rid][lab])
+    # extracted is not the schematic again: the parasitics move the figures
+    assert rows["vout_15"]["rc"]["value"] != rows["vout_15"]["schematic"]["value"]
