@@ -9,13 +9,14 @@ plates, its MOS in their own guard rings). Floorplan and traps: layout/README.md
 Interface read by the sign-off (aver_rect.layout): TOP, CELLS, DEVICES, PINS, draw(work), CHECKS, FAULTS.
 """
 from aver_rect import magic
-from aver_rect.corners import TEMPS_C, TYPICAL, parse_corner
+from aver_rect.corners import TYPICAL, parse_corner
 
 TOP = "cascade"
-# Extracted re-simulation plan: an R+C point costs ~4x a schematic one (765 R, 857 C, ~250 s CPU): the typical
-# corner at every temperature and the spec's extremes at their temperatures (where the full schematic run is worst)
-RESIM_PLAN = [(TYPICAL, list(TEMPS_C)), (parse_corner("ss/bcs/bcs"), [-40]), (parse_corner("ss/bcs/typ"), [125]),
-              (parse_corner("ff/wcs/wcs"), [125])]
+# Extracted re-simulation plan: an R+C point costs ~4x a schematic one (765 R, 857 C, ~250 s CPU; the system
+# bench's I-V ~25 min): the typical corner at 27 C and the spec's extremes at their temperatures (where the full
+# schematic run is worst; the system rows hold at ss/bcs/bcs -40 C and ff/wcs/wcs 125 C)
+RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs/bcs"), [-40.0]), (parse_corner("ss/bcs/typ"), [125.0]),
+              (parse_corner("ff/wcs/wcs"), [125.0])]
 CELLS = ["cells/cascade.spice", "cells/rect_stage.spice", "cells/ovlim.spice"]
 PINS = ("RFP", "RFN", "VOUT", "VSS")
 

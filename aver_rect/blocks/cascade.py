@@ -28,9 +28,10 @@ def point_params(spec, bench, params):
 
 
 # ---------------------------------------------------------------- system bench
-IV = dict(levels=[0.0, 0.5, 1.0, 1.5, 1.8, 2.0, 2.1, 2.2, 2.3, 2.35, 2.4, 2.45, 2.5, 2.55, 2.6, 2.65, 2.7, 2.75,
-                  2.8, 2.85, 2.9, 2.95, 3.0, 3.05, 3.1, 3.2, 3.3, 3.5],
-          hold=4e-6, ramp=0.1e-6, cycles=27, steps_per_period=100)
+# levels: dense where the rail sits (2.0-3.3 V), coarse below (start-up only passes through); each held 3 us,
+# the current averaged over the last 27 RF cycles (2 us) of the level
+IV = dict(levels=[0.0, 0.5, 1.0, 1.5, 1.8, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8, 2.9, 3.0, 3.1, 3.2, 3.3, 3.5],
+          hold=3e-6, ramp=0.1e-6, cycles=27, steps_per_period=100)
 # pulse k at pulses[k]; inside each pulse the stimulator bench's offsets: PD and SHORT low at +5 us, cathodic
 # +25..+75 us, gap 10 us, anodic +85..+135 us, shorting from +140 us; 100 pulses per second
 SYSTEM = dict(code=15, lsb_A=5e-6, iref_A=1e-6, reservoir_F=100e-9, period=10e-3, phase=50e-6,
