@@ -21,13 +21,13 @@ current stimulator, then the phase-2 blocks.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`); `frozen.yaml` is the freeze |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`); `frozen.yaml` is the freeze |
 | `cells/` | our netlists, one subcircuit per file |
 | `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
 | `aver_rect/blocks/` | each block's one small module: what is truly its own (timing of a point, sweeps, design checks, plots) |
 | `analysis/` | the sympy hand analysis and its model-extraction deck; writes `docs/hand_analysis.md` |
-| `layout/` | one layout generator per block (`rectifier.py`, Magic Tcl), sign-off notes, committed small views (`views/rectifier.lef`, `views/rectifier.sym`) |
+| `layout/` | one layout generator per block (`rectifier.py`, `cascade.py`; Magic Tcl), sign-off notes, committed small views (`views/<block>.lef`, `views/rectifier.sym`) |
 | `models/` | the Verilog-A model of the rectifier and its fitted parameters |
 | `datasheet/` | one Jinja2 datasheet template per block; `_shared.md.j2` holds the pieces every datasheet shares |
 | `scripts/` | the runner benchmark |
@@ -132,5 +132,10 @@ do vary. A run passes when every row whose condition holds its points passes.
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
-- Phase 2: circuit studies in `docs/design/` (cascade with limiter: every proposed row passes in the study);
-  not yet blocks of the kit.
+- Cascade (issue 13, `docs/datasheet_cascade.md`): two rectifier stages (stage 2's NMOS in an isolated p-well,
+  the PDK's `isolbox`) and a shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS ×
+  3 CAP × 3 RES corners × 3 temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil
+  turning on), the limiter's trip over corners and mismatch, the substrate variant side by side, layout (DRC 0,
+  LVS with the isolbox recognised, an own check that the isolation ring is tied to VOUT, which the PDK LVS cannot
+  see), C-only and R+C re-simulation. Its design study is kept in `docs/design/cascade/`.
+- Phase 2 still as studies in `docs/design/`: the hybrid rectifier and the stimulator with its own reference.
