@@ -19,7 +19,10 @@ destroy all
 {% endfor %}
 {%- endmacro %}
 
-{#- max(a, max(b, c)) of a list of ngspice vectors (one level per name: ngspice's max takes two) -#}
-{% macro nested_max(names) -%}
-{% if names|length == 1 %}{{ names[0] }}{% else %}max({{ names[0] }}, {{ nested_max(names[1:]) }}){% endif %}
+{#- name = the largest of a list of ngspice vectors, one `let` per vector: a nested max(a, max(b, ...)) takes
+    ngspice a time exponential in its depth (40 levels did not finish in 20 CPU minutes) -#}
+{% macro running_max(name, vectors) -%}
+let {{ name }} = {{ vectors[0] }}
+{% for v in vectors[1:] %}let {{ name }} = max({{ name }}, {{ v }})
+{% endfor %}
 {%- endmacro %}

@@ -2,7 +2,7 @@
 * Bench: cascade PCE, Vout, ripple, start-up, peak rail (start-up overshoot included), per-device stress and
 * cap_cmim voltage. Rendered by aver_rect.engine; one corner per deck, every point in the control loop.
 * Input amplitude A = peak of V(RFP)-V(RFN): each side is driven with A/2 in antiphase.
-{% from "_kit.j2" import each_point, nested_max -%}
+{% from "_kit.j2" import each_point, running_max -%}
 {% from "_rectifier_point.j2" import point -%}
 {{ corner_libs }}
 * isolbox (isolated p-well of stage 2): the PDK's diode model, typical section (no spec row depends on it)
@@ -24,8 +24,8 @@ meas tran m_vpeak max v(VOUT)
 * every device of the cell over the whole transient (aver_rect.cells.stress_lets)
 {% for line in lets %}{{ line }}
 {% endfor -%}
-let m_stress = {{ nested_max(mos) }}
-let m_cap_v = {{ nested_max(caps) }}
+{{ running_max("m_stress", mos) }}
+{{ running_max("m_cap_v", caps) }}
 echo "@@ {{ tag }} vpeak=$&m_vpeak stress=$&m_stress cap_v=$&m_cap_v"
 echo "@@ {{ tag }}{% for s in mos + caps %} {{ s }}=$&{{ s }}{% endfor %}"
 {% if p.waves and runs == [none] %}wrdata {{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN)
