@@ -8,6 +8,6 @@ Monte Carlo, and after R+C extraction). The study scripts stayed in the study ar
 
 | folder | issue | state |
 |---|---|---|
-| `cascade/` | two-stage cascade with an over-voltage limiter | every proposed row passes in the study over 5 MOS × 3 CAP × −40/27/125 °C (isolated p-well stage 2); no layout, not in the kit yet |
-| `hybrid/` | hybrid rectifier (amplifiers from the harvested rail drive the switches; mode control) | study in progress at this stop: candidate cells only (variant a: comparators drive the PMOS gates, `hybrid_rectifier_p`; variant b: NMOS and PMOS gates, `hybrid_rectifier_np`); no figures reported yet |
-| `stimulator/` | stimulator with its own reference, trim, blocked illegal states, safe phases | study in progress at this stop: candidate cells only (reference with trim, logic, bridge); no figures reported yet |
+| `cascade/` | two-stage cascade with an over-voltage limiter | now a kit block (`spec/cascade.yaml`, `cells/cascade.spice`, `layout/cascade.py`); the study's cells here are the pre-layout versions (the kit's `ovlim` draws its resistors as series segments, the isolbox is sized from the layout) |
+| `hybrid/` | hybrid rectifier (amplifiers from the harvested rail drive the switches; mode control) | early candidate cells; the block is being built on branch `hybrid12` (not on main: one row fails, no layout yet) |
+| `stimulator/` | stimulator with its own reference, trim, blocked illegal states, safe phases | early candidate cells; the block is being built on branch `stim14` (not on main yet: full corner datasheet and R+C extraction open) |
