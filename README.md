@@ -132,10 +132,14 @@ do vary. A run passes when every row whose condition holds its points passes.
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
-- Cascade (issue 13, `docs/datasheet_cascade.md`): two rectifier stages (stage 2's NMOS in an isolated p-well,
+- Cascade (issue 13; its datasheet `docs/datasheet_cascade.md` is written by `make datasheet`, not yet run in full:
+  about 14 CPU hours, see below): two rectifier stages (stage 2's NMOS in an isolated p-well,
   the PDK's `isolbox`) and a shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS ×
   3 CAP × 3 RES corners × 3 temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil
   turning on), the limiter's trip over corners and mismatch, the substrate variant side by side, layout (DRC 0,
   LVS with the isolbox recognised, an own check that the isolation ring is tied to VOUT, which the PDK LVS cannot
-  see), C-only and R+C re-simulation. Its design study is kept in `docs/design/cascade/`.
+  see), C-only and R+C re-simulation. Its design study is kept in `docs/design/cascade/`. Measured by
+  `make test` (typical 27 °C and the spec's extremes ss/bcs/bcs −40 °C, ss/bcs/typ 125 °C, ff/wcs/wcs 125 °C):
+  every row passes, 30/30 Monte Carlo; R+C at tt 27 °C: Vout 2.198 V at 1.5 V input (schematic 2.236 V), peak
+  rail 2.925 V at 3.0 V input (schematic 2.821 V). Cost per point: ~11 s CPU schematic, ~145 s R+C.
 - Phase 2 still as studies in `docs/design/`: the hybrid rectifier and the stimulator with its own reference.
