@@ -132,8 +132,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
-- Cascade (issue 13; its datasheet `docs/datasheet_cascade.md` is written by `make datasheet`, not yet run in full:
-  about 14 CPU hours, see below): two rectifier stages (stage 2's NMOS in an isolated p-well,
+- Cascade (issue 13; its datasheet `docs/datasheet_cascade.md` is written by `make datasheet`, not yet run in full: 914 corner
+  points, 52 system points, 600 Monte Carlo points and the extracted re-runs did not finish in the session): two rectifier stages (stage 2's NMOS in an isolated p-well,
   the PDK's `isolbox`) and a shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS ×
   3 CAP × 3 RES corners × 3 temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil
   turning on), the limiter's trip over corners and mismatch, the substrate variant side by side, layout (DRC 0,
