@@ -142,4 +142,5 @@ do vary. A run passes when every row whose condition holds its points passes.
   `make test` (typical 27 °C and the spec's extremes ss/bcs/bcs −40 °C, ss/bcs/typ 125 °C, ff/wcs/wcs 125 °C):
   every row passes, 30/30 Monte Carlo; R+C at tt 27 °C: Vout 2.198 V at 1.5 V input (schematic 2.236 V), peak
   rail 2.925 V at 3.0 V input (schematic 2.821 V). Cost per point: ~11 s CPU schematic, ~145 s R+C.
-- Phase 2 still as studies in `docs/design/`: the hybrid rectifier and the stimulator with its own reference.
+- Hybrid rectifier (issue 12) and stimulator with its own reference (issue 14): being built on branches `hybrid12`
+  and `stim14`, not on main yet (`docs/design/README.md`).
