@@ -95,3 +95,18 @@ def timing(freq, load, load_cap, settle_us, settle_tau, cycles, steps_per_period
     t0 = math.ceil(settle / period) * period
     t1 = t0 + cycles * period
     return dict(tstep=period / steps, t0=t0, t1=t1, tp=t0 - cycles * period, tstop=t1)
+
+
+def driven_point(spec, params, settings, wave_amps):
+    """A driven (rectifying) bench point with its transient timing from `settings`; a retry (a point that
+    failed, e.g. not settled) gets 3x the settle; `waves` marks the nominal 27 C points at `wave_amps` whose
+    waveform the datasheet plots."""
+    out = dict(params)
+    settings = dict(settings)
+    if params.get("retry"):
+        settings.update(settle_us=3 * settings["settle_us"], settle_tau=3 * settings["settle_tau"])
+        out["retry_note"] = "a 3× longer settle"
+    out.update(timing(params["frequency_Hz"], params["load_ohm"], spec.setup["load_cap_F"], **settings))
+    out["waves"] = (params["amplitude_V"] in wave_amps and params["temp"] == 27 and
+                    params["frequency_Hz"] == spec.setup["frequency_Hz"] and params["load_ohm"] == spec.setup["load_ohm"])
+    return out

@@ -1,7 +1,7 @@
 """What is the cascade's own: transient timing of a point, the limiter's DC trip and the system bench,
 and its datasheet pieces. Runs go through aver_rect.engine."""
 from .. import ROOT
-from ..points import timing
+from ..points import driven_point
 
 BENCH = "cascade_pce"
 # transient settings of a cascade point (make convergence holds SETTINGS against REFERENCE)
@@ -15,16 +15,8 @@ TOLERANCE = {"pce": ("abs", 0.2), "vout": ("abs", 2e-3), "ripple": ("rel", 5.0),
 def point_params(spec, bench, params):
     if bench != BENCH:
         return params
-    out = dict(params)
-    settings = dict(SETTINGS)
-    if params.get("retry"):          # a point that failed (e.g. not settled) is re-simulated with 3x the settle
-        settings.update(settle_us=3 * settings["settle_us"], settle_tau=3 * settings["settle_tau"])
-        out["retry_note"] = "a 3× longer settle"
-    out.update(timing(params["frequency_Hz"], params["load_ohm"], spec.setup["load_cap_F"], **settings))
     # start-up waveforms for the datasheet: typical point at 1.5 and 3.0 V (below and above the limiter's trip)
-    out["waves"] = (params["amplitude_V"] in (1.5, 3.0) and params["temp"] == 27 and
-                    params["frequency_Hz"] == spec.setup["frequency_Hz"] and params["load_ohm"] == spec.setup["load_ohm"])
-    return out
+    return driven_point(spec, params, SETTINGS, (1.5, 3.0))
 
 
 # ---------------------------------------------------------------- system bench

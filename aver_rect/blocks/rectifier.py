@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import ROOT
 from ..cells import rectifier_sizes
 from ..corners import TEMPS_C, TYPICAL, Corner
-from ..points import timing
+from ..points import driven_point
 
 BENCH = "rectifier_pce"
 SWEEP_AMPS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
@@ -30,16 +30,8 @@ IV = dict(gate_biases=(-0.5, -0.25, 0.0, 0.75, 1.5), vds_min=-0.5, vds_max=3.0, 
 def point_params(spec, bench, params):
     if bench != BENCH:
         return params
-    out = dict(params)
-    settings = dict(SETTINGS)
-    if params.get("retry"):          # a point that failed (e.g. not settled) is re-simulated with 3x the settle
-        settings.update(settle_us=3 * settings["settle_us"], settle_tau=3 * settings["settle_tau"])
-        out["retry_note"] = "a 3× longer settle"
-    out.update(timing(params["frequency_Hz"], params["load_ohm"], spec.setup["load_cap_F"], **settings))
     # the start-up waveform at the brief's nominal point, for the datasheet
-    out["waves"] = (params["amplitude_V"] == 1.5 and params["temp"] == 27 and
-                    params["frequency_Hz"] == spec.setup["frequency_Hz"] and params["load_ohm"] == spec.setup["load_ohm"])
-    return out
+    return driven_point(spec, params, SETTINGS, (1.5,))
 
 
 def extra_points(spec, corner, temps, sweeps, amps=SWEEP_AMPS, loads=SWEEP_LOADS, freqs=SWEEP_FREQS):
