@@ -51,7 +51,7 @@ def point_params(spec, bench, params):
 def extra_points(spec, corner, temps, sweeps):
     """Compliance (a design check, no spec row) over the accuracy row's supply, codes and temperatures."""
     acc = spec.row("accuracy")
-    if acc.scope == "typical" and corner != TYPICAL:
+    if not acc.holds_corner(corner.name):
         return {}
     return {COMPLIANCE: condition_params(spec, COMPLIANCE, acc.condition, temps)}
 
