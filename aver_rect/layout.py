@@ -42,6 +42,11 @@ RUN_DRC = TECH / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
 R_MERGE = 1.0                       # ohm: R+C pieces below this are merged before simulation (reduce_netlist)
 DRC_THREADS = 2                     # run_drc.py --mp: processes of one DRC run (shared machine)
+# Every deck process of run_drc.py runs KLayout with --density_thr threads (default: all cores). With 8 threads
+# the deck segfaulted once and hung past 900 s once (CI, Dec 2026) where a run takes ~70 s; one thread each
+# is as fast here (rectifier: 67.7 s wall with 1, 65.1 s with 8) and never hung.
+DRC_DECK_THREADS = 1
+DRC_TIMEOUT = 600                   # s, ~8x a normal run; a run past it is killed and re-run once
 # Extracted re-simulation: the spec's conditions at these corners and temperatures
 RESIM_PLAN = [(TYPICAL, list(TEMPS_C)), (Corner("ss", "wcs"), list(TEMPS_C)), (Corner("ff", "bcs"), list(TEMPS_C))]
 
@@ -202,17 +207,28 @@ def _run_dir(block, gds, step):
 
 
 # ================================================================ DRC
-def drc(block, gds=None, run_dir=None, timeout=900):
+def drc(block, gds=None, run_dir=None, timeout=DRC_TIMEOUT):
     """The PDK's KLayout DRC: main + maximal + antenna decks, density excluded by the deck's --no_density.
 
-    Returns {ok, errors, rules {name: count}, message, ...}. A crash or a timeout raises FlowError."""
+    Returns {ok, errors, rules {name: count}, message, ...}. A crash raises FlowError; so does a second timeout
+    (a run that hangs is killed and run once more in a fresh folder, and the result says so: a hung tool
+    gives no verdict, the verdict is read from the second run's report)."""
     block = _block(block)
     gds = ensure_gds(block, gds)
-    rd = _fresh(run_dir or _run_dir(block, gds, "drc"))
-    log = rd / "run_drc.log"
-    rc, dt = run_tool("drc", [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}",
-                              "--antenna", "--no_density", f"--mp={DRC_THREADS}"], log, rd, timeout,
-                     slots=DRC_THREADS)
+    rd = run_dir or _run_dir(block, gds, "drc")
+    log = Path(rd) / "run_drc.log"
+    cmd = [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}", "--antenna",
+           "--no_density", f"--mp={DRC_THREADS}", f"--density_thr={DRC_DECK_THREADS}"]
+    retried = None
+    try:
+        rc, dt = run_tool("drc", cmd, log, _fresh(rd), timeout, slots=DRC_THREADS)
+    except FlowError as e:
+        if "timed out" not in str(e):
+            raise
+        retried = f"first run hung ({e}); re-run once"
+        print(f"drc: {retried}", flush=True)
+        rc, dt = run_tool("drc", cmd, log, _fresh(rd), timeout, slots=DRC_THREADS)
+    rd = Path(rd)
     dbs = sorted(rd.glob("*.lyrdb"))
     if rc not in (0, 1) or not dbs:
         raise FlowError(f"drc: run_drc.py crashed or wrote no report rc={rc} (log: {log})")
@@ -228,7 +244,7 @@ print("RESULT " + json.dumps(dict(cnt)))
     rules = kpy("drc-count", code, rd / "count.log")
     n = sum(rules.values())
     return {"ok": n == 0, "errors": n, "rules": rules, "gds": str(gds), "rc": rc, "seconds": round(dt, 1),
-            "reports": [str(d) for d in dbs], "log": str(log),
+            "reports": [str(d) for d in dbs], "log": str(log), "retried": retried,
             "message": "0 violations" if n == 0 else "violations: " + ", ".join(f"{k} x{v}" for k, v in rules.items())}
 
 
