@@ -151,6 +151,21 @@ class Tcl:
         self.box(x1, y1, x2, y2)
         self("sg13g2::nwell_draw")
 
+    def switch_tracks(self, tracks, rail, x1, x2, xX, xY):
+        """Metal3 tracks of a switch row, (net, y) each: the rail's track spans the ring (x1..x2) and drops to
+        Metal1 on it at both ends; X and Y tracks run to their Metal4 columns at xX / xY."""
+        for net, y in tracks:
+            if net == rail:
+                self.hwire("m3", x1, x2, y, 0.4)
+                for xr in (x1, x2):
+                    self.via(xr, y, 1, 3)
+            elif net == "X":
+                self.hwire("m3", xX, xY - 1.6, y, 0.4)
+                self.via(xX, y, 3, 4)
+            else:
+                self.hwire("m3", xX + 1.6, xY, y, 0.4)
+                self.via(xY, y, 3, 4)
+
     def pin(self, name, layer, x, y):
         """A port label. A small patch of the metal is painted in the top cell under it: Magic's extraction ties
         a top-level port label only to top-cell paint."""

@@ -138,17 +138,7 @@ def _stage(t, geo, s, ox, oy, rail_n, rail_p, iso=None):
     t.nwell_ring(rx1, py1, rx2, py2)
     for tr, rail in ((trN, rail_n), (trP, rail_p)):
         for side in ("T", "B"):
-            for net, y in tr[side].items():
-                if net == rail:
-                    t.hwire("m3", rx1, rx2, y, 0.4)
-                    for xr in (rx1, rx2):
-                        t.via(xr, y, 1, 3)
-                elif net == "X":
-                    t.hwire("m3", xX, xY - 1.6, y, 0.4)
-                    t.via(xX, y, 3, 4)
-                else:
-                    t.hwire("m3", xX + 1.6, xY, y, 0.4)
-                    t.via(xY, y, 3, 4)
+            t.switch_tracks(tr[side].items(), rail, rx1, rx2, xX, xY)
     out = dict(xX=xX, xY=xY, rx1=rx1, rx2=rx2, ry1=ry1, ry2=ry2, py1=py1, py2=py2, cx=cx,
                n_rail=trN["B"][rail_n], p_rail=trP["T"][rail_p], n_bot=trN["B"]["Y"], p_top=trP["T"]["Y"])
     if iso is not None:

@@ -88,18 +88,7 @@ def draw(work):
     t.nwell_ring(ring_x1, pring_y1, ring_x2, pring_y2)
     # Metal3 tracks; the rails go onto the rings
     for tr, rail in ((trN, "VSS"), (trP, "VOUT")):
-        for key, y in tr.items():
-            net = key[2:]
-            if net == rail:
-                t.hwire("m3", ring_x1, ring_x2, y, 0.4)
-                for xr in (ring_x1, ring_x2):
-                    t.via(xr, y, 1, 3)
-            elif net == "X":
-                t.hwire("m3", xX, xY - 1.6, y, 0.4)
-                t.via(xX, y, 3, 4)
-            else:
-                t.hwire("m3", xX + 1.6, xY, y, 0.4)
-                t.via(xY, y, 3, 4)
+        t.switch_tracks(((key[2:], y) for key, y in tr.items()), rail, ring_x1, ring_x2, xX, xY)
     # X / Y Metal4 columns up to the routing channel
     ych = pring_y2 + 3.0
     t.vwire("m4", xX, trN["B_X"] - 0.2, ych + 0.6, 0.6)
