@@ -15,7 +15,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | step | what | exit 0 when |
 | --- | --- | --- |
 | `build` (`gds`) | Magic runs the generator: `build/layout/<block>/<top>.gds`, `layout/views/<block>.lef` | GDS written |
-| `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density` | 0 violations |
+| `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density`; one KLayout thread per deck process (`--density_thr=1`: the deck's all-core default hung past 900 s once in CI, where a run takes ~70 s); a run past 600 s is killed and re-run once, a second hang fails | 0 violations |
 | `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`) | see below |
 | `ring` | own check: a closed, contacted p-tap ring around every NMOS gate, n-tap ring (in n-well) around every PMOS gate; gate counts = generator's `DEVICES` | all inside, counts equal |
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
