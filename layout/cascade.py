@@ -13,10 +13,10 @@ from aver_rect.corners import TYPICAL, parse_corner
 
 TOP = "cascade"
 # Extracted re-simulation plan: an R+C point costs ~4x a schematic one (765 R, 857 C, ~250 s CPU; the system
-# bench's I-V ~25 min): the typical corner at 27 C and the spec's extremes at their temperatures (where the full
-# schematic run is worst; the system rows hold at ss/bcs/bcs -40 C and ff/wcs/wcs 125 C)
-RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs/bcs"), [-40.0]), (parse_corner("ss/bcs/typ"), [125.0]),
-              (parse_corner("ff/wcs/wcs"), [125.0])]
+# bench's I-V ~25 min): the typical corner at 27 C and the spec's extremes at their temperatures, where the full
+# schematic run is worst for each row (spec/cascade.yaml; tests/test_layout_cascade.py holds the two equal)
+RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs/bcs"), [125.0]), (parse_corner("ss/wcs/bcs"), [-40.0]),
+              (parse_corner("ff/wcs/bcs"), [125.0]), (parse_corner("sf/bcs/bcs"), [125.0])]
 CELLS = ["cells/cascade.spice", "cells/rect_stage.spice", "cells/ovlim.spice"]
 PINS = ("RFP", "RFN", "VOUT", "VSS")
 

@@ -6,9 +6,10 @@ block: cascade
 cell: cells/cascade.spice
 corners:
   libraries: [mos, cap, res]       # caps of the stages; the limiter's rhigh/rppd divider and pull-up
-  # short form (tests): typical at 27 C and the worst points of the full run: ss/bcs/bcs cold (start-up
-  # peak, PCE at 1.0 V), ss/bcs/typ hot (Vout at 1.5 V), ff/wcs/wcs hot (PCE at 1.5 V, lowest trip)
-  extremes: {ss/bcs/bcs: [-40], ss/bcs/typ: [125], ff/wcs/wcs: [125]}
+  # short form (tests) and extracted sign-off: typical at 27 C and where the full run (make datasheet, 914
+  # points) is worst: ss/bcs/bcs hot (peak rail and stress 3.139 V, Vout at 1.5 V 2.121 V), ss/wcs/bcs cold
+  # (Vout and PCE at 1.0 V), ff/wcs/bcs hot (PCE at 1.5 V), sf/bcs/bcs hot (ripple 89.4 mV)
+  extremes: {ss/bcs/bcs: [125], ss/wcs/bcs: [-40], ff/wcs/bcs: [125], sf/bcs/bcs: [125]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6

@@ -36,9 +36,9 @@ def test_short_form_every_row_passes(short):
     assert {v.row.id for v in counted} == {r.id for r in short.block.spec.spice_rows()}
     for v in counted:
         assert v.n_points > 0 and v.passed, (v.row.id, v.value, v.where, [r.error for r in v.failures or []])
-    # the system bench ran at the extremes its rows name (ss/bcs/bcs cold, ff/wcs/wcs hot) at both amplitudes
+    # the system bench ran at every extreme its rows name (all four, at -40 or 125 C) at both amplitudes
     sys_pts = [r for r in short.results if r.bench == "cascade_system"]
-    assert len(sys_pts) == 4 and all(r.ok for r in sys_pts)
+    assert len(sys_pts) == 8 and all(r.ok for r in sys_pts)
     # and it is a real rail: it starts from 0 and settles between the rows' limits within a few ms
     assert all(0.05 < r.values["t_rail_ms"] < 5 for r in sys_pts)
 

@@ -50,6 +50,8 @@ def test_generator_data():
     assert b.top == "cascade" and b.pins == ["RFP", "RFN", "VOUT", "VSS"]
     assert b.devices == {"sg13_hv_nmos": 26, "sg13_hv_pmos": 21, "cap_cmim": 183, "rhigh": 75, "rppd": 57}
     assert [c.name for c in b.cells] == ["cascade.spice", "rect_stage.spice", "ovlim.spice"]
+    # the extracted sign-off re-simulates where the short form runs: typical 27 C and the spec's extremes
+    assert b.gen.RESIM_PLAN == [(TYPICAL, [27.0])] + list(b.spec.extremes.items())
     _build()
     assert L.stale(b) == [], "a just-built GDS must not be stale"
 
