@@ -108,7 +108,7 @@ def plot_sweep(pts, xlabel, logx, name, title):
 
 
 def plot_startup(run_dir, r, name, title):
-    data = np.loadtxt(run_dir / f"{r.point.id}_waves.txt")
+    data = np.loadtxt(engine.wave_file(run_dir, r, "waves"))
     t, v = data[:, 0] * 1e6, data[:, 1]
     fig, ax = plt.subplots(figsize=(6, 3.5))
     ax.plot(t, v, lw=0.8, label="V(VOUT)")

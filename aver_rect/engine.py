@@ -283,6 +283,12 @@ def run_parallel(tasks, n_jobs=None, progress=print):
     return results
 
 
+def wave_file(run_dir, r, what):
+    """A waveform a corner deck wrote for Result r (`wrdata {{ corner.tag }}_{{ p.id }}_<what>.txt`): the corner is in
+    the name because every corner's deck of a run writes into the same folder with the same point ids."""
+    return Path(run_dir) / f"{r.corner.replace('/', '_')}_{r.point.id}_{what}.txt"
+
+
 def new_run_dir(run_dir, block, what):
     d = Path(run_dir) if run_dir else BUILD / "runs" / f"{time.strftime('%Y%m%d-%H%M%S')}-{block}-{what}"
     d.mkdir(parents=True, exist_ok=True)

@@ -689,6 +689,20 @@ def _r_max(net, elems):
 
 
 # ================================================================ extracted re-simulation
+def resim_plan(block, plan=None):
+    """[(Corner, [temps])] of the re-simulation: `plan` when given; else the generator's own RESIM_PLAN (a block
+    whose every point is dear); else the shared RESIM_PLAN and the spec's extremes, each at -40/27/125 C."""
+    if plan is not None:
+        return plan
+    return getattr(block.gen, "RESIM_PLAN", None) or (
+        RESIM_PLAN + [(c, list(TEMPS_C)) for c in block.spec.extremes if c not in dict(RESIM_PLAN)])
+
+
+def plan_text(plan):
+    """'tt/typ/typ at 27 °C, ss/wcs/typ at −40/27/125 °C, ...': a plan in the words the datasheet prints."""
+    return ", ".join(f"{c.name} at {'/'.join(f'{t:g}' for t in ts)} °C".replace("-", "−") for c, ts in plan)
+
+
 def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=None):
     """The one place a netlist (schematic or extracted) runs the block's benches for sign-off: every spec
     row, at the spec's conditions, over RESIM_PLAN (tt/typ, ss/wcs, ff/bcs x -40/27/125 C) and the corners the
@@ -701,11 +715,7 @@ def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=No
     if shutil.which("ngspice") is None:
         raise FlowError("resimulate: ngspice is not on PATH: the extracted re-simulation cannot be skipped")
     run_dir = _fresh(Path(run_dir or BUILD / block.name / "resim" / Path(netlist).stem))
-    if plan is None:
-        # the generator may name its own plan (a block whose every point is dear); else the shared one
-        plan = getattr(block.gen, "RESIM_PLAN", None) or (
-            RESIM_PLAN + [(c, list(TEMPS_C)) for c in block.spec.extremes if c not in dict(RESIM_PLAN)])
-    run = engine.run(block.name, plan, n_jobs, run_dir, cell=netlist, extra=False,
+    run = engine.run(block.name, resim_plan(block, plan), n_jobs, run_dir, cell=netlist, extra=False,
                      progress=progress or (lambda s: None))
     return [v for v in run.verdicts if v.counts], run.results, run_dir
 
@@ -780,7 +790,7 @@ def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print, plan=None):
     if not x["ok"]:
         failed.append(x["message"])
     return {"extract": {"c": xc, "rc": xrc}, "rows": rows, "verdicts": cols, "ok": not failed, "failed": failed,
-            "table": format_compare(rows, list(cols)), "gds": str(gds)}
+            "table": format_compare(rows, list(cols)), "gds": str(gds), "plan": plan_text(resim_plan(block, plan))}
 
 
 # ================================================================ views

@@ -28,7 +28,7 @@ meas tran m_vpeak max v(VOUT)
 {{ running_max("m_cap_v", caps) }}
 echo "@@ {{ tag }} vpeak=$&m_vpeak stress=$&m_stress cap_v=$&m_cap_v"
 echo "@@ {{ tag }}{% for s in mos + caps %} {{ s }}=$&{{ s }}{% endfor %}"
-{% if p.waves and runs == [none] %}wrdata {{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN)
+{% if p.waves and runs == [none] %}wrdata {{ corner.tag }}_{{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN)
 {% endif %}
 {%- endcall %}
 quit

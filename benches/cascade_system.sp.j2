@@ -78,7 +78,7 @@ if imb > m_imb
 end
 {% endfor %}
 echo "@@ {{ tag }} rail_min=$&m_rmin rail_max=$&m_rmax rail_peak=$&m_rpeak t_rail_ms=$&m_t_rail_ms code_error=$&m_err imbalance=$&m_imb t_end=$&m_tend t_stop={{ sys.stop }}"
-{% if runs == [none] %}wrdata {{ p.id }}_system.txt v(RAIL) iel
+{% if runs == [none] %}wrdata {{ corner.tag }}_{{ p.id }}_system.txt v(RAIL) iel
 {% endif %}
 {%- endcall %}
 quit

@@ -25,7 +25,7 @@ dc VDN {{ iv.vds_min }} {{ iv.vds_max }} {{ iv.vds_step }}
 let in_a = -i(VDN)
 meas dc m_n_lo find in_a at={{ iv.v_on }}
 meas dc m_n_hi find in_a at={{ iv.v_rev }}
-wrdata {{ tag }}_n_vg{{ '%g' % vg }}.txt in_a
+wrdata {{ corner.tag }}_{{ tag }}_n_vg{{ '%g' % vg }}.txt in_a
 {% if vg == iv.gate_biases|max %}let m_ron_n = {{ iv.v_on }}/m_n_lo
 set ron_n = "$&m_ron_n"
 {% endif %}{% if vg == iv.gate_biases|min %}let m_irev_n = abs(m_n_hi)
@@ -35,7 +35,7 @@ dc VDP {{ -iv.vds_max }} {{ -iv.vds_min }} {{ iv.vds_step }}
 let ip_a = i(VDP)
 meas dc m_p_lo find ip_a at={{ -iv.v_on }}
 meas dc m_p_hi find ip_a at={{ -iv.v_rev }}
-wrdata {{ tag }}_p_vg{{ '%g' % vg }}.txt ip_a
+wrdata {{ corner.tag }}_{{ tag }}_p_vg{{ '%g' % vg }}.txt ip_a
 {% if vg == iv.gate_biases|max %}let m_ron_p = {{ iv.v_on }}/abs(m_p_lo)
 set ron_p = "$&m_ron_p"
 {% endif %}{% if vg == iv.gate_biases|min %}let m_irev_p = abs(m_p_hi)

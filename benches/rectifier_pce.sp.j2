@@ -17,7 +17,7 @@ RL VOUT 0 {{ points[0].load_ohm }}
 set noaskquit
 {% call(p, tag) each_point(points, runs, seed0) %}
 {{ point(p, tag, step_scale) }}
-{% if p.waves and runs == [none] %}wrdata {{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN)
+{% if p.waves and runs == [none] %}wrdata {{ corner.tag }}_{{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN)
 {% endif %}
 {%- endcall %}
 quit

@@ -77,11 +77,11 @@ points passes.
 | Area (bounding box, caps included) | {{ "%.4f" | format(lay.area.mm2) }} mm² ≤ {{ lay.area.limit_mm2 }} mm² — **{{ "PASS" if lay.area.ok else "FAIL" }}** |
 
 Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
-see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, at tt/typ,
-ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst) × −40/27/125 °C, judged
+see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, judged
 against every row (a row that fails extracted fails sign-off).
-
 {% if lay.pex.rows is defined %}
+Corners and temperatures (typical and where the full schematic run is worst): {{ lay.pex.plan }}.
+
 | row | schematic | C-only | R+C | Δ C-only | Δ R+C | limit | verdict (all three) | worst point (R+C) |
 |---|---|---|---|---|---|---|---|---|
 {% for r in lay.pex.rows %}

@@ -1,12 +1,13 @@
 """The rectifier through the shared engine, in its short form, with real ngspice, and its failure paths."""
 import re
 
+import numpy as np
 import pytest
 
 from aver_rect import ROOT, engine
 from aver_rect.blocks import rectifier
 from aver_rect.check import evaluate, format_yield, report
-from aver_rect.corners import TYPICAL
+from aver_rect.corners import TYPICAL, Corner
 from aver_rect.ngspice import parse_results
 
 CELL = ROOT / "cells" / "rectifier.spice"
@@ -89,6 +90,21 @@ def test_same_point_gives_the_same_number(short_run, tmp_path):
     first = next(r for r in run.results if r.point.id == point().id and r.corner == TYPICAL.name)
     again = engine.run_deck_points(BLOCK, rectifier.BENCH, TYPICAL, [first.point], tmp_path, CELL, "again")[0]
     assert again.values == first.values and again.cpu > 0
+
+
+def test_each_corner_keeps_its_own_waveform(tmp_path):
+    """Every corner's deck of a run writes into one folder with the same point ids: the waveform a plot reads
+    must be its own corner's (a file named by the point alone held whichever corner finished last)."""
+    run = engine.run(BLOCK, [(TYPICAL, [27.0]), (Corner("ss", "wcs"), [27.0])], run_dir=tmp_path,
+                     benches={rectifier.BENCH}, extra=False, progress=lambda s: None)
+    waves = {r.corner: r for r in run.results if r.ok and r.point.waves}
+    assert set(waves) == {"tt/typ/typ", "ss/wcs/typ"}
+    t90 = {c: r.values["t_startup"] for c, r in waves.items()}
+    assert t90["ss/wcs/typ"] > 1.1 * t90["tt/typ/typ"]                    # the two corners are told apart
+    for c, r in waves.items():
+        t, v = np.loadtxt(engine.wave_file(run.run_dir, r, "waves"))[:, :2].T
+        i = int(np.argmax(v >= 0.9 * r.values["vout"]))                   # the plot's 90 % crossing
+        assert t[i] * 1e6 == pytest.approx(t90[c], rel=0.02), c
 
 
 def test_missing_pdk_is_a_clear_error(tmp_path, monkeypatch):

@@ -89,7 +89,7 @@ def plot_system(ds, run_dir, results):
     pick += [r for r in ok if r.corner == ds.TYPICAL.name]
     pick = list({(r.corner, r.point.id): r for r in pick}.values())
     for r in sorted(pick, key=lambda r: (r.point.amplitude_V, r.corner, r.point.temp)):
-        d = np.loadtxt(run_dir / f"{r.point.id}_system.txt")
+        d = np.loadtxt(ds.engine.wave_file(run_dir, r, "system"))
         lab = f"{r.corner} {r.point.temp:g} °C, A = {r.point.amplitude_V:g} V"
         axes[0].plot(d[:, 0] * 1e3, d[:, 1], lw=0.8, label=lab)
         t2 = SYSTEM["pulses"][1]

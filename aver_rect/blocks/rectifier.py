@@ -141,7 +141,7 @@ def plot_iv(ds, iv):
     d = Path(typ.log).parent
     for ax, dev in zip(axes, ("n", "p")):
         for vg in IV["gate_biases"]:
-            f = d / f"{typ.point.id}_{dev}_vg{vg:g}.txt"
+            f = ds.engine.wave_file(d, typ, f"{dev}_vg{vg:g}")
             data = np.loadtxt(f)
             ax.semilogy(data[:, 0] if dev == "n" else -data[:, 0], np.abs(data[:, 1]) + 1e-18,
                         label=f"|Vgs| = {vg:g} V" if vg >= 0 else f"Vgs = {vg:g} V (reverse)")

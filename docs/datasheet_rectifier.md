@@ -139,9 +139,9 @@ Monte Carlo yield (rows pce_corners, pce_typ, ripple, startup, stress, vout): 30
 | Area (bounding box, caps included) | 0.1104 mm² ≤ 0.15 mm² — **PASS** |
 
 Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
-see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, at tt/typ,
-ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst) × −40/27/125 °C, judged
+see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, judged
 against every row (a row that fails extracted fails sign-off).
+Corners and temperatures (typical and where the full schematic run is worst): tt/typ/typ at −40/27/125 °C, ss/wcs/typ at −40/27/125 °C, ff/bcs/typ at −40/27/125 °C, ss/bcs/typ at −40/27/125 °C.
 
 | row | schematic | C-only | R+C | Δ C-only | Δ R+C | limit | verdict (all three) | worst point (R+C) |
 |---|---|---|---|---|---|---|---|---|
