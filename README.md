@@ -132,15 +132,19 @@ do vary. A run passes when every row whose condition holds its points passes.
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
-- Cascade (issue 13; its datasheet `docs/datasheet_cascade.md` is written by `make datasheet`, not yet run in full: 914 corner
-  points, 52 system points, 600 Monte Carlo points and the extracted re-runs did not finish in the session): two rectifier stages (stage 2's NMOS in an isolated p-well,
-  the PDK's `isolbox`) and a shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS ×
-  3 CAP × 3 RES corners × 3 temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil
-  turning on), the limiter's trip over corners and mismatch, the substrate variant side by side, layout (DRC 0,
-  LVS with the isolbox recognised, an own check that the isolation ring is tied to VOUT, which the PDK LVS cannot
-  see), C-only and R+C re-simulation. Its design study is kept in `docs/design/cascade/`. Measured by
-  `make test` (typical 27 °C and the spec's extremes ss/bcs/bcs −40 °C, ss/bcs/typ 125 °C, ff/wcs/wcs 125 °C):
-  every row passes, 30/30 Monte Carlo; R+C at tt 27 °C: Vout 2.198 V at 1.5 V input (schematic 2.236 V), peak
-  rail 2.925 V at 3.0 V input (schematic 2.821 V). Cost per point: ~11 s CPU schematic, ~145 s R+C.
+- Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
+  shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3
+  temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil turning on), the limiter's
+  trip over corners and mismatch, the substrate variant side by side, layout (DRC 0, LVS with the isolbox
+  recognised, an own check that the isolation ring is tied to VOUT, which the PDK LVS cannot see), C-only and R+C
+  re-simulation. `make datasheet` (`docs/datasheet_cascade.md`, 116 min on the 8-core machine while other jobs
+  loaded it): every row passes at 914 points over 45 corners × 3 temperatures, 0 failed; worst peak rail 3.139 V
+  (≤ 3.3) and Vout at 1.5 V 2.121 V (≥ 2.0) at ss/bcs/bcs 125 °C, Vout at 1.0 V 1.066 V (≥ 1.0) and PCE at 1.0 V
+  55.48 % (≥ 50) at ss/wcs/bcs −40 °C, PCE at 1.5 V 60.43 % (≥ 55) at ff/wcs/bcs 125 °C, ripple 89.4 mV (≤ 100)
+  at sf/bcs/bcs 125 °C; system rail 2.323–3.021 V (2.0–3.3) over 52 points; Monte Carlo 300/300 (Wilson
+  98.7–100 %); extracted at typical 27 °C and those four corners: R+C peak rail 3.232 V (C-only 3.247 V), R+C
+  Vout at 1.5 V 2.086 V, every row passing. The short form (`make test`) runs typical 27 °C and the same four
+  corners (the spec's `extremes`). Cost per point: ~11 s CPU schematic, ~145 s R+C. Its design study is kept in
+  `docs/design/cascade/`.
 - Hybrid rectifier (issue 12) and stimulator with its own reference (issue 14): being built on branches `hybrid12`
   and `stim14`, not on main yet (`docs/design/README.md`).
