@@ -10,4 +10,4 @@ Monte Carlo, and after R+C extraction). The study scripts stayed in the study ar
 |---|---|---|
 | `cascade/` | two-stage cascade with an over-voltage limiter | now a kit block (`spec/cascade.yaml`, `cells/cascade.spice`, `layout/cascade.py`); the study's cells here are the pre-layout versions (the kit's `ovlim` draws its resistors as series segments, the isolbox is sized from the layout) |
 | `hybrid/` | hybrid rectifier (amplifiers from the harvested rail drive the switches; mode control) | early candidate cells; the block is being built on branch `hybrid12` (not on main: one row fails, no layout yet) |
-| `stimulator/` | stimulator with its own reference, trim, blocked illegal states, safe phases | early candidate cells; the block is being built on branch `stim14` (not on main yet: full corner datasheet and R+C extraction open) |
+| `stimulator/` | stimulator with its own reference, trim, blocked illegal states, safe phases | early candidate cells in `cells/`; `stim14/` holds the block as far as it got (a `git format-patch` series on main, apply with `git am docs/design/stimulator/stim14/*.patch`): own trimmed reference in the kit's stimulator, IREF pin gone, new rows (imbalance 50–200 µs, excursion, control states, start-up) with reasons, benches, tests, the cascade's system bench re-wired. Not on main as the kit's block: accuracy after trim fails at fs/typ/bcs 125 °C, 2.0 V, code 15 (−5.042 % against ±5 %), no layout, no 300-run Monte Carlo, no full datasheet; applying it also makes `docs/datasheet_stimulator.md` and the cascade's system section stale (both need their `make datasheet` again) |
