@@ -122,3 +122,53 @@ cascade:
     brief: {}
     limit: {max: 0.25}
     status: added
+# issue 12 (hybrid): the block's own rows, set with their reasons in the issue; frozen from this first landing
+hybrid:
+  setup:
+    brief: {}
+    limit: {}
+    status: added
+  input_range:
+    brief: {min: 1.0, max: 3.0}
+    limit: {min: 1.0, max: 3.0}
+    status: confirmed
+  pce_typ:
+    brief: {min: 50}
+    limit: {min: 50}
+    status: confirmed
+  pce_corners:
+    brief: {min: 40}
+    limit: {min: 40}
+    status: confirmed
+  pce_active:
+    brief: {}
+    limit: {min: 60}
+    status: added
+  pce_vs_plain:
+    brief: {}
+    limit: {min: -2}
+    status: added
+  vout:
+    brief: {min: 1.0}
+    limit: {min: 1.0}
+    status: confirmed
+  ripple:
+    brief: {}
+    limit: {max: 150}
+    status: added
+  startup:
+    brief: {max: 20}
+    limit: {max: 20}
+    status: confirmed
+  aux_current:
+    brief: {}
+    limit: {max: 12}
+    status: added
+  stress:
+    brief: {}
+    limit: {max: 3.3}
+    status: added
+  area:
+    brief: {max: 0.15}
+    limit: {max: 0.15}
+    status: confirmed
