@@ -90,6 +90,118 @@ def solve_point(amp, fig, sizes, rl=20e3, freq=13.56e6, cc=40e-12, cl=40e-12):
                 q_rev=float(q_rev))
 
 
+# ---------------------------------------------------------------- the hybrid's active switch (issue 12, item 3)
+# Ideal comparator drive: each switch pair is fully on (|Vgs| = Vout) exactly while the bridge voltage
+# A_eff cos(theta) exceeds Vout, so there is no reverse conduction; a turn-off delay t_d lets the pair conduct in
+# reverse after theta = phi, while the bridge voltage falls below Vout at the rate A_eff*omega*sin(phi).
+Va, phi, Rp, td, w_, Iaux = sp.symbols("V_out phi R_pair t_d omega I_aux", positive=True)
+r_pair = 1 / (bn * (Va - sp.Symbol("V_tn"))) + 1 / (bp * (Va - sp.Symbol("V_tp")))
+i_act = 2 / (sp.pi * Rp) * (A * sp.sin(phi) - Va * phi)                          # DC output current
+p_act = 2 / (sp.pi * Rp) * (A**2 * (phi / 2 + sp.sin(2 * phi) / 4) - A * Va * sp.sin(phi))   # input power
+q_rev = A * w_ * sp.sin(phi) * td**2 / (2 * Rp)                                  # reverse charge per turn-off
+p_rev = 2 * f * q_rev * Va                                                        # two turn-offs per period
+BUDGET = 0.12                                                                     # aux-current row: 12 % of P_in
+
+
+_ACT = None
+
+
+def _active_fns():
+    """The active bridge's expressions as numeric functions (lambdified once)."""
+    global _ACT
+    if _ACT is None:
+        vtn, vtp = sp.symbols("V_tn V_tp")
+        args = (A, Va, phi, bn, bp, vtn, vtp, f, td)
+        rp = r_pair
+        _ACT = dict(r=sp.lambdify(args, rp, "mpmath"),
+                    i=sp.lambdify(args, i_act.subs(Rp, rp), "mpmath"),
+                    p=sp.lambdify(args, p_act.subs(Rp, rp), "mpmath"),
+                    q=sp.lambdify(args, q_rev.subs({Rp: rp, w_: 2 * sp.pi * f}), "mpmath"))
+    return _ACT
+
+
+def _active_point(amp, fig, t_d=0.0, i_aux=0.0, rl=20e3, freq=13.56e6, cc=40e-12):
+    """Vout, PCE, conduction window of the ideal active bridge at one amplitude, with a turn-off delay t_d (s)
+    and an auxiliary current i_aux (A) drawn from VOUT; the auxiliary current and the reverse charge are loads.
+    Vout is the highest root of the current balance (the pair's drive grows with Vout)."""
+    fn = _active_fns()
+    b_n, b_p = fig["kn"] * 6 / 0.45, fig["kp"] * 12 / 0.4
+
+    def args(v):
+        aeff = amp - (v / rl + i_aux) / (2 * freq * cc / 2) / 2
+        return (aeff, v, mp.acos(min(1, v / aeff)), b_n, b_p, fig["vtn"], fig["vtp"], freq, t_d), aeff
+
+    def balance(v):
+        a, _ = args(v)
+        return fn["i"](*a) - 2 * freq * fn["q"](*a) - v / rl - i_aux
+    lo = max(fig["vtn"], fig["vtp"]) + 0.02
+    grid = [amp - k * 0.01 for k in range(1, int((amp - lo) / 0.01))]
+    hi = next((v for v, v2 in zip(grid, grid[1:]) if balance(v) < 0 <= balance(v2)), None)
+    if hi is None:
+        return None
+    v = mp.findroot(balance, (hi - 0.01, hi), solver="illinois")
+    a, aeff = args(v)
+    pin = float(fn["p"](*a))
+    prev = float(2 * freq * fn["q"](*a) * v)
+    pl = float(v) ** 2 / rl
+    ph = float(a[2])
+    return dict(amp=amp, vout=float(v), phi=ph * 180 / math.pi, window_ns=2 * ph / (2 * math.pi * freq) * 1e9,
+                r_pair=float(fn["r"](*a)), pce=100 * pl / (pin + prev), pin=pin + prev, aeff=float(aeff))
+
+
+def active_switch(fig=None, delays_ns=(0.0, 2.0, 9.0)):
+    """Item 3 of issue 12: conduction window, the delay each amplitude allows, the break-even amplitude between
+    passive and active drive, and the driver current budget (tt 27 C device figures unless given)."""
+    fig = fig or device_figures("tt", 27)
+    sizes = rectifier_sizes()
+    pts = []
+    for amp in (1.0, 1.5, 2.0, 2.5, 3.0):
+        act = _active_point(amp, fig)
+        pas = solve_point(amp, fig, sizes)
+        row = dict(amp=amp, passive=pas, active=act, td_max=None, budget_uA=None)
+        if act:
+            # the driver current budget: the aux row's 12 % of the input power, drawn at Vout
+            row["budget_uA"] = BUDGET * act["pin"] / act["vout"] * 1e6
+            row["budget_fC"] = row["budget_uA"] * 1e-6 / 13.56e6 / 4 * 1e15     # per switch per cycle
+            # the longest turn-off delay that keeps PCE above the better of 60 % and the passive cell, with the
+            # drive costing its whole budget
+            target = max(60.0 if amp >= 2.0 else 0.0, pas["pce"] if pas else 0.0)
+            i_b = row["budget_uA"] * 1e-6
+
+            def pce_at(t):
+                p = _active_point(amp, fig, t_d=t, i_aux=i_b)
+                return p["pce"] if p else 0.0
+            if pce_at(0.0) > target:
+                hi = 0.5 / 13.56e6
+                if pce_at(hi) > target:
+                    row["td_max"] = hi * 1e9
+                else:
+                    row["td_max"] = float(mp.findroot(lambda t: pce_at(t * 1e-9) - target, (0.0, hi * 1e9),
+                                                      solver="illinois"))
+            else:
+                row["td_max"] = 0.0
+            row["delays"] = {d: _active_point(amp, fig, t_d=d * 1e-9, i_aux=i_b) for d in delays_ns}
+        pts.append(row)
+
+    def gain(amp, d):
+        act = _active_point(amp, fig, t_d=d * 1e-9, i_aux=0.0)
+        pas = solve_point(amp, fig, sizes)
+        if act is None or pas is None:
+            return None
+        i_b = BUDGET * act["pin"] / act["vout"]
+        act = _active_point(amp, fig, t_d=d * 1e-9, i_aux=i_b)
+        return act["pce"] - pas["pce"] if act else None
+    breakeven = {}
+    for d in delays_ns:
+        grid = [1.0 + 0.05 * k for k in range(41)]
+        g = [(a, gain(a, d)) for a in grid]
+        g = [(a, x) for a, x in g if x is not None]
+        cross = next((a for (a, x), (_, x0) in zip(g[1:], g[:-1]) if x0 < 0 <= x), None)
+        breakeven[d] = cross if cross is not None else (g[0][0] if g and g[0][1] >= 0 else None)
+    return dict(points=pts, breakeven=breakeven, delays_ns=delays_ns, budget=BUDGET,
+                i_act=sp.sstr(i_act), p_act=sp.sstr(p_act), q_rev=sp.sstr(q_rev), r_pair=sp.sstr(r_pair))
+
+
 # ---------------------------------------------------------------- report
 def fmt(x, n=3):
     return f"{x:.{n}g}"
@@ -265,6 +377,40 @@ def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
       f"At 2.0 V the phase may last up to {t_max*1e6:.0f} µs at full scale.")
     w("- Quiescent ≤ 2 µA: met if the reference and mirrors are powered down between pulses (leakage only, "
       "section 2 figures give nA); a continuously running reference must stay under ~1.5 µA.\n")
+
+    # 8. the hybrid's active switch (issue 12)
+    hy = active_switch(tt)
+    w("## 8. Hybrid rectifier: the active switch (issue 12)\n")
+    w("Ideal comparator drive of both switch pairs: each pair is fully on (|Vgs| = Vout) exactly while the bridge "
+      "voltage A_eff cos θ exceeds Vout, so it conducts over the window |θ| < φ = acos(Vout/A_eff) and never in "
+      "reverse; a turn-off delay t_d lets it conduct in reverse after θ = φ while the bridge voltage falls below "
+      "Vout at A_eff·ω·sin φ. The auxiliary current (bias, comparators, drivers, mode control) is a load on Vout.\n")
+    w(f"- pair resistance R_pair = {hy['r_pair']} (switch sizes of the cell)")
+    w(f"- output current I = {hy['i_act']}")
+    w(f"- input power P_in = {hy['p_act']}")
+    w(f"- reverse charge per turn-off Q_rev = {hy['q_rev']}, two per period, lost at Vout")
+    w(f"- driver current budget: the aux-current row's {hy['budget']*100:g} % of P_in, drawn at Vout\n")
+    w("| A (V) | passive model PCE (%) | active Vout (V) | active PCE, no delay, no aux (%) | conduction window (ns) | "
+      "aux budget (µA) | budget per switch per cycle (fC) | longest turn-off delay (ns) |")
+    w("|---|---|---|---|---|---|---|---|")
+    for p in hy["points"]:
+        a, pas = p["active"], p["passive"]
+        if a is None:
+            w(f"| {p['amp']:g} | {pas['pce']:.1f} | no start (|Vgs| below Vt) | | | | | |" if pas else
+              f"| {p['amp']:g} | — | no start | | | | | |")
+            continue
+        w(f"| {p['amp']:g} | {pas['pce']:.1f} | {a['vout']:.3f} | {a['pce']:.1f} | {a['window_ns']:.1f} | "
+          f"{p['budget_uA']:.1f} | {p['budget_fC']:.0f} | {p['td_max']:.1f} |" if pas else
+          f"| {p['amp']:g} | — | {a['vout']:.3f} | {a['pce']:.1f} | {a['window_ns']:.1f} | {p['budget_uA']:.1f} | "
+          f"{p['budget_fC']:.0f} | {p['td_max']:.1f} |")
+    w("\nLongest turn-off delay: the delay at which the active PCE, with the drive costing its whole budget, falls "
+      "to the better of the passive cell's PCE and (at 2.0 V and above) the 60 % row.\n")
+    be = ", ".join(f"t_d = {d:g} ns: " + (f"A ≈ {v:.2f} V" if v is not None else "never") for d, v in hy["breakeven"].items())
+    w(f"Break-even amplitude (active with its full aux budget = passive model): {be}. Below it the mode control "
+      "must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over "
+      "the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low "
+      "(section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in "
+      "docs/datasheet_hybrid.md beside this table.\n")
 
     # verdicts
     w("## Row by row\n")

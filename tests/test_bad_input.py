@@ -50,7 +50,7 @@ def test_malformed_spec_is_one_line_from_the_cli(tmp_path, capsys, old, new, mes
     (("run", "--temps", "hot"), "--temps hot: expected a comma list of temperatures"),
     (("run", "--corners", "xx/typ"), "unknown MOS corner 'xx': cornerMOShv.lib has tt, ss, ff, sf, fs"),
     (("run", "--corners", "tt/typ/hot"), "unknown RES corner 'hot'"),
-    (("run", "--block", "nosuch"), "--block nosuch: no spec/nosuch.yaml (blocks: cascade, rectifier, stimulator"),
+    (("run", "--block", "nosuch"), "--block nosuch: no spec/nosuch.yaml (blocks: cascade, hybrid, rectifier, stimulator"),
     (("mc", "--runs", "0"), "--runs 0: at least one Monte Carlo run"),
     (("run", "--cell", "cells/nosuch.spice"), "--cell cells/nosuch.spice: no such netlist"),
 ])

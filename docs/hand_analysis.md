@@ -92,6 +92,28 @@ Pelgrom from the PDK's mismatch library (sg13g2_moshv_mismatch.lib: σ(Vt) = 7 m
 - Headroom at full scale 75 µA, 100 µs phase into 1 kΩ + 10 nF: I·R = 75 mV, I·t/C = 0.75 V, plus ~0.3 V mirror saturation and ~0.1 V switch: 1.22 V < 2.0 V. At 2.0 V the phase may last up to 203 µs at full scale.
 - Quiescent ≤ 2 µA: met if the reference and mirrors are powered down between pulses (leakage only, section 2 figures give nA); a continuously running reference must stay under ~1.5 µA.
 
+## 8. Hybrid rectifier: the active switch (issue 12)
+
+Ideal comparator drive of both switch pairs: each pair is fully on (|Vgs| = Vout) exactly while the bridge voltage A_eff cos θ exceeds Vout, so it conducts over the window |θ| < φ = acos(Vout/A_eff) and never in reverse; a turn-off delay t_d lets it conduct in reverse after θ = φ while the bridge voltage falls below Vout at A_eff·ω·sin φ. The auxiliary current (bias, comparators, drivers, mode control) is a load on Vout.
+
+- pair resistance R_pair = 1/(beta_p*(V_out - V_tp)) + 1/(beta_n*(V_out - V_tn)) (switch sizes of the cell)
+- output current I = 2*(A*sin(phi) - V_out*phi)/(pi*R_pair)
+- input power P_in = 2*(A**2*(phi/2 + sin(2*phi)/4) - A*V_out*sin(phi))/(pi*R_pair)
+- reverse charge per turn-off Q_rev = A*omega*t_d**2*sin(phi)/(2*R_pair), two per period, lost at Vout
+- driver current budget: the aux-current row's 12 % of P_in, drawn at Vout
+
+| A (V) | passive model PCE (%) | active Vout (V) | active PCE, no delay, no aux (%) | conduction window (ns) | aux budget (µA) | budget per switch per cycle (fC) | longest turn-off delay (ns) |
+|---|---|---|---|---|---|---|---|
+| 1 | — | no start | | | | | |
+| 1.5 | 63.4 | 0.974 | 71.8 | 19.7 | 8.1 | 150 | 0.0 |
+| 2 | 42.6 | 1.550 | 83.7 | 15.0 | 11.1 | 205 | 2.8 |
+| 2.5 | 28.8 | 2.037 | 87.4 | 13.2 | 14.0 | 258 | 2.8 |
+| 3 | 20.8 | 2.512 | 89.4 | 12.1 | 16.9 | 311 | 2.8 |
+
+Longest turn-off delay: the delay at which the active PCE, with the drive costing its whole budget, falls to the better of the passive cell's PCE and (at 2.0 V and above) the 60 % row.
+
+Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.60 V, t_d = 2 ns: A ≈ 1.65 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
+
 ## Row by row
 
 | block | row | brief | limit in force | verdict |
