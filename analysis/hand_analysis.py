@@ -113,10 +113,10 @@ def _active_fns():
         vtn, vtp = sp.symbols("V_tn V_tp")
         args = (A, Va, phi, bn, bp, vtn, vtp, f, td)
         rp = r_pair
-        _ACT = dict(r=sp.lambdify(args, rp, "mpmath"),
-                    i=sp.lambdify(args, i_act.subs(Rp, rp), "mpmath"),
-                    p=sp.lambdify(args, p_act.subs(Rp, rp), "mpmath"),
-                    q=sp.lambdify(args, q_rev.subs({Rp: rp, w_: 2 * sp.pi * f}), "mpmath"))
+        _ACT = dict(r=sp.lambdify(args, rp, "math"),
+                    i=sp.lambdify(args, i_act.subs(Rp, rp), "math"),
+                    p=sp.lambdify(args, p_act.subs(Rp, rp), "math"),
+                    q=sp.lambdify(args, q_rev.subs({Rp: rp, w_: 2 * sp.pi * f}), "math"))
     return _ACT
 
 
@@ -129,7 +129,7 @@ def _active_point(amp, fig, t_d=0.0, i_aux=0.0, rl=20e3, freq=13.56e6, cc=40e-12
 
     def args(v):
         aeff = amp - (v / rl + i_aux) / (2 * freq * cc / 2) / 2
-        return (aeff, v, mp.acos(min(1, v / aeff)), b_n, b_p, fig["vtn"], fig["vtp"], freq, t_d), aeff
+        return (aeff, v, math.acos(min(1.0, v / aeff)), b_n, b_p, fig["vtn"], fig["vtp"], freq, t_d), aeff
 
     def balance(v):
         a, _ = args(v)
@@ -139,7 +139,7 @@ def _active_point(amp, fig, t_d=0.0, i_aux=0.0, rl=20e3, freq=13.56e6, cc=40e-12
     hi = next((v for v, v2 in zip(grid, grid[1:]) if balance(v) < 0 <= balance(v2)), None)
     if hi is None:
         return None
-    v = mp.findroot(balance, (hi - 0.01, hi), solver="illinois")
+    v = float(mp.findroot(balance, (hi - 0.01, hi), solver="illinois"))
     a, aeff = args(v)
     pin = float(fn["p"](*a))
     prev = float(2 * freq * fn["q"](*a) * v)
@@ -183,21 +183,33 @@ def active_switch(fig=None, delays_ns=(0.0, 2.0, 9.0)):
             row["delays"] = {d: _active_point(amp, fig, t_d=d * 1e-9, i_aux=i_b) for d in delays_ns}
         pts.append(row)
 
+    passive = {}
+
     def gain(amp, d):
+        if amp not in passive:
+            passive[amp] = solve_point(amp, fig, sizes)
         act = _active_point(amp, fig, t_d=d * 1e-9, i_aux=0.0)
-        pas = solve_point(amp, fig, sizes)
-        if act is None or pas is None:
+        if act is None or passive[amp] is None:
             return None
-        i_b = BUDGET * act["pin"] / act["vout"]
-        act = _active_point(amp, fig, t_d=d * 1e-9, i_aux=i_b)
-        return act["pce"] - pas["pce"] if act else None
+        act = _active_point(amp, fig, t_d=d * 1e-9, i_aux=BUDGET * act["pin"] / act["vout"])
+        return act["pce"] - passive[amp]["pce"] if act else None
     breakeven = {}
     for d in delays_ns:
-        grid = [1.0 + 0.05 * k for k in range(41)]
-        g = [(a, gain(a, d)) for a in grid]
-        g = [(a, x) for a, x in g if x is not None]
-        cross = next((a for (a, x), (_, x0) in zip(g[1:], g[:-1]) if x0 < 0 <= x), None)
-        breakeven[d] = cross if cross is not None else (g[0][0] if g and g[0][1] >= 0 else None)
+        # the active gain grows with amplitude (shorter window, more reverse charge in the passive cell):
+        # bisect its sign change on 1.5-3.0 V to 10 mV
+        lo, hi = 1.5, 3.0
+        g_lo, g_hi = gain(lo, d), gain(hi, d)
+        if g_hi is None or g_hi < 0:
+            breakeven[d] = None
+            continue
+        if g_lo is not None and g_lo >= 0:
+            breakeven[d] = lo
+            continue
+        while hi - lo > 0.01:
+            mid = (lo + hi) / 2
+            g = gain(mid, d)
+            lo, hi = (mid, hi) if g is None or g < 0 else (lo, mid)
+        breakeven[d] = hi
     return dict(points=pts, breakeven=breakeven, delays_ns=delays_ns, budget=BUDGET,
                 i_act=sp.sstr(i_act), p_act=sp.sstr(p_act), q_rev=sp.sstr(q_rev), r_pair=sp.sstr(r_pair))
 

@@ -1,0 +1,164 @@
+"""The hybrid rectifier (issue 12): its short form over the typical corner and the spec's extreme corners (every
+row), a 30-run Monte Carlo, its datasheet from those runs (with the brief's PMOS-only variant beside it), and the
+planted faults of the issue, each caught by a spec row."""
+import re
+
+import pytest
+
+from aver_rect import ROOT, datasheet, engine
+from aver_rect import faults as F
+from aver_rect.cells import NetlistError, flat_devices, read_subckts
+from aver_rect.check import report
+from aver_rect.corners import TYPICAL
+from aver_rect.spec import SpecError, load_spec
+
+BLOCK = "hybrid"
+CORE_NETS = {"RFP": "RFP", "RFN": "RFN", "VOUT": "VOUT", "VSS": "0", "VA": "VA"}
+
+
+@pytest.fixture(scope="module")
+def block():
+    return engine.load_block(BLOCK)
+
+
+@pytest.fixture(scope="module")
+def short(block):
+    """Typical at 27 C and the spec's extremes at their temperatures: every row's points there."""
+    plan = [(TYPICAL, [27.0])] + list(block.spec.extremes.items())
+    run = engine.run(block, plan)
+    print(report(run.verdicts))
+    return run
+
+
+@pytest.fixture(scope="module")
+def mc(block):
+    return engine.run_mc(block, 30)
+
+
+def test_cell_is_its_core_with_va_on_vout():
+    """The bench simulates hybrid_core with an ammeter between VOUT and VA; the block's cell must be exactly that
+    core with VA tied to VOUT (nothing else), and the core must have no supply pin but VA."""
+    subs = read_subckts(ROOT / "cells" / "hybrid.spice")
+    pins, insts = subs["hybrid"]
+    assert pins == ["RFP", "RFN", "VOUT", "VSS"]
+    assert [(i, n, s) for i, n, s, _ in insts] == [("XC", ["RFP", "RFN", "VOUT", "VSS", "VOUT"], "hybrid_core")]
+    assert subs["hybrid_core"][0] == ["RFP", "RFN", "VOUT", "VSS", "VA"]
+    # every auxiliary sub-cell is supplied from VA, never from VOUT directly
+    for inst, nodes, sub, where in subs["hybrid_core"][1]:
+        if sub.startswith("hybrid_"):
+            assert "VOUT" not in nodes and "VA" in nodes, where
+
+
+def test_short_form_every_row_passes(short):
+    counted = [v for v in short.verdicts if v.counts]
+    assert {v.row.id for v in counted} == {r.id for r in short.block.spec.spice_rows()}
+    for v in counted:
+        assert v.n_points > 0 and v.passed, (v.row.id, v.value, v.where, [r.error for r in v.failures or []])
+
+
+def test_modes_and_aux_current_per_point(short):
+    """Passive at 1.0 and 1.5 V, active from 2.0 V at every short-form point; the auxiliary current is reported at
+    every point, near zero in passive mode (bias off) and a real load in active mode."""
+    res = [r for r in short.results if r.bench == "hybrid_pce"]
+    assert res and all(r.ok for r in res)
+    for r in res:
+        a, m, aux = r.point.amplitude_V, r.values["mode"], r.values["iaux_uA"]
+        if a <= 1.5:
+            assert m < 0.05 and aux < 2.0, (r.corner, a, m, aux)
+        else:
+            assert m > 0.95 and 2.0 < aux < 40.0, (r.corner, a, m, aux)
+    # the plain cell runs alongside at the same point: the hybrid wins where the active drive runs
+    assert all(r.values["dpce"] > 5 for r in res if r.point.amplitude_V >= 2.5)
+
+
+def test_every_device_is_in_the_stress(short):
+    """The stress row covers every transistor of the core (flattened from the netlist), the pump's included."""
+    devs = flat_devices(ROOT / "cells" / "hybrid_core.spice", "hybrid_core", CORE_NETS)
+    n_mos = sum(k == "mos" for _, k, _ in devs)
+    r = next(r for r in short.results if r.ok and r.bench == "hybrid_pce")
+    st = {k for k in r.values if k.startswith("st_")}
+    assert n_mos > 80 and len(st) <= n_mos and {"st_xmn1", "st_xmp2", "st_xpu_xn1p", "st_xdp1_xops"} <= st
+    assert r.values["stress"] == pytest.approx(max(r.values[k] for k in st), rel=1e-6)
+
+
+def test_monte_carlo_30(mc):
+    y, results, _ = mc
+    assert y["runs"] == 30 and y["passed"] == 30, y["failures"]
+    assert y["ci95"][0] > 0.85
+    # mismatch is drawn: the figures differ run to run
+    assert len({round(r.values["pce"], 5) for r in results if r.ok}) > 20
+
+
+def test_datasheet_from_the_short_form(short, mc, tmp_path, monkeypatch):
+    real_run = engine.run
+
+    def run(blk, plan=None, *a, cell=None, **kw):
+        return short if cell is None else real_run(blk, [(c, [27.0]) for c, _ in plan][:1], *a, cell=cell, **kw)
+    monkeypatch.setattr(engine, "run", run)
+    monkeypatch.setattr(engine, "run_mc", lambda *a, **kw: mc)
+    monkeypatch.setattr(datasheet, "IMG", tmp_path / "img")
+    out = tmp_path / "ds.md"
+    ctx = datasheet.build(BLOCK, n_runs=30, corners=[TYPICAL], signoff=False, out=out, progress=lambda s: None)
+    text = out.read_text()
+    for row in short.block.spec.figures():
+        assert f"| {row.id} |" in text
+    assert "Monte Carlo yield" in text and "Wilson" in text
+    # the brief's PMOS-only variant is simulated, not copied: its NMOS pair still conducts in reverse, so it
+    # falls behind the chosen cell where the active drive runs
+    var = {v["row"].id: v for v in ctx["variant"]}
+    assert var["pce_active"]["variant"].n_points == 3
+    assert var["pce_active"]["variant"].value < var["pce_active"]["chosen"].value - 5
+    # hand analysis beside the bench at every amplitude
+    assert [h["amp"] for h in ctx["hand"]["rows"]] == [1.0, 1.5, 2.0, 2.5, 3.0]
+    assert all(h["bench"] is not None for h in ctx["hand"]["rows"])
+    assert {p.name for p in (tmp_path / "img").glob("*.png")} >= {"hybrid_vs_plain.png", "hybrid_vs_amplitude.png"}
+
+
+def _fault_run(block, tmp_path, name, file, pattern, repl, amps):
+    cell, n = F.gen_cell_edit(BLOCK, name, file, pattern, repl, out=tmp_path)
+    assert n == 1
+    spec = block.spec
+    pts = [engine.make_point(block, "hybrid_pce", dict(amplitude_V=a, temp=27.0)) for a in amps]
+    res = engine.run_deck_points(block, "hybrid_pce", TYPICAL, pts, tmp_path, cell, f"fault_{name}")
+    return {v.row.id: v for v in engine.evaluate(spec, res)}, res
+
+
+def test_fault_bias_missized_fails_aux_current(block, tmp_path):
+    """The comparators' bias resistor at a tenth of its length: the bias current and the comparators' loads
+    grow tenfold and the auxiliary-current row fails at 3.0 V."""
+    v, res = _fault_run(block, tmp_path, "rb_tenth", "hybrid_bias.spice", r"^(XRB\s.*\bl=)(\d+)e-6",
+                        lambda m: f"{m.group(1)}{float(m.group(2)) / 10:g}e-6", [3.0])
+    assert res[0].ok, res[0].error
+    assert not v["aux_current"].passed and v["aux_current"].value > 12, v["aux_current"].value
+
+
+def test_fault_mode_stuck_active_fails_startup(block, tmp_path):
+    """The mode detector's gate tied to VOUT: the mode is active from the first volt, the comparators drive the
+    switches at 1.0 V input, where active drive cannot start the cell: the start-up row fails."""
+    v, res = _fault_run(block, tmp_path, "mode_stuck", "hybrid_mode.spice", r"^XM1 D S VSS VSS", "XM1 D VOUT VSS VSS",
+                        [1.0])
+    assert not v["startup"].passed, (v["startup"].value, [r.error for r in res])
+
+
+def test_core_without_its_supply_pin_is_named(tmp_path):
+    """A cell whose core lacks the VA pin the bench's ammeter needs is refused with the file and the pins."""
+    f = tmp_path / "bad.spice"
+    f.write_text(".subckt bad_core RFP RFN VOUT VSS\nXM1 RFP RFN VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    with pytest.raises(NetlistError, match=re.escape("bad_core pins ['rfp', 'rfn', 'vout', 'vss'], the bench connects")):
+        flat_devices(f, "bad_core", CORE_NETS)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("  condition: {amplitude_V: [3.0], temps_C: [27]}", "  condition: {amplitude_V: [3.0], temp_C: [27]}",
+     "condition key 'temp_C' is not a parameter of bench 'hybrid_pce'"),
+    ("  extremes: {ss/wcs: [-40], ff/bcs: [125]}", "  extremes: {ss/wcx: [-40], ff/bcs: [125]}",
+     "unknown CAP corner 'wcx'"),
+    ("    measure: aux\n", "    measure: aux_pct\n", "measure 'aux_pct' is not echoed by bench 'hybrid_pce'"),
+])
+def test_bad_spec(tmp_path, old, new, message):
+    src = (ROOT / "spec" / "hybrid.yaml").read_text()
+    assert old in src
+    f = tmp_path / "hybrid.yaml"
+    f.write_text(src.replace(old, new))
+    with pytest.raises(SpecError, match=re.escape(message)):
+        load_spec(f)

@@ -112,7 +112,7 @@ Ideal comparator drive of both switch pairs: each pair is fully on (|Vgs| = Vout
 
 Longest turn-off delay: the delay at which the active PCE, with the drive costing its whole budget, falls to the better of the passive cell's PCE and (at 2.0 V and above) the 60 % row.
 
-Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.60 V, t_d = 2 ns: A ≈ 1.65 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
+Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.58 V, t_d = 2 ns: A ≈ 1.63 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
 
 ## Row by row
 
