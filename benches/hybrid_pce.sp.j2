@@ -41,6 +41,7 @@ let pinr = -v(RP)*i(VRP) - v(RN)*i(VRN)
 let ploadr = v(VR)*v(VR)/{{ p.load_ohm }}
 meas tran m_einr integ pinr from={{ p.t0 }} to={{ p.t1 }}
 meas tran m_eloadr integ ploadr from={{ p.t0 }} to={{ p.t1 }}
+meas tran m_vout_plain avg v(VR) from={{ p.t0 }} to={{ p.t1 }}
 let m_pce_plain = 100*m_eloadr/m_einr
 let m_dpce = m_pce - m_pce_plain
 * auxiliary circuits (bias, comparators, drivers, mode control, pump): their power from VOUT over the input power
@@ -56,7 +57,7 @@ let m_mode = m_ena/m_vout
 {% for line in lets %}{{ line }}
 {% endfor -%}
 {{ running_max("m_stress", mos) }}
-echo "@@ {{ tag }} pce_plain=$&m_pce_plain dpce=$&m_dpce aux=$&m_aux iaux_uA=$&m_iaux_ua mode=$&m_mode stress=$&m_stress"
+echo "@@ {{ tag }} pce_plain=$&m_pce_plain vout_plain=$&m_vout_plain dpce=$&m_dpce aux=$&m_aux iaux_uA=$&m_iaux_ua mode=$&m_mode stress=$&m_stress"
 echo "@@ {{ tag }}{% for s in mos + caps %} {{ s }}=$&{{ s }}{% endfor %}"
 {% if p.waves and runs == [none] %}wrdata {{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN) v(VR) v(xdut.ena)
 {% endif %}

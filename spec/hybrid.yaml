@@ -11,9 +11,11 @@ corners:
   # stay at res_typ: the bench loads cornerRES res_typ itself (the mode trip is a ratio of rhigh, the bias
   # current scales with 1/R: see docs/datasheet_hybrid.md).
   libraries: [mos, cap]
-  # short form (tests): the typical corner at 27 C and the corners the full run shows worst, each at its
-  # worst temperature
-  extremes: {ss/wcs: [-40], ff/bcs: [125]}
+  # short form (tests): the typical corner at 27 C and the two corners where the mode control's trip is
+  # closest to the passive Vout: ss/bcs hot (trip 1.40 V against the passive Vout 1.445 V at A = 2.0 V: the
+  # hand-over at 2.0 V; also the lowest Vout at 1.5 V) and ff/wcs cold (trip 1.18 V against the passive Vout
+  # 1.148 V at A = 1.5 V: staying passive at 1.5 V; also the step the comparator edges need most)
+  extremes: {ss/bcs: [125], ff/wcs: [-40]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6
@@ -25,7 +27,7 @@ benches:
   # driven alike: dpce = PCE(hybrid) - PCE(plain) at the same point
   hybrid_pce:
     params: [amplitude_V, frequency_Hz, load_ohm]
-    keys: [pce, vout, ripple, t_startup, drift, t_end, t_stop, aux, iaux_uA, mode, pce_plain, dpce, stress]
+    keys: [pce, vout, ripple, t_startup, drift, t_end, t_stop, aux, iaux_uA, mode, pce_plain, vout_plain, dpce, stress]
     checks:
       - {key: vout, min: 0.01, fail: "output dead: Vout {value:.3g} V, the cell does not rectify"}
       - {key: drift, max: 0.5, fail: "Vout not settled: drifts {value:.2f} % between the last two windows"}

@@ -151,7 +151,7 @@ def test_core_without_its_supply_pin_is_named(tmp_path):
 @pytest.mark.parametrize("old,new,message", [
     ("  condition: {amplitude_V: [3.0], temps_C: [27]}", "  condition: {amplitude_V: [3.0], temp_C: [27]}",
      "condition key 'temp_C' is not a parameter of bench 'hybrid_pce'"),
-    ("  extremes: {ss/wcs: [-40], ff/bcs: [125]}", "  extremes: {ss/wcx: [-40], ff/bcs: [125]}",
+    ("  extremes: {ss/bcs: [125], ff/wcs: [-40]}", "  extremes: {ss/bcs: [125], ff/wcx: [-40]}",
      "unknown CAP corner 'wcx'"),
     ("    measure: aux\n", "    measure: aux_pct\n", "measure 'aux_pct' is not echoed by bench 'hybrid_pce'"),
 ])

@@ -26,7 +26,7 @@ resistor in the cell) × −40/27/125 °C (414 simulated points, 0 failed). Cell
 
 - The brief's PCE rows hold at A = 1.5 V (their condition). Over the whole input range 1.0–3.0 V the worst PCE is
   **29.37 %** @3 V ff/wcs/typ -40 °C (405 points), below the 40 % of pce_corners: the reason for
-  the phase-2 hybrid rectifier (`docs/datasheet_hybrid_rectifier.md`).
+  the phase-2 hybrid rectifier (`docs/datasheet_hybrid.md`).
 
 ## Worst case per corner (over −40, 27, 125 °C)
 
