@@ -114,9 +114,9 @@ def test_datasheet_from_the_short_form(short, mc, tmp_path, monkeypatch):
     assert {p.name for p in (tmp_path / "img").glob("*.png")} >= {"hybrid_vs_plain.png", "hybrid_vs_amplitude.png"}
 
 
-def _fault_run(block, tmp_path, name, file, pattern, repl, amps):
+def _fault_run(block, tmp_path, name, file, pattern, repl, amps, lines=1):
     cell, n = F.gen_cell_edit(BLOCK, name, file, pattern, repl, out=tmp_path)
-    assert n == 1
+    assert n == lines
     spec = block.spec
     pts = [engine.make_point(block, "hybrid_pce", dict(amplitude_V=a, temp=27.0)) for a in amps]
     res = engine.run_deck_points(block, "hybrid_pce", TYPICAL, pts, tmp_path, cell, f"fault_{name}")
@@ -133,11 +133,14 @@ def test_fault_bias_missized_fails_aux_current(block, tmp_path):
 
 
 def test_fault_mode_stuck_active_fails_startup(block, tmp_path):
-    """The mode detector's gate tied to VOUT: the mode is active from the first volt, the comparators drive the
-    switches at 1.0 V input, where active drive cannot start the cell: the start-up row fails."""
-    v, res = _fault_run(block, tmp_path, "mode_stuck", "hybrid_mode.spice", r"^XM1 D S VSS VSS", "XM1 D VOUT VSS VSS",
-                        [1.0])
+    """The mode control's output inverter with its input on VSS: ENA = VOUT from the first volt, the comparators
+    drive the switches at 1.0 V input, where active drive cannot start the cell: the start-up row fails."""
+    v, res = _fault_run(block, tmp_path, "mode_stuck", "hybrid_mode.spice", r"^(XIA[NP] ENA) D ", r"\1 VSS ",
+                        [1.0], lines=2)
     assert not v["startup"].passed, (v["startup"].value, [r.error for r in res])
+    # it never settles to a rectified output (measured: Vout 0.16 V drifting 53 % between windows, 0.43 V
+    # drifting 19 % after the re-run with a 3x longer settle), or it settles too late
+    assert ("not settled" in res[0].error or "dead" in res[0].error) if res[0].error else res[0].values["t_startup"] > 20
 
 
 def test_core_without_its_supply_pin_is_named(tmp_path):

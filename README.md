@@ -21,7 +21,7 @@ current stimulator, then the phase-2 blocks.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`); `frozen.yaml` is the freeze |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze |
 | `cells/` | our netlists, one subcircuit per file |
 | `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
@@ -142,5 +142,15 @@ do vary. A run passes when every row whose condition holds its points passes.
   `make test` (typical 27 °C and the spec's extremes ss/bcs/bcs −40 °C, ss/bcs/typ 125 °C, ff/wcs/wcs 125 °C):
   every row passes, 30/30 Monte Carlo; R+C at tt 27 °C: Vout 2.198 V at 1.5 V input (schematic 2.236 V), peak
   rail 2.925 V at 3.0 V input (schematic 2.821 V). Cost per point: ~11 s CPU schematic, ~145 s R+C.
-- Hybrid rectifier (issue 12) and stimulator with its own reference (issue 14): being built on branches `hybrid12`
-  and `stim14`, not on main yet (`docs/design/README.md`).
+- Hybrid rectifier (issue 12, branch `hybrid12`): the plain cell's bridge with a common-gate comparator and driver
+  per switch (both pairs driven), all powered from VOUT, a mode control on Vout with hysteresis that keeps the
+  passive cross-coupled drive below the break-even (trip 1.18-1.40 V over the corners, between the passive Vout at
+  1.5 and 2.0 V input) and a small pump that boosts the passive-mode pass switches. Its rows (issue 12, frozen at
+  landing) over 5 MOS x 3 CAP corners x 3 temperatures; the bench runs the plain cell alongside (`dpce`) and
+  reports the auxiliary current per point (the core's supply on a 0 V ammeter from VOUT). The brief's PMOS-only
+  variant (`cells/hybrid_p.spice`) is simulated beside it in the datasheet. Hand analysis section 8 (active
+  switch). Not done: layout, full-corner datasheet run (see the branch's report). Cost per point: ~15 s CPU in
+  passive mode (1.0, 1.5 V, step T/60), 45-70 s in active mode (step T/200, gear: the comparator edges lost the
+  step at T/100).
+- Stimulator with its own reference (issue 14): being built on branch `stim14`, not on main yet
+  (`docs/design/README.md`).

@@ -9,5 +9,5 @@ Monte Carlo, and after R+C extraction). The study scripts stayed in the study ar
 | folder | issue | state |
 |---|---|---|
 | `cascade/` | two-stage cascade with an over-voltage limiter | now a kit block (`spec/cascade.yaml`, `cells/cascade.spice`, `layout/cascade.py`); the study's cells here are the pre-layout versions (the kit's `ovlim` draws its resistors as series segments, the isolbox is sized from the layout) |
-| `hybrid/` | hybrid rectifier (amplifiers from the harvested rail drive the switches; mode control) | early candidate cells; the block is being built on branch `hybrid12` (not on main: one row fails, no layout yet) |
+| `hybrid/` | hybrid rectifier (amplifiers from the harvested rail drive the switches; mode control) | early candidate cells; the kit block (`spec/hybrid.yaml`, `cells/hybrid*.spice`) starts from them with the mode control re-centred and filtered, its currents and the bias cut, and the pump stopped in active mode; no layout yet |
 | `stimulator/` | stimulator with its own reference, trim, blocked illegal states, safe phases | early candidate cells; the block is being built on branch `stim14` (not on main yet: full corner datasheet and R+C extraction open) |
