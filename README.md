@@ -21,7 +21,7 @@ current stimulator, then the phase-2 blocks.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`); `frozen.yaml` is the freeze |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze |
 | `cells/` | our netlists, one subcircuit per file |
 | `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
@@ -146,5 +146,18 @@ do vary. A run passes when every row whose condition holds its points passes.
   Vout at 1.5 V 2.086 V, every row passing. The short form (`make test`) runs typical 27 °C and the same four
   corners (the spec's `extremes`). Cost per point: ~11 s CPU schematic, ~145 s R+C. Its design study is kept in
   `docs/design/cascade/`.
-- Hybrid rectifier (issue 12) and stimulator with its own reference (issue 14): being built on branches `hybrid12`
-  and `stim14`, not on main yet (`docs/design/README.md`).
+- Hybrid rectifier (issue 12; a kit block since this landing, not signed off): the plain cell's bridge with a
+  common-gate comparator and driver per switch (both pairs driven), all powered from VOUT, a mode control on Vout
+  with hysteresis that keeps the passive cross-coupled drive below the break-even (trip 1.18-1.40 V over the
+  corners, between the passive Vout at 1.5 and 2.0 V input) and a small pump that boosts the passive-mode pass
+  switches. Its rows (issue 12, frozen at landing) over 5 MOS x 3 CAP corners x 3 temperatures; the bench runs the
+  plain cell alongside (`dpce`) and reports the auxiliary current per point (the core's supply on a 0 V ammeter from
+  VOUT). The brief's PMOS-only variant (`cells/hybrid_p.spice`) is simulated beside it in the datasheet. Hand
+  analysis section 8 (active switch). Measured on 183 of its 225 corner points (short form and a study run,
+  `docs/design/hybrid/REPORT.md`), every row passes: PCE over 1.0–3.0 V ≥ 55.06 %, at 2.0–3.0 V ≥ 65.52 %, against
+  the plain cell ≥ −1.20 pt, ripple ≤ 110.4 mV, auxiliary current ≤ 9.05 % of input power at 3.0 V, stress ≤ 2.948
+  V; 30/30 Monte Carlo. Not done: layout, `make datasheet` (full corners, 300-run Monte Carlo), cornerRES (the
+  cell's rhigh bias and mode-detector resistors are held at res_typ). Cost per point: ~15 s CPU in passive mode
+  (1.0, 1.5 V, step T/60), 45-70 s in active mode (step T/200, gear: the comparator edges lost the step at T/100).
+- Stimulator with its own reference (issue 14): not on main as the kit's block (accuracy after trim fails at
+  fs/typ/bcs 125 °C, no layout); kept as a patch series in `docs/design/stimulator/stim14/` (`docs/design/README.md`).
