@@ -143,6 +143,20 @@ def plot_mc(spec, mc_results, name):
 
 
 # ---------------------------------------------------------------- tables
+def stress_table(results):
+    """Largest stress per device over every point, with the point: MOS (st_*: |Vgs| |Vds| |Vgd| |Vdb| |Vsb|) and
+    cap_cmim (cv_*: |V| across it), by device name."""
+    worst = {}
+    for r in results:
+        if not r.ok:
+            continue
+        for k, v in r.values.items():
+            if (k.startswith("st_") or k.startswith("cv_")) and (k not in worst or v > worst[k][0]):
+                worst[k] = (v, f"{r.corner} {r.point.temp:g} °C, A = {r.point.amplitude_V:g} V")
+    return [dict(device=k[3:], kind="MOS" if k.startswith("st_") else "cap_cmim", value=v, where=w)
+            for k, (v, w) in sorted(worst.items())]
+
+
 def corner_table(spec, results):
     """Worst case of each row per corner (over the temperatures): [(corner, {row id: verdict})]."""
     by = defaultdict(list)

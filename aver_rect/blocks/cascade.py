@@ -105,19 +105,6 @@ def plot_system(ds, run_dir, results):
     return ds.save(fig, "cascade_system.png")
 
 
-def device_table(results):
-    """Largest stress per device (|Vgs| |Vds| |Vgd| |Vdb| |Vsb| or cap |V|) over every point, with the point."""
-    worst = {}
-    for r in results:
-        if not r.ok:
-            continue
-        for k, v in r.values.items():
-            if (k.startswith("st_") or k.startswith("cv_")) and (k not in worst or v > worst[k][0]):
-                worst[k] = (v, f"{r.corner} {r.point.temp:g} °C, A = {r.point.amplitude_V:g} V")
-    return [dict(device=k[3:], kind="MOS" if k.startswith("st_") else "cap_cmim", value=v, where=w)
-            for k, (v, w) in sorted(worst.items())]
-
-
 def datasheet(ds, run, mc, extra_dir):
     """The cascade's own plots and tables for datasheet/cascade.md.j2 (ds: aver_rect.datasheet)."""
     block, spec = run.block, run.block.spec
@@ -140,7 +127,7 @@ def datasheet(ds, run, mc, extra_dir):
                       if r.ok and r.corner == ds.TYPICAL.name and r.point.waves],
         reported=[dict(amp=a, lo=min(v), hi=max(v), n=len(v)) for a in (2.0, 2.5, 3.0)
                   for v in [[r.values["pce"] for r in pce if r.ok and r.point.amplitude_V == a]] if v],
-        devices=device_table(pce),
+        devices=ds.stress_table(pce),
         lim=sorted(lim_corners, key=lambda r: (r.corner, r.point.temp)),
         lim_mc=[dict(temp=t, n=len(v), mean=float(ds.np.mean(v)), sd=float(ds.np.std(v, ddof=1)), lo=min(v), hi=max(v))
                 for t in LIMITER_MC_TEMPS for v in [[r.values["trip"] for r in lim_mc if r.ok and r.point.temp == t]]

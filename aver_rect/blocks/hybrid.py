@@ -86,18 +86,6 @@ def plot_front(ds, res, name="hybrid_vs_plain.png"):
     return ds.save(fig, name)
 
 
-def device_table(results):
-    """Largest stress per device over every point, with the point."""
-    worst = {}
-    for r in results:
-        if not r.ok:
-            continue
-        for k, v in r.values.items():
-            if k.startswith("st_") and (k not in worst or v > worst[k][0]):
-                worst[k] = (v, f"{r.corner} {r.point.temp:g} °C, A = {r.point.amplitude_V:g} V")
-    return [dict(device=k[3:], value=v, where=w) for k, (v, w) in sorted(worst.items(), key=lambda x: -x[1][0])]
-
-
 def hand_vs_bench(res):
     """Hand analysis item 3 (analysis/hand_analysis.py, active switch) beside the bench at tt 27 C."""
     import sys
@@ -130,7 +118,7 @@ def datasheet(ds, run, mc, extra_dir):
         variant=[dict(row=v.row, chosen=chosen.get(v.row.id), variant=v) for v in var.verdicts if v.counts],
         variant_amps=by_amplitude([r for r in var.results if r.bench == BENCH]),
         variant_points=len(var.results), variant_failed=sum(not r.ok for r in var.results),
-        devices=device_table(res)[:12],
+        devices=sorted((d for d in ds.stress_table(res) if d["kind"] == "MOS"), key=lambda d: -d["value"])[:12],
         startup_pngs=[ds.plot_startup(run.run_dir, r, f"hybrid_startup_{r.point.amplitude_V:g}V".replace(".", "p") + ".png",
                                       f"Start-up from 0 V, tt/typ/typ 27 °C, A = {r.point.amplitude_V:g} V")
                       for r in wave],
