@@ -215,8 +215,8 @@ def drc(block, gds=None, run_dir=None, timeout=DRC_TIMEOUT):
     gives no verdict, the verdict is read from the second run's report)."""
     block = _block(block)
     gds = ensure_gds(block, gds)
-    rd = run_dir or _run_dir(block, gds, "drc")
-    log = Path(rd) / "run_drc.log"
+    rd = Path(run_dir or _run_dir(block, gds, "drc"))
+    log = rd / "run_drc.log"
     cmd = [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}", "--antenna",
            "--no_density", f"--mp={DRC_THREADS}", f"--density_thr={DRC_DECK_THREADS}"]
     retried = None
@@ -228,7 +228,6 @@ def drc(block, gds=None, run_dir=None, timeout=DRC_TIMEOUT):
         retried = f"first run hung ({e}); re-run once"
         print(f"drc: {retried}", flush=True)
         rc, dt = run_tool("drc", cmd, log, _fresh(rd), timeout, slots=DRC_THREADS)
-    rd = Path(rd)
     dbs = sorted(rd.glob("*.lyrdb"))
     if rc not in (0, 1) or not dbs:
         raise FlowError(f"drc: run_drc.py crashed or wrote no report rc={rc} (log: {log})")
