@@ -59,7 +59,7 @@ let m_mode = m_ena/m_vout
 {{ running_max("m_stress", mos) }}
 echo "@@ {{ tag }} pce_plain=$&m_pce_plain vout_plain=$&m_vout_plain dpce=$&m_dpce aux=$&m_aux iaux_uA=$&m_iaux_ua mode=$&m_mode stress=$&m_stress"
 echo "@@ {{ tag }}{% for s in mos + caps %} {{ s }}=$&{{ s }}{% endfor %}"
-{% if p.waves and runs == [none] %}wrdata {{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN) v(VR) v(xdut.ena)
+{% if p.waves and runs == [none] %}wrdata {{ corner.tag }}_{{ p.id }}_waves.txt v(VOUT) v(RFP) v(RFN) v(VR) v(xdut.ena)
 {% endif %}
 {%- endcall %}
 quit

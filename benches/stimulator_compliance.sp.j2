@@ -31,7 +31,7 @@ meas dc m_e0 find err at=0
 echo "@@ {{ tag }} v_comp=$&m_vc err0=$&m_e0 v_end=$&m_vend v_stop={{ p.supply_V }}"
 {% if p.dump is defined and p.dump %}let vel = v(elb) - v(ela)
 let iout = 1e6*i(VEL)
-wrdata iv_{{ p.id }}.txt iout
+wrdata {{ corner.tag }}_{{ p.id }}_iv.txt iout
 {% endif %}{%- endcall %}
 quit
 .endc

@@ -107,6 +107,14 @@ def test_each_corner_keeps_its_own_waveform(tmp_path):
         assert t[i] * 1e6 == pytest.approx(t90[c], rel=0.02), c
 
 
+def test_every_waveform_a_bench_writes_names_its_corner():
+    """The rule above for every bench: each `wrdata` file name starts with the deck's corner tag."""
+    for f in sorted((ROOT / "benches").glob("*.j2")):
+        for n, line in enumerate(f.read_text().splitlines(), 1):
+            if "wrdata " in line:
+                assert "wrdata {{ corner.tag }}_" in line, f"{f.name}:{n}: {line.strip()}"
+
+
 def test_missing_pdk_is_a_clear_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_pdk"))
     from aver_rect.ngspice import SimError

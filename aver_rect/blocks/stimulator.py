@@ -194,9 +194,8 @@ def compliance_iv(ds, block, run_dir, codes=IV_CODES, vdd=2.0):
     res = ds.engine.run_deck_points(block, COMPLIANCE, TYPICAL, pts, run_dir, block.cell, "stimulator_compliance_iv")
     out = {}
     for r in res:
-        f = Path(run_dir) / f"iv_{r.point.id}.txt"
-        if r.ok and f.is_file():
-            d = np.loadtxt(f)
+        if r.ok:                        # a point that ran wrote its I(V): a missing file raises, never an empty plot
+            d = np.loadtxt(ds.engine.wave_file(run_dir, r, "iv"))
             out[r.point.code] = (d[:, 0], d[:, 1])
     return out
 
