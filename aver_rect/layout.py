@@ -704,9 +704,8 @@ def plan_text(plan):
 
 def resimulate(block, netlist, run_dir=None, n_jobs=None, progress=None, plan=None):
     """The one place a netlist (schematic or extracted) runs the block's benches for sign-off: every spec
-    row, at the spec's conditions, over RESIM_PLAN (tt/typ, ss/wcs, ff/bcs x -40/27/125 C) and the corners the
-    block's spec names as its extremes (where the full schematic run is worst), unless `plan` [(Corner, [temps])]
-    says otherwise, through the shared engine (one model load per deck, every core busy).
+    row, at the spec's conditions, over resim_plan(block, plan), through the shared engine (one model load per
+    deck, every core busy).
 
     Returns (verdicts, results, run_dir); ngspice missing raises (never skipped)."""
     from . import engine
