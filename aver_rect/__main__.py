@@ -3,6 +3,8 @@
     python -m aver_rect run        --block NAME [--corners ...] [--temps ...] [--sweeps] [-j N] [--cell FILE]
     python -m aver_rect mc         --block NAME|all [--runs 30] [-j N]
     python -m aver_rect datasheet  --block NAME|all [--runs 300] [-j N] [--corners ...]
+                                   [--reuse-run DIR] [--reuse-mc DIR]   points of an earlier run / mc of the
+                                   block, taken only where every deck and netlist is as now (else refused)
     python -m aver_rect iv         [--corners ...]      the rectifier's switch device I-V
     python -m aver_rect rectifier  ...                  alias of run --block rectifier
 
@@ -63,6 +65,8 @@ def main(argv=None):
     ap.add_argument("--cell", default=None, help="netlist holding the block's subckt (default: the spec's cell)")
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes (default: all cores)")
     ap.add_argument("--run-dir", default=None, help="run folder (default: build/runs/<time>-<block>-<what>)")
+    ap.add_argument("--reuse-run", default=None, help="datasheet: corner points from this earlier run folder")
+    ap.add_argument("--reuse-mc", default=None, help="datasheet: Monte Carlo runs from this earlier mc folder")
     a = ap.parse_args(argv)
     try:
         temps = _temps(a.temps)
@@ -71,10 +75,14 @@ def main(argv=None):
         if a.what == "datasheet":
             from . import datasheet
             ok = True
-            for name in _blocks(a.block, a.what):
+            names = _blocks(a.block, a.what)
+            if (a.reuse_run or a.reuse_mc) and len(names) > 1:
+                raise engine.RunError("--reuse-run / --reuse-mc name one block's folders: give --block NAME")
+            for name in names:
                 spec = engine.load_block(name).spec
                 corners = [c for c, _ in plan_of(spec, a.corners, None)] if a.corners else None
-                ctx = datasheet.build(name, 300 if a.runs is None else a.runs, a.jobs, corners=corners)
+                ctx = datasheet.build(name, 300 if a.runs is None else a.runs, a.jobs, corners=corners,
+                                      reuse_run=a.reuse_run, reuse_mc=a.reuse_mc)
                 ok &= ctx["passed"]
             return 0 if ok else 1
         if a.what == "mc":

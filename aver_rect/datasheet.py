@@ -197,20 +197,33 @@ def render(block, ctx):
 
 
 # ---------------------------------------------------------------- the whole datasheet
-def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=True, out=None):
-    """Run everything the datasheet shows for one block and write docs/datasheet_<block>.md; returns the context."""
+def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=True, out=None, reuse_run=None,
+          reuse_mc=None):
+    """Run everything the datasheet shows for one block and write docs/datasheet_<block>.md; returns the context.
+
+    reuse_run / reuse_mc: folders of an earlier `run --corners all` / `mc` of the same block whose points are
+    taken instead of simulated again, only when every point of the plan is there with the fingerprint it has
+    now (engine.reuse_run: same decks, same netlists); anything else is refused."""
     import sys
     t0 = time.time()
     block = engine.load_block(name)
     spec = block.spec
     plan = [(c, None) for c in (corners or block_corners(spec.libraries))]
     progress(f"== {name}: every corner × temperature, with the block's sweeps")
-    run = engine.run(block, plan, n_jobs, sweeps=True, progress=progress)
+    if reuse_run:
+        run = engine.reuse_run(block, plan, reuse_run, sweeps=True)
+        progress(f"reused {len(run.results)} points of {engine.rel(reuse_run)}: every deck and netlist as now")
+    else:
+        run = engine.run(block, plan, n_jobs, sweeps=True, progress=progress)
     progress(engine_report(run))
     mc = None
     if spec.monte_carlo:
         progress(f"== {name}: Monte Carlo, {n_runs} runs")
-        y, mc_res, _ = engine.run_mc(block, n_runs, n_jobs, progress=progress)
+        if reuse_mc:
+            y, mc_res, _ = engine.reuse_mc(block, n_runs, reuse_mc)
+            progress(f"reused {len(mc_res)} Monte Carlo points of {engine.rel(reuse_mc)}: every deck and netlist as now")
+        else:
+            y, mc_res, _ = engine.run_mc(block, n_runs, n_jobs, progress=progress)
         progress(format_yield(y))
         mc = (y, mc_res)
     lay = signoff_section(block, n_jobs, progress) if signoff else None

@@ -9,10 +9,12 @@ small module aver_rect/blocks/<block>.py for what is truly its own. The module m
 Everything else (corners, chunking, ngspice, retry, judging, Monte Carlo, yield) is here and shared.
 """
 import csv
+import hashlib
 import importlib
 import json
 import math
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
@@ -75,6 +77,7 @@ class Result:
     note: str = ""          # e.g. re-simulated with a smaller step, and why
     seed: int = None        # Monte Carlo seed, None for corner runs
     cpu: float = None       # CPU seconds of the deck's ngspice divided by its number of points
+    fp: str = None          # fingerprint of the point's own deck and every netlist it includes (point_fingerprint)
 
     @property
     def ok(self):
@@ -167,6 +170,30 @@ def cell_top(cell, name):
     return name if f".subckt {name.lower()} " in text else Path(cell).stem
 
 
+def deck_fingerprint(text):
+    """sha256 of a deck and, recursively, of every file it .include's: what the point's figures depend on besides
+    ngspice and the PDK (a changed netlist, bench or timing changes the fingerprint)."""
+    h = hashlib.sha256(text.encode())
+    seen, todo = set(), [(text, None)]
+    while todo:
+        body, here = todo.pop()
+        for inc in re.findall(r"^\s*\.include\s+(\S+)", body, re.M | re.I):
+            f = Path(inc.strip("'\"")) if here is None else here / inc.strip("'\"")
+            f = f.resolve()
+            if f in seen:
+                continue
+            seen.add(f)
+            sub = f.read_text(errors="replace") if f.is_file() else "<missing>"
+            h.update(f"\n<<{f}>>\n{sub}".encode())
+            todo.append((sub, f.parent))
+    return h.hexdigest()
+
+
+def point_fingerprint(block, bench, corner, p, cell, run=None, prior=None):
+    """The fingerprint of one point as it would be simulated alone now (MC: with its run's seed)."""
+    return deck_fingerprint(render(block, bench, corner, [p], cell, (run,), 1.0, prior and {p.id: prior}))
+
+
 def judge(bench, vals, log_text, rc):
     """'' for a good point, else why it failed. A failed figure never becomes a number."""
     cause = first_error(log_text)
@@ -228,7 +255,9 @@ def run_deck_points(block, bench, corner, points, run_dir, cell, name, runs=(Non
             err = judge(b, vals, text, rc)
             out.append(Result(bench, corner.name + (" mismatch" if mc else ""), p,
                               {} if err else {k: vals[k] for k in vals}, err, str(Path(run_dir) / f"{name}.sp"),
-                              str(log), seed=seed0 + run if mc else None, cpu=cpu))
+                              str(log), seed=seed0 + run if mc else None, cpu=cpu,
+                              fp=point_fingerprint(block, bench, corner, p, cell, run,
+                                                   prior[p.id].values if b.after else None)))
     # a deck ngspice could not even read (exit code, no result at all) is not a convergence problem: no retry
     if b.transient and step_scale == 1.0 and (rc == 0 or got):
         out = _retry(block, bench, corner, out, run_dir, cell, name, runs, prior)
@@ -296,9 +325,14 @@ def new_run_dir(run_dir, block, what):
 
 
 def write_tables(results, stem):
-    """Every point as JSON and CSV (stem.json, stem.csv)."""
+    """Every point as JSON and CSV (stem.json, stem.csv), and whole (stem.points.json: parameters, figures,
+    fingerprint) for load_results."""
     rows = [r.row() for r in results]
     Path(f"{stem}.json").write_text(json.dumps(rows, indent=1))
+    Path(f"{stem}.points.json").write_text(json.dumps(
+        [dict(bench=r.bench, corner=r.corner, id=r.point.id, params=r.point.params, base=r.point.base,
+              values=r.values, error=r.error, deck=r.deck, log=r.log, note=r.note, seed=r.seed, cpu=r.cpu, fp=r.fp)
+         for r in results], indent=0))
     keys = list(dict.fromkeys(k for r in rows for k in r))
     with open(f"{stem}.csv", "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=keys)
@@ -356,9 +390,73 @@ def run(block, plan=((TYPICAL, None),), n_jobs=None, run_dir=None, cell=None, sw
         results += run_parallel(tasks, n_jobs, progress)
     results.sort(key=lambda r: (r.bench, r.corner, r.point.id))
     write_tables(results, run_dir / "results")
+    return judged(block, results, run_dir, time.time() - t0)
+
+
+def judged(block, results, run_dir, seconds):
+    """A Run: every row of the block judged on results, and the block's own design checks."""
     verdicts = evaluate(block.spec, results)
     extra_v = (block.hook("extra_verdicts") or (lambda spec, res, verdicts: []))(block.spec, results, verdicts)
-    return Run(block, verdicts, results, run_dir, time.time() - t0, extra_v)
+    return Run(block, verdicts, results, run_dir, seconds, extra_v)
+
+
+# ---------------------------------------------------------------- results of an earlier run
+def load_results(path):
+    """The Results an earlier run wrote whole (write_tables: <stem>.points.json)."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such results file (a run folder of this kit version holds results.points.json "
+                       f"or mc.points.json)")
+    return [Result(d["bench"], d["corner"], Point(d["bench"], d["id"], d["params"], d["base"]), d["values"],
+                   d["error"], d["deck"], d["log"], d["note"], d["seed"], d["cpu"], d["fp"])
+            for d in json.loads(path.read_text())]
+
+
+def _reuse(block, want, stored, where_from):
+    """[Result] for want = [(key, bench, Corner, Point, run, prior values)] from stored {key: Result}. Refused,
+    naming the points, unless every point is there with the fingerprint it has now: the same deck and the same
+    included netlists, so the figures are the ones a new simulation would give."""
+    out, bad = [], []
+    for key, bench, corner, p, run, prior in want:
+        r = stored.get(key)
+        if r is None:
+            bad.append(f"{bench} {corner.name} {p.id}" + (f" run {run}" if run is not None else "") + ": not in it")
+        elif r.fp != point_fingerprint(block, bench, corner, p, block.cell, run, prior):
+            bad.append(f"{bench} {corner.name} {p.id}" + (f" run {run}" if run is not None else "")
+                       + ": its deck or an included netlist differs from the run's")
+        else:
+            out.append(r)
+    if bad:
+        raise RunError(f"cannot reuse {rel(where_from)}: {len(bad)} of {len(want)} points differ, e.g. "
+                       + "; ".join(bad[:4]) + " — simulate them again (leave out the reuse option)")
+    return out
+
+
+def reuse_run(block, plan, run_dir, sweeps=False):
+    """The Run of `plan` from an earlier run's folder instead of simulating it again (see _reuse)."""
+    if isinstance(block, str):
+        block = load_block(block)
+    stored = {(r.bench, r.corner, r.point.id): r for r in load_results(Path(run_dir) / "results.points.json")}
+    want = []
+    for (bench, corner), pts in plan_points(block, plan, sweeps=sweeps).items():
+        after = block.spec.benches[bench].after
+        for p in pts:
+            prior = stored.get((after, corner.name, p.id)) if after else None
+            want.append(((bench, corner.name, p.id), bench, corner, p, None, prior.values if prior else None))
+    results = _reuse(block, want, stored, run_dir)
+    results.sort(key=lambda r: (r.bench, r.corner, r.point.id))
+    return judged(block, results, Path(run_dir), 0.0)
+
+
+def reuse_mc(block, n_runs, run_dir):
+    """run_mc's (yield, results, run_dir) for runs 0..n_runs-1 from an earlier Monte Carlo folder (see _reuse)."""
+    if isinstance(block, str):
+        block = load_block(block)
+    seed0, bench = block.spec.monte_carlo["seed0"], block.spec.monte_carlo["bench"]
+    stored = {(r.seed, r.point.id): r for r in load_results(Path(run_dir) / "mc.points.json")}
+    want = [((seed0 + run, p.id), bench, TYPICAL, p, run, None) for run in range(n_runs) for p in mc_points(block)]
+    results = _reuse(block, want, stored, run_dir)
+    return mc_yield(block.spec, results), results, Path(run_dir)
 
 
 def mc_points(block):

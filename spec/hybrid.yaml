@@ -7,10 +7,10 @@
 block: hybrid
 cell: cells/hybrid.spice
 corners:
-  # 5 MOS x 3 CAP corners, as the issue sets them. The cell's rhigh resistors (comparator bias, mode detector)
-  # stay at res_typ: the bench loads cornerRES res_typ itself (the mode trip is a ratio of rhigh, the bias
-  # current scales with 1/R: see docs/datasheet_hybrid.md).
-  libraries: [mos, cap]
+  # 5 MOS x 3 CAP corners, as the issue sets them, and cornerRES: the cell's rhigh resistors set the comparator
+  # bias (I0 ~ 1/R: the auxiliary current and the comparators' speed) and the mode detector's load (the trip
+  # moves by ~n Ut ln(R ratio) on the detector's gate); the divider ratio does not depend on the corner
+  libraries: [mos, cap, res]
   # short form (tests): the typical corner at 27 C and the two corners where the mode control's trip is
   # closest to the passive Vout: ss/bcs hot (trip 1.40 V against the passive Vout 1.445 V at A = 2.0 V: the
   # hand-over at 2.0 V; also the lowest Vout at 1.5 V) and ff/wcs cold (trip 1.18 V against the passive Vout
