@@ -85,10 +85,30 @@ class Block:
     @property
     def pins(self):
         """Pin order of the top cell's .subckt line (the bench connects by this order)."""
+        return self.pins_of(self.top)
+
+    def pins_of(self, subckt):
         for path in self.cells:
-            m = re.search(rf"^\.subckt\s+{re.escape(self.top)}\s+(.*)$", path.read_text(), re.M | re.I)
+            m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", path.read_text(), re.M | re.I)
             if m:
                 return m.group(1).split()
+        raise FlowError(f"{self.name}: no .subckt {subckt} in {[str(c) for c in self.cells]}")
+
+    @property
+    def extract_cell(self):
+        """The layout cell that is extracted: the top, or the generator's EXTRACT_CELL, a cell the top only
+        instantiates and ties (the hybrid's core: its auxiliary supply VA is a pin there, so that the bench can
+        put its ammeter between VOUT and VA in the extracted netlist as in the schematic)."""
+        return getattr(self.gen, "EXTRACT_CELL", self.top)
+
+    def top_wrapper(self):
+        """The top cell's own .subckt ... .ends text from the cell netlists (for an EXTRACT_CELL: the top holds
+        nothing but that cell and its ties)."""
+        for path in self.cells:
+            m = re.search(rf"^\.subckt\s+{re.escape(self.top)}\s.*?^\.ends\b.*?$", path.read_text(),
+                          re.M | re.I | re.S)
+            if m:
+                return m.group(0)
         raise FlowError(f"{self.name}: no .subckt {self.top} in {[str(c) for c in self.cells]}")
 
     def deps(self):
@@ -503,20 +523,30 @@ print("RESULT " + json.dumps({"w_um": b.width(), "h_um": b.height(), "mm2": b.wi
 
 # ================================================================ extraction
 def _normalise(block, netlist, subckt):
-    """Rename the extracted subckt to the top cell with the cell netlist's pin order (a port list is only
-    names: reordering is exact; extra ports Magic made of labelled internal nets are dropped from it)."""
+    """Rename the extracted subckt to the extracted cell (the top, or EXTRACT_CELL) with the cell netlist's pin
+    order (a port list is only names: reordering is exact; extra ports Magic made of labelled internal nets are
+    dropped from it)."""
     text = netlist.read_text()
     m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise FlowError(f"extract: no .subckt {subckt} in {netlist}")
-    pins, want = m.group(1).split(), block.pins
+    name = block.extract_cell
+    pins, want = m.group(1).split(), block.pins_of(name)
     missing = [p for p in want if p not in pins]
     if missing:
         raise FlowError(f"extract: extracted subckt has no port(s) {missing} (ports {pins}; {netlist})")
-    text = text[:m.start()] + f".subckt {block.top} {' '.join(want)}" + text[m.end():]
-    text = re.sub(rf"^\.ends\s+{re.escape(subckt)}\b", f".ends {block.top}", text, flags=re.M | re.I)
+    text = text[:m.start()] + f".subckt {name} {' '.join(want)}" + text[m.end():]
+    text = re.sub(rf"^\.ends\s+{re.escape(subckt)}\b", f".ends {name}", text, flags=re.M | re.I)
     netlist.write_text(text)
     return pins
+
+
+def _wrap(block, netlist):
+    """An extracted EXTRACT_CELL becomes the block's cell: the top's own subckt (cell netlist) appended."""
+    if block.extract_cell != block.top:
+        p = Path(netlist)
+        p.write_text(p.read_text().rstrip("\n") + f"\n* the top cell: {block.extract_cell} and its ties, as the cell "
+                     f"netlist draws it\n{block.top_wrapper()}\n")
 
 
 def extract(block, gds=None, mode="c", work=None):
@@ -528,10 +558,10 @@ def extract(block, gds=None, mode="c", work=None):
     gds = ensure_gds(block, gds)
     work = _fresh(work or _run_dir(block, gds, f"pex_{mode}"))
     (work / "ext").mkdir()
-    top = block.top
+    top, core = block.top, block.extract_cell
     out = f"{top}_{mode}.spice"
-    cell = f"{top}_flat"        # both on a flattened copy: the same parasitic C, R+C adds only the wiring R
-    body = [f"load {top}", f"flatten {cell}", f"load {cell}", "select top cell", "extract path ext"]
+    cell = f"{core}_flat"       # both on a flattened copy: the same parasitic C, R+C adds only the wiring R
+    body = [f"load {core}", f"flatten {cell}", f"load {cell}", "select top cell", "extract path ext"]
     if mode == "c":
         body += ["extract all"]
     elif mode == "rc":
@@ -551,6 +581,8 @@ def extract(block, gds=None, mode="c", work=None):
     res = {"netlist": str(netlist), "mode": mode, "gds": str(gds), "ports": ports,
            "seconds": round(time.time() - t0, 1), "stats": netlist_stats(netlist, block)}
     red, merged = reduce_netlist(netlist, work / f"{top}_{mode}_sim.spice", R_MERGE if mode == "rc" else 0.0)
+    _wrap(block, netlist)
+    _wrap(block, red)
     res.update(sim_netlist=str(red), reduced=merged, stats_sim=netlist_stats(red, block))
     m = re.findall(r"Nets extracted: (\d+)", log)
     if mode == "rc":
