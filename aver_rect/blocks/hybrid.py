@@ -104,8 +104,10 @@ def datasheet(ds, run, mc, extra_dir):
     """The hybrid's own plots and tables for datasheet/hybrid.md.j2 (ds: aver_rect.datasheet)."""
     block, spec = run.block, run.block.spec
     res = [r for r in run.results if r.bench == BENCH]
-    # the brief's variant (PMOS gates driven, NMOS cross-coupled) at the corners of the run, every temperature
-    seen = dict.fromkeys(ds.Corner(*r.corner.split("/")[:2]) for r in res)
+    # the brief's variant (PMOS gates driven, NMOS cross-coupled) at the MOS corners of the run (CAP and RES
+    # typical: the variant differs from the chosen cell in how its switches are driven, which the MOS corner
+    # moves), every temperature
+    seen = dict.fromkeys(ds.Corner(r.corner.split("/")[0]) for r in res)
     var = ds.engine.run(block, [(c, None) for c in seen], cell=VARIANT, benches={BENCH}, run_dir=extra_dir / "variant")
     chosen = {v.row.id: v for v in run.verdicts if v.counts}
     wave = [r for r in sorted(res, key=lambda r: r.point.amplitude_V)
