@@ -347,13 +347,15 @@ def lvs_problems(res, top):
     for a, b, s in res["circuits"]:
         if s != "Match" or (a or "").lower() != (b or "").lower():
             probs.append(f"circuit {a} (layout) vs {b} (schematic): {s}")
-    schematic_nets = {(b or "").upper() for _, b, _ in res["nets"]}
+    paired = {(a or "").upper(): (b or "").upper() for a, b, _ in res["nets"] if a}
     layout_pins = {(a or "").upper() for a, *_ in res["pins"] if a}
     for a, b, s, net_a, _ in res["pins"]:
         if b is None:
             # a layout label on the pin layer without a schematic pin: allowed only as the name of the
-            # schematic net it sits on (X, Y: internal net names); anything else is a stray pin
-            if a.upper() not in schematic_nets or (net_a or "").upper() != a.upper():
+            # schematic net it sits on (X, Y: internal net names; C.GN1: net GN1 of a sub-cell instance XC,
+            # as the LVS names the nets of the sub-cells it flattens); anything else is a stray pin
+            sch = paired.get((net_a or "").upper(), "")
+            if (net_a or "").upper() != a.upper() or (sch != a.upper() and not sch.endswith("." + a.upper())):
                 probs.append(f"layout pin {a} has no schematic pin (stray or misnamed label)")
         elif a is None:
             probs.append(f"pin {b}: no layout pin on its net (label missing, or on a floating pad)"

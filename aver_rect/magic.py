@@ -342,3 +342,329 @@ def cap_array(t, name, cap, llx, lly):
             yc = lly + r * cap.pitch + cap.m5 / 2
             t.paint("m6", xr - cap.tm1_in, yc - 3, xn + cap.tm1_in, yc + 3)
     return (llx, lly, llx + cap.width, lly + cap.height)
+
+
+# ---------------------------------------------------------------- transistor rows
+def unit_xs(geo, keys, x0, gap):
+    """Lower-left x of unit cells (probe keys) placed left to right from x0, `gap` apart. Returns (xs, right edge)."""
+    out, x = [], x0
+    for k in keys:
+        out.append(x)
+        x += geo[k]["w"] + gap
+    return out, x - gap
+
+
+def place_units(t, geo, mos, finger, prefix, keys, xs, yc):
+    """Place unit devices (probe keys into mos = {key: (generator, w, l)}) centred at y=yc with lower-left x from
+    xs, named prefix0, prefix1, ... Returns per unit its gate (xg, gy) and drain / source (xd, xs, sdy) points."""
+    out = []
+    for i, (key, llx) in enumerate(zip(keys, xs)):
+        gen, w, l = mos[key]
+        g = geo[key]
+        name = f"{prefix}{i}"
+        t.gencell(gen, name, w=w, l=l, **finger)
+        ll_y = yc - g["h"] / 2
+        t.place(name, llx, ll_y)
+        out.append({"name": name, "xg": llx + g["G"][0], "gy": ll_y + g["G"][1], "xd": llx + g["D"][0],
+                    "xs": llx + g["S"][0], "sdy": ll_y + g["D"][1]})
+    return out
+
+
+def mos_row(t, geo, mos, finger, prefix, units, xs, yc, above, below):
+    """Place unit fingers centred at y=yc with lower-left x from xs and route them to Metal3 tracks inside the
+    row's ring: gates up on Metal1 to the tracks above (nets `above`, nearest first), drains / sources down on
+    Metal2 to the tracks below (`below`). units = [(probe key, drain, gate, source)].
+    Returns {"T": {net: y}, "B": {net: y}, "taps": {(side, net): [x, ...]}, "top", "bot"}."""
+    hmax = max(geo[u[0]]["h"] for u in units)
+    top, bot = yc + hmax / 2, yc - hmax / 2
+    tr = {"T": {n: top + 0.9 + i for i, n in enumerate(above)},
+          "B": {n: bot - 0.9 - i for i, n in enumerate(below)}, "taps": {}, "top": top, "bot": bot}
+    for (key, dnet, gnet, snet), p in zip(units, place_units(t, geo, mos, finger, prefix, [u[0] for u in units],
+                                                            xs, yc)):
+        ty = tr["T"][gnet]
+        t.vwire("m1", p["xg"], p["gy"], ty, 0.26)
+        t.via(p["xg"], ty, 1, 3)
+        tr["taps"].setdefault(("T", gnet), []).append(p["xg"])
+        for x, net in ((p["xd"], dnet), (p["xs"], snet)):
+            by = tr["B"][net]
+            t.vwire("m2", x, by, p["sdy"], 0.26)
+            t.via(x, by, 2, 3)
+            tr["taps"].setdefault(("B", net), []).append(x)
+    return tr
+
+
+# ---------------------------------------------------------------- resistors as series segments
+def res_cover(pcell, n, length, pitch):
+    """Implant / salicide-block boxes over a group of n segments of a PDK resistor PCell (local coordinates of
+    the first segment), for pcells(): the segments' own shapes leave notches between neighbours at this pitch
+    (pSD.b, EXTB.b)."""
+    x2 = (n - 1) * pitch
+    imp = [[-0.18, -0.61, x2 + 0.68, length + 0.61]]
+    shapes = {"14/0": imp, "111/0": [[-0.2, -0.61, x2 + 0.7, length + 0.61]], "28/0": [[-0.2, 0.0, x2 + 0.7, length]]}
+    if pcell == "rhigh":
+        shapes["7/0"] = imp
+    return ("shapes", shapes)
+
+
+def res_chain(t, seg_cell, inst, n, pins, x0, y0, pitch, w, start_top):
+    """n series segments of the PCell `seg_cell` (pcells() entry; pins = its "8/2" pin boxes) from x0 at `pitch`,
+    origins at y = y0, named inst_1..inst_n, joined by Metal1 alternately at the top and the bottom. start_top:
+    the chain's first end is the first segment's top pin. Returns (first end, last end, xs): ends are Metal1
+    points (x, y)."""
+    pins = sorted(pins, key=lambda b: b[1])
+    yb, ytp = (pins[0][1] + pins[0][3]) / 2, (pins[1][1] + pins[1][3]) / 2
+    xs = [x0 + i * pitch for i in range(n)]
+    for i, xi in enumerate(xs):
+        t.instance(seg_cell, f"{inst}_{i + 1}", xi, y0)
+    for i in range(n - 1):
+        yj = y0 + (ytp if (i % 2 == 0) != start_top else yb)
+        t.paint("m1", xs[i] + 0.02, yj - 0.13, xs[i + 1] + w - 0.02, yj + 0.13)
+    end_top = (n % 2 == 1) != start_top
+    return ((xs[0] + w / 2, y0 + (ytp if start_top else yb)), (xs[-1] + w / 2, y0 + (ytp if end_top else yb)), xs)
+
+
+# ---------------------------------------------------------------- tiers of rings, lanes and columns
+# A floorplan of many small devices as horizontal tiers, bottom to top. A tier is a line of items side by side:
+# rows of unit devices each in its own guard ring, resistor chains, single MIM plates. Every item brings its
+# terminals out to the tier's two lane regions (gates up, drains / sources / resistor ends / plate taps down):
+# Metal3 lanes outside the rings, one per net and region, packed left edge first. A net that appears in more than
+# one region gets one Metal4 column, at an x of its own, with a Via3 on each of its lanes.
+LANE_PITCH = 0.9          # Metal3 lanes 0.52 um wide (the via pads' size): 0.38 um apart
+LANE_END_SPACE = 1.2      # between two lanes of different nets on one line
+COL_PITCH = 1.0           # Metal4 columns (0.3 um) with 0.52 um via pads
+RING_Y = 2.3              # device edge to the ring's contact centreline, below and above the row
+RING_X = 3.0              # the same, left and right
+RING_GAP = 4.5            # between the contact centrelines of neighbouring rings (n-well ring included)
+HOP = 0.7                 # gate leads leave the ring on Metal2: Via1 this far above the row
+
+
+def pack_lanes(intervals, space=LANE_END_SPACE):
+    """Left-edge packing: intervals {key: (x1, x2)} -> ({key: lane index}, number of lanes)."""
+    lanes, out = [], {}
+    for key, (x1, x2) in sorted(intervals.items(), key=lambda kv: (kv[1][0], kv[1][1], str(kv[0]))):
+        for i, end in enumerate(lanes):
+            if end + space <= x1:
+                lanes[i] = x2
+                out[key] = i
+                break
+        else:
+            lanes.append(x2)
+            out[key] = len(lanes) - 1
+    return out, len(lanes)
+
+
+class Tiers:
+    """Tiers of items routed by lanes and columns (see above). Usage: add tiers of items (ring_item, res_item,
+    cap_item), then draw(t, x0, y0, width, fixed) once; afterwards .lanes / .cols / .items hold the geometry."""
+
+    def __init__(self, geo, mos, finger, gap=None):
+        self.geo, self.mos, self.finger = geo, mos, finger
+        self.gap = gap or {"n": 1.07, "p": 0.28}
+        self.tiers = []
+
+    # ---- items: each returns a dict with its width, height and a draw(t, x, yc) -> taps function
+    def ring_item(self, kind, net, units, prefix):
+        """A row of unit devices in one guard ring: kind "n" (p-tap ring) or "p" (n-well + n-tap ring), ring net
+        `net` (the devices' bulk), units [(probe key, drain, gate, source)] left to right."""
+        geo = self.geo
+        keys = [u[0] for u in units]
+        xs, right = unit_xs(geo, keys, 0.0, self.gap[kind])
+        hmax = max(geo[k]["h"] for k in keys)
+        w = right + 2 * RING_X
+        item = {"kind": "ring", "type": kind, "net": net, "units": units, "w": w, "h": hmax + 2 * RING_Y + 1.0,
+                "prefix": prefix}
+
+        def draw(t, x, yc):
+            x1, x2 = x, x + w
+            y1, y2 = yc - hmax / 2 - RING_Y, yc + hmax / 2 + RING_Y
+            pts = place_units(t, geo, self.mos, self.finger, prefix, keys, [x + RING_X + v for v in xs], yc)
+            (t.ptap_ring if kind == "n" else t.nwell_ring)(x1, y1, x2, y2)
+            hop = yc + hmax / 2 + HOP
+            taps = []
+            for (key, d, g, s), p in zip(units, pts):
+                if self.mos[key][1] < 0.5:
+                    # the generator's drain / source Metal1 of a finger below 0.5 um is under the M1.d min area
+                    for xm in (p["xd"], p["xs"]):
+                        t.paint("m1", xm - 0.15, p["sdy"] - 0.3, xm + 0.15, p["sdy"] + 0.1)
+                taps.append(("T", g, p["xg"], ("gate", p["gy"], hop)))
+                taps.append(("B", d, p["xd"], ("m2", p["sdy"])))
+                taps.append(("B", s, p["xs"], ("m2", p["sdy"])))
+            taps.append(("B", net, x1 + 1.5, ("m1", y1)))          # the ring itself
+            item.update(ring=(x1, y1, x2, y2), pts=pts)
+            return taps
+        item["draw"] = draw
+        return item
+
+    def res_item(self, chains, pc, pitch, w, prefix="R"):
+        """Resistors as series segments side by side, chains [(name, segment cell, cover cell, n, net_a, net_b)]:
+        n even, so both ends of every chain are at the bottom (start at the first segment's bottom pin)."""
+        xs0, x = [], 0.0
+        hmax, ybot = 0.0, 0.0
+        for name, seg, cov, n, a, b in chains:
+            if n % 2:
+                raise FlowError(f"resistor {name}: {n} segments, an even count keeps both ends at the bottom")
+            xs0.append(x)
+            x += (n - 1) * pitch + 2 * pitch
+            hmax = max(hmax, pc[seg]["bbox"][3] - pc[seg]["bbox"][1])
+            ybot = min(ybot, pc[seg]["bbox"][1])
+        width = x - 2 * pitch + w
+        item = {"kind": "res", "w": width, "h": hmax + 1.4}
+
+        def draw(t, x, yc):
+            y0 = yc - hmax / 2 - ybot
+            taps = []
+            for (name, seg, cov, n, a, b), dx in zip(chains, xs0):
+                e0, e1, xs = res_chain(t, seg, f"X{prefix}{name}", n, pc[seg]["pins"]["8/2"], x + dx, y0, pitch, w,
+                                       False)
+                t.instance(cov, f"C{prefix}{name}", xs[0], y0)
+                taps += [("B", a, e0[0], ("m1", e0[1])), ("B", b, e1[0], ("m1", e1[1]))]
+            return taps
+        item["draw"] = draw
+        return item
+
+    def cap_item(self, caps, gap=3.0):
+        """Single cap_cmim plates side by side, caps [(name, w, top net, bottom net)]: each plate's bottom (Metal5)
+        and top (TopMetal1, by a tab below the plate) come down on Metal2 to the lanes below."""
+        sizes = [c[1] + 1.2 for c in caps]
+        width = sum(sizes) + gap * (len(caps) - 1)
+        hmax = max(sizes)
+        item = {"kind": "caps", "w": width, "h": hmax + 2 * 3.6, "stacks": []}
+
+        def draw(t, x, yc):
+            taps = []
+            py = yc - hmax / 2 + 1.0
+            for (name, w, top, bot), s in zip(caps, sizes):
+                cap_array(t, name, CapArray(w=w, nx=1, ny=1, m5=s), x, py)
+                xt, yt = x + s / 2, py - 2.5
+                t.paint("m6", xt - 1.0, yt - 1.0, xt + 1.0, py + s / 2)
+                t.via(xt, yt, 2, 6)
+                xb, yb = x + s - 0.7, py + 0.7
+                t.via(xb, yb, 2, 5)
+                taps += [("B", top, xt, ("m2", yt)), ("B", bot, xb, ("m2", yb))]
+                item["stacks"] += [xt, xb]
+                x += s + gap
+            return taps
+        item["draw"] = draw
+        return item
+
+    def add(self, items):
+        self.tiers.append(items)
+
+    # ---- floorplan
+    @staticmethod
+    def xplace(items, centre):
+        """Lower-left x of a tier's items, RING_GAP apart, centred on x = centre."""
+        total = sum(i["w"] for i in items) + RING_GAP * (len(items) - 1)
+        x, xs = round(centre - total / 2, 2), []
+        for it in items:
+            xs.append(x)
+            x = round(x + it["w"] + RING_GAP, 2)
+        return xs
+
+    def draw(self, t, y0, centre, fixed=None):
+        """Place the tiers bottom to top from y0 (each tier's items centred on x = centre, RING_GAP apart; centre
+        may be a list, one per tier), route, paint. fixed: {net: (x, y_top)} columns at a given x running up to y_top (e.g. to the cap plates).
+        Returns the y of the top of the last region."""
+        fixed = fixed or {}
+        # x placement (independent of y)
+        centres = centre if isinstance(centre, (list, tuple)) else [centre] * len(self.tiers)
+        self.xpos = [self.xplace(items, c) for items, c in zip(self.tiers, centres)]
+        # a dry run of every item at yc = 0 gives the taps' x (y is relative): a throw-away Tcl
+        dry = Tcl()
+        taps = []           # (tier, side, net, x, conn relative to yc)
+        for ti, items in enumerate(self.tiers):
+            for it, x in zip(items, self.xpos[ti]):
+                for side, net, xt, conn in it["draw"](dry, x, 0.0):
+                    taps.append((ti, side, net, xt, conn))
+        region = lambda ti, side: 2 * ti + (1 if side == "T" else 0)
+        nreg = 2 * len(self.tiers)
+        pieces = {}
+        for ti, side, net, xt, _ in taps:
+            pieces.setdefault(net, {}).setdefault(region(ti, side), []).append(xt)
+        # columns: fixed ones first, then by span (widest first), each at the free x nearest its taps
+        cols, used = {}, []
+
+        def free(x, lo, hi):
+            return all(abs(x - ux) >= COL_PITCH or uhi + 1 < lo or hi + 1 < ulo for ux, ulo, uhi in used)
+        for ti, items in enumerate(self.tiers):
+            for it in items:
+                for xs_ in it.get("stacks", []):
+                    used.append((xs_, region(ti, "B"), region(ti, "T")))
+        for net, (x, _) in fixed.items():
+            lo = min(pieces[net])
+            cols[net] = (x, lo, nreg)
+            used.append((x, lo, nreg))
+        xmin = min(min(v) for p in pieces.values() for v in p.values()) - 2.0
+        xmax = max(max(v) for p in pieces.values() for v in p.values()) + 2.0
+        order = sorted((n for n in pieces if n not in fixed and len(pieces[n]) > 1),
+                       key=lambda n: (-(max(pieces[n]) - min(pieces[n])), n))
+        for net in order:
+            lo, hi = min(pieces[net]), max(pieces[net])
+            allx = sorted(x for v in pieces[net].values() for x in v)
+            med = allx[len(allx) // 2]
+
+            def cost(x):
+                return sum(max(0.0, min(v) - x, x - max(v)) for v in pieces[net].values()) + 0.01 * abs(x - med)
+            cands = [round(xmin + 0.5 * k, 2) for k in range(int((xmax - xmin) / 0.5) + 1)]
+            best = min((c for c in cands if free(c, lo, hi)), key=cost)
+            cols[net] = (best, lo, hi)
+            used.append((best, lo, hi))
+        # lanes per region
+        lane_of, nlanes = {}, [0] * nreg
+        for r in range(nreg):
+            iv = {}
+            for net, p in pieces.items():
+                if r in p:
+                    xs_ = list(p[r]) + ([cols[net][0]] if net in cols else [])
+                    iv[net] = (min(xs_) - 0.3, max(xs_) + 0.3)
+            got, nlanes[r] = pack_lanes(iv)
+            for net, k in got.items():
+                lane_of[(r, net)] = (k, iv[net])
+        # y placement, bottom to top
+        y = y0
+        self.yc, lane_y = [], {}
+        for ti, items in enumerate(self.tiers):
+            h = max(i["h"] for i in items)
+            yb = y + LANE_PITCH * (nlanes[region(ti, "B")] + 1)
+            yc = round(yb + h / 2, 2)
+            self.yc.append(yc)
+            yt = yb + h
+            for (r, net), (k, _) in lane_of.items():
+                if r == region(ti, "B"):
+                    lane_y[(r, net)] = round(yb - LANE_PITCH * (k + 1), 3)
+                elif r == region(ti, "T"):
+                    lane_y[(r, net)] = round(yt + LANE_PITCH * (k + 1), 3)
+            y = yt + LANE_PITCH * (nlanes[region(ti, "T")] + 1) + 0.6
+        ytop = y
+        # paint: items, connectors, lanes, columns
+        for ti, items in enumerate(self.tiers):
+            for it, x in zip(items, self.xpos[ti]):
+                for side, net, xt, conn in it["draw"](t, x, self.yc[ti]):
+                    ly = lane_y[(region(ti, side), net)]
+                    if conn[0] == "gate":
+                        gy, hop = conn[1], conn[2]
+                        t.vwire("m1", xt, gy, hop, 0.26)
+                        t.via(xt, hop, 1, 2)
+                        t.vwire("m2", xt, hop, ly, 0.26)
+                        t.via(xt, ly, 2, 3)
+                    elif conn[0] == "m2":
+                        t.vwire("m2", xt, ly, conn[1], 0.26)
+                        t.via(xt, ly, 2, 3)
+                    else:                       # Metal1 (ring, resistor end)
+                        t.vwire("m1", xt, ly, conn[1], 0.26)
+                        t.via(xt, ly, 1, 3)
+        self.lanes = {}
+        for (r, net), (k, (x1, x2)) in lane_of.items():
+            ly = lane_y[(r, net)]
+            t.hwire("m3", x1, x2, ly, 0.52)              # as wide as the via pads: no notches (M3.b)
+            self.lanes[(r, net)] = (x1, x2, ly)
+        self.cols = {}
+        for net, (x, lo, hi) in cols.items():
+            ys = [lane_y[(r, net)] for r in pieces[net]]
+            ytop_c = fixed[net][1] if net in fixed and fixed[net][1] is not None else max(ys)
+            t.vwire("m4", x, min(ys) - 0.3, ytop_c + 0.3, 0.3)
+            for yv in ys:
+                t.via(x, yv, 3, 4)
+            self.cols[net] = (x, min(ys), ytop_c)
+        self.pieces = pieces
+        return ytop

@@ -74,41 +74,11 @@ def iso_size(ring_w, ring_h):
 
 # ---------------------------------------------------------------- rows
 def _row(t, geo, prefix, units, xs, yc, above, below):
-    """Place unit fingers (nf=1) centred at y=yc with lower-left x from xs and route them to Metal3 tracks:
-    gates up on Metal1 to the tracks above (nets `above`, nearest first), drains / sources down on Metal2 to the
-    tracks below (`below`). units = [(probe key, drain, gate, source)].
-    Returns {"T": {net: y}, "B": {net: y}, "taps": {(side, net): [x, ...]}, "top", "bot"}."""
-    hmax = max(geo[u[0]]["h"] for u in units)
-    top, bot = yc + hmax / 2, yc - hmax / 2
-    tr = {"T": {n: top + 0.9 + i for i, n in enumerate(above)},
-          "B": {n: bot - 0.9 - i for i, n in enumerate(below)}, "taps": {}, "top": top, "bot": bot}
-    for i, ((key, dnet, gnet, snet), llx) in enumerate(zip(units, xs)):
-        gen, w, l = MOS[key]
-        g = geo[key]
-        name = f"{prefix}{i}"
-        t.gencell(gen, name, w=w, l=l, **FINGER)
-        ll_y = yc - g["h"] / 2
-        t.place(name, llx, ll_y)
-        xg, xd, xsrc = llx + g["G"][0], llx + g["D"][0], llx + g["S"][0]
-        gy, sdy = ll_y + g["G"][1], ll_y + g["D"][1]
-        ty = tr["T"][gnet]
-        t.vwire("m1", xg, gy, ty, 0.26)
-        t.via(xg, ty, 1, 3)
-        tr["taps"].setdefault(("T", gnet), []).append(xg)
-        for x, net in ((xd, dnet), (xsrc, snet)):
-            by = tr["B"][net]
-            t.vwire("m2", x, by, sdy, 0.26)
-            t.via(x, by, 2, 3)
-            tr["taps"].setdefault(("B", net), []).append(x)
-    return tr
+    return magic.mos_row(t, geo, MOS, FINGER, prefix, units, xs, yc, above, below)
 
 
 def _xs(geo, keys, x0, kind):
-    out, x = [], x0
-    for k in keys:
-        out.append(x)
-        x += geo[k]["w"] + GAP[kind]
-    return out, x - GAP[kind]
+    return magic.unit_xs(geo, keys, x0, GAP[kind])
 
 
 def _stage(t, geo, s, ox, oy, rail_n, rail_p, iso=None):
@@ -156,14 +126,7 @@ def _stage(t, geo, s, ox, oy, rail_n, rail_p, iso=None):
 
 # ---------------------------------------------------------------- limiter
 def _cover(pcell, n, L):
-    """Implant / salicide-block boxes over a group of n segments (local coordinates of the first segment): the
-    segments' own shapes leave notches between neighbours at this pitch (pSD.b, EXTB.b)."""
-    x2 = (n - 1) * RPITCH
-    imp = [[-0.18, -0.61, x2 + 0.68, L + 0.61]]
-    shapes = {"14/0": imp, "111/0": [[-0.2, -0.61, x2 + 0.7, L + 0.61]], "28/0": [[-0.2, 0.0, x2 + 0.7, L]]}
-    if pcell == "rhigh":
-        shapes["7/0"] = imp
-    return ("shapes", shapes)
+    return magic.res_cover(pcell, n, L, RPITCH)
 
 
 def _resistors(t, pc, x0, y0):
@@ -173,18 +136,10 @@ def _resistors(t, pc, x0, y0):
     start_top = {"RP": False, "R1": True, "R2": False}     # R1 starts at RP's top end, R2 at R1's bottom end
     for name in ("RP", "R1", "R2"):
         pcell, n, L = RES[name]
-        pins = sorted(pc[f"{name}SEG"]["pins"]["8/2"], key=lambda b: b[1])
-        yb, ytp = (pins[0][1] + pins[0][3]) / 2, (pins[1][1] + pins[1][3]) / 2
-        xs = [x + i * RPITCH for i in range(n)]
-        for i, xi in enumerate(xs):
-            t.instance(f"{name}SEG", f"X{name}_{i + 1}", xi, y0)
+        e0, e1, xs = magic.res_chain(t, f"{name}SEG", f"X{name}", n, pc[f"{name}SEG"]["pins"]["8/2"], x, y0, RPITCH,
+                                     RW, start_top[name])
         t.instance(f"{name}COV", f"C{name}", xs[0], y0)
-        st = start_top[name]
-        for i in range(n - 1):               # Metal1 joints, alternately at the top and the bottom
-            yj = y0 + (ytp if (i % 2 == 0) != st else yb)
-            t.paint("m1", xs[i] + 0.02, yj - 0.13, xs[i + 1] + RW - 0.02, yj + 0.13)
-        end_top = (n % 2 == 1) != st
-        ends[name] = ((xs[0] + RW / 2, y0 + (ytp if st else yb)), (xs[-1] + RW / 2, y0 + (ytp if end_top else yb)))
+        ends[name] = (e0, e1)
         x = xs[-1] + RPITCH + (RGAP if name == "RP" else RPITCH)
     (rp0, rp1), (r10, r11), (r20, r21) = ends["RP"], ends["R1"], ends["R2"]
     # joints between the groups: RP's top end to R1's top start (VOUT), R1's bottom end to R2's start (G)

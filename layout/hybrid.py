@@ -1,0 +1,325 @@
+"""Layout generator of the hybrid rectifier (cells/hybrid.spice and its sub-cells): Python writing Magic Tcl, for
+this block only.
+
+The plain cell's bridge (three 40 pF cap_cmim arrays, the common-centroid switch rows with dummies on the rail) and,
+in a band below the arrays, every device of hybrid_core's auxiliary circuits: rows of unit devices, each row in its
+guard ring, the comparator input devices side by side with their bias reference (D MI1 MB1 MI2 D, D MIP1 MB3 MIP2
+D), the long rhigh resistors as equal series segments of the PDK KLayout PCell, the small MIM plates. Routing:
+aver_rect.magic.Tiers (Metal3 lanes beside the rings, one Metal4 column per net). Floorplan and traps:
+layout/README.md, section "Hybrid".
+
+The device list is read from the cell netlists (flattened here; the layout draws every device of them once), so a
+device added to a cell without a place in the floorplan stops the build.
+
+Interface read by the sign-off (aver_rect.layout): TOP, CELLS, DEVICES, PINS, draw(work), CHECKS, FAULTS,
+RESIM_PLAN.
+"""
+import re
+from pathlib import Path
+
+from aver_rect import magic
+from aver_rect.corners import TYPICAL, parse_corner
+from aver_rect.magic import FlowError
+
+TOP = "hybrid"
+CELLS = ["cells/hybrid.spice", "cells/hybrid_core.spice", "cells/hybrid_bias.spice", "cells/hybrid_cmpn.spice",
+         "cells/hybrid_cmpp.spice", "cells/hybrid_drvn.spice", "cells/hybrid_drvp.spice", "cells/hybrid_mode.spice",
+         "cells/hybrid_pump.spice"]
+PINS = ("RFP", "RFN", "VOUT", "VSS")
+# Extracted re-simulation: the typical corner at 27 C and the spec's extremes (spec/hybrid.yaml corners.extremes;
+# tests/test_layout_hybrid.py holds the two equal): an active-mode point costs 45-70 s CPU on the schematic
+RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs"), [125.0]), (parse_corner("ff/wcs"), [-40.0])]
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- devices
+FINGER = dict(nf=1, m=1, guard=0, topc=1, botc=0, full_metal=1, viagate=0, conn_gates=0)
+GEN = {"n": "sg13g2::sg13_hv_nmos", "p": "sg13g2::sg13_hv_pmos"}
+# fingers drawn per device where they differ from the netlist's ng: hybrid_drvp's 6 um output pair as 3 x 2 um
+# (the only 3 um fingers are then the main switch rows', which the own check `centroid` finds by that width)
+FINGERS = {"XDP1.XOPS": 3, "XDP1.XOPE": 3, "XDP2.XOPS": 3, "XDP2.XOPE": 3}
+
+
+def key(kind, w, l):
+    """Probe / unit key of a finger: kind, w and l in 10 nm (a Magic cell name)."""
+    return f"{kind}{round(w * 100)}x{round(l * 100)}"
+
+
+def _num(v):
+    m = re.match(r"([-+\d.eE]+)([a-zA-Z]*)", v)
+    return float(m.group(1)) * {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "": 1}[m.group(2).lower()[:1]]
+
+
+def flatten():
+    """Every device of hybrid_core with VA = VOUT (as cells/hybrid.spice ties it), hierarchical names (XDN1.XI1N)
+    and nets (sub-cell internals prefixed by their instance: XDN1.N1). Returns {"mos": [...], "cap": [...],
+    "res": [...]}: mos (name, kind, d, g, s, b, w_um, l_um, ng), cap (name, top, bottom, w_um, m), res (name, a, b,
+    w_um, l_um)."""
+    subs = {}
+    for c in CELLS:
+        cur = None
+        for line in (ROOT / c).read_text().splitlines():
+            tok = line.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0].lower() == ".subckt":
+                cur = subs[tok[1]] = {"pins": tok[2:], "body": []}
+            elif tok[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and not tok[0].startswith("."):
+                cur["body"].append(tok)
+    out = {"mos": [], "cap": [], "res": []}
+
+    def walk(cell, prefix, nets):
+        sub = subs[cell]
+        m = dict(zip(sub["pins"], nets))
+
+        def net(n):
+            return m.get(n, prefix + n)
+        for tok in sub["body"]:
+            p = {k.lower(): v for k, v in (x.split("=") for x in tok if "=" in x)}
+            nodes = [x for x in tok[1:] if "=" not in x]
+            model = nodes.pop()
+            name = prefix + tok[0]
+            if model in subs:
+                walk(model, name + ".", [net(n) for n in nodes])
+            elif "mos" in model:
+                out["mos"].append((name, "n" if "nmos" in model else "p", *map(net, nodes),
+                                   round(_num(p["w"]) * 1e6, 4), round(_num(p["l"]) * 1e6, 4), int(p.get("ng", 1))))
+            elif model == "cap_cmim":
+                out["cap"].append((name, net(nodes[0]), net(nodes[1]), round(_num(p["w"]) * 1e6, 4),
+                                   int(p.get("m", 1))))
+            elif model == "rhigh":
+                out["res"].append((name, net(nodes[0]), net(nodes[1]), round(_num(p["w"]) * 1e6, 4),
+                                   round(_num(p["l"]) * 1e6, 4)))
+            else:
+                raise FlowError(f"hybrid layout: no drawing for {model} ({name})")
+    walk("hybrid_core", "", ["RFP", "RFN", "VOUT", "VSS", "VOUT"])
+    return out
+
+
+NET = flatten()
+MOS_DEV = {d[0]: d for d in NET["mos"]}
+
+# ---------------------------------------------------------------- floorplan (device names of the flat netlist)
+DUMMY = "DUMMY"
+# main switch rows, as the rectifier's: A = switch of X (MN1 / MP1), B = of Y, D = dummy on the rail
+NROW = "DABBAD"
+PROW = "DABBAABBAD"
+ROWS = {  # tier -> items, left to right: ("ring", kind, ring net, [device or (DUMMY, key)]) | ("res",) | ("caps",)
+    "T1": [("ring", "p", "VOUT", ["XBI.XMB4", "XBI.XDP1", "XBI.XMPD", "XBI.XR1P", "XBI.XR2P", "XBI.XR3P"]),
+           ("ring", "n", "VSS", ["XBI.XMEN", "XBI.XDN1", "XBI.XMND", "XBI.XR1N", "XBI.XR2N", "XBI.XR3N"]),
+           ("ring", "n", "VSS", ["XTN1", "XTP1", "XTN2", "XTP2"]),
+           ("main", "n", "VSS", NROW),
+           ("main", "p", "VOUT", PROW),
+           ("ring", "p", "VOUT", ["XSN1", "XSP1", "XSN2", "XSP2"]),
+           ("ring", "n", "VSS", ["XMO.XIAN", "XMO.XIBN", "XMO.XM1"]),
+           ("ring", "p", "VOUT", ["XMO.XMH", "XMO.XIAP", "XMO.XIBP"])],
+    # comparators next to their drivers; the input devices between their dummies beside the bias reference
+    "T2": [("ring", "p", "VOUT", ["XDN1.XOPE", "XDN1.XOPS", "XDN1.XI2P", "XDN1.XI1P", "XCN1.XMDIS", "XCN1.XML"]),
+           ("ring", "n", "VSS", ["XDN1.XONE", "XDN1.XONS", "XDN1.XI2N", "XDN1.XI1N",
+                                 (DUMMY, key("n", 0.5, 0.45)), "XCN1.XMI", "XBI.XMB1", "XCN2.XMI",
+                                 (DUMMY, key("n", 0.5, 0.45)),
+                                 "XDN2.XI1N", "XDN2.XI2N", "XDN2.XONS", "XDN2.XONE"]),
+           ("ring", "p", "VOUT", ["XCN2.XML", "XCN2.XMDIS", "XDN2.XI1P", "XDN2.XI2P", "XDN2.XOPS", "XDN2.XOPE"]),
+           ("ring", "n", "VSS", ["XDP1.XONE", "XDP1.XONS", "XDP1.XI2N", "XDP1.XI1N", "XCP1.XMDIS", "XCP1.XMLN"]),
+           ("ring", "p", "VOUT", ["XDP1.XOPE", "XDP1.XOPS", "XDP1.XI2P", "XDP1.XI1P",
+                                  (DUMMY, key("p", 0.5, 0.4)), "XCP1.XMIP", "XBI.XMB3", "XCP2.XMIP",
+                                  (DUMMY, key("p", 0.5, 0.4)),
+                                  "XDP2.XI1P", "XDP2.XI2P", "XDP2.XOPS", "XDP2.XOPE"]),
+           ("ring", "n", "VSS", ["XCP2.XMLN", "XCP2.XMDIS", "XDP2.XI1N", "XDP2.XI2N", "XDP2.XONS", "XDP2.XONE"])],
+    "T3": [("res",),
+           ("caps",),
+           ("ring", "n", "VSS", ["XPU.XN1P", "XPU.XN1Q", "XPU.XN2P", "XPU.XN2Q", "XPU.XCL1", "XPU.XCA3", "XPU.XKGN",
+                                 "XPU.XPEN"]),
+           ("ring", "p", "XPU.V1", ["XPU.XP1P", "XPU.XP1Q"]),
+           ("ring", "p", "XPU.VH", ["XPU.XP2P", "XPU.XP2Q", "XPU.XCA1", "XPU.XKGP", "XPU.XKIL", "XPU.XHP1",
+                                    "XPU.XHQ1", "XPU.XHP2", "XPU.XHQ2", "XPU.XPEP"]),
+           ("ring", "p", "XPU.CA1", ["XPU.XCA2"]),
+           ("ring", "p", "XPU.CM", ["XPU.XCL2"])],
+}
+TIER_ORDER = ["T3", "T2", "T1"]          # bottom to top; the cap arrays above T1
+
+# long rhigh resistors: equal series segments of the PDK PCell (w = 0.5 um), total length = the netlist's l;
+# an even count keeps both ends of a chain at the bottom. The PDK LVS combines the series segments.
+RSEG = {"XBI.XRB": 48, "XMO.XR1A": 8, "XMO.XR1B": 16, "XMO.XR2": 82, "XMO.XRL": 78}
+RW = 0.5
+RPITCH = 0.75
+CAP = magic.CapArray()     # each 40 pF cap: 5 x 6 plates of 29.8 um, as in the plain cell
+CAP_GAP = 6.0
+
+
+def _fingers(name):
+    d = MOS_DEV[name]
+    return FINGERS.get(name, d[8])
+
+
+def _units(item):
+    """[(probe key, drain, gate, source)] of a ring item; checks that the ring net is every device's bulk."""
+    _, kind, ring_net, devs = item
+    out = []
+    for dev in devs:
+        if isinstance(dev, tuple):
+            out.append((dev[1], ring_net, ring_net, ring_net))
+            continue
+        name, k, d, g, s, b, w, l, ng = MOS_DEV[dev]
+        if k != kind or b != ring_net:
+            raise FlowError(f"hybrid layout: {name} ({k}, bulk {b}) placed in a {kind} ring on {ring_net}")
+        nf = _fingers(name)
+        out += [(key(k, round(w / nf, 4), l), d, g, s)] * nf
+    return out
+
+
+def _main_units(kind, row):
+    """The switch row: A = X's switch (MN1 / MP1), B = Y's (MN2 / MP2), D = dummy on the rail."""
+    rail = "VSS" if kind == "n" else "VOUT"
+    a, b = ("XMN1", "XMN2") if kind == "n" else ("XMP1", "XMP2")
+    out = []
+    for c in row:
+        if c == "D":
+            w, l = MOS_DEV[a][6] / MOS_DEV[a][8], MOS_DEV[a][7]
+            out.append((key(kind, w, l), rail, rail, rail))
+        else:
+            name, k, d, g, s, bulk, w, l, ng = MOS_DEV[a if c == "A" else b]
+            out.append((key(k, w / ng, l), d, g, s))
+    return out
+
+
+def _placed():
+    """{device: fingers drawn} over the floorplan; every MOS of the netlist exactly once."""
+    got = {}
+    for items in ROWS.values():
+        for it in items:
+            if it[0] == "ring":
+                for dev in it[3]:
+                    if not isinstance(dev, tuple):
+                        got[dev] = got.get(dev, 0) + 1
+            elif it[0] == "main":
+                for c in it[3]:
+                    if c != "D":
+                        n = {"n": ("XMN1", "XMN2"), "p": ("XMP1", "XMP2")}[it[1]]["AB".index(c)]
+                        got[n] = got.get(n, 0) + 1
+    want = {d[0] for d in NET["mos"]}
+    main = {"XMN1", "XMN2", "XMP1", "XMP2"}
+    bad = sorted(n for n in want - main if got.get(n) != 1) + sorted(set(got) - want)
+    bad += [n for n in main if got.get(n) != MOS_DEV[n][8]]
+    if bad:
+        raise FlowError(f"hybrid layout: devices not placed exactly once: {bad}")
+    return got
+
+
+def _count():
+    _placed()
+    units = []
+    for items in ROWS.values():
+        for it in items:
+            if it[0] == "ring":
+                units += _units(it)
+            elif it[0] == "main":
+                units += _main_units(it[1], it[3])
+    return units
+
+
+_UNITS = _count()
+DEVICES = {"sg13_hv_nmos": sum(u[0][0] == "n" for u in _UNITS), "sg13_hv_pmos": sum(u[0][0] == "p" for u in _UNITS),
+           "cap_cmim": 3 * CAP.nx * CAP.ny + sum(c[4] for c in NET["cap"] if c[3] < 20),
+           "rhigh": sum(RSEG.values())}
+MOS = {}
+for _u in _UNITS:
+    _k = _u[0]
+    MOS[_k] = (GEN[_k[0]], int(_k[1:].split("x")[0]) / 100, int(_k.split("x")[1]) / 100)
+
+
+def _seg_len(name):
+    r = next(r for r in NET["res"] if r[0] == name)
+    n = RSEG[name]
+    L = round(r[4] / n, 4)
+    if abs(L * n - r[4]) > 1e-6 or abs(L * 200 - round(L * 200)) > 1e-6:
+        raise FlowError(f"{name}: l={r[4]} um is not {n} equal segments on the 5 nm grid")
+    return r, n, L
+
+
+def draw(work):
+    geo = magic.probe(work, {k: (g, dict(w=w, l=l, **FINGER)) for k, (g, w, l) in MOS.items()})
+    cells = {}
+    for name in RSEG:
+        r, n, L = _seg_len(name)
+        tag = name.split(".")[1]
+        cells[f"{tag}SEG"] = ("rhigh", {"w": f"{RW}u", "l": f"{L}u", "b": 0})
+        cells[f"{tag}COV"] = magic.res_cover("rhigh", n, L, RPITCH)
+    gds, pc = magic.pcells(work, cells)
+    t = magic.Tcl()
+    t.read_cells(gds)
+    t(f"load {TOP}")
+    W = 3 * CAP.width + 2 * CAP_GAP
+    tiers = magic.Tiers(geo, MOS, FINGER)
+    mains = {}
+    for tname in TIER_ORDER:
+        items = []
+        for i, it in enumerate(ROWS[tname]):
+            if it[0] == "ring":
+                items.append(tiers.ring_item(it[1], it[2], _units(it), f"{tname}R{i}_"))
+            elif it[0] == "main":
+                items.append(tiers.ring_item(it[1], it[2], _main_units(it[1], it[3]), f"M{it[1].upper()}"))
+                mains[it[1]] = items[-1]
+            elif it[0] == "res":
+                chains = []
+                for name in RSEG:
+                    r, n, L = _seg_len(name)
+                    tag = name.split(".")[1]
+                    chains.append((tag, f"{tag}SEG", f"{tag}COV", n, r[1], r[2]))
+                items.append(tiers.res_item(chains, pc, RPITCH, RW))
+            elif it[0] == "caps":
+                items.append(tiers.cap_item([(c[0].replace(".", "_"), c[3], c[1], c[2]) for c in NET["cap"]
+                                             if c[3] < 20]))
+        tiers.add(items)
+    # the switch rows' columns: X left of the NMOS row, Y right of the PMOS row, VSS / VOUT over their rows, all
+    # up to the channel under the cap arrays. The switch tier is placed so that the gap between its two rows is
+    # under CL's centre; the other tiers are centred.
+    items1 = tiers.tiers[-1]
+    total = sum(i["w"] for i in items1) + magic.RING_GAP * (len(items1) - 1)
+    x0 = magic.Tiers.xplace(items1, 0.0)
+    iN = items1.index(mains["n"])
+    centre1 = round(W / 2 - (x0[iN] - x0[0] + mains["n"]["w"] + magic.RING_GAP / 2) + total / 2, 2)
+    xs1 = magic.Tiers.xplace(items1, centre1)
+    xN1, xP1 = xs1[iN], xs1[items1.index(mains["p"])]
+    colx = {"X": round(xN1 - 2.25, 2), "Y": round(xP1 + mains["p"]["w"] + 2.25, 2),
+            "VSS": round(xN1 + mains["n"]["w"] / 2, 2), "VOUT": round(xP1 + mains["p"]["w"] / 2, 2)}
+    ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1], fixed={n: (x, None) for n, x in colx.items()})
+    ych = ytop + 2.0
+    for net, x in colx.items():                  # the fixed columns up to the channel
+        x_, ylo, _ = tiers.cols[net]
+        t.vwire("m4", x, ylo - 0.3, ych + 0.3, 0.3)
+    ycap = ych + 3.0
+    cl = magic.cap_array(t, "CL", CAP, W / 2 - CAP.width / 2, ycap)
+    ccp = magic.cap_array(t, "CCP", CAP, cl[0] - CAP_GAP - CAP.width, ycap)
+    ccn = magic.cap_array(t, "CCN", CAP, cl[2] + CAP_GAP, ycap)
+    # X / Y: Metal5 along the channel to under CCP / CCN, up onto their bottom plates
+    for net, x_to in (("X", ccp[2] - 15.0), ("Y", ccn[0] + 15.0)):
+        x = colx[net]
+        t.via(x, ych, 4, 5)
+        t.hwire("m5", min(x, x_to) - 1.0, max(x, x_to) + 1.0, ych, 2.0)
+        t.vwire("m5", x_to, ych, ycap + 2.0, 2.0)
+    # VSS: Metal5 up onto CL's bottom plate; VOUT: TopMetal1 onto CL's top plate
+    t.via(colx["VSS"], ych, 4, 5)
+    t.vwire("m5", colx["VSS"], ych - 1.0, ycap + 2.0, 2.0)
+    t.via(colx["VOUT"], ych, 4, 6)
+    t.vwire("m6", colx["VOUT"], ych - 1.0, ycap + CAP.tm1_in + 3.0, 2.0)
+    # pins
+    cy = ycap + CAP.m5 / 2
+    t.pin("RFP", "metal6", ccp[0] + CAP.m5 / 2, cy)
+    t.pin("RFN", "metal6", ccn[0] + CAP.m5 / 2, cy)
+    t.pin("VOUT", "metal6", cl[0] + CAP.m5 / 2, cy)
+    t.pin("VSS", "metal5", colx["VSS"], ych)
+    for net in LABELS:
+        if net in tiers.cols:
+            x, y1, y2 = tiers.cols[net]
+            t.net_label(net, "metal4", x, (y1 + y2) / 2)
+    t.port_order(PINS)
+    return t
+
+
+# internal nets named in the layout (LVS, extraction per net)
+LABELS = ("X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2")
+CHECKS = {}
+FAULTS = {}
