@@ -321,5 +321,193 @@ def draw(work):
 
 # internal nets named in the layout (LVS, extraction per net)
 LABELS = ("X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2")
-CHECKS = {}
-FAULTS = {}
+
+
+# ---------------------------------------------------------------- own checks
+# (a) The switch rows are common-centroid, as the rectifier's: a closed tap ring holding only 3 um fingers is a
+# switch row (the 3 um fingers are theirs alone, FINGERS); exactly one NMOS row of 6 (L 0.45) and one PMOS row of
+# 10 (L 0.4), each mirror-symmetric about its centre.
+CENTROID = r"""
+act, gat, psd, nw, cont = reg(1, 0), reg(5, 0), reg(14, 0), reg(31, 0), reg(6, 0)
+gates = act & gat
+tap = act - gat
+rings = []
+for kind, r in (("ptap", (tap & psd) - nw), ("ntap", (tap & nw) - psd)):
+    for p in r.each():
+        if p.holes() > 0 and not (kdb.Region(p) & cont).is_empty():
+            rings.append((kind, kdb.Region(kdb.Polygon(list(p.each_point_hull())))))
+res = {"rows": []}
+bad = []
+found = {}
+for kind, inside in rings:
+    g = [p.bbox() for p in (gates & inside).each()]
+    if not g or any(round(b.height() * dbu, 3) != 3.0 for b in g):
+        continue
+    xs = sorted(b.center().x for b in g)
+    L = sorted({round(b.width() * dbu, 3) for b in g})
+    mid = (xs[0] + xs[-1]) / 2
+    off = max(abs((xs[i] - mid) + (xs[-1 - i] - mid)) for i in range(len(xs))) * dbu
+    row = {"ring": kind, "gates": len(xs), "L": L, "asymmetry_um": round(off, 4),
+           "pattern_um": [round((x - xs[0]) * dbu, 3) for x in xs]}
+    res["rows"].append(row)
+    found.setdefault(kind, []).append(row)
+    if off > 0.005:
+        bad.append(f"{kind} switch row ({len(xs)} gates) not mirror-symmetric: gate x pattern off by {off:.3f} um")
+for kind, n, L in (("ptap", 6, [0.45]), ("ntap", 10, [0.4])):
+    rows = found.get(kind, [])
+    if [(r["gates"], r["L"]) for r in rows] != [(n, L)]:
+        bad.append(f"{'NMOS' if kind == 'ptap' else 'PMOS'} switch row: expected one ring of {n} fingers 3 um / "
+                   f"{L[0]} um, found {[(r['gates'], r['L']) for r in rows]}")
+res["ok"] = not bad
+res["message"] = "; ".join(bad) or "switch rows (6 NMOS, 10 PMOS fingers) mirror-symmetric"
+print("RESULT " + json.dumps(res))
+"""
+
+# (b) The comparator input devices are matched to their bias reference as placed. From the layout's own
+# connectivity (flattened; poly under the resistors' EXTBlock left out, so that no resistor joins two nets): a
+# reference is a diode-connected finger (gate net = one of its drain / source nets); its inputs are the fingers
+# of the same W / L on its gate net whose drain / source nets include neither its gate net nor its rail (the
+# comparators' common-gate inputs have their sources on X / Y). Expected: two references (MB1 on VBN, MB3 on VBP)
+# with two inputs each, all three of a group with the same W, L and orientation (active and poly outline
+# relative to the gate), on one line, the reference in the middle with the inputs at equal distance, no other
+# gate between them, and a dummy of the same size beyond each input at the same pitch.
+MATCHED = r"""
+top.flatten(True)
+l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+def L(l, d):
+    return l2n.make_layer(ly.layer(l, d), f"{l}_{d}")
+act_r, gat_r = reg(1, 0), reg(5, 0) - reg(111, 0)
+gate_r = act_r & gat_r
+sd = l2n.make_layer(ly.layer(1, 0), "act")
+po = l2n.make_layer(ly.layer(5, 0), "poly")
+ext = L(111, 0)
+sdd = sd - po
+pod = po - ext
+l2n.register(sdd, "sd"); l2n.register(pod, "po")
+stack = [L(8, 0), L(19, 0), L(10, 0), L(29, 0), L(30, 0), L(49, 0), L(50, 0), L(66, 0), L(67, 0), L(125, 0), L(126, 0)]
+cont = L(6, 0)
+for i, lay in enumerate(stack):
+    l2n.connect(lay)
+    if i:
+        l2n.connect(stack[i - 1], lay)
+l2n.connect(sdd); l2n.connect(pod); l2n.connect(cont)
+l2n.connect(sdd, cont); l2n.connect(pod, cont); l2n.connect(cont, stack[0])
+l2n.extract_netlist()
+def net(layer, x, y):
+    n = l2n.probe_net(layer, kdb.DPoint(x, y))
+    return None if n is None else n.cluster_id
+act_p, gat_p = list(act_r.each()), list(reg(5, 0).each())
+fingers = []
+for p in gate_r.each():
+    b = p.bbox().to_dtype(dbu)
+    cx, cy = b.center().x, b.center().y
+    a = next(q for q in act_p if q.inside(p.bbox().center())).bbox().to_dtype(dbu)
+    g = next(q for q in gat_p if q.inside(p.bbox().center())).bbox().to_dtype(dbu)
+    shape = tuple(round(v, 3) for v in (a.left - cx, a.bottom - cy, a.right - cx, a.top - cy,
+                                        g.left - cx, g.bottom - cy, g.right - cx, g.top - cy))
+    fingers.append({"x": cx, "y": cy, "W": round(b.height(), 3), "L": round(b.width(), 3), "shape": shape,
+                    "g": net(pod, cx, cy), "l": net(sdd, b.left - 0.05, cy), "r": net(sdd, b.right + 0.05, cy)})
+res = {"groups": []}
+bad = []
+groups = []
+for ref in fingers:
+    if ref["g"] is None or ref["g"] not in (ref["l"], ref["r"]):
+        continue
+    rail = ref["r"] if ref["l"] == ref["g"] else ref["l"]
+    ins = [f for f in fingers if f is not ref and f["g"] == ref["g"] and (f["W"], f["L"]) == (ref["W"], ref["L"])
+           and not {f["l"], f["r"]} & {ref["g"], rail}]
+    if ins:
+        groups.append((ref, ins))
+for ref, ins in groups:
+    grp = {"ref_at_um": [round(ref["x"], 3), round(ref["y"], 3)], "W": ref["W"], "L": ref["L"],
+           "inputs_at_um": [[round(f["x"], 3), round(f["y"], 3)] for f in ins]}
+    res["groups"].append(grp)
+    where = f"reference {ref['W']}/{ref['L']} um at ({ref['x']:.2f}, {ref['y']:.2f})"
+    if len(ins) != 2:
+        bad.append(f"{where}: {len(ins)} input device(s), expected 2"); continue
+    a, b = sorted(ins, key=lambda f: f["x"])
+    if any(f["shape"] != ref["shape"] for f in ins):
+        bad.append(f"{where}: an input is drawn in another orientation / outline than its reference")
+    if any(abs(f["y"] - ref["y"]) > 0.005 for f in ins):
+        bad.append(f"{where}: inputs not on the reference's line (y {a['y']:.3f} / {b['y']:.3f})")
+    dl, dr = ref["x"] - a["x"], b["x"] - ref["x"]
+    grp["pitch_um"] = [round(dl, 3), round(dr, 3)]
+    if not (dl > 0 and dr > 0) or abs(dl - dr) > 0.005:
+        bad.append(f"{where}: not common-centroid, inputs at -{dl:.3f} / +{dr:.3f} um from the reference")
+    between = [f for f in fingers if abs(f["y"] - ref["y"]) < ref["W"] and a["x"] < f["x"] < b["x"] and f is not ref]
+    if between:
+        bad.append(f"{where}: {len(between)} other gate(s) between the inputs (not adjacent)")
+    for f, sgn in ((a, -1), (b, 1)):
+        d = [g for g in fingers if abs(g["y"] - ref["y"]) < 0.005 and abs(g["x"] - (f["x"] + sgn * dl)) < 0.005
+             and (g["W"], g["L"]) == (ref["W"], ref["L"])]
+        if not d:
+            bad.append(f"{where}: no dummy of the same size one pitch beyond the input at x {f['x']:.2f}")
+if len(groups) != 2:
+    bad.append(f"{len(groups)} comparator input groups found, expected 2 (VBN / MB1, VBP / MB3)")
+res["ok"] = not bad
+res["message"] = "; ".join(bad) or "2 input pairs matched to their reference (same W/L and orientation, common-centroid, dummies at the ends)"
+print("RESULT " + json.dumps(res))
+"""
+CHECKS = {"centroid": CENTROID, "matched": MATCHED}
+
+
+# ---------------------------------------------------------------- planted layout faults (aver_rect.faults)
+_MOVE = """
+def um(v):
+    return int(round(v / dbu))
+def move_device_at(pt, dx_um):
+    hits = [i for i in top.each_inst() if i.bbox().contains(pt) and i.cell.name.startswith("sg13_hv_")]
+    if len(hits) != 1:
+        raise SystemExit("expected one device cell at %s, found %d" % (pt, len(hits)))
+    top.transform(hits[0], kdb.Trans(kdb.Vector(um(dx_um), 0)))
+    info.update(moved=hits[0].cell.name, at=str(pt.to_dtype(dbu)), dx_um=dx_um)
+gates = reg(1, 0) & reg(5, 0)
+"""
+FAULTS = {
+    # the driver hybrid_drvn (XDN1) cut from the switch gate GN1: the Via3 joining the column GN1 to the driver's
+    # output lane (its lowest: the drivers sit in the tier below the switch rows) removed
+    "gn1_open": {"edit": """
+m4, v3 = ly.find_layer(50, 0), ly.find_layer(49, 0)
+lab = [s for li in ly.layer_indexes() if ly.get_info(li).layer == 50 for s in top.shapes(li).each()
+       if s.is_text() and s.text_string == "GN1"]
+if len(lab) != 1:
+    raise SystemExit("expected one GN1 label on Metal4, found %d" % len(lab))
+pt = kdb.Point(lab[0].text.x, lab[0].text.y)
+col = [p for p in reg(50, 0).each() if p.inside(pt)]
+if len(col) != 1:
+    raise SystemExit("expected one Metal4 column under the GN1 label, found %d" % len(col))
+cb = col[0].bbox()
+vias = sorted([s for s in top.shapes(v3).each() if cb.left <= s.bbox().center().x <= cb.right
+               and cb.bottom <= s.bbox().center().y <= cb.top], key=lambda s: s.bbox().bottom)
+low = vias[0].bbox()
+top.shapes(v3).erase(vias[0])
+info.update(via_removed=str(low.to_dtype(dbu)), vias_on_column=len(vias))
+""", "catchers": [("lvs", {"names": ("GN1",), "device": r"device C\.MN1 \(sg13_hv_nmos\)"})]},
+    # a spacing cut: GatPoly at half the Gat.b space from a gate
+    "poly_space": {"edit": "poly_space", "catchers": [("drc", {"rule": "Gat.b"})]},
+    # one finger of the NMOS switch row (the second from the left) moved 0.2 um: the row is no longer
+    # mirror-symmetric (own check centroid)
+    "switch_moved": {"edit": _MOVE + """
+sw = sorted([p.bbox() for p in (gates - reg(31, 0)).each() if p.bbox().height() == um(3.0)], key=lambda b: b.left)
+if len(sw) != 6:
+    raise SystemExit("expected 6 NMOS switch fingers, found %d" % len(sw))
+move_device_at(sw[1].center(), 0.2)
+""", "catchers": [("check", {"check": "centroid"})]},
+    # the right-hand comparator input (XCN2.XMI, beside XBI.XMB1) moved 0.2 um away from its reference: no
+    # longer common-centroid (own check matched)
+    "input_moved": {"edit": _MOVE + """
+ng = sorted([p.bbox() for p in (gates - reg(31, 0)).each() if p.bbox().height() == um(0.5)
+             and p.bbox().width() == um(0.45)], key=lambda b: (b.center().y, b.left))
+runs, cur = [], [ng[0]]
+for b in ng[1:]:
+    if b.center().y == cur[-1].center().y and abs(b.left - cur[-1].left - um(2.2)) <= 1:
+        cur.append(b)
+    else:
+        runs.append(cur); cur = [b]
+runs.append(cur)
+five = [r for r in runs if len(r) == 5]
+if len(five) != 1:
+    raise SystemExit("expected one row D MI1 MB1 MI2 D, found %d" % len(five))
+move_device_at(five[0][3].center(), 0.2)
+""", "catchers": [("check", {"check": "matched"})]},
+}
