@@ -429,7 +429,8 @@ def res_chain(t, seg_cell, inst, n, pins, x0, y0, pitch, w, start_top):
 # terminals out to the tier's two lane regions (gates up, drains / sources / resistor ends / plate taps down):
 # Metal3 lanes outside the rings, one per net and region, packed left edge first. A net that appears in more than
 # one region gets one Metal4 column, at an x of its own, with a Via3 on each of its lanes.
-LANE_PITCH = 0.9          # Metal3 lanes 0.52 um wide (the via pads' size): 0.38 um apart
+LANE_PITCH = 0.9          # Metal3 lanes; 0.52 um via pads on neighbouring lanes 0.38 um apart
+LANE_W = 0.3              # Metal3 lane width: the lanes' coupling to their neighbours is wiring C of every net
 LANE_END_SPACE = 1.2      # between two lanes of different nets on one line
 COL_PITCH = 1.0           # Metal4 columns (0.3 um) with 0.52 um via pads
 RING_Y = 2.3              # device edge to the ring's contact centreline, below and above the row
@@ -561,10 +562,11 @@ class Tiers:
             x = round(x + it["w"] + RING_GAP, 2)
         return xs
 
-    def draw(self, t, y0, centre, fixed=None):
+    def draw(self, t, y0, centre, fixed=None, first=()):
         """Place the tiers bottom to top from y0 (each tier's items centred on x = centre, RING_GAP apart; centre
-        may be a list, one per tier), route, paint. fixed: {net: (x, y_top)} columns at a given x running up to y_top (e.g. to the cap plates).
-        Returns the y of the top of the last region."""
+        may be a list, one per tier), route, paint. fixed: {net: (x, y_top)} columns at a given x running up to
+        y_top (None: its highest lane; the caller extends it). first: nets whose columns are placed next, nearest
+        their taps (short, critical nets). Returns the y of the top of the last region."""
         fixed = fixed or {}
         # x placement (independent of y)
         centres = centre if isinstance(centre, (list, tuple)) else [centre] * len(self.tiers)
@@ -596,8 +598,9 @@ class Tiers:
             used.append((x, lo, nreg))
         xmin = min(min(v) for p in pieces.values() for v in p.values()) - 2.0
         xmax = max(max(v) for p in pieces.values() for v in p.values()) + 2.0
-        order = sorted((n for n in pieces if n not in fixed and len(pieces[n]) > 1),
-                       key=lambda n: (-(max(pieces[n]) - min(pieces[n])), n))
+        first = [n for n in (first or ()) if n in pieces and n not in fixed and len(pieces[n]) > 1]
+        order = first + sorted((n for n in pieces if n not in fixed and n not in first and len(pieces[n]) > 1),
+                               key=lambda n: (-(max(pieces[n]) - min(pieces[n])), n))
         for net in order:
             lo, hi = min(pieces[net]), max(pieces[net])
             allx = sorted(x for v in pieces[net].values() for x in v)
@@ -653,11 +656,17 @@ class Tiers:
                     else:                       # Metal1 (ring, resistor end)
                         t.vwire("m1", xt, ly, conn[1], 0.26)
                         t.via(xt, ly, 1, 3)
+        # lanes 0.3 um wide, flush with their end pads; pads closer than 1 um on one lane are joined (two 0.52 um
+        # pads on a 0.3 um lane leave a notch below the M3.b space between them)
         self.lanes = {}
-        for (r, net), (k, (x1, x2)) in lane_of.items():
+        for (r, net), (k, _) in lane_of.items():
             ly = lane_y[(r, net)]
-            t.hwire("m3", x1, x2, ly, 0.52)              # as wide as the via pads: no notches (M3.b)
-            self.lanes[(r, net)] = (x1, x2, ly)
+            xs_ = sorted(set(list(pieces[net][r]) + ([cols[net][0]] if net in cols else [])))
+            t.hwire("m3", xs_[0] - 0.26, xs_[-1] + 0.26, ly, LANE_W)
+            for a, b in zip(xs_, xs_[1:]):
+                if b - a < 1.0:
+                    t.hwire("m3", a - 0.26, b + 0.26, ly, 0.52)
+            self.lanes[(r, net)] = (xs_[0] - 0.26, xs_[-1] + 0.26, ly)
         self.cols = {}
         for net, (x, lo, hi) in cols.items():
             ys = [lane_y[(r, net)] for r in pieces[net]]

@@ -115,19 +115,21 @@ ROWS = {  # tier -> items, left to right: ("ring", kind, ring net, [device or (D
            ("ring", "p", "VOUT", ["XSN1", "XSP1", "XSN2", "XSP2"]),
            ("ring", "n", "VSS", ["XMO.XIAN", "XMO.XIBN", "XMO.XM1"]),
            ("ring", "p", "VOUT", ["XMO.XMH", "XMO.XIAP", "XMO.XIBP"])],
-    # comparators next to their drivers; the input devices between their dummies beside the bias reference
-    "T2": [("ring", "p", "VOUT", ["XDN1.XOPE", "XDN1.XOPS", "XDN1.XI2P", "XDN1.XI1P", "XCN1.XMDIS", "XCN1.XML"]),
-           ("ring", "n", "VSS", ["XDN1.XONE", "XDN1.XONS", "XDN1.XI2N", "XDN1.XI1N",
-                                 (DUMMY, key("n", 0.5, 0.45)), "XCN1.XMI", "XBI.XMB1", "XCN2.XMI",
-                                 (DUMMY, key("n", 0.5, 0.45)),
-                                 "XDN2.XI1N", "XDN2.XI2N", "XDN2.XONS", "XDN2.XONE"]),
-           ("ring", "p", "VOUT", ["XCN2.XML", "XCN2.XMDIS", "XDN2.XI1P", "XDN2.XI2P", "XDN2.XOPS", "XDN2.XOPE"]),
-           ("ring", "n", "VSS", ["XDP1.XONE", "XDP1.XONS", "XDP1.XI2N", "XDP1.XI1N", "XCP1.XMDIS", "XCP1.XMLN"]),
-           ("ring", "p", "VOUT", ["XDP1.XOPE", "XDP1.XOPS", "XDP1.XI2P", "XDP1.XI1P",
-                                  (DUMMY, key("p", 0.5, 0.4)), "XCP1.XMIP", "XBI.XMB3", "XCP2.XMIP",
-                                  (DUMMY, key("p", 0.5, 0.4)),
-                                  "XDP2.XI1P", "XDP2.XI2P", "XDP2.XOPS", "XDP2.XOPE"]),
-           ("ring", "n", "VSS", ["XCP2.XMLN", "XCP2.XMDIS", "XDP2.XI1N", "XDP2.XI2N", "XDP2.XONS", "XDP2.XONE"])],
+    # each comparator output (DN1 DN2 EP1 EP2, ~4 fF) kept short: its load and the driver's first inverter beside
+    # the input device, the input devices between their dummies beside the bias reference; the drivers' later
+    # stages in rings of their own further out
+    "T2": [("ring", "n", "VSS", ["XDN1.XONE", "XDN1.XONS", "XDN1.XI2N"]),
+           ("ring", "p", "VOUT", ["XDN1.XOPE", "XDN1.XOPS", "XDN1.XI2P", "XCN1.XMDIS", "XCN1.XML", "XDN1.XI1P"]),
+           ("ring", "n", "VSS", ["XDN1.XI1N", (DUMMY, key("n", 0.5, 0.45)), "XCN1.XMI", "XBI.XMB1", "XCN2.XMI",
+                                 (DUMMY, key("n", 0.5, 0.45)), "XDN2.XI1N"]),
+           ("ring", "p", "VOUT", ["XDN2.XI1P", "XCN2.XML", "XCN2.XMDIS", "XDN2.XI2P", "XDN2.XOPS", "XDN2.XOPE"]),
+           ("ring", "n", "VSS", ["XDN2.XI2N", "XDN2.XONS", "XDN2.XONE"]),
+           ("ring", "p", "VOUT", ["XDP1.XOPE", "XDP1.XOPS", "XDP1.XI2P"]),
+           ("ring", "n", "VSS", ["XDP1.XONE", "XDP1.XONS", "XDP1.XI2N", "XCP1.XMDIS", "XCP1.XMLN", "XDP1.XI1N"]),
+           ("ring", "p", "VOUT", ["XDP1.XI1P", (DUMMY, key("p", 0.5, 0.4)), "XCP1.XMIP", "XBI.XMB3", "XCP2.XMIP",
+                                  (DUMMY, key("p", 0.5, 0.4)), "XDP2.XI1P"]),
+           ("ring", "n", "VSS", ["XDP2.XI1N", "XCP2.XMLN", "XCP2.XMDIS", "XDP2.XI2N", "XDP2.XONS", "XDP2.XONE"]),
+           ("ring", "p", "VOUT", ["XDP2.XI2P", "XDP2.XOPS", "XDP2.XOPE"])],
     "T3": [("res",),
            ("caps",),
            ("ring", "n", "VSS", ["XPU.XN1P", "XPU.XN1Q", "XPU.XN2P", "XPU.XN2Q", "XPU.XCL1", "XPU.XCA3", "XPU.XKGN",
@@ -285,7 +287,8 @@ def draw(work):
     xN1, xP1 = xs1[iN], xs1[items1.index(mains["p"])]
     colx = {"X": round(xN1 - 2.25, 2), "Y": round(xP1 + mains["p"]["w"] + 2.25, 2),
             "VSS": round(xN1 + mains["n"]["w"] / 2, 2), "VOUT": round(xP1 + mains["p"]["w"] / 2, 2)}
-    ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1], fixed={n: (x, None) for n, x in colx.items()})
+    ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1], fixed={n: (x, None) for n, x in colx.items()},
+                      first=("DN1", "DN2", "EP1", "EP2"))
     ych = ytop + 2.0
     for net, x in colx.items():                  # the fixed columns up to the channel
         x_, ylo, _ = tiers.cols[net]
