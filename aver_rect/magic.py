@@ -455,8 +455,8 @@ def pack_lanes(intervals, space=LANE_END_SPACE):
 
 
 class Tiers:
-    """Tiers of items routed by lanes and columns (see above). Usage: add tiers of items (ring_item, res_item,
-    cap_item), then draw(t, x0, y0, width, fixed) once; afterwards .lanes / .cols / .items hold the geometry."""
+    """Tiers of items routed by lanes and columns (see above). Usage: add() tiers of items (ring_item, res_item,
+    cap_item), bottom tier first, then draw() once; afterwards .xpos / .yc / .lanes / .cols hold the geometry."""
 
     def __init__(self, geo, mos, finger, gap=None):
         self.geo, self.mos, self.finger = geo, mos, finger
@@ -562,11 +562,14 @@ class Tiers:
             x = round(x + it["w"] + RING_GAP, 2)
         return xs
 
-    def draw(self, t, y0, centre, fixed=None, first=()):
+    def draw(self, t, y0, centre, fixed=None, first=(), direct=()):
         """Place the tiers bottom to top from y0 (each tier's items centred on x = centre, RING_GAP apart; centre
         may be a list, one per tier), route, paint. fixed: {net: (x, y_top)} columns at a given x running up to
         y_top (None: its highest lane; the caller extends it). first: nets whose columns are placed next, nearest
-        their taps (short, critical nets). Returns the y of the top of the last region."""
+        their taps (short, critical nets). direct: nets routed on Metal5 alone, by a via stack at each terminal
+        (over the device, inside its ring) and a Metal5 trunk along their tier: no lane, no column, nothing of
+        another net beside them (the comparator outputs: every fF slows the turn-off). Returns the y of the top
+        of the last region."""
         fixed = fixed or {}
         # x placement (independent of y)
         centres = centre if isinstance(centre, (list, tuple)) else [centre] * len(self.tiers)
@@ -580,9 +583,14 @@ class Tiers:
                     taps.append((ti, side, net, xt, conn))
         region = lambda ti, side: 2 * ti + (1 if side == "T" else 0)
         nreg = 2 * len(self.tiers)
-        pieces = {}
+        pieces, dtier = {}, {}
         for ti, side, net, xt, _ in taps:
+            if net in direct:
+                dtier.setdefault(net, set()).add(ti)
+                continue
             pieces.setdefault(net, {}).setdefault(region(ti, side), []).append(xt)
+        if any(len(v) != 1 for v in dtier.values()):
+            raise FlowError(f"direct nets must stay within one tier: {dtier}")
         # columns: fixed ones first, then by span (widest first), each at the free x nearest its taps
         cols, used = {}, []
 
@@ -592,6 +600,9 @@ class Tiers:
             for it in items:
                 for xs_ in it.get("stacks", []):
                     used.append((xs_, region(ti, "B"), region(ti, "T")))
+        for ti, side, net, xt, _ in taps:          # the direct nets' stacks hold Metal4 pads in the rings
+            if net in direct:
+                used.append((xt, region(ti, "B"), region(ti, "T")))
         for net, (x, _) in fixed.items():
             lo = min(pieces[net])
             cols[net] = (x, lo, nreg)
@@ -640,9 +651,22 @@ class Tiers:
             y = yt + LANE_PITCH * (nlanes[region(ti, "T")] + 1) + 0.6
         ytop = y
         # paint: items, connectors, lanes, columns
+        trunk = {}
         for ti, items in enumerate(self.tiers):
             for it, x in zip(items, self.xpos[ti]):
                 for side, net, xt, conn in it["draw"](t, x, self.yc[ti]):
+                    if net in direct:
+                        if conn[0] == "gate":
+                            t.vwire("m1", xt, conn[1], conn[2], 0.26)
+                            yv, lo = conn[2], 1
+                        else:
+                            yv, lo = conn[1], 2 if conn[0] == "m2" else 1
+                        for m in range(lo, 6):         # small pads up to Metal5 (no TopVia1 to enclose)
+                            t.paint(f"m{m}", xt - 0.26, yv - 0.26, xt + 0.26, yv + 0.26)
+                            if m < 5:
+                                t.paint(f"via{m}", xt - 0.2, yv - 0.2, xt + 0.2, yv + 0.2)
+                        trunk.setdefault(net, []).append((xt, yv, self.yc[ti]))
+                        continue
                     ly = lane_y[(region(ti, side), net)]
                     if conn[0] == "gate":
                         gy, hop = conn[1], conn[2]
@@ -656,6 +680,15 @@ class Tiers:
                     else:                       # Metal1 (ring, resistor end)
                         t.vwire("m1", xt, ly, conn[1], 0.26)
                         t.via(xt, ly, 1, 3)
+        for net, pts in trunk.items():              # Metal5: a trunk at the stacks' median y, a branch per stack
+            ys = sorted(p[1] for p in pts)
+            ym = round(ys[len(ys) // 2], 3)
+            t.hwire("m5", min(p[0] for p in pts) - 0.15, max(p[0] for p in pts) + 0.15, ym, 0.3)
+            for xv, yv, _ in pts:
+                if abs(yv - ym) > 0.1:
+                    t.vwire("m5", xv, min(yv, ym) - 0.15, max(yv, ym) + 0.15, 0.3)
+            trunk[net] = [(p[0], p[1], ym) for p in pts]
+        self.direct = trunk
         # lanes 0.3 um wide, flush with their end pads; pads closer than 1 um on one lane are joined (two 0.52 um
         # pads on a 0.3 um lane leave a notch below the M3.b space between them)
         self.lanes = {}

@@ -5,8 +5,9 @@ The plain cell's bridge (three 40 pF cap_cmim arrays, the common-centroid switch
 in a band below the arrays, every device of hybrid_core's auxiliary circuits: rows of unit devices, each row in its
 guard ring, the comparator input devices side by side with their bias reference (D MI1 MB1 MI2 D, D MIP1 MB3 MIP2
 D), the long rhigh resistors as equal series segments of the PDK KLayout PCell, the small MIM plates. Routing:
-aver_rect.magic.Tiers (Metal3 lanes beside the rings, one Metal4 column per net). Floorplan and traps:
-layout/README.md, section "Hybrid".
+aver_rect.magic.Tiers (Metal3 lanes beside the rings, one Metal4 column per net; the comparator outputs on Metal5
+alone, their wiring capacitance slows the switches' turn-off). Floorplan and traps: layout/README.md, section
+"Hybrid".
 
 The device list is read from the cell netlists (flattened here; the layout draws every device of them once), so a
 device added to a cell without a place in the floorplan stops the build.
@@ -210,7 +211,8 @@ def _placed():
     return got
 
 
-def _count():
+def _all_units():
+    """Every unit finger drawn (dummies included), after checking that each netlist device has its place."""
     _placed()
     units = []
     for items in ROWS.values():
@@ -222,7 +224,7 @@ def _count():
     return units
 
 
-_UNITS = _count()
+_UNITS = _all_units()
 DEVICES = {"sg13_hv_nmos": sum(u[0][0] == "n" for u in _UNITS), "sg13_hv_pmos": sum(u[0][0] == "p" for u in _UNITS),
            "cap_cmim": 3 * CAP.nx * CAP.ny + sum(c[4] for c in NET["cap"] if c[3] < 20),
            "rhigh": sum(RSEG.values())}
@@ -287,12 +289,11 @@ def draw(work):
     xN1, xP1 = xs1[iN], xs1[items1.index(mains["p"])]
     colx = {"X": round(xN1 - 2.25, 2), "Y": round(xP1 + mains["p"]["w"] + 2.25, 2),
             "VSS": round(xN1 + mains["n"]["w"] / 2, 2), "VOUT": round(xP1 + mains["p"]["w"] / 2, 2)}
-    ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1], fixed={n: (x, None) for n, x in colx.items()},
-                      first=("DN1", "DN2", "EP1", "EP2"))
+    ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1],
+                      fixed={n: (x, None) for n, x in colx.items()}, direct=("DN1", "DN2", "EP1", "EP2"))
     ych = ytop + 2.0
     for net, x in colx.items():                  # the fixed columns up to the channel
-        x_, ylo, _ = tiers.cols[net]
-        t.vwire("m4", x, ylo - 0.3, ych + 0.3, 0.3)
+        t.vwire("m4", x, tiers.cols[net][1] - 0.3, ych + 0.3, 0.3)
     ycap = ych + 3.0
     cl = magic.cap_array(t, "CL", CAP, W / 2 - CAP.width / 2, ycap)
     ccp = magic.cap_array(t, "CCP", CAP, cl[0] - CAP_GAP - CAP.width, ycap)
@@ -318,12 +319,16 @@ def draw(work):
         if net in tiers.cols:
             x, y1, y2 = tiers.cols[net]
             t.net_label(net, "metal4", x, (y1 + y2) / 2)
+        elif net in tiers.direct:
+            x, y, yc = tiers.direct[net][0]
+            t.net_label(net, "metal5", x, yc)
     t.port_order(PINS)
     return t
 
 
 # internal nets named in the layout (LVS, extraction per net)
-LABELS = ("X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2")
+LABELS = ("X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2", "VBN", "VBP", "ENA", "ENAB", "EN2", "EN2B",
+          "PEN")
 
 
 # ---------------------------------------------------------------- own checks
@@ -448,7 +453,8 @@ for ref, ins in groups:
 if len(groups) != 2:
     bad.append(f"{len(groups)} comparator input groups found, expected 2 (VBN / MB1, VBP / MB3)")
 res["ok"] = not bad
-res["message"] = "; ".join(bad) or "2 input pairs matched to their reference (same W/L and orientation, common-centroid, dummies at the ends)"
+res["message"] = "; ".join(bad) or ("2 input pairs matched to their reference (same W/L and orientation, "
+                                    "common-centroid, dummies at the ends)")
 print("RESULT " + json.dumps(res))
 """
 CHECKS = {"centroid": CENTROID, "matched": MATCHED}

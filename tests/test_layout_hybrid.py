@@ -18,6 +18,7 @@ from aver_rect.corners import TYPICAL
 BLOCK = "hybrid"
 _EX = ThreadPoolExecutor(2)
 NETS = ("DN1", "DN2", "EP1", "EP2", "GN1", "GN2", "GP1", "GP2", "X", "Y", "VOUT", "VSS")
+COMPARATOR_OUT = ("DN1", "DN2", "EP1", "EP2")
 
 
 @functools.lru_cache(None)
@@ -88,7 +89,7 @@ def test_lvs_match_pins_and_sizes(res):
     assert {(a, b) for a, b, *_ in r["pins"] if b} == {(p, p) for p in ("RFP", "RFN", "VOUT", "VSS")}
     # the internal net labels sit on the sub-cell nets they name (XC's, flattened by the LVS)
     named = {a: n for a, b, s, n, _ in r["pins"] if b is None}
-    assert set(named) == {"X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2"}
+    assert set(named) == set(L.load_block(BLOCK).gen.LABELS) >= {"X", "Y", "GN1", "DN1", "EP2", "VBN", "VBP"}
     pairs = {a: b for a, b, _ in r["nets"]}
     assert all(pairs[a] == f"C.{a}" for a in named), {a: pairs[a] for a in named}
 
@@ -127,7 +128,8 @@ def test_fault_caught(faults, case, catcher):
 def test_fault_messages_name_what_is_wrong(faults):
     assert "C.GN1" in faults[("gn1_open", "PDK LVS")].caught
     assert "Gat.b" in faults[("poly_space", "PDK DRC Gat.b")].caught
-    assert "not mirror-symmetric: gate x pattern off by 0.200 um" in faults[("switch_moved", "own check centroid")].caught
+    moved = faults[("switch_moved", "own check centroid")].caught
+    assert "not mirror-symmetric: gate x pattern off by 0.200 um" in moved
     assert "not common-centroid" in faults[("input_moved", "own check matched")].caught
 
 
@@ -148,3 +150,8 @@ def test_extraction_c_and_rc(extracted):
     assert set(nets) >= set(NETS)
     for n in NETS:                       # the wiring is there: every named net has resistance
         assert nets[n]["r_elements"] > 0 and nets[n]["r_max_ohm"] > 1, (n, nets[n])
+    # the comparator outputs on their own Metal5 trees: a few fF of wiring (the cells assume ~4 fF in all; the
+    # schematic loses 8 points of PCE at 2.0 V, tt 27 C, with 2 fF more on each)
+    cnets = x["c"]["stats"]["nets"]
+    for n in COMPARATOR_OUT:
+        assert 0 < cnets[n]["c_fF"] < 5.0, (n, cnets[n])

@@ -33,7 +33,9 @@ stale GDS is never signed off (the step prints which file was newer). The make t
 **LVS passes only when all of these hold**, read from the lvsdb and the PDK run's log: every circuit pair
 Match; every schematic pin paired with a layout pin of the same name (a swapped, missing or floating pin
 label fails naming the pin; a layout pin-layer label without a schematic pin is allowed only when it names
-the schematic net it sits on, like the rectifier's X and Y); every net and device pair Match (a W, L or cap
+the schematic net it sits on, like the rectifier's X and Y, or that net inside a sub-cell instance the LVS
+flattens, like the hybrid's GN1 on the schematic net `C.GN1` of instance XC); every net and device pair Match (a W,
+L or cap
 w/l/m difference shows as `MatchWithWarning` and fails with the sizes, e.g. `device MN1 (sg13_hv_nmos) vs
 layout $1: MatchWithWarning: W layout 5.5 vs schematic 6`); no error entry in the lvsdb; and the log's
 `Outcome` line says PASS ("Comparison mode: FAIL" fails even when every pair reads Match, as it does for
@@ -160,10 +162,79 @@ the isolation ring, VOUT) -> PDK LVS fails naming S2.MN1/S2.MN2, MID and VOUT; `
 `nwell_untied` (the Metal1 ties of the isolation ring removed) -> `vout_tie` fails ("reaches pins none") while
 the PDK LVS still matches.
 
+## Hybrid floorplan (layout/hybrid.py, cells/hybrid.spice and its sub-cells)
+
+    cap row (top 188.6 um) CCP | CL | CCN          5 x 6 plates of 29.8 um each, as the rectifier
+    channel                X / Y Metal5 to CCP / CCN, VSS Metal5 and VOUT TopMetal1 up to CL
+    T1 (switch tier)       bias P | bias N | pass N | switch N  D A B B A D | switch P  D A B B A A B B A D |
+                           pass P | mode N (M1 0.6/30) | mode P           (switch rows' gap under CL's centre)
+    T2 (comparators)       drvn1 out N | drvn1 P + cmpn1 load | drvn1.I1N D MI1 MB1 MI2 D drvn2.I1N | ... mirrored
+                           drvp1 out P | drvp1 N + cmpp1 load | drvp1.I1P D MIP1 MB3 MIP2 D drvp2.I1P | ... mirrored
+    T3 (bottom)            rhigh segments RB R1A R1B R2 RL | MIM CBN CBP CD C1P C1Q C2P C2Q |
+                           pump N | V1 | VH | CA1 | CM
+
+* 484.2 x 291.8 um = 0.1413 mm2 (spec row `area` <= 0.15 mm2; the band below the arrays is ~103 um). Every device
+  of hybrid_core (VA = VOUT) is drawn; the generator reads the device list from the cell netlists (flattened) and
+  stops when a device has no place or two.
+  122 unit fingers (52 NMOS, 70 PMOS; the main switches 3 um fingers as the plain cell, hybrid_drvp's 6 um output
+  pair as 3 x 2 um, everything else one finger as in the netlist), 4 switch-row and 4 matched-row dummies, 97 MIM
+  plates, 232 rhigh segments.
+* Switch rows: the rectifier's (NMOS `D A B B A D`, PMOS `D A B B A A B B A D`, dummies on the rail), A/B gates now
+  GN1/GN2 and GP1/GP2 from the drivers. Every other transistor in a row of unit devices in a guard ring (p-tap
+  ring, VSS, around NMOS; n-well + n-tap ring around PMOS, one per bulk net: VOUT, and the pump's V1, VH, CA1, CM).
+* Comparator inputs: hybrid_cmpn's XMI (both) beside hybrid_bias's XMB1 (D MI1 MB1 MI2 D), hybrid_cmpp's XMIP (both)
+  beside XMB3, same cell and orientation, at the row pitch. Each comparator output (DN1 DN2 EP1 EP2) has the input
+  device, its load (XML / XMDIS) and the driver's first inverter within ~22 um, the drivers' later stages in rings
+  of their own further out, and is routed on Metal5 alone (`Tiers.draw(direct=...)`: a small via stack on each
+  terminal inside the ring, one Metal5 trunk, nothing of another net beside it): C-only 3.8-4.0 fF per net, R max
+  ~59 ohm. The same nets on lanes and a column had 12-15 fF (19-27 fF with the drivers' later stages between).
+* **The active mode is very sensitive to this capacitance** (measured, one point: A = 2.0 V, tt/typ 27 C, 20 kOhm,
+  a one-point ngspice deck of the top cell with the bench's drive, load, timing and PCE measure): schematic PCE
+  71.3 %, Vout 1.541 V; the schematic with 2 fF more on each of DN1 DN2 EP1 EP2: 63.0 %, with 4 fF more: 49.1 %.
+  Extracted: C-only 29.6 % (Vout 1.196 V), R+C 26.6 % (Vout 1.202 V); the C-only netlist without any parasitic C
+  70.5 % (connectivity and devices right), without the parasitic C of DN* / EP* and GN* / GP* 61.3 %. The
+  comparator's pull-up / pull-down is 3*I0 with I0 = (VOUT - Vsg)/RB: a slower comparator turns the switches off
+  late, Vout falls, I0 falls with it, the comparator gets slower still. Open for the circuit: the cells assume ~4 fF
+  on these nodes in total; a layout adds ~4 fF of wiring.
+* Routing of every other net (`magic.Tiers`): gates leave the ring upwards (Metal1, then Metal2 over the ring),
+  drains / sources / the ring tap / resistor ends / MIM plate taps downwards on Metal2 or Metal1, onto Metal3 lanes
+  (0.3 um, pitch 0.9 um) beside the ring, one lane per net and region, packed left edge first; every net in more
+  than one region gets one Metal4 column at its own x. X / Y / VSS / VOUT columns run up to the channel below the
+  caps.
+* Resistors: the cells are unchanged: XRB 930u, XR1A 145u, XR1B 296u, XR2 1640u, XRL 1521u are drawn as 48 / 8 / 16 /
+  82 / 78 equal series segments (19.375 / 18.125 / 18.5 / 20 / 19.5 um; even counts, so both ends are at the
+  bottom) of the PDK KLayout PCell `rhigh` (w 0.5 um, b 0) at 0.75 um pitch, with cascade's pSD / nSD / EXTBlock /
+  SalBlock covers. The PDK LVS combines the series segments and matches the single schematic resistors (same total
+  l). The extracted netlist keeps the segments: their heads add 0.50 % to each resistance (ngspice, res_typ 27 C:
+  930u single 3.0118 MOhm, 48 x 19.375u 3.0268 MOhm); the mode divider's ratio does not move (all five +0.5 %), the
+  bias current I0 falls by ~0.5 %.
+* Own checks: `centroid` (a closed tap ring holding only 3 um fingers is a switch row; exactly one NMOS row of 6 and
+  one PMOS row of 10, each mirror-symmetric) and `matched` (from the layout's own connectivity, resistor poly left
+  out: each diode-connected reference with the same-size fingers on its gate net whose drains / sources avoid its
+  gate and rail nets; two groups of reference + 2 inputs, same W / L and outline, one line, equal distance, no gate
+  between, a dummy beyond each input).
+* Planted layout faults (generator's `FAULTS`, tests/test_layout_hybrid.py): `gn1_open` (the Via3 joining hybrid_drvn
+  XDN1's output lane to the GN1 column removed) -> PDK LVS fails naming C.GN1, C.MN1, C.TN1, C.SN1; `poly_space` ->
+  PDK DRC Gat.b; `switch_moved` (one NMOS switch finger moved 0.2 um) -> `centroid`; `input_moved` (XCN2.XMI moved
+  0.2 um) -> `matched`.
+
+Traps met on the hybrid:
+* The Magic generator's drain / source Metal1 of a finger narrower than 0.5 um is below the M1.d minimum area
+  (0.3 um: 0.3 x 0.21 um): `Tiers` paints a 0.3 x 0.4 um patch over each.
+* Two 0.52 um via pads closer than ~0.73 um on a narrower Metal3 lane leave a notch below the M3.b space: pads
+  closer than 1 um on one lane are joined.
+* The PDK LVS flattens the schematic's sub-cell instances and names their nets `C.GN1` (instance XC, the X dropped):
+  an internal net label in the layout is accepted when the LVS pairs its net with that name.
+* Magic cuts a Metal4 column into pieces at its via pads in the GDS: a fault edit that looks for "the column under a
+  label" has to use the merged region.
+* The extracted netlist is the top cell `hybrid` (VA = VOUT in the metal); the bench instantiates `hybrid_core` with
+  VA on an ammeter, so the kit's `pex` re-simulation needs a `hybrid_core` subckt in the extracted netlist (open,
+  see the report of issue 12 item 4).
+
 ## Planted faults (`make faults`, tests/test_faults.py)
 Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
 message naming what is wrong; see `aver_rect/faults.py` for the list and `build/faults/faults.json` for the
 last run.
 
 Outputs: build/layout/<block>/ (GDS, magic/, drc/, lvs/, ring/, pex_c/, pex_rc/, resim/; ignored).
-Committed views: layout/views/rectifier.lef, docs/img/rectifier_layout.png.
+Committed views: layout/views/<block>.lef, docs/img/<block>_layout.png (rectifier, cascade, hybrid).
