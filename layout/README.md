@@ -192,7 +192,8 @@ the PDK LVS still matches.
   a one-point ngspice deck of the top cell with the bench's drive, load, timing and PCE measure): schematic PCE
   71.3 %, Vout 1.541 V; the schematic with 2 fF more on each of DN1 DN2 EP1 EP2: 63.0 %, with 4 fF more: 49.1 %.
   Extracted: C-only 29.6 % (Vout 1.196 V), R+C 26.6 % (Vout 1.202 V); the C-only netlist without any parasitic C
-  70.5 % (connectivity and devices right), without the parasitic C of DN* / EP* and GN* / GP* 61.3 %. The
+  70.5 % (connectivity and devices right), without the ~4 fF of wiring on DN* / EP* 55.6 %, without that of DN* /
+  EP* and GN* / GP* 61.3 %. The
   comparator's pull-up / pull-down is 3*I0 with I0 = (VOUT - Vsg)/RB: a slower comparator turns the switches off
   late, Vout falls, I0 falls with it, the comparator gets slower still. Open for the circuit: the cells assume ~4 fF
   on these nodes in total; a layout adds ~4 fF of wiring.
