@@ -158,17 +158,49 @@ def build(block):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     t = block.gen.draw(work)
-    magic.finish(t, block.top, f"{block.top}.gds", f"{block.top}.lef")
+    magic.finish(t, block.top, f"{block.top}.gds", f"{block.top}.lef",
+                 keep=[block.extract_cell] if block.extract_cell != block.top else [])
     log = magic.run_magic("build", t.text(), work, block.name)
     g = work / f"{block.top}.gds"
     if not g.exists() or g.stat().st_size < 1000:
         raise FlowError(f"build: magic wrote no GDS (log: {work / (block.name + '.log')})")
     m = re.search(r"^MAGICDRC (\d+)", log, re.M)
+    if block.extract_cell != block.top:
+        _core_pins_on_pin_purpose(block, g)
     os.replace(shutil.copy(g, block.build / f".{block.top}.gds.tmp"), block.gds)
     block.lef.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(work / f"{block.top}.lef", block.lef)
     return {"gds": str(block.gds), "lef": str(block.lef), "magic_drc": int(m.group(1)) if m else None,
             "seconds": round(time.time() - t0, 1)}
+
+
+CORE_PIN_TEXTS = r"""
+core = ly.cell(CORE)
+moved = []
+for li in list(ly.layer_indexes()):
+    info = ly.get_info(li)
+    if info.datatype != 25:
+        continue
+    for s in list(core.shapes(li).each()):
+        if s.is_text() and s.text_string in ONLY_CORE:
+            moved.append([s.text_string, info.layer])
+            core.shapes(ly.layer(info.layer, 2)).insert(s.text)
+            core.shapes(li).erase(s)
+ly.write(GDS)
+print("RESULT " + json.dumps({"moved": moved}))
+"""
+
+
+def _core_pins_on_pin_purpose(block, gds):
+    """A pin of EXTRACT_CELL that the top ties to another net (the hybrid's VA, tied to VOUT) keeps its text only on
+    the pin purpose (datatype 2): the PDK LVS, flat, names nets from the text purpose (25) alone, so the tied net
+    carries the top's name only; Magic reads text on the pin purpose as a port of the core, which its extraction
+    needs."""
+    only = sorted(set(block.pins_of(block.extract_cell)) - set(block.pins))
+    res = kpy("build-core-pins", f"CORE = {block.extract_cell!r}\nONLY_CORE = {only!r}\n" + CORE_PIN_TEXTS,
+              Path(gds).with_suffix(".pins.log"), gds=gds)
+    if sorted(n for n, _ in res["moved"]) != only:
+        raise FlowError(f"build: {block.extract_cell} should carry one text of each of {only}, found {res['moved']}")
 
 
 def ensure_gds(block, gds=None, progress=print):
@@ -529,11 +561,11 @@ def _normalise(block, netlist, subckt):
     order (a port list is only names: reordering is exact; extra ports Magic made of labelled internal nets are
     dropped from it)."""
     text = netlist.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*(?:\n\+.*)*)$", text, re.M | re.I)   # + continues
     if not m:
         raise FlowError(f"extract: no .subckt {subckt} in {netlist}")
     name = block.extract_cell
-    pins, want = m.group(1).split(), block.pins_of(name)
+    pins, want = m.group(1).replace("\n+", " ").split(), block.pins_of(name)
     missing = [p for p in want if p not in pins]
     if missing:
         raise FlowError(f"extract: extracted subckt has no port(s) {missing} (ports {pins}; {netlist})")

@@ -199,11 +199,14 @@ class Tcl:
         return "\n".join(self.lines) + "\n"
 
 
-def finish(t, top, gds, lef):
+def finish(t, top, gds, lef, keep=()):
     """Save, erase the labels inside generated device cells (they become extra nets/pins in LVS), Magic DRC
-    count (printed as MAGICDRC n), write GDS and LEF, quit."""
+    count (printed as MAGICDRC n), write GDS and LEF, quit. keep: sub-cells of the top that are the block's own
+    (a core with its ports): their labels stay, their children's go."""
     t("save")
     t(f"set kids [cellname list children {top}]")
+    for k in keep:
+        t(f"set kids [concat [lsearch -all -inline -not -exact $kids {k}] [cellname list children {k}]]")
     t("foreach c $kids { load $c; select top cell; erase labels; save }")
     t(f"load {top}")
     t("select top cell")
@@ -605,6 +608,9 @@ class Tiers:
                 used.append((xt, region(ti, "B"), region(ti, "T")))
         for net, (x, _) in fixed.items():
             lo = min(pieces[net])
+            # at the x asked for, or the nearest free x (a stack's pad or an earlier fixed column there)
+            x = min((round(x + d, 2) for d in [0.5 * k * s for k in range(41) for s in (1, -1)]
+                     if free(round(x + d, 2), lo, nreg)), key=lambda c: abs(c - x))
             cols[net] = (x, lo, nreg)
             used.append((x, lo, nreg))
         xmin = min(min(v) for p in pieces.values() for v in p.values()) - 2.0

@@ -12,8 +12,13 @@ alone, their wiring capacitance slows the switches' turn-off). Floorplan and tra
 The device list is read from the cell netlists (flattened here; the layout draws every device of them once), so a
 device added to a cell without a place in the floorplan stops the build.
 
+Two cells, as the netlist: `hybrid_core` holds every device with the auxiliary supply VA on its own wiring (a pin of
+the core, as in cells/hybrid_core.spice), and the top `hybrid` holds the core and the one Metal4 jumper that ties
+VA to VOUT (cells/hybrid.spice). The sign-off extracts the core (EXTRACT_CELL), so that the extracted netlist keeps
+VA apart and the bench's ammeter reads the auxiliary current after extraction as before it.
+
 Interface read by the sign-off (aver_rect.layout): TOP, CELLS, DEVICES, PINS, draw(work), CHECKS, FAULTS,
-RESIM_PLAN.
+RESIM_PLAN, EXTRACT_CELL.
 """
 import re
 from pathlib import Path
@@ -23,6 +28,8 @@ from aver_rect.corners import TYPICAL, parse_corner
 from aver_rect.magic import FlowError
 
 TOP = "hybrid"
+EXTRACT_CELL = "hybrid_core"
+CORE_PINS = ("RFP", "RFN", "VOUT", "VSS", "VA")
 CELLS = ["cells/hybrid.spice", "cells/hybrid_core.spice", "cells/hybrid_bias.spice", "cells/hybrid_cmpn.spice",
          "cells/hybrid_cmpp.spice", "cells/hybrid_drvn.spice", "cells/hybrid_drvp.spice", "cells/hybrid_mode.spice",
          "cells/hybrid_pump.spice"]
@@ -52,7 +59,7 @@ def _num(v):
 
 
 def flatten():
-    """Every device of hybrid_core with VA = VOUT (as cells/hybrid.spice ties it), hierarchical names (XDN1.XI1N)
+    """Every device of hybrid_core (VA its own net: the top cell ties it to VOUT), hierarchical names (XDN1.XI1N)
     and nets (sub-cell internals prefixed by their instance: XDN1.N1). Returns {"mos": [...], "cap": [...],
     "res": [...]}: mos (name, kind, d, g, s, b, w_um, l_um, ng), cap (name, top, bottom, w_um, m), res (name, a, b,
     w_um, l_um)."""
@@ -95,7 +102,7 @@ def flatten():
                                    round(_num(p["l"]) * 1e6, 4)))
             else:
                 raise FlowError(f"hybrid layout: no drawing for {model} ({name})")
-    walk("hybrid_core", "", ["RFP", "RFN", "VOUT", "VSS", "VOUT"])
+    walk("hybrid_core", "", list(CORE_PINS))
     return out
 
 
@@ -108,29 +115,29 @@ DUMMY = "DUMMY"
 NROW = "DABBAD"
 PROW = "DABBAABBAD"
 ROWS = {  # tier -> items, left to right: ("ring", kind, ring net, [device or (DUMMY, key)]) | ("res",) | ("caps",)
-    "T1": [("ring", "p", "VOUT", ["XBI.XMB4", "XBI.XDP1", "XBI.XMPD", "XBI.XR1P", "XBI.XR2P", "XBI.XR3P"]),
+    "T1": [("ring", "p", "VA", ["XBI.XMB4", "XBI.XDP1", "XBI.XMPD", "XBI.XR1P", "XBI.XR2P", "XBI.XR3P"]),
            ("ring", "n", "VSS", ["XBI.XMEN", "XBI.XDN1", "XBI.XMND", "XBI.XR1N", "XBI.XR2N", "XBI.XR3N"]),
            ("ring", "n", "VSS", ["XTN1", "XTP1", "XTN2", "XTP2"]),
            ("main", "n", "VSS", NROW),
            ("main", "p", "VOUT", PROW),
            ("ring", "p", "VOUT", ["XSN1", "XSP1", "XSN2", "XSP2"]),
            ("ring", "n", "VSS", ["XMO.XIAN", "XMO.XIBN", "XMO.XM1"]),
-           ("ring", "p", "VOUT", ["XMO.XMH", "XMO.XIAP", "XMO.XIBP"])],
+           ("ring", "p", "VA", ["XMO.XMH", "XMO.XIAP", "XMO.XIBP"])],
     # each comparator output (DN1 DN2 EP1 EP2, ~4 fF) kept short: its load and the driver's first inverter beside
     # the input device, the input devices between their dummies beside the bias reference; the drivers' later
     # stages in rings of their own further out
     "T2": [("ring", "n", "VSS", ["XDN1.XONE", "XDN1.XONS", "XDN1.XI2N"]),
-           ("ring", "p", "VOUT", ["XDN1.XOPE", "XDN1.XOPS", "XDN1.XI2P", "XCN1.XMDIS", "XCN1.XML", "XDN1.XI1P"]),
+           ("ring", "p", "VA", ["XDN1.XOPE", "XDN1.XOPS", "XDN1.XI2P", "XCN1.XMDIS", "XCN1.XML", "XDN1.XI1P"]),
            ("ring", "n", "VSS", ["XDN1.XI1N", (DUMMY, key("n", 0.5, 0.45)), "XCN1.XMI", "XBI.XMB1", "XCN2.XMI",
                                  (DUMMY, key("n", 0.5, 0.45)), "XDN2.XI1N"]),
-           ("ring", "p", "VOUT", ["XDN2.XI1P", "XCN2.XML", "XCN2.XMDIS", "XDN2.XI2P", "XDN2.XOPS", "XDN2.XOPE"]),
+           ("ring", "p", "VA", ["XDN2.XI1P", "XCN2.XML", "XCN2.XMDIS", "XDN2.XI2P", "XDN2.XOPS", "XDN2.XOPE"]),
            ("ring", "n", "VSS", ["XDN2.XI2N", "XDN2.XONS", "XDN2.XONE"]),
-           ("ring", "p", "VOUT", ["XDP1.XOPE", "XDP1.XOPS", "XDP1.XI2P"]),
+           ("ring", "p", "VA", ["XDP1.XOPE", "XDP1.XOPS", "XDP1.XI2P"]),
            ("ring", "n", "VSS", ["XDP1.XONE", "XDP1.XONS", "XDP1.XI2N", "XCP1.XMDIS", "XCP1.XMLN", "XDP1.XI1N"]),
-           ("ring", "p", "VOUT", ["XDP1.XI1P", (DUMMY, key("p", 0.5, 0.4)), "XCP1.XMIP", "XBI.XMB3", "XCP2.XMIP",
+           ("ring", "p", "VA", ["XDP1.XI1P", (DUMMY, key("p", 0.5, 0.4)), "XCP1.XMIP", "XBI.XMB3", "XCP2.XMIP",
                                   (DUMMY, key("p", 0.5, 0.4)), "XDP2.XI1P"]),
            ("ring", "n", "VSS", ["XDP2.XI1N", "XCP2.XMLN", "XCP2.XMDIS", "XDP2.XI2N", "XDP2.XONS", "XDP2.XONE"]),
-           ("ring", "p", "VOUT", ["XDP2.XI2P", "XDP2.XOPS", "XDP2.XOPE"])],
+           ("ring", "p", "VA", ["XDP2.XI2P", "XDP2.XOPS", "XDP2.XOPE"])],
     "T3": [("res",),
            ("caps",),
            ("ring", "n", "VSS", ["XPU.XN1P", "XPU.XN1Q", "XPU.XN2P", "XPU.XN2Q", "XPU.XCL1", "XPU.XCA3", "XPU.XKGN",
@@ -254,7 +261,7 @@ def draw(work):
     gds, pc = magic.pcells(work, cells)
     t = magic.Tcl()
     t.read_cells(gds)
-    t(f"load {TOP}")
+    t(f"load {EXTRACT_CELL}")
     W = 3 * CAP.width + 2 * CAP_GAP
     tiers = magic.Tiers(geo, MOS, FINGER)
     mains = {}
@@ -289,9 +296,11 @@ def draw(work):
     xN1, xP1 = xs1[iN], xs1[items1.index(mains["p"])]
     colx = {"X": round(xN1 - 2.25, 2), "Y": round(xP1 + mains["p"]["w"] + 2.25, 2),
             "VSS": round(xN1 + mains["n"]["w"] / 2, 2), "VOUT": round(xP1 + mains["p"]["w"] / 2, 2)}
+    colx["VA"] = round(colx["VOUT"] + magic.COL_PITCH, 2)       # beside VOUT: the top cell's jumper joins them
     ytop = tiers.draw(t, 0.0, [W / 2] * (len(TIER_ORDER) - 1) + [centre1],
                       fixed={n: (x, None) for n, x in colx.items()}, direct=("DN1", "DN2", "EP1", "EP2"))
     ych = ytop + 2.0
+    colx = {net: tiers.cols[net][0] for net in colx}    # where the tiers put them (VA: the free x nearest VOUT)
     for net, x in colx.items():                  # the fixed columns up to the channel
         t.vwire("m4", x, tiers.cols[net][1] - 0.3, ych + 0.3, 0.3)
     ycap = ych + 3.0
@@ -309,12 +318,15 @@ def draw(work):
     t.vwire("m5", colx["VSS"], ych - 1.0, ycap + 2.0, 2.0)
     t.via(colx["VOUT"], ych, 4, 6)
     t.vwire("m6", colx["VOUT"], ych - 1.0, ycap + CAP.tm1_in + 3.0, 2.0)
-    # pins
+    # the core's pins (VA: a port on its own column, no patch: the VOUT column is one pitch away)
     cy = ycap + CAP.m5 / 2
-    t.pin("RFP", "metal6", ccp[0] + CAP.m5 / 2, cy)
-    t.pin("RFN", "metal6", ccn[0] + CAP.m5 / 2, cy)
-    t.pin("VOUT", "metal6", cl[0] + CAP.m5 / 2, cy)
-    t.pin("VSS", "metal5", colx["VSS"], ych)
+    pins = {"RFP": ("metal6", ccp[0] + CAP.m5 / 2, cy), "RFN": ("metal6", ccn[0] + CAP.m5 / 2, cy),
+            "VOUT": ("metal6", cl[0] + CAP.m5 / 2, cy), "VSS": ("metal5", colx["VSS"], ych)}
+    for name, (layer, x, y) in pins.items():
+        t.pin(name, layer, x, y)
+    t.box(colx["VA"] - 0.1, ych - 1.1, colx["VA"] + 0.1, ych - 0.9)
+    t("label VA c metal4")
+    t("port make")
     for net in LABELS:
         if net in tiers.cols:
             x, y1, y2 = tiers.cols[net]
@@ -322,6 +334,13 @@ def draw(work):
         elif net in tiers.direct:
             x, y, yc = tiers.direct[net][0]
             t.net_label(net, "metal5", x, yc)
+    t.port_order(CORE_PINS)
+    # the top: the core, VA tied to VOUT by a Metal4 jumper between their columns in the channel, the pins
+    t(f"load {TOP}")
+    t.instance(EXTRACT_CELL, "C", 0.0, 0.0)
+    t.hwire("m4", colx["VOUT"], colx["VA"], ych, 0.3)
+    for name, (layer, x, y) in pins.items():
+        t.pin(name, layer, x, y)
     t.port_order(PINS)
     return t
 
@@ -461,7 +480,9 @@ CHECKS = {"centroid": CENTROID, "matched": MATCHED}
 
 
 # ---------------------------------------------------------------- planted layout faults (aver_rect.faults)
-_MOVE = """
+# every device and wire is in the core cell (the top holds the core and the VA jumper): the edits work there
+_CORE = f"top = ly.cell({EXTRACT_CELL!r})\n"
+_MOVE = _CORE + """
 def um(v):
     return int(round(v / dbu))
 def move_device_at(pt, dx_um):
@@ -475,7 +496,7 @@ gates = reg(1, 0) & reg(5, 0)
 FAULTS = {
     # the driver hybrid_drvn (XDN1) cut from the switch gate GN1: the Via3 joining the column GN1 to the driver's
     # output lane (its lowest: the drivers sit in the tier below the switch rows) removed
-    "gn1_open": {"edit": """
+    "gn1_open": {"edit": _CORE + """
 m4, v3 = ly.find_layer(50, 0), ly.find_layer(49, 0)
 lab = [s for li in ly.layer_indexes() if ly.get_info(li).layer == 50 for s in top.shapes(li).each()
        if s.is_text() and s.text_string == "GN1"]
@@ -492,6 +513,16 @@ low = vias[0].bbox()
 top.shapes(v3).erase(vias[0])
 info.update(via_removed=str(low.to_dtype(dbu)), vias_on_column=len(vias))
 """, "catchers": [("lvs", {"names": ("GN1",), "device": r"device C\.MN1 \(sg13_hv_nmos\)"})]},
+    # the top cell's jumper tying the core's VA (the auxiliary circuits' supply) to VOUT removed: the comparators,
+    # drivers, bias and mode control lose their supply, which the netlist ties to VOUT (cells/hybrid.spice)
+    "va_untied": {"edit": """
+m4 = ly.find_layer(50, 0)
+n = top.shapes(m4).size()
+if n != 1:
+    raise SystemExit("expected the VA jumper alone on Metal4 in the top cell, found %d shapes" % n)
+info.update(removed=str(list(top.shapes(m4).each())[0].bbox().to_dtype(dbu)))
+top.shapes(m4).clear()
+""", "catchers": [("lvs", {"names": ("VOUT",)})]},
     # a spacing cut: GatPoly at half the Gat.b space from a gate
     "poly_space": {"edit": "poly_space", "catchers": [("drc", {"rule": "Gat.b"})]},
     # one finger of the NMOS switch row (the second from the left) moved 0.2 um: the row is no longer

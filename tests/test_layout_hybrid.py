@@ -51,6 +51,8 @@ def faults():
 def test_generator_data():
     b = L.load_block(BLOCK)
     assert b.top == "hybrid" and b.pins == ["RFP", "RFN", "VOUT", "VSS"]
+    # the core is drawn as its own cell with VA a pin of it, and extracted alone (VA apart from VOUT)
+    assert b.extract_cell == "hybrid_core" and b.pins_of("hybrid_core") == ["RFP", "RFN", "VOUT", "VSS", "VA"]
     # every device of the cells drawn: 4 + 2 dummies NMOS switch fingers, 8 + 2 PMOS, the auxiliary devices
     # (drvp's 6 um pair as 3 fingers each), 2 + 2 dummies beside the comparator references; 3 x 30 + 7 MIM plates;
     # the rhigh resistors as 48 + 8 + 16 + 82 + 78 segments
@@ -111,8 +113,8 @@ def test_area(res):
     assert a["ok"] and a["mm2"] <= a["limit_mm2"] == 0.15, a["message"]
 
 
-EXPECTED = [("gn1_open", "PDK LVS"), ("poly_space", "PDK DRC Gat.b"), ("switch_moved", "own check centroid"),
-            ("input_moved", "own check matched")]
+EXPECTED = [("gn1_open", "PDK LVS"), ("va_untied", "PDK LVS"), ("poly_space", "PDK DRC Gat.b"),
+            ("switch_moved", "own check centroid"), ("input_moved", "own check matched")]
 
 
 def test_every_fault_has_its_catcher(faults):
@@ -127,6 +129,7 @@ def test_fault_caught(faults, case, catcher):
 
 def test_fault_messages_name_what_is_wrong(faults):
     assert "C.GN1" in faults[("gn1_open", "PDK LVS")].caught
+    assert "pin VOUT: no layout pin on its net" in faults[("va_untied", "PDK LVS")].caught
     assert "Gat.b" in faults[("poly_space", "PDK DRC Gat.b")].caught
     moved = faults[("switch_moved", "own check centroid")].caught
     assert "not mirror-symmetric: gate x pattern off by 0.200 um" in moved
@@ -155,3 +158,34 @@ def test_extraction_c_and_rc(extracted):
     cnets = x["c"]["stats"]["nets"]
     for n in COMPARATOR_OUT:
         assert 0 < cnets[n]["c_fF"] < 5.0, (n, cnets[n])
+
+
+def test_extracted_core_keeps_va_apart(extracted):
+    """The extracted netlist is the core with VA its own net and port (wired to the auxiliary circuits only) and
+    the top's tie appended from the cell netlist: the bench's ammeter between VOUT and VA reads the auxiliary
+    current after extraction as it does on the schematic."""
+    b = L.load_block(BLOCK)
+    for k in ("c", "rc"):
+        text = open(extracted[k]["sim_netlist"]).read()
+        assert re.search(r"^\.subckt hybrid_core RFP RFN VOUT VSS VA$", text, re.M), k
+        assert text.rstrip().endswith(b.top_wrapper())
+        nodes = [[x for x in ln.split()[1:] if "=" not in x][:-1] for ln in text.splitlines() if ln.startswith("X")]
+        on_va = [n for n in nodes if "VA" in map(L._net, n)]           # R+C: VA.t8 is a node of net VA
+        on_vout = [n for n in nodes if "VOUT" in map(L._net, n)]
+        # the auxiliary PMOS sources / n-wells and the pump's reference are on VA; the switches' on VOUT
+        assert len(on_va) > 30 and len(on_vout) >= 10, (k, len(on_va), len(on_vout))
+    assert extracted["rc"]["stats"]["nets"]["VA"]["r_elements"] > 0
+
+
+def test_extracted_core_through_the_bench(extracted, tmp_path):
+    """One passive point (tt 27 C, A = 1.5 V) of the C-only netlist through the hybrid's bench: it simulates, and
+    the auxiliary current is read from VA (not a vacuous zero: with VA cut from the core's devices it reads 0).
+    Whether the extracted cell meets the rows is the sign-off's re-simulation (docs/datasheet_hybrid.md)."""
+    from aver_rect import engine
+    blk = engine.load_block(BLOCK)
+    p = engine.make_point(blk, "hybrid_pce", dict(amplitude_V=1.5, temp=27.0))
+    r = engine.run_deck_points(blk, "hybrid_pce", TYPICAL, [p], tmp_path, extracted["c"]["sim_netlist"], "pexc")[0]
+    assert r.ok, r.error
+    print(f"\nextracted C-only, 1.5 V tt 27 C: PCE {r.values['pce']:.2f} % (plain {r.values['pce_plain']:.2f} %), "
+          f"aux {r.values['iaux_uA']:.3f} uA, mode {r.values['mode']:.2f}")
+    assert 0.05 < r.values["iaux_uA"] < 2.0 and r.values["mode"] < 0.05
