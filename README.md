@@ -117,6 +117,17 @@ deviations; two of nearly equal size can swap sign, so it is compared by magnitu
 Each run writes `build/runs/<time>-<block>-<what>/` with every rendered deck, its log and `results.json/.csv`,
 so any figure can be re-run by hand (`cd` there and `ngspice -b <deck>.sp`).
 
+A long corner run or Monte Carlo need not be repeated for the datasheet: every point is stored whole
+(`results.points.json`, `mc.points.json`) with a fingerprint of its own deck and of every netlist it includes, and
+
+    .venv/bin/python -m aver_rect run --block hybrid --corners all -j 8 --run-dir build/runs/h-all
+    .venv/bin/python -m aver_rect mc --block hybrid --runs 300 -j 8 --run-dir build/runs/h-mc
+    .venv/bin/python -m aver_rect datasheet --block hybrid --reuse-run build/runs/h-all --reuse-mc build/runs/h-mc
+
+takes those points only when every point of the datasheet's plan is there with the fingerprint it has now (same
+bench, timing, corner, cell and sub-cells); a changed netlist, a missing point or a wider plan is refused, naming
+the points (`tests/test_reuse.py`). The layout sign-off and the block's extras always run.
+
 ## Monte Carlo
 The PDK's mismatch sections (`mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`, as the block's libraries
 say) at the typical process; process spread is covered by the corners, because loading a `*_stat` and a
@@ -146,18 +157,26 @@ do vary. A run passes when every row whose condition holds its points passes.
   Vout at 1.5 V 2.086 V, every row passing. The short form (`make test`) runs typical 27 °C and the same four
   corners (the spec's `extremes`). Cost per point: ~11 s CPU schematic, ~145 s R+C. Its design study is kept in
   `docs/design/cascade/`.
-- Hybrid rectifier (issue 12; a kit block since this landing, not signed off): the plain cell's bridge with a
-  common-gate comparator and driver per switch (both pairs driven), all powered from VOUT, a mode control on Vout
-  with hysteresis that keeps the passive cross-coupled drive below the break-even (trip 1.18-1.40 V over the
-  corners, between the passive Vout at 1.5 and 2.0 V input) and a small pump that boosts the passive-mode pass
-  switches. Its rows (issue 12, frozen at landing) over 5 MOS x 3 CAP corners x 3 temperatures; the bench runs the
-  plain cell alongside (`dpce`) and reports the auxiliary current per point (the core's supply on a 0 V ammeter from
-  VOUT). The brief's PMOS-only variant (`cells/hybrid_p.spice`) is simulated beside it in the datasheet. Hand
-  analysis section 8 (active switch). Measured on 183 of its 225 corner points (short form and a study run,
-  `docs/design/hybrid/REPORT.md`), every row passes: PCE over 1.0–3.0 V ≥ 55.06 %, at 2.0–3.0 V ≥ 65.52 %, against
-  the plain cell ≥ −1.20 pt, ripple ≤ 110.4 mV, auxiliary current ≤ 9.05 % of input power at 3.0 V, stress ≤ 2.948
-  V; 30/30 Monte Carlo. Not done: layout, `make datasheet` (full corners, 300-run Monte Carlo), cornerRES (the
-  cell's rhigh bias and mode-detector resistors are held at res_typ). Cost per point: ~15 s CPU in passive mode
-  (1.0, 1.5 V, step T/60), 45-70 s in active mode (step T/200, gear: the comparator edges lost the step at T/100).
+- Hybrid rectifier (issue 12; a kit block, not signed off): the plain cell's bridge with a common-gate comparator
+  and driver per switch (both pairs driven), all powered from VOUT, a mode control on Vout with hysteresis that
+  keeps the passive cross-coupled drive below the break-even (trip 1.18-1.40 V over the corners) and a small pump
+  that boosts the passive-mode pass switches. Its rows (issue 12, frozen at landing) over 5 MOS x 3 CAP x 3 RES
+  corners (cornerRES since this stop: the rhigh bias and mode-detector resistors) x 3 temperatures; the bench runs
+  the plain cell alongside (`dpce`) and reports the auxiliary current per point. **Schematic over the RES corners
+  it fails pce_active**: the first 14 corners of `run --corners all` (210 points, tt and ss x CAP x RES x 3
+  temperatures; the run was stopped when the layout showed the circuit must change) give PCE 52.85 % at tt/wcs/bcs
+  125 C, 2.0 V (limit >= 60 %; also tt/typ/bcs 53.06 %, ss/bcs/bcs 57.98 %): with the rhigh at res_bcs the mode
+  control's trip rises above the passive Vout at 2.0 V input (1.44 V) and the cell stays passive (mode 0.07); at
+  res_typ and res_wcs the same points hand over (67-68 %). Every other row passes at those points (dpce >= -1.21 pt,
+  ripple <= 104.7 mV, aux <= 8.35 %, stress <= 3.010 V). At ff/wcs/wcs -40 C, 1.5 V the mode toggles (mode 0.39,
+  0.4 pt below the plain cell; `run --corners ff/wcs/wcs --temps -40`). Layout (`layout/hybrid.py`): DRC 0, LVS match
+  with pins by name and sizes, rings, own checks `centroid` and `matched` (comparator inputs common-centroid with
+  their bias reference), area 0.1413 mm2 (<= 0.15), five planted layout faults caught; the core is its own cell so
+  the extracted netlist keeps the auxiliary supply VA for the bench's ammeter. **The extracted cell fails**: C-only
+  at tt 27 C, PCE 21.5 / 65.3 / 29.6 / 47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V. The comparators' outputs,
+  pulled by 3*I0 with I0 ~ 0.26 uA at Vout 1.5 V, cannot carry the ~4 fF of wiring a layout adds (schematic +2 fF on
+  each: 71.3 -> 63.0 % at 2.0 V), and the mode control, undefined at low VOUT, reads active at 1.0 V after
+  extraction and the cell does not start. Both are circuit work, open (layout/README.md, "Hybrid floorplan").
+  Not done: `make datasheet`, the 300-run Monte Carlo.
 - Stimulator with its own reference (issue 14): not on main as the kit's block (accuracy after trim fails at
   fs/typ/bcs 125 °C, no layout); kept as a patch series in `docs/design/stimulator/stim14/` (`docs/design/README.md`).

@@ -46,7 +46,9 @@ swapped pin labels). A crash, a timeout or a missing lvsdb raises, never passes.
 Write `layout/<block>.py` with `TOP` (= the cell's `.subckt` name), `DEVICES` ({model: count drawn,
 dummies included}), `draw(work) -> aver_rect.magic.Tcl`, and optionally `CHECKS` ({name: KLayout-Python
 code printing `RESULT {"ok": ..., "message": ...}`}), `CELLS` (netlists, when the block has more than
-`spec/<block>.yaml`'s `cell`), `PNG` (relative to the repository), `LEF` (relative to `layout/`). The area limit comes from the spec's `area` row. The
+`spec/<block>.yaml`'s `cell`), `PNG` (relative to the repository), `LEF` (relative to `layout/`), `EXTRACT_CELL`
+(a sub-cell that the top only instantiates and ties, extracted in its place: the hybrid's core, whose VA pin the
+bench needs), `RESIM_PLAN`, `FAULTS`. The area limit comes from the spec's `area` row. The
 re-simulation runs the block's benches through the shared engine (`aver_rect.engine.run` with the extracted
 netlist as the cell; `layout.resimulate` is the one place that calls it). Nothing in the sign-off module names
 a block.
@@ -228,9 +230,23 @@ Traps met on the hybrid:
   an internal net label in the layout is accepted when the LVS pairs its net with that name.
 * Magic cuts a Metal4 column into pieces at its via pads in the GDS: a fault edit that looks for "the column under a
   label" has to use the merged region.
-* The extracted netlist is the top cell `hybrid` (VA = VOUT in the metal); the bench instantiates `hybrid_core` with
-  VA on an ammeter, so the kit's `pex` re-simulation needs a `hybrid_core` subckt in the extracted netlist (open,
-  see the report of issue 12 item 4).
+* The bench instantiates `hybrid_core` with VA (the auxiliary circuits' supply) on an ammeter from VOUT. The layout
+  is therefore two cells, as the netlist: `hybrid_core` holds every device, with VA on its own Metal4 column one
+  pitch beside the VOUT column (the nearest free x: `Tiers` moves a fixed column off a stack's pad) and the aux
+  PMOS rings on VA; the top `hybrid` holds the core and one Metal4 jumper VA-VOUT in the channel. The sign-off
+  extracts the core (the generator's `EXTRACT_CELL`: flattened core, its own pin order RFP RFN VOUT VSS VA, the top's
+  subckt from cells/hybrid.spice appended), so the aux-current row is judged after extraction too. The PDK LVS
+  runs flat: the core's VA text would name the tied net `VA,VOUT` and fail its port check, so the build keeps the
+  VA text on the pin purpose (50/2) only, where Magic still reads it as the core's port and the LVS reads no name
+  (`layout._core_pins_on_pin_purpose`). Deep-mode LVS was tried: it pairs `hybrid_core`, but keeps the fully
+  shorted dummies (their device cells are flattened after the simplification) and reads NoMatch. Fault
+  `va_untied` (the jumper removed) -> PDK LVS (the VOUT pin loses its net).
+* **Extracted re-simulation of this layout** (C-only, the kit's bench at tt/typ 27 C, `python -m aver_rect run
+  --block hybrid --temps 27 --cell build/layout/hybrid/pex_c/hybrid/hybrid_c_sim.spice`): PCE 21.5 / 65.3 / 29.6 /
+  47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V (Vout 0.218 / 1.098 / 1.196 / 1.736 / 2.265 V; mode 0.71 / 0.00 /
+  1 / 1 / 1). It fails pce_active (2.0-3.0 V: the comparator speed above) and does not start at 1.0 V (the mode
+  control is undefined at low VOUT and reads active, where the schematic stays passive at 66 %): both are circuit
+  work of issue 12, open.
 
 ## Planted faults (`make faults`, tests/test_faults.py)
 Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
