@@ -214,6 +214,62 @@ def active_switch(fig=None, delays_ns=(0.0, 2.0, 9.0)):
                 i_act=sp.sstr(i_act), p_act=sp.sstr(p_act), q_rev=sp.sstr(q_rev), r_pair=sp.sstr(r_pair))
 
 
+# ---------------------------------------------------------------- the hybrid's comparator and driver against layout C
+# (issue 12 layout): delay of the active drive against the capacitance of its nodes and the current that charges
+# them. The comparator output (D) is a high-impedance node slewed by a bias-sized current; every driver node is
+# charged from VOUT once per edge. Values: tt 27 C device figures; RB from the rhigh value the kit measured
+# (930 um: 3.0118 MOhm, res_typ 27 C); C_dev of D ~4 fF (junctions and the first inverter's gates, read from the
+# PSP parameters' as/ad and Cox); wiring as the layout's C-only / R+C extraction gave.
+RB_930 = 3.0118e6
+N_SUB = 1.35                # sub-threshold slope factor of the HV devices (VBN vs I0 at tt 27 C)
+C_DEV_D = 4e-15
+UT = 0.02585
+
+
+def _inv_trip(vout, fig, wn, ln, wp, lp):
+    """Switching threshold of a CMOS inverter (square law)."""
+    r = math.sqrt(fig["kn"] * wn / ln / (fig["kp"] * wp / lp))
+    return (vout - fig["vtp"] + fig["vtn"] * r) / (1 + r)
+
+
+def _isat(k, w, l, vov):
+    return 0.5 * k * w / l * max(vov, 0.0) ** 2
+
+
+CMP_CASES = {
+    # name: (RB length um, k while the switch is on, k while off, bias scale, D wiring F, driver node wiring
+    #        [N1, K/N2, second gate, OP+ON] F, gate wiring F, inv1 (wn, ln, wp, lp), output pull-down (w, l))
+    "before, schematic": (930, 3, 3, 1, 0.0, [0, 0, 0, 0], 0.0, (0.6, 0.45, 0.4, 0.4), (1.0, 0.45)),
+    "before, layout C": (930, 3, 3, 1, 6e-15, [15e-15, 16e-15, 0, 12e-15], 65e-15, (0.6, 0.45, 0.4, 0.4), (1.0, 0.45)),
+    "candidate, layout C": (465, 8, 8, 2, 6e-15, [15e-15, 16e-15, 10e-15, 0], 65e-15, (1.2, 0.45, 0.8, 0.4), (2.0, 0.45)),
+}
+
+
+def comparator_timing(fig, cases=CMP_CASES, vouts=(1.45, 2.4), freq=13.56e6):
+    """Turn-off delay of the NMOS switch's comparator + driver and the auxiliary current, per case and Vout:
+    t_D = C_D * V_T / ((k_on - 1) * I0) (D from ~0 to the first inverter's trip V_T once X has crossed the trip),
+    the early trip's lead n*Ut*ln(k_on) over the slope of X, the driver's stages C * VOUT/2 / I_sat, and the
+    current: 4 comparators at k_on*I0 while their switch conducts (~1/4 of the period), 2*I0 of bias, every driver
+    node and switch gate charged to VOUT once per period (4 drivers)."""
+    rows = []
+    for name, (rb_l, k_on, k_off, scale, c_wd, c_nodes, c_g, inv1, out_n) in cases.items():
+        for vout in vouts:
+            i0 = (vout - fig["vtp"] - 0.05) / (RB_930 * rb_l / 930)
+            c_d = C_DEV_D * (1 + 0.5 * (scale - 1)) + c_wd
+            vt = _inv_trip(vout, fig, *inv1)
+            t_d = c_d * vt / ((k_on - 1) * i0)
+            lead = N_SUB * UT * math.log(k_on) / 0.06e9        # X's slope at turn-off ~0.06 V/ns (bench, 2.0-3.0 V)
+            i_n1 = _isat(fig["kn"], inv1[0], inv1[1], vout - fig["vtn"])
+            i_out = _isat(fig["kn"], out_n[0], out_n[1], vout - fig["vtn"])
+            t_drv = (c_nodes[0] + 3e-15) * vout / 2 / i_n1 + (c_nodes[1] + 8e-15) * vout / 2 / (3 * i_n1) \
+                + (c_g + 22e-15) * vout / 2 / i_out
+            q_nodes = sum(c_nodes) + 15e-15 + c_g + 22e-15
+            i_aux = 4 * k_on * i0 * 0.25 + 2 * i0 + 4 * q_nodes * vout * freq
+            rows.append(dict(case=name, vout=vout, i0=i0, c_d=c_d, vt=vt, t_d=t_d, lead=lead, t_drv=t_drv,
+                             t_off=t_d + t_drv - lead, i_aux=i_aux, i_nodes=4 * q_nodes * vout * freq))
+    return rows
+
+
 # ---------------------------------------------------------------- report
 def fmt(x, n=3):
     return f"{x:.{n}g}"
@@ -423,6 +479,30 @@ def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
       "the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low "
       "(section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in "
       "docs/datasheet_hybrid.md beside this table.\n")
+
+    w("### Comparator and driver against the layout's capacitance\n")
+    w("The extracted layout put ~4-6 fF of wiring on each comparator output (D) and 15-65 fF on each driver node "
+      "and switch gate. D is slewed by a bias-sized current, so its delay grows with that C: "
+      "t_D = C_D·V_T/((k_on − 1)·I0), V_T the first inverter's trip (square law), I0 = (Vout − Vsg)/RB; the load "
+      "ratio k_on moves the trip to X = −n·Ut·ln k_on, which leads the zero crossing by n·Ut·ln k_on over X's "
+      "slope (~0.06 V/ns at turn-off, bench); each driver stage adds C·Vout/2/I_sat. Auxiliary current: 4 "
+      "comparators at k_on·I0 while their switch conducts (~1/4 of the period), 2·I0 of bias, and every driver "
+      "node and switch gate charged to Vout once per period.\n")
+    w("| cell | Vout (V) | I0 (µA) | C_D (fF) | V_T (V) | t_D (ns) | trip lead (ns) | driver (ns) | "
+      "turn-off after X = 0 (ns) | node charge (µA) | aux estimate (µA) |")
+    w("|---|---|---|---|---|---|---|---|---|---|---|")
+    for r in comparator_timing(tt):
+        w(f"| {r['case']} | {r['vout']:.2f} | {r['i0']*1e6:.2f} | {r['c_d']*1e15:.0f} | {r['vt']:.2f} | "
+          f"{r['t_d']*1e9:.1f} | {r['lead']*1e9:.1f} | {r['t_drv']*1e9:.1f} | {r['t_off']*1e9:.1f} | "
+          f"{r['i_nodes']*1e6:.1f} | {r['i_aux']*1e6:.1f} |")
+    w("\nThe layout's ~6 fF on D with 2·I0 of slew makes the turn-off several ns late (row 'before, layout C'; "
+      "bench with lumped layout C: 7.8 ns at 3.0 V tt, and a collapse to Vout 1.18 V at 2.0 V). The candidate "
+      "(docs/design/hybrid/hfix/) raises the slew to 7·I0 with RB halved, which also moves the trip ~75 mV early, "
+      "and drives the switch through a NAND / NOR pair without the series enables. The node-charge column is the "
+      "floor of any drive that charges these nodes from VOUT: at Vout 2.4 V (A = 3.0 V, P_in ~0.4 mW) the switch "
+      "gates with 65 fF of wiring each already take ~7 % of the input power, the drivers' wired nodes ~4 % more, "
+      "so the 12 % auxiliary row leaves ~1 % for bias, comparators, mode control and pump: the wiring of the gates "
+      "and driver nodes has to shrink in the layout (docs/design/hybrid/REPORT.md).\n")
 
     # verdicts
     w("## Row by row\n")

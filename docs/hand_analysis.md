@@ -114,6 +114,21 @@ Longest turn-off delay: the delay at which the active PCE, with the drive costin
 
 Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.58 V, t_d = 2 ns: A ≈ 1.63 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
 
+### Comparator and driver against the layout's capacitance
+
+The extracted layout put ~4-6 fF of wiring on each comparator output (D) and 15-65 fF on each driver node and switch gate. D is slewed by a bias-sized current, so its delay grows with that C: t_D = C_D·V_T/((k_on − 1)·I0), V_T the first inverter's trip (square law), I0 = (Vout − Vsg)/RB; the load ratio k_on moves the trip to X = −n·Ut·ln k_on, which leads the zero crossing by n·Ut·ln k_on over X's slope (~0.06 V/ns at turn-off, bench); each driver stage adds C·Vout/2/I_sat. Auxiliary current: 4 comparators at k_on·I0 while their switch conducts (~1/4 of the period), 2·I0 of bias, and every driver node and switch gate charged to Vout once per period.
+
+| cell | Vout (V) | I0 (µA) | C_D (fF) | V_T (V) | t_D (ns) | trip lead (ns) | driver (ns) | turn-off after X = 0 (ns) | node charge (µA) | aux estimate (µA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before, schematic | 1.45 | 0.26 | 4 | 0.70 | 5.4 | 0.6 | 0.2 | 4.9 | 2.9 | 4.2 |
+| before, schematic | 2.40 | 0.58 | 4 | 1.00 | 3.5 | 0.6 | 0.1 | 2.9 | 4.8 | 7.7 |
+| before, layout C | 1.45 | 0.26 | 10 | 0.70 | 13.4 | 0.6 | 0.8 | 13.6 | 11.4 | 12.7 |
+| before, layout C | 2.40 | 0.58 | 10 | 1.00 | 8.6 | 0.6 | 0.3 | 8.3 | 18.9 | 21.8 |
+| candidate, layout C | 1.45 | 0.52 | 12 | 0.70 | 2.3 | 1.2 | 0.4 | 1.5 | 11.2 | 16.5 |
+| candidate, layout C | 2.40 | 1.15 | 12 | 1.00 | 1.5 | 1.2 | 0.1 | 0.4 | 18.6 | 30.1 |
+
+The layout's ~6 fF on D with 2·I0 of slew makes the turn-off several ns late (row 'before, layout C'; bench with lumped layout C: 7.8 ns at 3.0 V tt, and a collapse to Vout 1.18 V at 2.0 V). The candidate (docs/design/hybrid/hfix/) raises the slew to 7·I0 with RB halved, which also moves the trip ~75 mV early, and drives the switch through a NAND / NOR pair without the series enables. The node-charge column is the floor of any drive that charges these nodes from VOUT: at Vout 2.4 V (A = 3.0 V, P_in ~0.4 mW) the switch gates with 65 fF of wiring each already take ~7 % of the input power, the drivers' wired nodes ~4 % more, so the 12 % auxiliary row leaves ~1 % for bias, comparators, mode control and pump: the wiring of the gates and driver nodes has to shrink in the layout (docs/design/hybrid/REPORT.md).
+
 ## Row by row
 
 | block | row | brief | limit in force | verdict |
