@@ -63,3 +63,14 @@ Per amplitude (all points run): 2.0 V PCE 65.5–74.8 % (plain 45.7–59.0 %), 3
 aux at 3.0 V 6.64–9.05 % (10.8–15.2 µA, 45 points). Monte Carlo (30 runs, tt 27 °C, 3.0 V): 30/30, PCE
 74.46–75.86 %, aux 7.52–7.82 %. Brief's PMOS-only variant at ff/wcs 27 °C: 54.2 % at 2.0 V, 42.6 % at 3.0 V
 (fails the 60 % row).
+
+## Against the layout's parasitics (branch `hybrid-fix`, open)
+
+The layout's wiring (comparator outputs 4-6 fF, switch gates 32-65 fF, driver nodes 10-16 fF, pump nodes
+~34 fF) breaks the cells above: lumped on the schematic at the extracted values, tt 27 °C, PCE 26.7 % at 2.0 V
+(extracted netlists: 29.6 % C-only, 26.6 % R+C), 45.5 % at 3.0 V, 16.7 % at 1.0 V (the pump loses its boost).
+`docs/design/hybrid/hfix/` holds the parasitic-aware check, the measured cause, a candidate (faster comparator,
+NAND / NOR drivers, larger pump caps) and its corner figures: it does not pass every row with the brief's
+lumped values (2.0 V PCE and the 3.0 V auxiliary current fail), and the signed-off cells fail even with
+lean gate and driver wiring; the 12 % auxiliary row needs the switch gates' and driver nodes' wiring cut in the
+layout (hand analysis section 8: their charge alone is ~11 % of the input power at 3.0 V with 65 fF per gate).
