@@ -31,7 +31,7 @@ CPVBP VBP VA 55f
  "hybrid_drvp": "CPN1 N1 VSS 15f\nCPN2 K VSS 16f\nCPN2B N2 VSS 16f\nCPOP OP VSS 12f\nCPON ON VSS 4f\nCPPG PG VSS 10f\nCPPS PS VSS 2f\nCPNS NS VSS 2f\n",
  "hybrid_pump": "CPP1 P1 VSS 30f\nCPQ1 Q1 VSS 30f\nCPP2 P2 VSS 30f\nCPQ2 Q2 VSS 30f\n",
 }
-def main(vdir, out, par, scale=1.0, meter=False):
+def main(vdir, out, par, scale=1.0, meter=False, gw=None, dn=None):
     stem = Path(out).stem
     text = [f"* study cell {stem}: sub-cells of {vdir}" + (f", lumped layout parasitics x{scale}" if par else ", no parasitics")]
     for name in ORDER:
@@ -50,6 +50,10 @@ def main(vdir, out, par, scale=1.0, meter=False):
                         continue
                     if c.startswith("C"):
                         t = c.split(); v = float(t[3][:-1]) * scale
+                        if gw is not None and t[1] in ("GN1", "GN2", "GP1", "GP2"):
+                            v *= gw / 65.0
+                        if dn is not None and name in ("hybrid_drvn", "hybrid_drvp"):
+                            v *= dn / 15.0
                         body.append(f"{t[0]} {t[1]} {t[2]} {v:g}f")
                     else:
                         body.append(c)
@@ -65,4 +69,6 @@ def main(vdir, out, par, scale=1.0, meter=False):
     Path(out).write_text("\n".join(text) + "\n")
 if __name__ == "__main__":
     a = sys.argv[1:]
-    main(a[0], a[1], "--par" in a, float(next((x.split("=")[1] for x in a if x.startswith("--scale=")), 1.0)), "--meter" in a)
+    main(a[0], a[1], "--par" in a, float(next((x.split("=")[1] for x in a if x.startswith("--scale=")), 1.0)), "--meter" in a,
+         next((float(x.split("=")[1]) for x in a if x.startswith("--gw=")), None),
+         next((float(x.split("=")[1]) for x in a if x.startswith("--dn=")), None))
