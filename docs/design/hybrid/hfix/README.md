@@ -16,7 +16,7 @@ into one study cell whose core is `<OUT>_core`, so the kit runs it (`python -m a
 |---|---|---|
 | DN1 DN2 EP1 EP2 (comparator outputs) | 6 fF to VSS | 3.8-4.0 / 5-6 fF |
 | GN1 GN2 GP1 GP2 (switch gates) | 65 fF: 8 fF to the opposite RF node, 4 fF to its own, 53 fF to VSS | 32-41 / 51-65 fF |
-| X, Y | 260 fF to VSS | 260 fF to VSS of 410-430 (the rest is the coupling cap's own plate) |
+| X, Y | 260 fF to VSS | 255-260 fF to VSS of 407-427 in all (112 fF of the rest couples to RFP / RFN, beside the 40 pF cap) |
 | VOUT | 210 fF | 209 fF to VSS |
 | VBN / VBP | 35 / 55 fF | 50 / 80 fF (wiring only) |
 | driver nodes N1, N2 (K), OP, ON (each driver) | 15, 16, 8-12, 4 fF | 10-14, 11-14, 9-12, 2-4 fF |
