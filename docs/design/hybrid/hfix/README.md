@@ -252,3 +252,7 @@ lean-wiring rows at tt with 7 µm caps, the others with 10 µm.)
   Vout ~0.5 V (the open item of REPORT.md) and kills the pump: it fails with any pump size under lumped C.
 * Not done: layout of the candidate (it does not pass), its extraction, Monte Carlo, the 2.0 V hand-over at
   ss/bcs 125 °C (the mode toggles: not settled).
+* Pump caps 7 µm, kit runs at 125 °C (fs/typ, ss/bcs; `kit_h16p_125`, `kit_h16s_125`): lumped C, 1.5 V dpce
+  −1.16 / −0.81 pt, 1.0 V −1.53 / −3.80 pt, stress ≤ 3.07 V; without parasitics 1.5 V −2.76 / −2.58 pt,
+  stress 3.31 V (XTN / XTP at ss/bcs 2.0 V). No single flying-cap size passes both the schematic and the lumped C:
+  the pump has to be sized against the layout's real pump-node C, or its nodes kept short.
