@@ -1,5 +1,5 @@
 """Flatten a variant's hybrid sub-cells into one study cell file; with --par add lumped layout parasitics
-(values from the layout's C-only / R+C extraction, wt-hlayout pex_c, pex_rc)."""
+(values from the layout's C-only / R+C extraction, build/layout/hybrid/pex_c, pex_rc)."""
 import sys, re
 from pathlib import Path
 ORDER = ["hybrid_bias", "hybrid_cmpn", "hybrid_cmpp", "hybrid_drvn", "hybrid_drvp", "hybrid_mode", "hybrid_pump", "hybrid_core"]

@@ -10,7 +10,7 @@ check, what it measured on the signed-off cells and on the candidate, and what t
 hybrid sub-cells (a copy of `cells/hybrid_*.spice`, with the candidate's files from `cells/` here copied over it)
 into one study cell whose core is `<OUT>_core`, so the kit runs it (`python -m aver_rect run --block hybrid
 --cell OUT.spice`). `--par` adds lumped capacitors at the layout's extracted values
-(`/work/wt-hlayout/build/layout/hybrid/pex_c`, `pex_rc`; per-net totals from `scripts/capsum.py`):
+(`build/layout/hybrid/pex_c`, `pex_rc` of the layout at commit 29682f8; per-net totals from `scripts/capsum.py`):
 
 | net | lumped C | extraction (C-only / R+C) |
 |---|---|---|
