@@ -177,6 +177,12 @@ do vary. A run passes when every row whose condition holds its points passes.
   pulled by 3*I0 with I0 ~ 0.26 uA at Vout 1.5 V, cannot carry the ~4 fF of wiring a layout adds (schematic +2 fF on
   each: 71.3 -> 63.0 % at 2.0 V), and the mode control, undefined at low VOUT, reads active at 1.0 V after
   extraction and the cell does not start. Both are circuit work, open (layout/README.md, "Hybrid floorplan").
+  The study `docs/design/hybrid/hfix/` lumps the layout's C on the schematic (reproduces 26.7 % at 2.0 V) and
+  measures why: with it the NMOS turn-off comes 7.8 ns after X crosses 0 (1.7 ns on the schematic), the drivers'
+  current doubles (wiring charged from VOUT every period: by its hand estimate ~11 % of the input power at 3.0 V
+  alone, so the 12 % aux row cannot be met with gate wiring of ~65 fF), and the pump's 20 fF flying caps lose their
+  boost to ~34 fF of wiring per node (1.0 V: 16.7 %). Its candidate cells (bias x2, 8·I0 loads, NAND/NOR drivers,
+  10 µm pump caps) reach 52.8 % at 2.0 V and 60.3 % at 3.0 V (tt) with the lumped C and still fail four rows.
   Not done: `make datasheet`, the 300-run Monte Carlo.
 - Stimulator with its own reference (issue 14): not on main as the kit's block (accuracy after trim fails at
   fs/typ/bcs 125 °C, no layout); kept as a patch series in `docs/design/stimulator/stim14/` (`docs/design/README.md`).
