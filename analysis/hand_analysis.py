@@ -214,6 +214,33 @@ def active_switch(fig=None, delays_ns=(0.0, 2.0, 9.0)):
                 i_act=sp.sstr(i_act), p_act=sp.sstr(p_act), q_rev=sp.sstr(q_rev), r_pair=sp.sstr(r_pair))
 
 
+# ---------------------------------------------------------------- the hybrid's passive hold at start-up (issue 12)
+# Pump: each pumping node is a capacitive divider from X / Y: it swings C/(C + C_g + 2 C_pq) of X, C_pq its
+# coupling to the antiphase node (Miller doubled), C_g the rest of its own C; a stage of the cross-coupled pump
+# conducts at the start once the swing between its two nodes, 2 x that fraction x A/2, passes Vt(n).
+# Mode hold: XPD (gate PEN) is a load on ENA that IAP must carry before ENA rises; D has to fall from ~VOUT/2
+# (inverter alone) to VOUT - Vsg(IAP at XPD's current), so M1 carries (Vsg / (VOUT/2)) times more current and
+# the rising trip moves by n Ut ln(that) / r on VOUT.
+PUMP_CG_F = 23e-15      # extracted (C-only, tt), each pumping node to fixed nets: wiring + devices
+PUMP_CPQ_F = 11e-15     # extracted, P1-Q1 (P2-Q2: 7 fF)
+
+
+def cmim(w_um, l_um):
+    return CMIM_DENSITY * w_um * l_um + CMIM_PERIM * 2 * (w_um + l_um)
+
+
+def passive_hold(fig, amp=1.0, sides_um=(3.6, 10.0), trip_v=1.3, vsg_iap=0.9, r_div=0.788, n_sub=1.5):
+    ut = 8.617e-5 * (273.15 + 27)
+    pump = []
+    for a in sides_um:
+        c = cmim(a, a)
+        frac = c / (c + PUMP_CG_F + 2 * PUMP_CPQ_F)
+        pump.append(dict(side_um=a, c_fF=c * 1e15, frac=frac, swing=2 * frac * amp / 2))
+    ratio = vsg_iap / (trip_v / 2)
+    return dict(pump=pump, vtn=fig["vtn"], trip_shift_mV=1e3 * n_sub * ut * math.log(ratio) / r_div, ratio=ratio,
+                vsg_iap=vsg_iap, trip_v=trip_v)
+
+
 # ---------------------------------------------------------------- report
 def fmt(x, n=3):
     return f"{x:.{n}g}"
@@ -423,6 +450,18 @@ def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
       "the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low "
       "(section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in "
       "docs/datasheet_hybrid.md beside this table.\n")
+    ph = passive_hold(tt)
+    w("Passive hold at start-up (issue 12, extracted layout, A = 1.0 V): the pump's pumping node is a divider of X "
+      f"against its own C ({PUMP_CG_F*1e15:.0f} fF drawn) and its antiphase partner ({PUMP_CPQ_F*1e15:.0f} fF, "
+      "counted twice); a stage conducts at the start once the swing between its nodes, 2 x fraction x A/2, passes "
+      f"Vt(n) = {ph['vtn']:.2f} V (tt 27 °C).\n")
+    w("| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) |")
+    w("|---|---|---|---|")
+    for q in ph["pump"]:
+        w(f"| {q['side_um']:g} × {q['side_um']:g} µm | {q['c_fF']:.0f} | {q['frac']:.2f} | {q['swing']:.2f} |")
+    w(f"\nMode hold XPD (gate PEN): IAP must carry XPD's current before ENA rises, so D falls to VOUT − "
+      f"{ph['vsg_iap']:g} V instead of VOUT/2 at the trip ({ph['trip_v']:g} V): M1 carries {ph['ratio']:.2f}× more, "
+      f"the rising trip moves up by n·Ut·ln({ph['ratio']:.2f})/r ≈ {ph['trip_shift_mV']:.0f} mV (n = 1.5, r = 0.788).\n")
 
     # verdicts
     w("## Row by row\n")

@@ -114,6 +114,15 @@ Longest turn-off delay: the delay at which the active PCE, with the drive costin
 
 Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.58 V, t_d = 2 ns: A ≈ 1.63 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
 
+Passive hold at start-up (issue 12, extracted layout, A = 1.0 V): the pump's pumping node is a divider of X against its own C (23 fF drawn) and its antiphase partner (11 fF, counted twice); a stage conducts at the start once the swing between its nodes, 2 x fraction x A/2, passes Vt(n) = 0.64 V (tt 27 °C).
+
+| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) |
+|---|---|---|---|
+| 3.6 × 3.6 µm | 20 | 0.31 | 0.31 |
+| 10 × 10 µm | 152 | 0.77 | 0.77 |
+
+Mode hold XPD (gate PEN): IAP must carry XPD's current before ENA rises, so D falls to VOUT − 0.9 V instead of VOUT/2 at the trip (1.3 V): M1 carries 1.38× more, the rising trip moves up by n·Ut·ln(1.38)/r ≈ 16 mV (n = 1.5, r = 0.788).
+
 ## Row by row
 
 | block | row | brief | limit in force | verdict |
