@@ -218,24 +218,26 @@ def active_switch(fig=None, delays_ns=(0.0, 2.0, 9.0)):
 # Pump: each pumping node is a capacitive divider from X / Y: it swings C/(C + C_g + 2 C_pq) of X, C_pq its
 # coupling to the antiphase node (Miller doubled), C_g the rest of its own C; a stage of the cross-coupled pump
 # conducts at the start once the swing between its two nodes, 2 x that fraction x A/2, passes Vt(n).
-# Mode hold: XPD (gate PEN) is a load on ENA that IAP must carry before ENA rises; D has to fall from ~VOUT/2
-# (inverter alone) to VOUT - Vsg(IAP at XPD's current), so M1 carries (Vsg / (VOUT/2)) times more current and
-# the rising trip moves by n Ut ln(that) / r on VOUT.
+# Candidate mode hold XPD (gate PEN, not in the cell) is a load on ENA that IAP must carry before ENA rises: D has
+# to fall from ~VOUT/2 (inverter alone) to VOUT - Vsg(IAP at XPD's current), so M1 carries (Vsg / (VOUT/2)) times
+# more current and the rising trip moves by n Ut ln(that) / r on VOUT.
 PUMP_CG_F = 23e-15      # extracted (C-only, tt), each pumping node to fixed nets: wiring + devices
 PUMP_CPQ_F = 11e-15     # extracted, P1-Q1 (P2-Q2: 7 fF)
+PUMP_SWING_SCH = 0.77   # the node swing that starts the cell: the schematic's ~0.8, the 10 um cap drawn (0.77)
 
 
 def cmim(w_um, l_um):
     return CMIM_DENSITY * w_um * l_um + CMIM_PERIM * 2 * (w_um + l_um)
 
 
-def passive_hold(fig, amp=1.0, sides_um=(3.6, 10.0), trip_v=1.3, vsg_iap=0.9, r_div=0.788, n_sub=1.5):
+def passive_hold(fig, amp=1.0, sides_um=(3.6, 6.0, 10.0), trip_v=1.3, vsg_iap=0.9, r_div=0.788, n_sub=1.5):
     ut = 8.617e-5 * (273.15 + 27)
     pump = []
     for a in sides_um:
         c = cmim(a, a)
         frac = c / (c + PUMP_CG_F + 2 * PUMP_CPQ_F)
-        pump.append(dict(side_um=a, c_fF=c * 1e15, frac=frac, swing=2 * frac * amp / 2))
+        pump.append(dict(side_um=a, c_fF=c * 1e15, frac=frac, swing=2 * frac * amp / 2,
+                         c_free_fF=c * (1 / PUMP_SWING_SCH - 1) * 1e15))
     ratio = vsg_iap / (trip_v / 2)
     return dict(pump=pump, vtn=fig["vtn"], trip_shift_mV=1e3 * n_sub * ut * math.log(ratio) / r_div, ratio=ratio,
                 vsg_iap=vsg_iap, trip_v=trip_v)
@@ -455,13 +457,21 @@ def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
       f"against its own C ({PUMP_CG_F*1e15:.0f} fF drawn) and its antiphase partner ({PUMP_CPQ_F*1e15:.0f} fF, "
       "counted twice); a stage conducts at the start once the swing between its nodes, 2 x fraction x A/2, passes "
       f"Vt(n) = {ph['vtn']:.2f} V (tt 27 °C).\n")
-    w("| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) |")
-    w("|---|---|---|---|")
+    w(f"| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) | node C for a {PUMP_SWING_SCH:g} swing (fF) |")
+    w("|---|---|---|---|---|")
     for q in ph["pump"]:
-        w(f"| {q['side_um']:g} × {q['side_um']:g} µm | {q['c_fF']:.0f} | {q['frac']:.2f} | {q['swing']:.2f} |")
-    w(f"\nMode hold XPD (gate PEN): IAP must carry XPD's current before ENA rises, so D falls to VOUT − "
+        w(f"| {q['side_um']:g} × {q['side_um']:g} µm | {q['c_fF']:.0f} | {q['frac']:.2f} | {q['swing']:.2f} | "
+          f"{q['c_free_fF']:.0f} |")
+    w("\nThe cell keeps 3.6 µm: its schematic node swing is ~0.8 of X; the drawn node needs its own C below the last "
+      "column (~6 fF) to start as the schematic does. The pump's current grows with C: a cap big enough to start "
+      "the extracted cell drives µA into the clamps, lost at 1.5 V or lifting VH towards the pass switches' 3.3 V "
+      "(docs/design/hybrid/REPORT.md).")
+    w(f"\nCandidate mode hold XPD (NMOS 0.3/40 µm, drain ENA, gate PEN; not in the cell while the drawn pump does not "
+      f"run, docs/design/hybrid/REPORT.md): IAP must carry XPD's current before ENA rises, so D falls to VOUT − "
       f"{ph['vsg_iap']:g} V instead of VOUT/2 at the trip ({ph['trip_v']:g} V): M1 carries {ph['ratio']:.2f}× more, "
-      f"the rising trip moves up by n·Ut·ln({ph['ratio']:.2f})/r ≈ {ph['trip_shift_mV']:.0f} mV (n = 1.5, r = 0.788).\n")
+      f"the rising trip moves up by n·Ut·ln({ph['ratio']:.2f})/r ≈ {ph['trip_shift_mV']:.0f} mV (n = 1.5, r = 0.788); "
+      "a lower bound: where PEN is high and IAP weak (ss, −40 °C) D falls further (the cell's DC ramp: "
+      "docs/design/hybrid/REPORT.md).\n")
 
     # verdicts
     w("## Row by row\n")

@@ -2,7 +2,6 @@
 * Pins: VOUT VSS  rectified output (sense and supply), ground
 *       ENA       0 = passive (cross-coupled gates via pass switches), VOUT = active (comparator drive)
 *       ENAB      complement of ENA
-*       PEN       gate of the pass switches from hybrid_pump (VH ~ VOUT + 1.1 V in passive mode, 0 in active mode)
 * VOUT detector: M1 (long NMOS, gate at S = r*VOUT) against the rhigh load RL; r = R2/(R1A+R1B+R2) = 0.788.
 * S sees the average of VOUT: the divider's ~1 MOhm against the ~0.15 pF at S filters the 13.56 MHz ripple (the
 * design study's speed-up cap XCS passed the ripple peaks to S: at ff/wcs -40 C, A = 1.5 V, the mode went active,
@@ -16,25 +15,15 @@
 * Quiescent current (issue 12 aux-current row): divider VOUT/6.3 MOhm; in active mode the RL branch
 * VOUT/RL. RL is 3x the design study's and M1 3x longer (same current density at the trip, so the same trip):
 * the RL branch is a third of the study's (1.9 -> 0.7 uA at VOUT 2.5 V).
-* Passive hold (issue 12, start-up): below the devices' threshold the inverter IAN/IAP defines nothing (ss -40 C,
-* A = 1.0 V, VOUT 0.53 V: ENA sat at 0.58 V, EN2 at 0.35 V; during every start-up D lags VOUT through RL and ENA
-* followed VOUT up to ~1.5 us). XPD pulls ENA to VSS with its gate on PEN, the pump's boosted level (VOUT + 1.1 V,
-* present before VOUT is), so ENA = 0 from the first pump cycles until the trip. It is long and weak (1.2 uA at
-* Vgs 2.5 V against ~12 uA of IAP once D has fallen): the rising trip moves up by ~n Ut ln(1.4)/r ~ 15 mV; it
-* draws nothing in active mode (PEN = 0 once EN2 is high) and nothing in passive mode (ENA = 0).
-.subckt hybrid_mode VOUT VSS ENA ENAB PEN
+.subckt hybrid_mode VOUT VSS ENA ENAB
 XR1A VOUT T VSS rhigh w=0.5e-6 l=145e-6 m=1 b=0
 XR1B T S VSS rhigh w=0.5e-6 l=296e-6 m=1 b=0
 XR2 S VSS VSS rhigh w=0.5e-6 l=1640e-6 m=1 b=0
 XMH T ENAB VOUT VOUT sg13_hv_pmos w=0.3u l=0.4u ng=1
 XRL VOUT D VSS rhigh w=0.5e-6 l=1521e-6 m=1 b=0
-* D follows a fast VOUT rise (start-up: D lagged VOUT through RL, ~60 fF on D) and X's ripple through the
-* layout's D-X coupling (3.7 fF) is swamped: ~150 fF to VOUT keeps IAP's Vsg below ~0.3 x the rise
-XCDV D VOUT cap_cmim w=10u l=10u m=1
 XM1 D S VSS VSS sg13_hv_nmos w=0.6u l=30u ng=1
 XIAN ENA D VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XIAP ENA D VOUT VOUT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XIBN ENAB ENA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XIBP ENAB ENA VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1
-XPD ENA PEN VSS VSS sg13_hv_nmos w=0.3u l=40u ng=1
 .ends hybrid_mode

@@ -33,6 +33,6 @@ XCP2 Y EP2 VA VSS VBP VBN ENAB hybrid_cmpp
 XDP1 EP1 GP1 VA VSS EN2 EN2B hybrid_drvp
 XDP2 EP2 GP2 VA VSS EN2 EN2B hybrid_drvp
 XBI VA VSS ENA ENAB VBN VBP EN2 EN2B hybrid_bias
-XMO VA VSS ENA ENAB PEN hybrid_mode
+XMO VA VSS ENA ENAB hybrid_mode
 XPU X Y VA VSS ENA EN2 PEN hybrid_pump
 .ends hybrid_p_core

@@ -5,11 +5,8 @@
 *       ENA     mode request from hybrid_mode (0 = passive)
 *       EN2     active-drive enable from hybrid_bias (rises after ENA once the bias has settled)
 *       PEN     gate of the NMOS pass switches: VH in passive mode, VOUT between ENA and EN2, 0 in active mode
-* Two stacked cross-coupled stages (same topology as the main bridge) lift VH towards VOUT + 2A.
-* Pump caps 10 x 10 um (~150 fF): each pumping node swings by C/(C + its own C) of X / Y. Drawn, a node carries
-* ~34 fF of wiring and device C, 7-11 fF of it to its antiphase partner; with the first 3.6 um caps (20 fF) it
-* swung 30 % of X (0.15 V at A = 1.0 V, start-up), the stages never conducted, VH and PEN stayed at VOUT, the
-* pass switches stayed off and the extracted cell settled at Vout 0.22 V (tt 27 C, A = 1.0 V). 150 fF: ~73 %.  VH is clamped two ways:
+* Two stacked cross-coupled stages (same topology as the main bridge, ~15 fF caps) lift VH towards
+* VOUT + 2A.  VH is clamped two ways:
 *   relative: NMOS diode + PMOS diode to VOUT (~1.0-1.4 V above VOUT; the NMOS diode has the body
 *             effect of the pass switches, so the boost tracks what they need);
 *   absolute: three PMOS diodes to VSS (~2.5 / 2.2 / 1.5 V at -40 / 27 / 125 C), which bounds the pass
@@ -21,15 +18,15 @@
 * EN2 high: PEN = 0.
 .subckt hybrid_pump X Y VOUT VSS ENA EN2 PEN
 * stage 1 (reference VOUT, output V1)
-XC1P X P1 cap_cmim w=10u l=10u m=1
-XC1Q Y Q1 cap_cmim w=10u l=10u m=1
+XC1P X P1 cap_cmim w=3.6u l=3.6u m=1
+XC1Q Y Q1 cap_cmim w=3.6u l=3.6u m=1
 XN1P P1 Q1 VOUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XN1Q Q1 P1 VOUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XP1P P1 Q1 V1 V1 sg13_hv_pmos w=0.5u l=0.4u ng=1
 XP1Q Q1 P1 V1 V1 sg13_hv_pmos w=0.5u l=0.4u ng=1
 * stage 2 (reference V1, output VH)
-XC2P X P2 cap_cmim w=10u l=10u m=1
-XC2Q Y Q2 cap_cmim w=10u l=10u m=1
+XC2P X P2 cap_cmim w=3.6u l=3.6u m=1
+XC2Q Y Q2 cap_cmim w=3.6u l=3.6u m=1
 XN2P P2 Q2 V1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XN2Q Q2 P2 V1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XP2P P2 Q2 VH VH sg13_hv_pmos w=0.5u l=0.4u ng=1
@@ -37,11 +34,10 @@ XP2Q Q2 P2 VH VH sg13_hv_pmos w=0.5u l=0.4u ng=1
 * relative clamp VH <= VOUT + Vgs(n, body) + Vsg(p)
 XCL1 VH VH CM VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XCL2 CM VOUT VOUT CM sg13_hv_pmos w=2u l=0.4u ng=1
-* absolute clamp VH <= 3 Vsg(p); 8x the first width with the 7.5x pump caps: same clamp level at the pump's
-* current (tt 27 C, DC: 0.5u at 2 uA 3.09 V, 4u at 2 uA 2.29 V; 0.5u at 0.3 uA 2.28 V)
-XCA1 VH CA1 CA1 VH sg13_hv_pmos w=4u l=1u ng=2
-XCA2 CA1 CA2 CA2 CA1 sg13_hv_pmos w=4u l=1u ng=2
-XCA3 CA2 CA2 VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+* absolute clamp VH <= 3 Vsg(p)
+XCA1 VH CA1 CA1 VH sg13_hv_pmos w=0.5u l=1u ng=1
+XCA2 CA1 CA2 CA2 CA1 sg13_hv_pmos w=0.5u l=1u ng=1
+XCA3 CA2 CA2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 * kill: KG = VH-domain inverter of ENA (weak pull-up), kill PMOS ties VH to VOUT in active mode
 XKGP KG ENA VH VH sg13_hv_pmos w=0.3u l=2u ng=1
 XKGN KG ENA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -121,8 +121,7 @@ ROWS = {  # tier -> items, left to right: ("ring", kind, ring net, [device or (D
            ("main", "n", "VSS", NROW),
            ("main", "p", "VOUT", PROW),
            ("ring", "p", "VOUT", ["XSN1", "XSP1", "XSN2", "XSP2"]),
-           # XPD (0.3/40 um, ENA held at VSS while PEN is boosted) beside the detector M1 (0.6/30 um)
-           ("ring", "n", "VSS", ["XMO.XIAN", "XMO.XIBN", "XMO.XM1", "XMO.XPD"]),
+           ("ring", "n", "VSS", ["XMO.XIAN", "XMO.XIBN", "XMO.XM1"]),
            ("ring", "p", "VA", ["XMO.XMH", "XMO.XIAP", "XMO.XIBP"])],
     # each comparator output (DN1 DN2 EP1 EP2, ~4 fF) kept short: its load and the driver's first inverter beside
     # the input device, the input devices between their dummies beside the bias reference; the drivers' later

@@ -116,12 +116,15 @@ Break-even amplitude (active with its full aux budget = passive model): t_d = 0 
 
 Passive hold at start-up (issue 12, extracted layout, A = 1.0 V): the pump's pumping node is a divider of X against its own C (23 fF drawn) and its antiphase partner (11 fF, counted twice); a stage conducts at the start once the swing between its nodes, 2 x fraction x A/2, passes Vt(n) = 0.64 V (tt 27 °C).
 
-| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) |
-|---|---|---|---|
-| 3.6 × 3.6 µm | 20 | 0.31 | 0.31 |
-| 10 × 10 µm | 152 | 0.77 | 0.77 |
+| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) | node C for a 0.77 swing (fF) |
+|---|---|---|---|---|
+| 3.6 × 3.6 µm | 20 | 0.31 | 0.31 | 6 |
+| 6 × 6 µm | 55 | 0.55 | 0.55 | 16 |
+| 10 × 10 µm | 152 | 0.77 | 0.77 | 45 |
 
-Mode hold XPD (gate PEN): IAP must carry XPD's current before ENA rises, so D falls to VOUT − 0.9 V instead of VOUT/2 at the trip (1.3 V): M1 carries 1.38× more, the rising trip moves up by n·Ut·ln(1.38)/r ≈ 16 mV (n = 1.5, r = 0.788).
+The cell keeps 3.6 µm: its schematic node swing is ~0.8 of X; the drawn node needs its own C below the last column (~6 fF) to start as the schematic does. The pump's current grows with C: a cap big enough to start the extracted cell drives µA into the clamps, lost at 1.5 V or lifting VH towards the pass switches' 3.3 V (docs/design/hybrid/REPORT.md).
+
+Candidate mode hold XPD (NMOS 0.3/40 µm, drain ENA, gate PEN; not in the cell while the drawn pump does not run, docs/design/hybrid/REPORT.md): IAP must carry XPD's current before ENA rises, so D falls to VOUT − 0.9 V instead of VOUT/2 at the trip (1.3 V): M1 carries 1.38× more, the rising trip moves up by n·Ut·ln(1.38)/r ≈ 16 mV (n = 1.5, r = 0.788); a lower bound: where PEN is high and IAP weak (ss, −40 °C) D falls further (the cell's DC ramp: docs/design/hybrid/REPORT.md).
 
 ## Row by row
 
