@@ -63,15 +63,15 @@ Pump fixes tried, each measured:
 
 | change | extracted, tt 27 °C, 1.0 V | extracted, 1.5 V | schematic (kit) | verdict |
 |---|---|---|---|---|
-| pump caps 10 µm (150 fF), clamp as is, XPD (below) | 64.97 %, dpce −1.36 pt, t90 2.94 µs | 66.42 %, −1.33 pt | — | starts, but stress 3.317 V at 2.0 V (VH 3.09 V: the clamp at 7.5× the pump current) |
+| pump caps 10 µm (150 fF), clamp as is, XPD (below) | 64.97 %, dpce −1.36 pt, t90 2.94 µs | 66.42 %, −1.33 pt | tt 27 °C: 1.0 V −1.72 pt, 1.5 V −4.12 pt (aux 1.19 µA: the pump's current into its clamps), 3.0 V stress 2.86 V | starts the drawn cell; fails the −2 pt row on the schematic; extracted 2.0 V stress 3.317 V (VH 3.09 V) |
 | 10 µm, absolute clamp 8× wider, XPD, cap D-VOUT | 63.4 %, −2.95 pt (drift 1.6 %, re-run not finished) | 65.68 %, −2.07 pt | tt 1.5 V −5.51 pt (the wide clamp dumps ~2.4 µA to VSS), 3.0 V stress 3.44 V | no |
 | 6 µm (55 fF), clamp 3× wider, XPD, cap D-VOUT | Vout 0.218 V, PCE 21.6 % (study deck; VH 0.6 V, PEN stuck at VOUT) | — | 3.0 V stress 3.31 V (tt), 3.19 V (ff −40 °C) | no |
 
-A pump strong enough to start the drawn cell delivers µA into its clamps: with the clamp as drawn VH reached
-3.09 V (3.317 V on the pass switches, extracted, 2.0 V, while the mode cycled through the comparators' own
-problem); with the clamp widened to hold VH the current is lost at 1.5 V (schematic −5.5 pt); a smaller pump does
-not start the extracted cell. The 3.0 V start-up stress of rows 2 and 3 includes the cap D-VOUT, which delays the
-trip (below); the 10 µm pump without that cap was not run on the schematic. What is left: the pumping nodes' own C in the layout (below ~6 fF for 3.6 µm caps, hand
+A pump strong enough to start the drawn cell delivers µA into its clamps on the schematic, where its nodes swing
+fully: −4.1 pt at 1.5 V with the clamp as drawn, −5.5 pt with the clamp widened to hold VH; and with the clamp as
+drawn the extracted VH reached 3.09 V (3.317 V on the pass switches at 2.0 V, while the mode cycled through the
+comparators' own problem). A smaller pump does not start the extracted cell. The 3.0 V start-up stress of rows 2
+and 3 comes from the cap D-VOUT, which delays the trip (below): the 10 µm pump without it reads 2.86 V. What is left: the pumping nodes' own C in the layout (below ~6 fF for 3.6 µm caps, hand
 analysis section 8; moving the pump caps into their own caps item between the pump's rings made it 44–52 fF), or a
 pump that stops pumping at its target (hold switches driven by a VH level detector) instead of clamping, which
 removes both the clamp loss and the start-up overshoot.
