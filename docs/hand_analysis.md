@@ -114,6 +114,18 @@ Longest turn-off delay: the delay at which the active PCE, with the drive costin
 
 Break-even amplitude (active with its full aux budget = passive model): t_d = 0 ns: A ≈ 1.58 V, t_d = 2 ns: A ≈ 1.63 V, t_d = 9 ns: never. Below it the mode control must keep the passive cross-coupled drive; the cell's mode control trips on Vout (1.18–1.40 V rising over the corners, between the passive Vout at A = 1.5 and 2.0 V). The square-law passive model reads low (section 3): the real passive cell is better, so the break-even it gives is a lower bound; the bench's figures are in docs/datasheet_hybrid.md beside this table.
 
+Passive hold at start-up (issue 12, extracted layout, A = 1.0 V): the pump's pumping node is a divider of X against its own C (23 fF drawn) and its antiphase partner (11 fF, counted twice); a stage conducts at the start once the swing between its nodes, 2 x fraction x A/2, passes Vt(n) = 0.64 V (tt 27 °C).
+
+| pump cap | C (fF) | node swing / X | start swing at A = 1.0 V (V) | node C for a 0.77 swing (fF) |
+|---|---|---|---|---|
+| 3.6 × 3.6 µm | 20 | 0.31 | 0.31 | 6 |
+| 6 × 6 µm | 55 | 0.55 | 0.55 | 16 |
+| 10 × 10 µm | 152 | 0.77 | 0.77 | 45 |
+
+The cell keeps 3.6 µm: its schematic node swing is ~0.8 of X; the drawn node needs its own C below the last column (~6 fF) to start as the schematic does. The pump's current grows with C: a cap big enough to start the extracted cell drives µA into the clamps, lost at 1.5 V or lifting VH towards the pass switches' 3.3 V (docs/design/hybrid/REPORT.md).
+
+Candidate mode hold XPD (NMOS 0.3/40 µm, drain ENA, gate PEN; not in the cell while the drawn pump does not run, docs/design/hybrid/REPORT.md): IAP must carry XPD's current before ENA rises, so D falls to VOUT − 0.9 V instead of VOUT/2 at the trip (1.3 V): M1 carries 1.38× more, the rising trip moves up by n·Ut·ln(1.38)/r ≈ 16 mV (n = 1.5, r = 0.788); a lower bound: where PEN is high and IAP weak (ss, −40 °C) D falls further (the cell's DC ramp: docs/design/hybrid/REPORT.md).
+
 ### Comparator and driver against the layout's capacitance
 
 The extracted layout put ~4-6 fF of wiring on each comparator output (D) and 15-65 fF on each driver node and switch gate. D is slewed by a bias-sized current, so its delay grows with that C: t_D = C_D·V_T/((k_on − 1)·I0), V_T the first inverter's trip (square law), I0 = (Vout − Vsg)/RB; the load ratio k_on moves the trip to X = −n·Ut·ln k_on, which leads the zero crossing by n·Ut·ln k_on over X's slope (~0.06 V/ns at turn-off, bench); each driver stage adds C·Vout/2/I_sat. Auxiliary current: 4 comparators at k_on·I0 while their switch conducts (~1/4 of the period), 2·I0 of bias, and every driver node and switch gate charged to Vout once per period.
