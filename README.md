@@ -175,8 +175,13 @@ do vary. A run passes when every row whose condition holds its points passes.
   the extracted netlist keeps the auxiliary supply VA for the bench's ammeter. **The extracted cell fails**: C-only
   at tt 27 C, PCE 21.5 / 65.3 / 29.6 / 47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V. The comparators' outputs,
   pulled by 3*I0 with I0 ~ 0.26 uA at Vout 1.5 V, cannot carry the ~4 fF of wiring a layout adds (schematic +2 fF on
-  each: 71.3 -> 63.0 % at 2.0 V), and the mode control, undefined at low VOUT, reads active at 1.0 V after
-  extraction and the cell does not start. Both are circuit work, open (layout/README.md, "Hybrid floorplan").
+  each: 71.3 -> 63.0 % at 2.0 V), and at 1.0 V the passive-mode pump never starts: each pumping node carries
+  33-35 fF of wiring (11 fF of it to its antiphase partner) against its 20 fF flying cap and swings 30 % of X
+  instead of ~80 %, so the pass switches stay off (with those 66 coupling caps removed from the extracted netlist
+  it starts: 63.9 %; docs/design/hybrid/REPORT.md). Both are circuit and layout work, open (layout/README.md,
+  "Hybrid floorplan"). A larger pump (10 µm caps) starts the extracted cell but costs 4.1 pt at 1.5 V on the
+  schematic (pump current into the clamps); the ENA hold that defines the mode at low VOUT is kept as
+  `docs/design/hybrid/xpd.patch`.
   The study `docs/design/hybrid/hfix/` lumps the layout's C on the schematic (reproduces 26.7 % at 2.0 V) and
   measures why: with it the NMOS turn-off comes 7.8 ns after X crosses 0 (1.7 ns on the schematic), the drivers'
   current doubles (wiring charged from VOUT every period: by its hand estimate ~11 % of the input power at 3.0 V

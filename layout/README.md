@@ -244,9 +244,11 @@ Traps met on the hybrid:
 * **Extracted re-simulation of this layout** (C-only, the kit's bench at tt/typ 27 C, `python -m aver_rect run
   --block hybrid --temps 27 --cell build/layout/hybrid/pex_c/hybrid/hybrid_c_sim.spice`): PCE 21.5 / 65.3 / 29.6 /
   47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V (Vout 0.218 / 1.098 / 1.196 / 1.736 / 2.265 V; mode 0.71 / 0.00 /
-  1 / 1 / 1). It fails pce_active (2.0-3.0 V: the comparator speed above) and does not start at 1.0 V (the mode
-  control is undefined at low VOUT and reads active, where the schematic stays passive at 66 %): both are circuit
-  work of issue 12, open.
+  1 / 1 / 1). It fails pce_active (2.0-3.0 V: the comparator speed above) and does not start at 1.0 V, where the
+  schematic stays passive at 66 %: the pump's pumping nodes carry 33-35 fF of wiring against their 20 fF caps, so
+  VH and PEN stay at VOUT and the pass switches never turn on (docs/design/hybrid/REPORT.md). Open: the pump's
+  nodes must come down to ~6 fF (pump beside its caps, short P/Q wiring), or a pump sized for the drawn C that
+  stops at its target instead of feeding the clamps.
 
 ## Planted faults (`make faults`, tests/test_faults.py)
 Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
