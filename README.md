@@ -189,5 +189,9 @@ do vary. A run passes when every row whose condition holds its points passes.
   boost to ~34 fF of wiring per node (1.0 V: 16.7 %). Its candidate cells (bias x2, 8·I0 loads, NAND/NOR drivers,
   10 µm pump caps) reach 52.8 % at 2.0 V and 60.3 % at 3.0 V (tt) with the lumped C and still fail four rows.
   Not done: `make datasheet`, the 300-run Monte Carlo.
-- Stimulator with its own reference (issue 14): not on main as the kit's block (accuracy after trim fails at
-  fs/typ/bcs 125 °C, no layout); kept as a patch series in `docs/design/stimulator/stim14/` (`docs/design/README.md`).
+- Stimulator with its own reference (issue 14): not on main as the kit's block; kept as one diff against main,
+  `docs/design/stimulator/stim14.patch` (`git apply`). The accuracy after trim now passes where it was measured
+  (worst −4.18 % at ff/typ/bcs 125 °C, 2.0 V, code 15, over every corner × temperature × supply on codes 1, 2, 4, 8,
+  15; the trim resistor's mix rebalanced) and the block has its layout (DRC 0, LVS match, own checks, faults). Not
+  done: every code over every corner, the 300-run Monte Carlo, the extracted re-simulation, `make datasheet` for it
+  and for the cascade's system section (`docs/design/README.md`).
