@@ -277,7 +277,8 @@ def _retry(block, bench, corner, results, run_dir, cell, name, runs, prior=None)
         again = run_deck_points(block, bench, corner, [p], run_dir, cell,
                                 f"{name}_retry_{('mc%d_' % run) if mc else ''}{r.point.id}", (run,),
                                 RETRY_STEP_SCALE, prior)[0]
-        out.append(replace(again, point=r.point,
+        # the figures are the retry's, made from this point by the retry rule: the point keeps its fingerprint
+        out.append(replace(again, point=r.point, fp=r.fp,
                            note=f"re-simulated with {RETRY_STEP_SCALE:g}× the maximum step"
                                 f"{' and ' + p.retry_note if 'retry_note' in p.params else ''} after: {r.error}"))
     return out
