@@ -88,10 +88,14 @@ class Block:
         return self.pins_of(self.top)
 
     def pins_of(self, subckt):
+        return self._subckt(subckt, r"+(.*)$").group(1).split()
+
+    def _subckt(self, subckt, rest, flags=0):
+        """The first match of `.subckt <subckt>` followed by the pattern `rest` in the cell netlists."""
         for path in self.cells:
-            m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", path.read_text(), re.M | re.I)
+            m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s{rest}", path.read_text(), re.M | re.I | flags)
             if m:
-                return m.group(1).split()
+                return m
         raise FlowError(f"{self.name}: no .subckt {subckt} in {[str(c) for c in self.cells]}")
 
     @property
@@ -104,12 +108,7 @@ class Block:
     def top_wrapper(self):
         """The top cell's own .subckt ... .ends text from the cell netlists (for an EXTRACT_CELL: the top holds
         nothing but that cell and its ties)."""
-        for path in self.cells:
-            m = re.search(rf"^\.subckt\s+{re.escape(self.top)}\s.*?^\.ends\b.*?$", path.read_text(),
-                          re.M | re.I | re.S)
-            if m:
-                return m.group(0)
-        raise FlowError(f"{self.name}: no .subckt {self.top} in {[str(c) for c in self.cells]}")
+        return self._subckt(self.top, r".*?^\.ends\b.*?$", re.S).group(0)
 
     def deps(self):
         """Files the generated GDS depends on."""

@@ -29,7 +29,6 @@ from aver_rect.magic import FlowError
 
 TOP = "hybrid"
 EXTRACT_CELL = "hybrid_core"
-CORE_PINS = ("RFP", "RFN", "VOUT", "VSS", "VA")
 CELLS = ["cells/hybrid.spice", "cells/hybrid_core.spice", "cells/hybrid_bias.spice", "cells/hybrid_cmpn.spice",
          "cells/hybrid_cmpp.spice", "cells/hybrid_drvn.spice", "cells/hybrid_drvp.spice", "cells/hybrid_mode.spice",
          "cells/hybrid_pump.spice"]
@@ -60,9 +59,9 @@ def _num(v):
 
 def flatten():
     """Every device of hybrid_core (VA its own net: the top cell ties it to VOUT), hierarchical names (XDN1.XI1N)
-    and nets (sub-cell internals prefixed by their instance: XDN1.N1). Returns {"mos": [...], "cap": [...],
-    "res": [...]}: mos (name, kind, d, g, s, b, w_um, l_um, ng), cap (name, top, bottom, w_um, m), res (name, a, b,
-    w_um, l_um)."""
+    and nets (sub-cell internals prefixed by their instance: XDN1.N1). Returns {"pins": the core's, "mos": [...],
+    "cap": [...], "res": [...]}: mos (name, kind, d, g, s, b, w_um, l_um, ng), cap (name, top, bottom, w_um, m),
+    res (name, a, b, w_um, l_um)."""
     subs = {}
     for c in CELLS:
         cur = None
@@ -102,12 +101,14 @@ def flatten():
                                    round(_num(p["l"]) * 1e6, 4)))
             else:
                 raise FlowError(f"hybrid layout: no drawing for {model} ({name})")
-    walk("hybrid_core", "", list(CORE_PINS))
+    out["pins"] = subs[EXTRACT_CELL]["pins"]            # the core's pins (VA among them), its nets at the top
+    walk(EXTRACT_CELL, "", out["pins"])
     return out
 
 
 NET = flatten()
 MOS_DEV = {d[0]: d for d in NET["mos"]}
+CORE_PINS = tuple(NET["pins"])
 
 # ---------------------------------------------------------------- floorplan (device names of the flat netlist)
 DUMMY = "DUMMY"
