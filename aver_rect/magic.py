@@ -58,7 +58,7 @@ class Slots:
                 self.cond.notify_all()
 
 
-SLOTS = Slots(int(os.environ.get("AVER_TOOL_JOBS", "4")))
+SLOTS = Slots(int(os.environ.get("AVER_TOOL_JOBS", min(4, os.cpu_count() or 1))))
 
 
 def run_tool(step, cmd, log, cwd, timeout, slots=1):
