@@ -7,6 +7,7 @@
                                    block, taken only where every deck and netlist is as now (else refused)
     python -m aver_rect iv         [--corners ...]      the rectifier's switch device I-V
     python -m aver_rect rectifier  ...                  alias of run --block rectifier
+    python -m aver_rect unmet                           the list of what is not met yet (spec/unmet.yaml)
 
 --corners: typical | short (typical at 27 °C + the block's extreme corners at their temperatures) |
            extremes | all | a list such as tt/typ,ss/wcs/bcs (mos[/cap[/res]]).
@@ -19,7 +20,7 @@ from . import engine
 from .check import format_yield, report
 from .corners import CornerError, parse_corners
 from .ngspice import SimError
-from .spec import SpecError, blocks
+from .spec import SpecError, blocks, format_unmet
 
 ALIASES = {"rectifier": ["run", "--block", "rectifier"], "stimulator": ["run", "--block", "stimulator"]}
 
@@ -56,7 +57,7 @@ def main(argv=None):
         argv = ALIASES[argv[0]] + argv[1:]
     ap = argparse.ArgumentParser(prog="python -m aver_rect", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["run", "mc", "datasheet", "iv"])
+    ap.add_argument("what", choices=["run", "mc", "datasheet", "iv", "unmet"])
     ap.add_argument("--block", default="rectifier", help="block name (spec/<block>.yaml) or 'all' (mc, datasheet)")
     ap.add_argument("--corners", default=None, help="typical | short | extremes | all | tt/typ,ss/wcs,...")
     ap.add_argument("--temps", default=None, help="comma list of temperatures in °C (default: the rows')")
@@ -69,6 +70,9 @@ def main(argv=None):
     ap.add_argument("--reuse-mc", default=None, help="datasheet: Monte Carlo runs from this earlier mc folder")
     a = ap.parse_args(argv)
     try:
+        if a.what == "unmet":
+            print(format_unmet())
+            return 0
         temps = _temps(a.temps)
         if a.cell and not Path(a.cell).is_file():
             raise engine.RunError(f"--cell {a.cell}: no such netlist file")

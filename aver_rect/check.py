@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import rel
-from .spec import NON_SPICE_BENCHES, param_of
+from .spec import NON_SPICE_BENCHES, param_of, unmet_rows
 
 
 @dataclass
@@ -96,6 +96,16 @@ def evaluate(spec, results):
     return verdicts
 
 
+def against_unmet(block, verdicts):
+    """A run's verdicts against the unmet list (spec/unmet.yaml): (rows that fail here and are not listed: a
+    hidden failure; listed rows that were measured here and pass: a stale list, or a short form that misses the
+    listed point). Only judged rows with points count."""
+    listed = set(unmet_rows(block))
+    judged = [v for v in verdicts if v.counts and v.n_points]
+    failing = {v.row.id for v in judged if not v.passed}
+    return sorted(failing - listed), sorted({v.row.id for v in judged if v.passed} & listed)
+
+
 def format_verdict(v):
     row = v.row
     status = {"revised": "  (revised)", "added": "  (added)"}.get(row.status, "")
@@ -118,6 +128,9 @@ def format_verdict(v):
 
 def report(verdicts):
     return "\n".join(format_verdict(v) for v in verdicts)
+
+
+MAX_SEEDS_SHOWN = 10      # failing seeds printed one by one; the rest are counted with their rows
 
 
 def wilson(k, n, z=1.96):
@@ -157,8 +170,12 @@ def format_yield(y):
     rows = f" (rows {', '.join(y['rows'])})" if y.get("rows") else ""
     s = (f"Monte Carlo yield{rows}: {y['passed']}/{y['runs']} = {100 * y['yield_']:.1f} %  "
          f"(95 % Wilson interval {100 * y['ci95'][0]:.1f} … {100 * y['ci95'][1]:.1f} %)")
-    for seed, why in y["failures"].items():
+    shown = list(y["failures"].items())[:MAX_SEEDS_SHOWN]
+    for seed, why in shown:
         s += f"\n    seed {seed} FAILS: " + "; ".join(why)
+    if len(y["failures"]) > len(shown):
+        rows = sorted({w.split(" = ")[0] for why in y["failures"].values() for w in why})
+        s += f"\n    ... and {len(y['failures']) - len(shown)} more failing seeds (rows {', '.join(rows)})"
     for note in y.get("retried", []):
         s += f"\n    re-simulated: {note}"
     return s

@@ -21,6 +21,7 @@ from . import ROOT  # noqa: E402
 from . import engine  # noqa: E402
 from .check import bound, evaluate, format_verdict, format_yield, in_condition  # noqa: E402,F401 (blocks use ds.evaluate)
 from .corners import TEMPS_C, TYPICAL, Corner, block_corners  # noqa: E402,F401 (blocks use ds.Corner)
+from .spec import unmet_rows  # noqa: E402
 
 IMG = ROOT / "docs" / "img"
 TEMPLATES = ROOT / "datasheet"
@@ -239,6 +240,7 @@ def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=T
     if own:
         ctx.update(own(sys.modules[__name__], run, mc, engine.new_run_dir(None, name, "datasheet-extras")))
     ctx["passed"] = run.passed and (not mc or not mc[0]["failures"]) and (lay is None or lay["passed"])
+    ctx["listed"] = set(unmet_rows(name))
     out = out or out_path(name)
     out.write_text(render(name, ctx))
     progress(f"wrote {engine.rel(out)} ({time.time() - t0:.0f} s; run folder {engine.rel(run.run_dir)})")

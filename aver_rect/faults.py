@@ -1,9 +1,10 @@
 """Planted faults: every sign-off check must catch the fault planted for it, with a message naming what is
-wrong, and the good layout must pass the same checks (issues 5 and 10).
+wrong, and the good layout must pass the same checks (Front-end requirements, Planted faults).
 
 Each fault is made by a script from the good design (nothing hand-edited) into build/faults/:
 
-    nmos_quarter  netlist: every NMOS of the cell at a quarter of its width          -> spec row vout fails
+    nmos_quarter  netlist: every NMOS of the cell at a quarter of its width  -> spec rows vout and PCE fail
+                  (PCE where the good cell meets it: 1.0 V)
     open_gate     GDS: the Metal1 gate lead of one X-side NMOS cut                    -> LVS names nets/devices
     short_out_rf  GDS: TopMetal1 bridge from the VOUT pin pad to the RFP pin pad      -> LVS + extracted vout
     poly_space    GDS: a GatPoly rectangle at half the deck's Gat.b space from a gate -> PDK DRC Gat.b
@@ -31,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import layout as L
-from .check import report
+from .check import against_unmet, in_condition, report
 from .corners import TYPICAL, parse_corner
 
 OUT = L.ROOT / "build" / "faults"
@@ -326,7 +327,13 @@ def _spec(cell, run_dir, plan=SPEC_PLAN, block=BLOCK):
     verdicts = [v for v in verdicts if v.n_points]      # rows the (short) plan does not reach are not judged
     failed = [v.row.id for v in verdicts if not v.passed]
     sim_fail = [r.error for r in results if not r.ok]
-    return failed, sim_fail, verdicts
+    return failed, sim_fail, verdicts, results
+
+
+def _failing_points(spec, results, row):
+    """{(corner, point id): value} of the measured points of `row` that fail its limit."""
+    return {(r.corner, r.point.id): r.values[row.measure] for r in results
+            if r.ok and in_condition(spec, row, r) and not row.passes(r.values[row.measure])}
 
 
 def _fmt_rows(verdicts, ids):
@@ -335,20 +342,40 @@ def _fmt_rows(verdicts, ids):
 
 
 def spec_good(cell, run_dir, case="good", what="spec rows (tt 27 °C)"):
-    failed, sim_fail, verdicts = _spec(cell, run_dir)
-    ok = not failed and not sim_fail and bool(verdicts)
-    return Check(case, what, ok, "all rows pass" if ok else f"FAILED rows {failed} {sim_fail[:1]}",
-                 {"report": report(verdicts)})
+    """Every row passes but the listed misses of spec/unmet.yaml (which fail as listed, and are named)."""
+    failed, sim_fail, verdicts, _ = _spec(cell, run_dir)
+    hidden, _ = against_unmet(BLOCK, verdicts)
+    listed = [r for r in failed if r not in hidden]
+    ok = not hidden and not sim_fail and bool(verdicts)
+    caught = ("all rows pass" + (f" but the listed misses: {_fmt_rows(verdicts, listed)}" if listed else "")
+              if ok else f"FAILED rows {hidden} {sim_fail[:1]}")
+    return Check(case, what, ok, caught, {"report": report(verdicts), "listed": listed})
 
 
-def spec_fault(cell, run_dir, must_fail, case, what, plan=SPEC_PLAN):
+def spec_fault(cell, run_dir, must_fail, case, what, plan=SPEC_PLAN, reference=None):
     """Caught only if every row in must_fail fails on a real measured value, or because the bench's own check
-    named the output dead (a shorted output has no figure to measure); any other failed simulation is not a catch."""
-    failed, sim_fail, verdicts = _spec(cell, run_dir, plan)
+    named the output dead (a shorted output has no figure to measure); any other failed simulation is not a catch.
+    With `reference` (the good cell), a row counts only where it fails at a point at which the reference meets
+    it: a row the good cell already fails somewhere (a listed miss) catches nothing there."""
+    failed, sim_fail, verdicts, results = _spec(cell, run_dir, plan)
     measured = {v.row.id for v in verdicts if v.value is not None and not v.failures}
     dead = bool(sim_fail) and all(e.startswith("output dead") for e in sim_fail)
-    ok = all(r in failed and (r in measured or dead) for r in must_fail) and (dead or not sim_fail)
+    new = {}
+    if reference is not None:
+        _, ref_fail, _, ref_results = _spec(reference, Path(run_dir) / "reference", plan)
+        if ref_fail:
+            return Check(case, what, False, f"the reference cell's simulation failed: {ref_fail[:1]}")
+        spec = L.load_block(BLOCK).spec
+        for rid in must_fail:
+            row = spec.row(rid)
+            ref = _failing_points(spec, ref_results, row)
+            new[rid] = {k: v for k, v in _failing_points(spec, results, row).items() if k not in ref}
+    ok = all(r in failed and (r in measured or dead) and (reference is None or new[r]) for r in must_fail) \
+        and (dead or not sim_fail)
     caught = f"rows failing: {_fmt_rows(verdicts, failed)}" if failed else "nothing failed"
+    for rid, pts in new.items():
+        caught += f"; {rid} fails where the good cell meets it at {len(pts)} point(s)" + (
+            f", e.g. {next(iter(pts))[0]} {next(iter(pts))[1]}: {next(iter(pts.values())):.4g}" if pts else "")
     if dead:
         caught += f"; every point named by the bench: {sim_fail[0]}"
     elif sim_fail:
@@ -364,10 +391,13 @@ def rc_row_fault(gds, run_dir, must_fail=("vout",), case="narrow_vout"):
     xrc = L.extract(BLOCK, gds, "rc", Path(run_dir) / "pex_rc")
     c = spec_fault(xc["sim_netlist"], Path(run_dir) / "c", must_fail, case, "C-only", NARROW_PLAN)
     rc = spec_fault(xrc["sim_netlist"], Path(run_dir) / "rc", must_fail, case, "R+C", NARROW_PLAN)
-    c_pass = not c.detail["failed_rows"]
+    c_hidden, _ = against_unmet(BLOCK, c.detail["verdicts"])
+    c_pass = not c_hidden and not set(must_fail) & set(c.detail["failed_rows"])
     vout = {k: next((v for v in x.detail["verdicts"] if v.row.id == must_fail[0]), None) for k, x in
             (("c", c), ("rc", rc))}
-    caught = (f"R+C {rc.caught}; C-only " + ("passes every row" if c_pass else c.caught)
+    listed = sorted(set(c.detail["failed_rows"]) - set(c_hidden))
+    caught = (f"R+C {rc.caught}; C-only " + ("passes every row" + (f" but the listed misses {listed}" if listed else "")
+                                             if c_pass else c.caught)
               + (f" ({must_fail[0]} {vout['c'].value:.4g} -> {vout['rc'].value:.4g})"
                  if vout["c"] and vout["rc"] and vout["c"].value is not None and vout["rc"].value is not None else ""))
     nets = xrc["stats"]["nets"].get("VOUT", {})
@@ -481,8 +511,9 @@ def run(out=OUT, n_jobs=4, progress=print, good=None, good_checks=True):
         ("good", "block checks", block_check, (good,), {}),
         ("stale_gds", "stale GDS -> rebuild -> LVS", stale_check, (out,), {}),
         ("good", "spec rows (tt 27 °C)", spec_good, (L.load_block(BLOCK).cells[0], out / "good" / "spec"), {}),
-        ("nmos_quarter", "spec row vout", spec_fault,
-         (cell_q, out / "nmos_quarter" / "spec", ["vout"], "nmos_quarter", "spec row vout"), {}),
+        ("nmos_quarter", "spec rows vout and pce_corners", spec_fault,
+         (cell_q, out / "nmos_quarter" / "spec", ["vout", "pce_corners"], "nmos_quarter",
+          "spec rows vout and pce_corners"), {"reference": L.load_block(BLOCK).cells[0]}),
         ("short_out_rf", "extracted spec row vout", spec_fault,
          (x_short, out / "short_out_rf" / "spec", ["vout"], "short_out_rf", "extracted spec row vout"), {}),
         ("narrow_vout", "R+C extracted spec rows", rc_row_fault, (g["narrow_vout"], out / "narrow_vout"), {}),

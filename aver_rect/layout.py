@@ -30,7 +30,7 @@ from pathlib import Path
 from . import ROOT, magic
 from .corners import TEMPS_C, TYPICAL, Corner
 from .magic import TECH, FlowError, run_tool
-from .spec import load_spec
+from .spec import load_spec, unmet_rows
 
 LAYOUT_DIR = ROOT / "layout"
 BUILD = ROOT / "build" / "layout"
@@ -849,11 +849,20 @@ def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print, plan=None):
         cols = dict(zip(["rc", "c", "schematic"], ex.map(sim, ["rc", "c", "schematic"])))
     cols = {k: cols[k] for k in nets}
     rows = compare(cols)
-    failed = [f"{r['id']} ({lab})" for r in rows for lab in cols if not (r[lab] and r[lab]["passed"])]
+    # a row on the unmet list that fails on the schematic fails as listed on every netlist (the layout did not
+    # cause it): shown as a listed miss, not as a sign-off failure; any other failing row is one
+    listed = set(unmet_rows(block.name))
+    excused = {r["id"] for r in rows if r["id"] in listed and r["schematic"] and not r["schematic"]["passed"]}
+    failed = [f"{r['id']} ({lab})" for r in rows for lab in cols
+              if not (r[lab] and r[lab]["passed"]) and r["id"] not in excused]
     if not x["ok"]:
         failed.append(x["message"])
+    table = format_compare(rows, list(cols)) + "".join(
+        f"\nlisted miss (spec/unmet.yaml): {rid}, failing on the schematic as on the extracted netlists"
+        for rid in sorted(excused))
     return {"extract": {"c": xc, "rc": xrc}, "rows": rows, "verdicts": cols, "ok": not failed, "failed": failed,
-            "table": format_compare(rows, list(cols)), "gds": str(gds), "plan": plan_text(resim_plan(block, plan))}
+            "listed": sorted(excused), "table": table, "gds": str(gds),
+            "plan": plan_text(resim_plan(block, plan))}
 
 
 # ================================================================ views

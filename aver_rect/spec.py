@@ -14,6 +14,7 @@ from .corners import LIBRARIES, TYPICAL, CornerError, parse_corner
 SPEC_DIR = ROOT / "spec"
 BENCH_DIR = ROOT / "benches"
 FROZEN = SPEC_DIR / "frozen.yaml"
+UNMET = SPEC_DIR / "unmet.yaml"
 # Figures not measured by a SPICE bench but by another part of the kit.
 NON_SPICE_BENCHES = {"layout"}
 CORNER_SCOPES = {"typical", "all"}
@@ -112,6 +113,7 @@ class Spec:
     benches: dict           # name -> Bench
     monte_carlo: dict       # bench, seed0, condition (or empty)
     rows: list
+    setup_line: int = 0     # line of the `setup:` mapping (error messages)
 
     def row(self, row_id):
         for r in self.rows:
@@ -347,7 +349,8 @@ def load_spec(path):
         mc = dict(bench=bench.name, seed0=int(raw["monte_carlo"]["seed0"]),
                   condition=_check_condition(mw, raw["monte_carlo"]["condition"], bench))
     spec = Spec(path=path, block=str(raw["block"]), cell=str(raw["cell"]), libraries=libraries,
-                extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows)
+                extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows,
+                setup_line=(raw.get("setup") or {}).get("__line__", 0) if isinstance(raw.get("setup"), dict) else 0)
     if spec.block != path.stem and path.parent == SPEC_DIR:
         raise SpecError(f"{path}: block '{spec.block}' must be named like its file ('{path.stem}')")
     return spec
@@ -359,23 +362,83 @@ def spec_path(block):
 
 def blocks():
     """Every block of the kit: one spec table each, listed in one place (spec/)."""
-    return sorted(p.stem for p in SPEC_DIR.glob("*.yaml") if p.name != FROZEN.name)
+    return sorted(p.stem for p in SPEC_DIR.glob("*.yaml") if p.name not in (FROZEN.name, UNMET.name))
 
 
 # ---------------------------------------------------------------- the freeze
+def _plain(cond):
+    """A row's condition as the freeze holds it: lists of numbers (codes expanded), the corner scope as a name or
+    a list of corner names."""
+    return {k: (list(v) if isinstance(v, (list, tuple)) else v) for k, v in cond.items()}
+
+
 def freeze_record(spec):
-    """The part of a spec that is frozen: every row's brief figure, limit and status."""
-    return {r.id: dict(brief=r.brief, limit=r.limit, status=r.status) for r in spec.rows}
+    """The part of a spec that is frozen: every row's brief figure, limit, status and condition (what the row is
+    judged over), and the setup's values on the setup row."""
+    rec = {}
+    for r in spec.rows:
+        rec[r.id] = dict(brief=r.brief, limit=r.limit, status=r.status)
+        if r.kind == "figure":
+            rec[r.id]["condition"] = _plain(r.condition)
+        if r.kind == "setup":
+            rec[r.id]["values"] = dict(spec.setup)
+    return rec
+
+
+def _same(a, b):
+    if _is_num(a) and _is_num(b):
+        return abs(a - b) <= 1e-9 * max(abs(a), abs(b))       # relative: setup values run from pF to MHz
+    if isinstance(a, list) and isinstance(b, list):
+        return len(a) == len(b) and all(_same(x, y) for x, y in zip(a, b))
+    return a == b
+
+
+def _narrowed(frozen, now):
+    """How a row's condition `now` leaves out part of its frozen condition (empty list: it covers it). A row may
+    be judged over more than the freeze holds (more amplitudes, temperatures or corners), never over less, and
+    never under a condition key the freeze does not hold (it would move the point off the setup)."""
+    out = []
+    for key, want in frozen.items():
+        have = now.get(key)
+        if have is None:
+            out.append(f"condition '{key}' is gone (frozen: {want})")
+        elif key == "corners":
+            covers = (have == "all" or (want == "typical" and have == "typical")
+                      or (isinstance(want, list) and isinstance(have, list) and set(want) <= set(have))
+                      or (isinstance(want, list) and want == [TYPICAL.name] and have == "typical"))
+            if not covers:
+                out.append(f"condition corners is {have}, frozen at {want}")
+        else:
+            missing = [w for w in want if not any(_same(w, h) for h in have)]
+            if missing:
+                out.append(f"condition {key} {have} leaves out {missing} of the frozen {want}")
+    out += [f"condition '{key}' {v} is not in the frozen condition {frozen}" for key, v in now.items()
+            if key not in frozen]
+    return out
+
+
+def _setup_key_line(spec, key):
+    """The line of `key` inside the spec's setup mapping (the mapping's own line when the key is not there)."""
+    lines = Path(spec.path).read_text().splitlines()
+    for i in range(spec.setup_line, len(lines)):
+        if not lines[i].startswith(" ") and lines[i].strip() and not lines[i].lstrip().startswith("#"):
+            break                                   # the next top-level key: the setup ended
+        if lines[i].lstrip().startswith(f"{key}:"):
+            return i + 1
+    return spec.setup_line
 
 
 def check_frozen(spec, frozen_path=FROZEN):
     """Every difference between a spec and the freeze (empty list: unchanged). Every row is frozen from the
-    moment it lands, added rows included; a row not in the freeze yet is named too."""
+    moment it lands, added rows included; a row not in the freeze yet is named too. Brief figure, limit and
+    status must be as frozen; a row's condition must cover its frozen condition; the setup's values must be as
+    frozen, key by key."""
     frozen = (yaml.safe_load(Path(frozen_path).read_text()) or {}).get(spec.block, {})
     now = freeze_record(spec)
     problems = [f"{spec.path}: row '{rid}' of the frozen table is missing" for rid in frozen if rid not in now]
     for rid, rec in now.items():
-        line = spec.row(rid).line
+        row = spec.row(rid)
+        line = row.line
         if rid not in frozen:
             problems.append(f"{spec.path}:{line}: row '{rid}' is not in the freeze ({frozen_path.name}): "
                             f"a row is frozen from its first landing")
@@ -383,14 +446,107 @@ def check_frozen(spec, frozen_path=FROZEN):
         for key in ("brief", "limit", "status"):
             if rec[key] != frozen[rid][key]:
                 problems.append(f"{spec.path}:{line}: row '{rid}' {key} is {rec[key]}, frozen at {frozen[rid][key]}")
+        if row.kind == "figure":
+            if "condition" not in frozen[rid]:
+                problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen condition in {frozen_path.name}")
+            else:
+                problems += [f"{spec.path}:{line}: row '{rid}' {p}" for p in _narrowed(frozen[rid]["condition"],
+                                                                                     rec["condition"])]
+        if row.kind == "setup":
+            want, have = frozen[rid].get("values"), rec["values"]
+            if want is None:
+                problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen setup values in {frozen_path.name}")
+                continue
+            for key in sorted(set(want) | set(have)):
+                where = f"{spec.path}:{_setup_key_line(spec, key)}"
+                if key not in have:
+                    problems.append(f"{where}: setup.{key} is gone (frozen at {want[key]!r})")
+                elif key not in want:
+                    problems.append(f"{where}: setup.{key} = {have[key]!r} is not in the frozen setup")
+                elif not _same(have[key], want[key]):
+                    problems.append(f"{where}: setup.{key} is {have[key]!r}, frozen at {want[key]!r}")
     return problems
 
 
 def load_block_spec(block, frozen_path=FROZEN):
-    """The spec a run uses: loaded, validated, and refused when a limit departs from the freeze."""
+    """The spec a run uses: loaded, validated, and refused when a limit, a row's condition or the setup departs
+    from the freeze."""
     spec = load_spec(spec_path(block) if not str(block).endswith(".yaml") else block)
     changed = [p for p in check_frozen(spec, frozen_path) if "not in the freeze" not in p]
     if changed:
         raise SpecError("the spec departs from the freeze (a limit changes only through a written revision at "
-                        "the milestone): " + "; ".join(changed))
+                        "the milestone; a row is never judged over less than the freeze holds, nor under another "
+                        "setup): " + "; ".join(changed))
     return spec
+
+
+# ---------------------------------------------------------------- the unmet list
+MISS_FIELDS = {"block", "row", "best", "corner", "temp", "where", "measured", "analysis", "attempts"}
+ITEM_FIELDS = {"block", "what", "state"}
+
+
+@dataclass
+class Miss:
+    """A spec row not met: its worst measured figure (`best`: the best the cell does at its worst point), where,
+    how it was measured and what was tried."""
+    block: str
+    row: str
+    best: float
+    corner: str
+    temp: float
+    where: str
+    line: int
+    attempts: list = field(default_factory=list)
+
+
+def load_unmet(path=UNMET):
+    """The one list of what is not met (spec/unmet.yaml): {'figures': [Miss], 'items': [dict]}. Every figure
+    names a block and a figure row of it, a corner and temperature of the block, and a figure that really fails
+    the row's limit (a listed miss that passes is a stale list); SpecError with file:line otherwise."""
+    path = Path(path)
+    raw = yaml.load(path.read_text(), Loader=_LineLoader) or {}
+    _mapping(str(path), "top level", raw, {"figures", "items"})
+    figures, items, specs = [], [], {}
+    for m in raw.get("figures") or []:
+        where = f"{path}:{m.get('__line__', '?') if isinstance(m, dict) else '?'}"
+        _mapping(where, "figure", m, MISS_FIELDS, required=("block", "row", "best", "corner", "temp", "where",
+                                                            "measured"))
+        if m["block"] not in blocks():
+            raise SpecError(f"{where}: block '{m['block']}' is not one of {blocks()}")
+        spec = specs.setdefault(m["block"], load_spec(spec_path(m["block"])))
+        try:
+            row = spec.row(m["row"])
+        except KeyError:
+            raise SpecError(f"{where}: block '{m['block']}' has no row '{m['row']}'") from None
+        if row.kind != "figure" or not _is_num(m["best"]) or not _is_num(m["temp"]):
+            raise SpecError(f"{where}: row '{m['row']}' must be a figure row and best / temp numbers")
+        try:
+            corner = parse_corner(str(m["corner"])).name
+        except CornerError as e:
+            raise SpecError(f"{where}: corner: {e}") from None
+        if row.passes(m["best"]):
+            raise SpecError(f"{where}: row '{m['row']}' best figure {m['best']} meets its limit {row.limit}: "
+                            f"a met row is not listed (take it off the list)")
+        figures.append(Miss(m["block"], m["row"], float(m["best"]), corner, float(m["temp"]), str(m["where"]),
+                            m["__line__"], _strip_lines(m.get("attempts") or [])))
+    for it in raw.get("items") or []:
+        where = f"{path}:{it.get('__line__', '?') if isinstance(it, dict) else '?'}"
+        _mapping(where, "item", it, ITEM_FIELDS, required=("block", "what", "state"))
+        items.append(_strip_lines(it))
+    return {"figures": figures, "items": items}
+
+
+def unmet_rows(block, path=UNMET):
+    """{row id: Miss} of one block's listed misses."""
+    return {m.row: m for m in load_unmet(path)["figures"] if m.block == block}
+
+
+def format_unmet(path=UNMET):
+    """The unmet list as CI prints it at the end of every run."""
+    u = load_unmet(path)
+    out = [f"Unmet ({len(u['figures'])} figures, {len(u['items'])} items; spec/unmet.yaml):"]
+    for m in u["figures"]:
+        out.append(f"  {m.block} {m.row}: {m.best:g} {m.where} (attempts: {len(m.attempts)})")
+    for it in u["items"]:
+        out.append(f"  {it['block']}: {it['what']}: {' '.join(str(it['state']).split())}")
+    return "\n".join(out)

@@ -3,6 +3,18 @@
 
 {% macro value(v) %}{{ v.value | num }} {{ v.row.unit }}{% endmacro %}
 
+{#- The block's verdict over `scope`; when it fails, each failing row with its worst figure, where, and whether
+    the unmet list (spec/unmet.yaml) holds it. -#}
+{% macro overall(passed, verdicts, extra, lay, scope, listed) %}
+**Overall: {{ "PASS" if passed else "FAIL" }}** ({{ scope }}).
+{% for v in verdicts + extra if v.counts and not v.passed %}
+- Not met: {{ v.row.id }} ({{ v.row.figure }}) {{ value(v) if v.value is not none else "no result" }} {{ v.where }}, limit {{ v.row.limit | bound(v.row.unit) }}{{ "; listed in spec/unmet.yaml" if v.row.id in listed else "; NOT on the unmet list" }}.
+{% endfor %}
+{% if lay and not lay.passed %}
+- Not met: the layout sign-off ({{ lay.failures | join("; ") }}).
+{% endif %}
+{% endmacro %}
+
 {% macro rows_table(verdicts, extra, lay) %}
 | row | figure | condition | worst at | measured | limit | brief | margin | points | verdict |
 |---|---|---|---|---|---|---|---|---|---|

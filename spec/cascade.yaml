@@ -1,6 +1,6 @@
-# Cascade specification (issue 13): two rectifier stages (parallel at the RF input, in series on the DC path)
+# Cascade specification: two rectifier stages (parallel at the RF input, in series on the DC path)
 # and a shunt over-voltage limiter; the rail the stimulator runs from. The rows are this block's own, set with
-# their reasons in issue 13 and frozen from their first landing (spec/frozen.yaml). Input amplitude = peak of
+# their reasons and frozen from their first landing (spec/frozen.yaml). Input amplitude = peak of
 # V(RFP) - V(RFN), each side A/2 in antiphase, as for the rectifier.
 block: cascade
 cell: cells/cascade.spice
@@ -9,7 +9,10 @@ corners:
   # short form (tests) and extracted sign-off: typical at 27 C and where the full run (make datasheet, 914
   # points) is worst: ss/bcs/bcs hot (peak rail and stress 3.139 V, Vout at 1.5 V 2.121 V), ss/wcs/bcs cold
   # (Vout and PCE at 1.0 V), ff/wcs/bcs hot (PCE at 1.5 V), sf/bcs/bcs hot (ripple 89.4 mV)
-  extremes: {ss/bcs/bcs: [125], ss/wcs/bcs: [-40], ff/wcs/bcs: [125], sf/bcs/bcs: [125]}
+  # short form (tests): the typical corner at 27 C and, at its temperature, the corner where the full run is
+  # worst for each row (docs/datasheet_cascade.md, "worst at"; tests/test_spec.py holds them against it)
+  extremes: {ss/bcs/bcs: [125], ss/wcs/bcs: [-40, 125], ff/wcs/bcs: [125], sf/bcs/bcs: [125], ss/wcs/wcs: [-40],
+             ff/bcs/wcs: [125], ss/bcs/wcs: [-40]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6
@@ -43,14 +46,14 @@ monte_carlo:
   condition: {amplitude_V: [1.5, 3.0], temps_C: [27]}
 rows:
   - id: setup
-    brief_line: "Setup (issue 13): 13.56 MHz differential drive, 40 pF per coupling cap and per stage output cap, 40 kOhm load"
+    brief_line: "Setup: 13.56 MHz differential drive, 40 pF per coupling cap and per stage output cap, 40 kOhm load"
     kind: setup
     status: added
     reason: >-
       A 40 kOhm load makes each stage carry the single cell's current at twice the voltage, so the single
       stage's sizing and the brief's rectifier rows carry over to each stage.
   - id: vout_15
-    brief_line: "Vout at least 2.0 V at 1.5 V input (issue 13)"
+    brief_line: "Vout at least 2.0 V at 1.5 V input"
     figure: Vout at 1.5 V input
     unit: V
     measure: vout
@@ -60,7 +63,7 @@ rows:
     status: added
     reason: The stimulator needs a 2.0-3.3 V supply; one stage gives 1.06 V worst case at 1.5 V input.
   - id: vout_10
-    brief_line: "Vout at least 1.0 V at 1.0 V input (issue 13)"
+    brief_line: "Vout at least 1.0 V at 1.0 V input"
     figure: Vout at 1.0 V input
     unit: V
     measure: vout
@@ -70,7 +73,7 @@ rows:
     status: added
     reason: The bottom of the coil range must still give the single cell's 1.0 V (the brief's Vout row).
   - id: vpeak
-    brief_line: "Vout at most 3.3 V at every input up to 3.0 V, start-up overshoot included (issue 13)"
+    brief_line: "Vout at most 3.3 V at every input up to 3.0 V, start-up overshoot included"
     figure: peak rail, whole transient from 0 V
     unit: V
     measure: vpeak
@@ -82,7 +85,7 @@ rows:
       Without a limiter two stages reach 4.47 V in start-up at 3.0 V input; the 3.3 V devices and the
       stimulator on the rail are rated 3.3 V.
   - id: pce_typ
-    brief_line: "PCE at least 60 % at 1.5 V, tt 27 C (issue 13)"
+    brief_line: "PCE at least 60 % at 1.5 V, tt 27 C"
     figure: PCE at 1.5 V, typical
     unit: "%"
     measure: pce
@@ -92,7 +95,7 @@ rows:
     status: added
     reason: Two stages in series must keep the single cell's efficiency (62-68 % at 1.5 V); the limiter's current below its trip counts as loss.
   - id: pce_15
-    brief_line: "PCE at least 55 % at 1.5 V at every corner (issue 13)"
+    brief_line: "PCE at least 55 % at 1.5 V at every corner"
     figure: PCE at 1.5 V
     unit: "%"
     measure: pce
@@ -102,7 +105,7 @@ rows:
     status: added
     reason: The single cell's worst 61.6 % less the second stage's and the limiter's losses.
   - id: pce_10
-    brief_line: "PCE at least 50 % at 1.0 V at every corner (issue 13)"
+    brief_line: "PCE at least 50 % at 1.0 V at every corner"
     figure: PCE at 1.0 V
     unit: "%"
     measure: pce
@@ -112,7 +115,7 @@ rows:
     status: added
     reason: At the bottom of the range the stage-2 body effect and the limiter's bias weigh most; 50 % keeps the brief's 40 % with margin.
   - id: startup
-    brief_line: "Start-up to 90 % within 20 us at 1.0 V input (issue 13)"
+    brief_line: "Start-up to 90 % within 20 us at 1.0 V input"
     figure: start-up to 90 % of Vout at 1.0 V
     unit: us
     measure: t_startup
@@ -122,7 +125,7 @@ rows:
     status: added
     reason: The brief's start-up row, at the input where start-up is slowest.
   - id: ripple
-    brief_line: "Ripple at most 100 mV up to 1.5 V input (issue 13)"
+    brief_line: "Ripple at most 100 mV up to 1.5 V input"
     figure: ripple (peak-to-peak) up to 1.5 V input
     unit: mV
     measure: ripple
@@ -134,7 +137,7 @@ rows:
       The brief's 100 mV where the rail is below the limiter's trip; above it the shunt sets the rail and the
       stimulator's 100 nF reservoir filters it.
   - id: stress
-    brief_line: "Device stress at most 3.3 V (issue 13): |Vgs| |Vds| |Vgd| |Vdb| |Vsb| of every transistor"
+    brief_line: "Device stress at most 3.3 V: |Vgs| |Vds| |Vgd| |Vdb| |Vsb| of every transistor"
     figure: device stress, every transistor
     unit: V
     measure: stress
@@ -146,7 +149,7 @@ rows:
       sg13_hv_nmos / sg13_hv_pmos 3.3 V rating; junctions (drain/source to bulk) included because a stage-2
       NMOS on the substrate sees the rail across its drain junction.
   - id: mim_voltage
-    brief_line: "Voltage across every cap_cmim within the MIM rating the PDK documents (issue 13)"
+    brief_line: "Voltage across every cap_cmim within the MIM rating the PDK documents"
     figure: largest |V| across any cap_cmim
     unit: V
     measure: cap_v
@@ -155,11 +158,11 @@ rows:
     limit: {max: 3.3}
     status: added
     reason: >-
-      The PDK documents no operating rating for cap_cmim: libs.doc/doc/SG13G2_os_process_spec.pdf section 2.12
-      gives only the breakdown BVMIM min 15 V; the layout rules and model files give none. As the issue says,
-      3.3 V (the devices' rating) is used.
+      The PDK documents no operating rating for cap_cmim: the SG13G2 process specification, section 2.12, gives
+      only the breakdown BVMIM min 15 V; the layout rules and model files give none. The devices' 3.3 V rating
+      is used.
   - id: sys_rail_min
-    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses (issue 13), low side"
+    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses, low side"
     figure: system rail, lowest during and between pulses
     unit: V
     measure: rail_min
@@ -175,7 +178,7 @@ rows:
       system point costs a transistor-level I-V and a 25 ms transient (about 3 CPU minutes), so the 45 x 3
       corner points of the block's rows are not repeated here.
   - id: sys_rail_max
-    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses (issue 13), high side"
+    brief_line: "System: the rail stays within 2.0-3.3 V during and between pulses, high side"
     figure: system rail, highest during and between pulses
     unit: V
     measure: rail_max
@@ -185,7 +188,7 @@ rows:
     status: added
     reason: The stimulator's supply range and the 3.3 V device rating.
   - id: sys_accuracy
-    brief_line: "System: the stimulator's accuracy row still passes on this rail (issue 13)"
+    brief_line: "System: the stimulator's accuracy row still passes on this rail"
     figure: stimulator accuracy on the cascade's rail, code 15
     unit: "%"
     measure: code_error
@@ -195,7 +198,7 @@ rows:
     status: added
     reason: The stimulator's own accuracy row (+-5 %, brief), held on the rail the cascade makes.
   - id: sys_imbalance
-    brief_line: "System: the stimulator's charge-balance row still passes on this rail (issue 13)"
+    brief_line: "System: the stimulator's charge-balance row still passes on this rail"
     figure: stimulator charge imbalance on the cascade's rail, code 15
     unit: "%"
     measure: imbalance
@@ -205,7 +208,7 @@ rows:
     status: added
     reason: The stimulator's own charge-balance row (2 %, brief), held on the rail the cascade makes.
   - id: area
-    brief_line: "Area at most 0.25 mm2 with caps (issue 13)"
+    brief_line: "Area at most 0.25 mm2 with caps"
     figure: area (layout bounding box, caps included)
     unit: mm2
     measure: area

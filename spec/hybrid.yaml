@@ -1,21 +1,23 @@
-# Hybrid rectifier specification (issue 12): the cross-coupled bridge of the plain cell whose switches are driven
+# Hybrid rectifier specification: the cross-coupled bridge of the plain cell whose switches are driven
 # by comparators powered from VOUT (active mode), with a transistor-level mode control that keeps the passive
-# cross-coupled drive where active drive loses. The rows are this block's own, set with their reasons from the
-# issue and frozen from their first landing (spec/frozen.yaml). Input amplitude = peak of V(RFP) - V(RFN), each
+# cross-coupled drive where active drive loses. The rows are this block's own, each with its reason, and
+# frozen from their first landing (spec/frozen.yaml). Input amplitude = peak of V(RFP) - V(RFN), each
 # side A/2 in antiphase, as for the rectifier. Every quiescent current of the amplifiers and the mode control
 # is drawn from VOUT and so counted as loss in every PCE figure.
 block: hybrid
 cell: cells/hybrid.spice
 corners:
-  # 5 MOS x 3 CAP corners, as the issue sets them, and cornerRES: the cell's rhigh resistors set the comparator
+  # 5 MOS x 3 CAP corners and cornerRES: the cell's rhigh resistors set the comparator
   # bias (I0 ~ 1/R: the auxiliary current and the comparators' speed) and the mode detector's load (the trip
   # moves by ~n Ut ln(R ratio) on the detector's gate); the divider ratio does not depend on the corner
   libraries: [mos, cap, res]
-  # short form (tests): the typical corner at 27 C and the two corners where the mode control's trip is
-  # closest to the passive Vout: ss/bcs hot (trip 1.40 V against the passive Vout 1.445 V at A = 2.0 V: the
-  # hand-over at 2.0 V; also the lowest Vout at 1.5 V) and ff/wcs cold (trip 1.18 V against the passive Vout
-  # 1.148 V at A = 1.5 V: staying passive at 1.5 V; also the step the comparator edges need most)
-  extremes: {ss/bcs: [125], ff/wcs: [-40]}
+  # short form (tests): the typical corner at 27 C, the two MOS/CAP corners where the mode control's trip is
+  # closest to the passive Vout at res_typ: ss/bcs hot (trip 1.40 V against the passive Vout 1.445 V at
+  # A = 2.0 V; also the lowest Vout at 1.5 V) and ff/wcs cold (trip 1.18 V against the passive Vout 1.148 V at
+  # A = 1.5 V; also the step the comparator edges need most), and the worst point measured over the RES corners:
+  # tt/wcs/bcs hot, where the rhigh at res_bcs lifts the trip above the passive Vout and the cell stays passive at
+  # 2.0 V (pce_active, a listed miss in spec/unmet.yaml). No full run yet (its datasheet would name the rest).
+  extremes: {ss/bcs: [125], ff/wcs: [-40], tt/wcs/bcs: [125]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6
@@ -38,7 +40,7 @@ monte_carlo:
   condition: {amplitude_V: [3.0], temps_C: [27]}
 rows:
   - id: setup
-    brief_line: "Setup (issue 12): 13.56 MHz differential drive, 40 pF coupling and load caps, 20 kOhm load; amplifiers and mode control powered from VOUT only"
+    brief_line: "Setup: 13.56 MHz differential drive, 40 pF coupling and load caps, 20 kOhm load; amplifiers and mode control powered from VOUT only"
     kind: setup
     status: added
     reason: >-
@@ -63,7 +65,7 @@ rows:
     limit: {min: 50}
     status: confirmed
   - id: pce_corners
-    brief_line: "PCE: at least 40 % at every corner and temperature (issue 12: read over the whole 1.0-3.0 V range)"
+    brief_line: "PCE: at least 40 % at every corner and temperature (read over the whole 1.0-3.0 V range)"
     figure: PCE, whole input range
     unit: "%"
     measure: pce
@@ -73,7 +75,7 @@ rows:
     limit: {min: 40}
     status: confirmed
   - id: pce_active
-    brief_line: "PCE at least 60 % at 2.0, 2.5 and 3.0 V at every corner and temperature (issue 12)"
+    brief_line: "PCE at least 60 % at 2.0, 2.5 and 3.0 V at every corner and temperature"
     figure: PCE at 2.0-3.0 V
     unit: "%"
     measure: pce
@@ -84,10 +86,10 @@ rows:
     reason: >-
       Where the plain cell loses most (53.5 % tt, 29.4 % worst at 3.0 V from reverse conduction), a fast
       comparator driving both switch pairs reached 66.8-75.4 % at 2.0 V and 71.1-73.0 % at 3.0 V over all 45
-      corner points in the issue's feasibility sketch, its driver current counted as loss; 60 % keeps margin
+      corner points in the block's feasibility sketch, its driver current counted as loss; 60 % keeps margin
       for the mode control, the bias and mismatch.
   - id: pce_vs_plain
-    brief_line: "PCE at 1.0 and 1.5 V no worse than the plain cell's at the same point minus 2 points (issue 12)"
+    brief_line: "PCE at 1.0 and 1.5 V no worse than the plain cell's at the same point minus 2 points"
     figure: PCE(hybrid) - PCE(plain cell), same corner, temperature and amplitude
     unit: pt
     measure: dpce
@@ -110,7 +112,7 @@ rows:
     limit: {min: 1.0}
     status: confirmed
   - id: ripple
-    brief_line: "Ripple at most 150 mV over the whole 1.0-3.0 V range (issue 12; the brief's table says 100 mV)"
+    brief_line: "Ripple at most 150 mV over the whole 1.0-3.0 V range (the requirement's table says 100 mV)"
     figure: ripple (peak-to-peak), whole input range
     unit: mV
     measure: ripple
@@ -123,7 +125,7 @@ rows:
       corners; reverse conduction must not add more than about 40 mV (the plain cell's 254 mV at 3.0 V is mostly
       reverse conduction).
   - id: startup
-    brief_line: "Start-up to 90 % of Vout within 20 us, from Vout = 0 (issue 12: at 1.0 V; here over the whole range)"
+    brief_line: "Start-up to 90 % of Vout within 20 us, from Vout = 0 (over the whole range)"
     figure: start-up to 90 % of Vout from 0 V
     unit: us
     measure: t_startup
@@ -133,7 +135,7 @@ rows:
     limit: {max: 20}
     status: confirmed
   - id: aux_current
-    brief_line: "Amplifier + mode-control current, reported per point, at most 12 % of input power at 3.0 V (issue 12)"
+    brief_line: "Amplifier + mode-control current, reported per point, at most 12 % of input power at 3.0 V"
     figure: auxiliary power VOUT x I(VA) over input power
     unit: "%"
     measure: aux
@@ -142,10 +144,10 @@ rows:
     limit: {max: 12}
     status: added
     reason: >-
-      The issue's feasibility sketch drew 14-21 uA of driver current at 3.0 V (VOUT about 2.5 V, input about
+      The block's feasibility sketch drew 14-21 uA of driver current at 3.0 V (VOUT about 2.5 V, input about
       420 uW: 8-12 %); 12 % bounds what the drive may cost where it gains most.
   - id: stress
-    brief_line: "Device stress at most 3.3 V at every device over the whole range (issue 12): |Vgs| |Vds| |Vgd| |Vdb| |Vsb| of every transistor"
+    brief_line: "Device stress at most 3.3 V at every device over the whole range: |Vgs| |Vds| |Vgd| |Vdb| |Vsb| of every transistor"
     figure: device stress, every transistor
     unit: V
     measure: stress

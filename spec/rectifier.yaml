@@ -5,9 +5,11 @@ block: rectifier
 cell: cells/rectifier.spice
 corners:
   libraries: [mos, cap]            # no resistor in the cell: cornerRES stays at res_typ
-  # short form (tests): the typical corner at 27 C and the corners the full run shows worst, each at its
-  # worst temperature (ss/bcs hot: Vout; ff/bcs cold: ripple)
-  extremes: {ss/bcs: [125], ff/bcs: [-40]}
+  # short form (tests): the typical corner at 27 C and, at its temperature, the corner where the full run is
+  # worst for each row (docs/datasheet_rectifier.md, "worst at"; tests/test_spec.py holds them against it):
+  # ss/bcs hot: Vout; ff/bcs cold: ripple; ff/wcs cold: PCE over the input range (a listed miss at 3.0 V);
+  # ss/wcs at 27 C: start-up; ss/wcs hot: device stress
+  extremes: {ss/bcs: [125], ff/bcs: [-40], ff/wcs: [-40], ss/wcs: [27, 125]}
 setup:
   drive: differential sine, each side A/2 in antiphase
   frequency_Hz: 13.56e+6
@@ -57,7 +59,8 @@ rows:
     unit: "%"
     measure: pce
     bench: rectifier_pce
-    condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}
+    # the whole input range (Front-end requirements, Rectifier table: "Input amplitude: 1.0 to 3.0 V")
+    condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
     brief: {min: 40}
     limit: {min: 40}
     status: confirmed
@@ -94,7 +97,7 @@ rows:
     unit: us
     measure: t_startup
     bench: rectifier_pce
-    condition: {amplitude_V: [1.0, 1.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
     brief: {max: 20}
     limit: {max: 20}
     status: confirmed

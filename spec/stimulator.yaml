@@ -4,7 +4,10 @@ block: stimulator
 cell: cells/stimulator.spice
 corners:
   libraries: [mos, res]            # no capacitor in the block (the 10 nF is a bench element): CAP stays typ
-  extremes: {ss: [125], ff: [-40]}
+  # short form (tests): the typical corner at 27 C and, at its temperature, the corner where the full run is
+  # worst for each row (docs/datasheet_stimulator.md, "worst at"; tests/test_spec.py holds them against it):
+  # ss/wcs cold: accuracy; ff/wcs hot: charge imbalance; ff/bcs hot: quiescent current; ss/bcs hot: compliance
+  extremes: {ss/typ/wcs: [-40], ff/typ/wcs: [125], ff/typ/bcs: [125], ss/typ/bcs: [125]}
 setup:
   electrode: 1 kOhm in series with 10 nF (bench element, not part of the block)
   supply_V: [2.0, 3.3]

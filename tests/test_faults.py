@@ -1,13 +1,15 @@
-"""Planted faults (issues 5 and 10): every check must catch the fault planted for it with a message naming
+"""Planted faults (Front-end requirements, Planted faults): every check must catch the fault planted for it with a message naming
 what is wrong. The good design's verdicts come from the sign-off (tests/test_layout.py); the runner is
 aver_rect.faults.run (also `python -m aver_rect.faults`, which runs the good design's checks too)."""
+import re
+
 import pytest
 
 from aver_rect import faults as F
 from signoff_shared import fault_checks
 
 EXPECTED = [
-    ("nmos_quarter", "spec row vout"),
+    ("nmos_quarter", "spec rows vout and pce_corners"),
     ("open_gate", "PDK LVS"),
     ("short_out_rf", "PDK LVS"), ("short_out_rf", "extracted spec row vout"),
     ("poly_space", f"PDK DRC {F.POLY_RULE}"),
@@ -38,7 +40,8 @@ def test_check(checks, case, catcher):
 
 
 def test_messages_name_what_is_wrong(checks):
-    assert "vout=" in checks[("nmos_quarter", "spec row vout")].caught
+    nq = checks[("nmos_quarter", "spec rows vout and pce_corners")].caught
+    assert "vout=" in nq and re.search(r"pce_corners fails where the good cell meets it at [1-9]", nq), nq
     assert "Y" in checks[("open_gate", "PDK LVS")].caught
     assert "VOUT" in checks[("short_out_rf", "PDK LVS")].caught and "RFP" in checks[("short_out_rf", "PDK LVS")].caught
     assert "output dead" in checks[("short_out_rf", "extracted spec row vout")].caught

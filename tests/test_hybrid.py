@@ -1,6 +1,7 @@
-"""The hybrid rectifier (issue 12): its short form over the typical corner and the spec's extreme corners (every
-row), a 30-run Monte Carlo, its datasheet from those runs (with the brief's PMOS-only variant beside it), and the
-planted faults of the issue, each caught by a spec row."""
+"""The hybrid rectifier: its short form over the typical corner and the spec's extreme corners (every row; the
+rows that fail are exactly its listed misses), a 30-run Monte Carlo, its datasheet from those runs (with the
+PMOS-only variant beside it), the planted faults, each caught by a spec row, and the case with known answers at
+the corner where the block fails (c-S1)."""
 import re
 
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from aver_rect import ROOT, datasheet, engine
 from aver_rect import faults as F
 from aver_rect.cells import NetlistError, flat_devices, read_subckts
-from aver_rect.check import report
+from aver_rect.check import against_unmet, report
 from aver_rect.corners import TYPICAL
 from aver_rect.spec import SpecError, load_spec
 
@@ -49,22 +50,38 @@ def test_cell_is_its_core_with_va_on_vout():
             assert "VOUT" not in nodes and "VA" in nodes, where
 
 
-def test_short_form_every_row_passes(short):
+def test_short_form_fails_only_the_listed_rows(short):
+    """Every row is judged with points; the rows that fail are exactly the block's listed misses
+    (spec/unmet.yaml: pce_active at the RES corner that lifts the mode trip), each named in the output."""
     counted = [v for v in short.verdicts if v.counts]
     assert {v.row.id for v in counted} == {r.id for r in short.block.spec.spice_rows()}
-    for v in counted:
-        assert v.n_points > 0 and v.passed, (v.row.id, v.value, v.where, [r.error for r in v.failures or []])
+    assert all(v.n_points > 0 for v in counted)
+    hidden, stale = against_unmet(BLOCK, short.verdicts)
+    assert not hidden and not stale, (f"failing, not listed: {hidden}; listed, passing: {stale}\n"
+                                      + report(short.verdicts))
+
+
+def _listed_passive(r):
+    """A point where the listed pce_active miss says the mode control stays passive: its corner and temperature
+    at the row's lowest amplitude (the trip sits above the passive Vout there)."""
+    from aver_rect.spec import unmet_rows
+    m = unmet_rows(BLOCK).get("pce_active")
+    return m is not None and (r.corner, r.point.temp) == (m.corner, m.temp) and r.point.amplitude_V == 2.0
 
 
 def test_modes_and_aux_current_per_point(short):
-    """Passive at 1.0 and 1.5 V, active from 2.0 V at every short-form point; the auxiliary current is reported at
-    every point, near zero in passive mode (bias off) and a real load in active mode."""
+    """Passive at 1.0 and 1.5 V, active from 2.0 V at every short-form point but the listed miss's (passive at
+    2.0 V, the cause of the miss); the auxiliary current is reported at every point, near zero in passive mode
+    (bias off) and a real load in active mode."""
     res = [r for r in short.results if r.bench == "hybrid_pce"]
     assert res and all(r.ok for r in res)
+    assert any(_listed_passive(r) for r in res)
     for r in res:
         a, m, aux = r.point.amplitude_V, r.values["mode"], r.values["iaux_uA"]
         if a <= 1.5:
             assert m < 0.05 and aux < 2.0, (r.corner, a, m, aux)
+        elif _listed_passive(r):
+            assert m < 0.5, (r.corner, a, m, aux)
         else:
             assert m > 0.95 and 2.0 < aux < 40.0, (r.corner, a, m, aux)
     # the plain cell runs alongside at the same point: the hybrid wins where the active drive runs
@@ -151,10 +168,33 @@ def test_core_without_its_supply_pin_is_named(tmp_path):
         flat_devices(f, "bad_core", CORE_NETS)
 
 
+def test_case_s1_the_short_form_holds_the_failing_corner(short):
+    """Case c-S1: PCE at A = 2.0 V, tt/wcs/bcs 125 °C (the row pce_active fails there) and at the typical 27 °C
+    control point, each within the case's tolerance of its independent figure; both points are in CI's short
+    form, and the failing one shows as a failing row, listed."""
+    from shared_cases import case_dir
+    text = " ".join((case_dir("c-S1-hybrid-short") / "README.md").read_text().split())
+    fail_at = re.search(r"A = ([\d.]+) V, corner (\w+/\w+/\w+) \(.*?\), (-?\d+) degC", text)
+    want, tol = re.search(r"Expected: PCE ([\d.]+) % ± ([\d.]+) point", text).groups()
+    ctl = re.search(r"Control point: (\w+/\w+/\w+) (-?\d+) degC, A = ([\d.]+) V: ([\d.]+) % ± ([\d.]+) point", text)
+    assert fail_at and ctl, "case c-S1: points not found in its README"
+    points = [(fail_at.group(2), float(fail_at.group(3)), float(fail_at.group(1)), float(want), float(tol), False),
+              (ctl.group(1), float(ctl.group(2)), float(ctl.group(3)), float(ctl.group(4)), float(ctl.group(5)), True)]
+    row = short.block.spec.row("pce_active")
+    for corner, temp, amp, pce, tol, passes in points:
+        r = next((r for r in short.results if r.bench == "hybrid_pce" and r.corner == corner
+                  and r.point.temp == temp and r.point.amplitude_V == amp), None)
+        assert r is not None, f"the short form does not simulate {corner} {temp:g} °C at {amp:g} V"
+        assert r.ok and abs(r.values["pce"] - pce) <= tol, (corner, temp, r.values.get("pce"), pce)
+        assert row.passes(r.values["pce"]) == passes, (corner, r.values["pce"])
+    v = next(v for v in short.verdicts if v.row.id == "pce_active")
+    assert not v.passed and fail_at.group(2) in v.where and "FAIL" in report([v])
+
+
 @pytest.mark.parametrize("old,new,message", [
     ("  condition: {amplitude_V: [3.0], temps_C: [27]}", "  condition: {amplitude_V: [3.0], temp_C: [27]}",
      "condition key 'temp_C' is not a parameter of bench 'hybrid_pce'"),
-    ("  extremes: {ss/bcs: [125], ff/wcs: [-40]}", "  extremes: {ss/bcs: [125], ff/wcx: [-40]}",
+    ("  extremes: {ss/bcs: [125], ff/wcs: [-40],", "  extremes: {ss/bcs: [125], ff/wcx: [-40],",
      "unknown CAP corner 'wcx'"),
     ("    measure: aux\n", "    measure: aux_pct\n", "measure 'aux_pct' is not echoed by bench 'hybrid_pce'"),
 ])

@@ -6,7 +6,7 @@ import pytest
 
 from aver_rect import ROOT, engine
 from aver_rect.blocks import rectifier
-from aver_rect.check import evaluate, format_yield, report
+from aver_rect.check import against_unmet, evaluate, format_yield, in_condition, report
 from aver_rect.corners import TYPICAL, Corner
 from aver_rect.ngspice import parse_results
 
@@ -27,13 +27,19 @@ def short_run(tmp_path_factory):
     return run, lines
 
 
-def test_short_form_meets_every_rectifier_row(short_run):
+def test_short_form_fails_only_the_listed_rows(short_run):
+    """Every row is judged, in order; the rows that fail are exactly the rectifier's listed misses
+    (spec/unmet.yaml: PCE over the input range, at 3.0 V), shown as FAIL, and the run's verdict is FAIL."""
     run, lines = short_run
     print("\n" + report(run.verdicts))
     assert [v.row.id for v in run.verdicts] == [r.id for r in BLOCK.spec.figures()]   # every row, in order
     assert all(r.ok for r in run.results), [r.error for r in run.results if not r.ok]
-    assert all(v.passed for v in run.verdicts if v.counts) and run.passed, report(run.verdicts)
-    assert {r.corner for r in run.results} == {"tt/typ/typ", "ss/bcs/typ", "ff/bcs/typ"}
+    hidden, stale = against_unmet("rectifier", run.verdicts)
+    assert not hidden and not stale, f"failing, not listed: {hidden}; listed, passing: {stale}\n{report(run.verdicts)}"
+    pce = next(v for v in run.verdicts if v.row.id == "pce_corners")
+    assert not pce.passed and "@amplitude 3 V" in pce.where and "FAIL" in report([pce])
+    assert not run.passed
+    assert {r.corner for r in run.results} == {"tt/typ/typ"} | {c.name for c in BLOCK.spec.extremes}
     assert any(re.match(r"\[\d+/\d+\] rectifier_pce_", ln) for ln in lines)          # progress was shown
     assert (run.run_dir / "results.json").is_file() and (run.run_dir / "results.csv").is_file()
     area = next(v for v in run.verdicts if v.row.id == "area")
@@ -162,12 +168,18 @@ def mc30(tmp_path_factory):
     return engine.run_mc(BLOCK, 30, run_dir=tmp_path_factory.mktemp("mc"), progress=lambda s: None)
 
 
-def test_monte_carlo_30_runs_meet_the_spec(mc30):
+def test_monte_carlo_30_runs_fail_only_the_listed_rows(mc30):
+    """The yield is over every row: a listed miss (PCE at 3.0 V) fails every run, and it is the only reason any
+    run fails; the other rows hold in every run."""
+    from aver_rect.spec import unmet_rows
     y, results, _ = mc30
     print("\n" + format_yield(y))
     assert y["runs"] == 30 and len(results) == 60
-    assert not y["failures"], format_yield(y)
-    assert y["yield_"] == 1.0 and y["ci95"][0] > 0.85
+    listed = set(unmet_rows("rectifier"))
+    reasons = [why for whys in y["failures"].values() for why in whys]
+    assert all(why.split(" = ")[0] in listed for why in reasons), format_yield(y)
+    assert {why.split(" = ")[0] for why in reasons} == listed & set(y["rows"])
+    assert y["passed"] == 30 - len(y["failures"]) and len(y["failures"]) == 30
     assert {"pce_typ", "vout", "ripple", "startup", "stress"} <= set(y["rows"])
     for deck in {r.deck for r in results}:
         text = open(deck).read()
@@ -204,3 +216,32 @@ def test_evaluate_takes_the_worst_point_and_fails_on_a_failed_one():
     res.append(engine.Result(rectifier.BENCH, "tt/typ/typ", p1, {}, "no result: boom", "deck.sp", "log.log"))
     vout = next(v for v in evaluate(BLOCK.spec, res) if v.row.id == "vout")
     assert not vout.passed and "no result: boom" in report([vout]) and "log.log" in report([vout])
+
+
+# ---------------------------------------------------------------- case c-R1: PCE over the input range
+def test_case_r1_pce_row_over_the_input_range(tmp_path):
+    """Case c-R1: the kit's bench at the case's points, on the cell as landed and with every NMOS at a quarter of
+    its width (the requirement's first planted fault): each PCE within the case's ±1.0 point of its independent
+    figure, each point inside the pce_corners row, and the row's verdict at each point as the case gives it."""
+    from aver_rect import faults as F
+    from aver_rect.corners import parse_corner
+    from shared_cases import case_yaml
+    case = case_yaml("c-R1-pce-range", "points.yaml")
+    quarter, _ = F.gen_nmos_quarter(tmp_path / "cells")
+    row = BLOCK.spec.row("pce_corners")
+    checked = 0
+    for cell_key, cell in (("cell_as_landed", CELL), ("nmos_quarter", quarter)):
+        by_corner = {}
+        for p in case[cell_key]:
+            by_corner.setdefault(parse_corner(p["corner"]), []).append(p)
+        for corner, pts in by_corner.items():
+            points = [point(p["amplitude"], float(p["temp"])) for p in pts]
+            res = engine.run_deck_points(BLOCK, rectifier.BENCH, corner, points, tmp_path / cell_key, cell,
+                                         f"r1_{corner.tag}")
+            for p, r in zip(pts, res):
+                assert r.ok, (cell_key, p, r.error)
+                assert in_condition(BLOCK.spec, row, r), (cell_key, p)
+                assert abs(r.values["pce"] - p["pce"]) <= 1.0, (cell_key, p, r.values["pce"])
+                assert ("PASS" if row.passes(r.values["pce"]) else "FAIL") == p["verdict"], (cell_key, p, r.values["pce"])
+                checked += 1
+    assert checked == len(case["cell_as_landed"]) + len(case["nmos_quarter"]) >= 7

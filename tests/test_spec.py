@@ -144,3 +144,242 @@ def test_freeze_catches_a_quiet_revision(tmp_path):
     p = _broken(tmp_path, "    limit: {min: 50}\n    status: confirmed",
                 "    limit: {min: 45}\n    status: revised\n    reason: because")
     assert any("row 'pce_typ' limit" in m for m in check_frozen(load_spec(p)))
+
+
+# ---------------------------------------------------------------- conditions and setup are frozen too
+def _edited(tmp_path, find, put, row):
+    """A copy of the rectifier spec with one edit: the text as given where the spec still holds it, else the same
+    change made on the named row's (or the setup's) values, so the edit keeps its meaning as the spec moves on."""
+    import yaml
+    text = RECT.read_text()
+    p = tmp_path / "rectifier.yaml"
+    if find in text:
+        p.write_text(text.replace(find, put, 1))
+        return p
+    old, new = yaml.safe_load(find), yaml.safe_load(put)
+    data = yaml.safe_load(text)
+    target = data["setup"] if row == "setup" else next(r for r in data["rows"] if r["id"] == row)
+    changed = False
+    for key, value in new.items():
+        if old.get(key) == value:
+            continue
+        if isinstance(value, dict):
+            for k, v in value.items():
+                if old[key].get(k) != v:
+                    target[key][k], changed = v, True
+        else:
+            target[key], changed = value, True
+    assert changed, f"edit of row {row} changes nothing: {find!r} -> {put!r}"
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    return p
+
+
+def test_case_p1_every_narrowed_condition_and_setup_edit_is_refused(tmp_path):
+    """Each edit of the case narrows what a row is judged over or moves the setup: the run refuses the spec
+    before any simulation, naming the row or the setup key."""
+    from shared_cases import case_yaml
+    edits = case_yaml("c-P1-spec-conditions", "edits.yaml")
+    assert len(edits) == 5
+    for k, e in enumerate(edits):
+        (tmp_path / str(k)).mkdir()
+        p = _edited(tmp_path / str(k), e["find"], e["put"], e["row"])
+        assert load_spec(p)                                       # a well-formed spec ...
+        with pytest.raises(SpecError) as err:                     # ... that departs from the freeze
+            load_block_spec(p)
+        msg = str(err.value)
+        named = f"row '{e['row']}'" if e["row"] != "setup" else "setup."
+        assert "departs from the freeze" in msg and named in msg and re.search(rf"{re.escape(str(p))}:\d+", msg), msg
+    from aver_rect.__main__ import main
+    assert main(["run", "--block", str(p)]) == 2                  # the CLI refuses before any simulation
+
+
+@pytest.mark.parametrize("old,new,message", [
+    # each side of a condition: an amplitude, a temperature, the corner scope, an added key, a setup value
+    ("condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}\n    brief: {max: 20}",
+     "condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5], corners: all, temps_C: [-40, 27, 125]}\n    brief: {max: 20}",
+     r"row 'startup' condition amplitude_V .* leaves out \[3.0\]"),
+    ("condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}\n    brief: {max: 20}",
+     "condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27]}\n    brief: {max: 20}",
+     r"row 'startup' condition temps_C .* leaves out \[125.0\]"),
+    ("condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}\n    brief: {min: 1.0}",
+     "condition: {amplitude_V: [1.5], corners: [tt/typ, ss/wcs, ff/bcs], temps_C: [-40, 27, 125]}\n    brief: {min: 1.0}",
+     r"row 'vout' condition corners is .*, frozen at all"),
+    ("condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}\n    brief: {min: 1.0}",
+     "condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125], load_ohm: [5.0e+3]}\n    brief: {min: 1.0}",
+     r"row 'vout' condition 'load_ohm' \[5000.0\] is not in the frozen condition"),
+    ("  load_cap_F: 40.0e-12", "  load_cap_F: 40.1e-12", r"setup.load_cap_F is 4.01e-11, frozen at 4(.0)?e-11"),
+    ("  load_ohm: 20.0e+3\n", "  load_ohm: 20.0e+3\n  extra_V: 1.0\n", r"setup.extra_V = 1.0 is not in the frozen setup"),
+])
+def test_freeze_refuses_each_narrowed_condition(tmp_path, old, new, message):
+    p = _broken(tmp_path, old, new)
+    with pytest.raises(SpecError, match=message):
+        load_block_spec(p)
+
+
+def test_freeze_takes_a_widened_condition(tmp_path):
+    """A row may be judged over more than the freeze holds (an added amplitude or temperature), never less."""
+    p = _broken(tmp_path, "condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}\n    brief: {min: 1.0}",
+                "condition: {amplitude_V: [1.5, 2.0], corners: all, temps_C: [-40, 0, 27, 125]}\n    brief: {min: 1.0}")
+    assert load_block_spec(p).row("vout").values("amplitude_V") == [1.5, 2.0]
+
+
+# ---------------------------------------------------------------- the freeze against the requirement's text
+def _requirement():
+    """The numbers the requirement fixes, read from its text (Front-end requirements: mission, Rectifier and
+    Stimulator tables)."""
+    from shared_cases import CASES
+    path = CASES.parent / "specification" / "front-end-requirements.md"  # beside the cases
+    if not path.is_file():
+        pytest.fail(f"the requirement is not at {path}")
+    t = " ".join(path.read_text().split())
+    num = r"(-?[\d.]+)"
+    f, cc, rl = re.search(rf"differential {num} MHz drive, {num} pF coupling and load caps, {num} kΩ load", t).groups()
+    a_lo, a_hi = re.search(rf"Input amplitude: {num} to {num} V", t).groups()
+    t_lo, t_hi = re.search(rf"from {num} to {num} °C", t).groups()
+    bits, lsb = re.search(rf"Current DAC: {num} bits, {num} µA LSB", t).groups()
+    s_lo, s_hi = re.search(rf"supply {num} to {num} V", t).groups()
+    pce_at = re.search(rf"PCE: at least [\d.]+ % typical at {num} V", t).group(1)
+    vout_at = re.search(rf"Vout: at least [\d.]+ V at {num} V input", t).group(1)
+    return dict(f=float(f) * 1e6, c=float(cc) * 1e-12, rl=float(rl) * 1e3, amp=(float(a_lo), float(a_hi)),
+                temps=(float(t_lo), float(t_hi)), codes=2 ** int(bits) - 1, lsb=float(lsb) * 1e-6,
+                supply=(float(s_lo), float(s_hi)), pce_at=float(pce_at), vout_at=float(vout_at))
+
+
+def test_frozen_setup_and_conditions_are_the_requirements():
+    """The freeze holds what the requirement fixes: the rectifier's setup; every row over 'every corner and
+    temperature' holds every corner at the requirement's temperatures and 27 °C; a rectifier row that names no
+    amplitude holds the whole input range (its ends and steps of at most 0.5 V); the stimulator's rows hold
+    every code at both supply ends."""
+    import yaml
+    req = _requirement()
+    frozen = yaml.safe_load((ROOT / "spec" / "frozen.yaml").read_text())
+    for block in ("rectifier", "hybrid"):
+        v = frozen[block]["setup"]["values"]
+        assert (v["frequency_Hz"], v["coupling_cap_F"], v["load_cap_F"], v["load_ohm"]) == pytest.approx(
+            (req["f"], req["c"], req["c"], req["rl"])), block
+    temps = {req["temps"][0], 27.0, req["temps"][1]}
+    rect = load_spec(RECT)
+    for row in rect.spice_rows():
+        cond = frozen["rectifier"][row.id]["condition"]
+        if "typical" in row.brief_line:
+            assert cond["corners"] == "typical" and cond["temps_C"] == [27.0], row.id
+        else:
+            assert cond["corners"] == "all" and set(cond["temps_C"]) >= temps, row.id
+        amps = sorted(cond["amplitude_V"])
+        if re.search(r"at [\d.]+ V", row.brief_line):     # the row names its amplitude ("at 1.5 V")
+            assert amps == [req["pce_at"] if row.measure == "pce" else req["vout_at"]], row.id
+        else:
+            assert amps[0] == req["amp"][0] and amps[-1] == req["amp"][1], row.id
+            assert max(b - a for a, b in zip(amps, amps[1:])) <= 0.5, row.id
+    stim = frozen["stimulator"]
+    assert stim["dac"]["values"]["lsb_A"] == pytest.approx(req["lsb"])
+    assert stim["dac"]["values"]["supply_V"] == list(req["supply"])
+    for rid in ("accuracy", "charge_imbalance", "quiescent"):
+        cond = stim[rid]["condition"]
+        assert cond["corners"] == "all" and set(cond["temps_C"]) >= temps, rid
+        assert sorted(cond["supply_V"]) == list(req["supply"]), rid
+        if rid != "quiescent":
+            assert cond["codes"] == list(range(1, req["codes"] + 1)), rid
+
+
+def test_decks_use_the_frozen_setup():
+    """The deck a run renders drives the requirement's frequency, with A/2 on each side in antiphase, into the
+    requirement's load."""
+    from aver_rect import engine
+    from aver_rect.blocks import rectifier
+    from aver_rect.corners import TYPICAL
+    req = _requirement()
+    block = engine.load_block("rectifier")
+    p = engine.make_point(block, rectifier.BENCH, dict(amplitude_V=2.0, temp=27.0))
+    text = engine.render(block, rectifier.BENCH, TYPICAL, [p], block.cell)
+    num = r"([-+\d.eE]+)"
+    vp = re.search(rf"^alter VP sin = \[ 0 {num} {num} \]", text, re.M).groups()
+    vn = re.search(rf"^alter VN sin = \[ 0 {num} {num} \]", text, re.M).groups()
+    rl = re.search(rf"^alter RL {num}", text, re.M).group(1)
+    assert [float(x) for x in vp + vn] == pytest.approx([1.0, req["f"], -1.0, req["f"]])
+    assert float(rl) == pytest.approx(req["rl"])
+
+
+# ---------------------------------------------------------------- the short form holds where each block is worst
+def _short_form(spec):
+    """{(corner name, temperature)} of a block's short form: typical at 27 °C and its extremes."""
+    from aver_rect.corners import TYPICAL
+    return {(TYPICAL.name, 27.0)} | {(c.name, float(t)) for c, ts in spec.extremes.items() for t in ts}
+
+
+def _datasheet_worst(block):
+    """{row id: (corner, temperature)} of the 'worst at' column of a committed datasheet's rows table."""
+    text = (ROOT / "docs" / f"datasheet_{block}.md").read_text()
+    table = text.split("| row | figure | condition | worst at |", 1)[1].split("\n\n", 1)[0]
+    out = {}
+    for line in table.splitlines()[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        m = re.search(r"(\w+/\w+/\w+) (-?\d+) °C$", cells[3]) if len(cells) > 3 else None
+        if m:
+            out[cells[0]] = (m.group(1), float(m.group(2)))
+    return out
+
+
+@pytest.mark.parametrize("block", ["rectifier", "stimulator", "cascade", "hybrid"])
+def test_short_form_holds_where_the_block_is_worst(block):
+    """CI's short form simulates, for every block: the corner and temperature where each row of its last full run
+    (the committed datasheet) is worst, every listed miss of spec/unmet.yaml at its own point, and a corner off
+    typical in every library the block sweeps (a library only the full run moves hides a failure there)."""
+    from aver_rect.corners import TYPICAL_SECTION
+    from aver_rect.spec import spec_path, unmet_rows
+    spec = load_spec(spec_path(block))
+    short = _short_form(spec)
+    missing = []
+    if (ROOT / "docs" / f"datasheet_{block}.md").is_file():
+        worst = _datasheet_worst(block)
+        assert worst, f"no 'worst at' corners read from docs/datasheet_{block}.md"
+        missing += [f"{rid} worst at {c} {t:g} °C" for rid, (c, t) in worst.items() if (c, t) not in short]
+    missing += [f"listed miss {m.row} at {m.corner} {m.temp:g} °C" for m in unmet_rows(block).values()
+                if (m.corner, m.temp) not in short]
+    for lib in spec.libraries:
+        if all(getattr(c, lib) == TYPICAL_SECTION[lib] for c in spec.extremes):
+            missing.append(f"no corner moves the {lib} library off {TYPICAL_SECTION[lib]}")
+    assert not missing, f"spec/{block}.yaml corners.extremes leaves out: " + "; ".join(missing)
+
+
+# ---------------------------------------------------------------- the unmet list
+def test_unmet_list_loads_and_each_miss_fails_its_row():
+    from aver_rect.spec import load_spec as ls, load_unmet, spec_path
+    u = load_unmet()
+    assert u["figures"], "the unmet list holds the rows the blocks fail"
+    for m in u["figures"]:
+        row = ls(spec_path(m.block)).row(m.row)
+        assert not row.passes(m.best) and m.where and m.corner.count("/") == 2, m
+
+
+@pytest.mark.parametrize("best,ok", [(39.99, True), (40.0, False), (40.01, False)])
+def test_unmet_list_refuses_a_met_figure(tmp_path, best, ok):
+    """A listed figure just past its limit stays; one at or inside its limit is a stale entry, refused with
+    file:line."""
+    from aver_rect.spec import load_unmet
+    p = tmp_path / "unmet.yaml"
+    p.write_text("figures:\n  - block: rectifier\n    row: pce_corners\n    best: %s\n    corner: ff/wcs\n"
+                 "    temp: -40\n    where: '@amplitude 3 V'\n    measured: a run\n" % best)
+    if ok:
+        assert load_unmet(p)["figures"][0].corner == "ff/wcs/typ"
+    else:
+        with pytest.raises(SpecError, match=rf"{re.escape(str(p))}:2: row 'pce_corners' best figure .* meets"):
+            load_unmet(p)
+
+
+UNMET_ENTRY = ("figures:\n  - block: rectifier\n    row: pce_corners\n    best: 29.0\n    corner: ff/wcs\n"
+               "    temp: -40\n    where: '@amplitude 3 V'\n    measured: a run\n")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("row: pce_corners", "row: pce_nosuch", r"has no row 'pce_nosuch'"),
+    ("block: rectifier", "block: nokit", r"block 'nokit' is not one of"),
+    ("corner: ff/wcs", "corner: ff/wcx", r"corner: unknown CAP corner 'wcx'"),
+    ("    measured: a run\n", "", r"missing 'measured'"),
+])
+def test_unmet_list_bad_entry_names_file_and_line(tmp_path, old, new, message):
+    from aver_rect.spec import load_unmet
+    p = tmp_path / "unmet.yaml"
+    p.write_text(UNMET_ENTRY.replace(old, new))
+    with pytest.raises(SpecError, match=rf"{re.escape(str(p))}:2: .*{message}"):
+        load_unmet(p)

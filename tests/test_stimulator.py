@@ -1,7 +1,8 @@
 """The stimulator through the shared engine in its short form, with real ngspice: every row, a planted fault and
 failure paths, and the 30-run fixed-seed Monte Carlo (yield, runs vary, seeds repeat, a planted fault fails it).
 
-Short form: typical corner at 27 C, ss at 125 C, ff at -40 C; every code and both supply ends."""
+Short form: typical corner at 27 C and the corners of spec/stimulator.yaml (where each row of the full run is
+worst); every code and both supply ends."""
 import re
 import shutil
 import statistics
@@ -50,7 +51,7 @@ def test_short_form_meets_every_stimulator_row(short_run):
     assert run.passed, report(run.verdicts + run.extra)
     assert {r.bench for r in run.results} == {"stimulator_pulse", "stimulator_quiescent", "stimulator_compliance"}
     acc = run.verdicts[0]
-    assert acc.n_points == 3 * 2 * 15 and acc.corners == 3
+    assert acc.n_points == len(SHORT) * 2 * 15 and acc.corners == len(SHORT)
     for deck in {r.deck for r in run.results}:
         text = open(deck).read()
         assert ".lib cornerRES.lib" in text and ".lib cornerCAP.lib" not in text     # MOS x RES block

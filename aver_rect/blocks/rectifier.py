@@ -113,14 +113,6 @@ def datasheet(ds, run, mc, extra_dir):
                                          "Start-up from a discharged output, tt/typ/typ 27 °C, A = 1.5 V") \
         if wave else None
     ctx["iv_png"] = plot_iv(ds, iv) if iv else None
-    # the brief's PCE-over-corners row holds at 1.5 V; beside it, the worst PCE over the whole input range
-    whole = [r for r in res if r.ok and is_nominal(spec, r) and r.point.temp in TEMPS_C]
-    if whole:
-        w = min(whole, key=lambda r: r.values["pce"])
-        ctx["pce_whole"] = dict(value=w.values["pce"], where=f"@{w.point.amplitude_V:g} V {w.corner} {w.point.temp:g} °C",
-                                n=len(whole))
-    else:
-        ctx["pce_whole"] = None
     return ctx
 
 

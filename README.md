@@ -21,7 +21,7 @@ current stimulator, then the phase-2 blocks.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze (limits, conditions, setup); `unmet.yaml` is the one list of what is not met yet |
 | `cells/` | our netlists, one subcircuit per file |
 | `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
@@ -65,7 +65,21 @@ Then `python -m aver_rect run|mc|datasheet --block <block>` work, and `make sim`
 - A point whose simulation fails, whose measurement fails, whose transient stopped early, whose output is dead or
   has not settled is a FAIL with ngspice's first error line, its deck and its log, never a number. A failed
   transient is re-simulated once with half the maximum step, and the report says so.
-- Every run checks the spec against the freeze first and refuses a limit that departs from it.
+- Every run checks the spec against the freeze (`spec/frozen.yaml`) first and refuses a spec that departs from it:
+  a limit, a brief figure or a status changed; a row judged over fewer amplitudes, temperatures, corners, codes or
+  supplies than the freeze holds, or under a condition key of its own; a setup value changed (frequency, caps,
+  load, supplies). The error names the file, line and row or setup key. A test holds the frozen conditions and
+  setup against the requirement's own text (Front-end requirements: the Rectifier and Stimulator tables and the
+  mission's temperatures): a row over "every corner and temperature" holds every corner at −40/27/125 °C, and a
+  rectifier row that names no amplitude holds the whole input range 1.0–3.0 V.
+- **One list of what is not met, `spec/unmet.yaml`**, printed by CI at the end of every run
+  (`python -m aver_rect unmet`): each failing row with its worst figure, where, the command that measured it and
+  the attempts made, and each block, view or sign-off step not built or not signed off yet. Every block's short
+  form simulates each listed point, and the tests require the rows that fail there to be exactly the listed
+  ones: a new failure fails CI, and so does a listed row that passes (a stale list).
+- The short form (`--corners short`, the tests) holds the typical corner at 27 °C and, at its temperature, the
+  corner where each row of the block's last full run is worst (its datasheet's "worst at" column), every listed
+  miss's point, and a corner off typical in every library the block sweeps; `tests/test_spec.py` checks each.
 - Committed outputs carry no run path, run time or machine path; `make datasheet` run twice leaves `git status`
   clean.
 
@@ -98,7 +112,7 @@ deviations; two of nearly equal size can swap sign, so it is compared by magnitu
 | `make convergence` | the transient settings against the fine reference (above) |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model |
 | `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` |
-| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check |
+| `make faults` | planted faults (NMOS width/4 — PCE at 1.0 V and Vout —, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check |
 | `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` |
 | `make benchmark` | runner speed |
 
@@ -139,8 +153,14 @@ do vary. A run passes when every row whose condition holds its points passes.
 - Milestone 1 (spec tables, hand analysis, limits frozen): see `docs/hand_analysis.md`. One limit revised:
   rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in `spec/rectifier.yaml`.
   One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
-- Rectifier and stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo runs:
-  `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
+- **Rectifier: FAILS the requirement's PCE row over the input range** ("at least 40 % at every corner and
+  temperature", judged at every amplitude of 1.0–3.0 V): worst 29.37 % at 3.0 V, ff/wcs/typ −40 °C (35.5 % at
+  3.0 V, tt/typ/typ 27 °C; 66.3 % at 1.0 V), `python -m aver_rect datasheet --block rectifier`. The cross-coupled
+  pair conducts in reverse after each peak, and that loss grows with the amplitude (hand analysis, sections 3–4);
+  the cell as sized cannot meet 40 % above about 2 V. Listed in `spec/unmet.yaml`; every other rectifier row passes
+  over every corner and temperature, and the NMOS-width/4 fault is caught by this PCE row at 1.0 V (38.6 % at tt
+  27 °C) as well as by Vout. Stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo
+  runs: `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
 - Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
