@@ -29,7 +29,7 @@ from pathlib import Path
 
 from . import ROOT, magic
 from .corners import TEMPS_C, TYPICAL, Corner
-from .magic import TECH, FlowError, run_tool
+from .magic import TECH, FlowError, Hung, run_tool
 from .spec import load_spec
 
 LAYOUT_DIR = ROOT / "layout"
@@ -46,7 +46,16 @@ DRC_THREADS = 2                     # run_drc.py --mp: processes of one DRC run 
 # the deck segfaulted once and hung past 900 s once (CI, Dec 2026) where a run takes ~70 s; one thread each
 # is as fast here (rectifier: 67.7 s wall with 1, 65.1 s with 8) and never hung.
 DRC_DECK_THREADS = 1
-DRC_TIMEOUT = 600                   # s, ~8x a normal run; a run past it is killed and re-run once
+# The deck as the kit runs it: every main table, the maximal deck and the antenna deck; density (fill) left out by
+# the deck's own switch, since fill belongs to a finished tile. The tables a run must report are derived from
+# the PDK's run_drc.py with these switches (drc_tables), never listed here.
+DRC_DECK = ("--antenna", "--no_density")
+# A DRC run has no limit on its wall time (a slow machine gives the same verdict, later). A run that writes not
+# one line for DRC_STALL s is hung (the longest silence of a rectifier run is 4 s: the maximal deck, which logs
+# nothing while it works): it is killed with every process it started and run again, at most DRC_RERUNS times.
+# A hung run never gives a verdict.
+DRC_STALL = 600
+DRC_RERUNS = 1
 # Extracted re-simulation: the spec's conditions at these corners and temperatures
 RESIM_PLAN = [(TYPICAL, list(TEMPS_C)), (Corner("ss", "wcs"), list(TEMPS_C)), (Corner("ff", "bcs"), list(TEMPS_C))]
 
@@ -258,44 +267,119 @@ def _run_dir(block, gds, step):
 
 
 # ================================================================ DRC
-def drc(block, gds=None, run_dir=None, timeout=DRC_TIMEOUT):
-    """The PDK's KLayout DRC: main + maximal + antenna decks, density excluded by the deck's --no_density.
+DECK_TABLES = r"""
+import logging, sys
+logging.disable(logging.CRITICAL)
+sys.path.insert(0, str(RUN_DRC.parent))
+import run_drc
+sys.argv = [str(RUN_DRC), "--path=deck.gds", "--topcell=deck"] + SWITCHES
+a = run_drc.parse_args()
+tables = list(a.table) or run_drc.get_list_of_tables(RUN_DRC.parent, run_drc.generate_klayout_switches(a, a.path))
+# the decks beside the main tables, each switched as run_drc.run_parallel_run switches it
+decks = [] if a.table else [d for d, on in (("antenna", a.antenna), ("density", not a.no_density),
+                                            ("sg13g2_maximal", not a.disable_extra_rules)) if on]
+print("RESULT " + json.dumps({"tables": tables, "decks": decks}))
+"""
 
-    Returns {ok, errors, rules {name: count}, message, ...}. A crash raises FlowError; so does a second timeout
-    (a run that hangs is killed and run once more in a fresh folder, and the result says so: a hung tool
-    gives no verdict, the verdict is read from the second run's report)."""
+
+def drc_tables(switches, log):
+    """The rule tables a run_drc.py --mp run with `switches` runs, as the PDK's run_drc.py builds its list (its
+    own parse_args, generate_klayout_switches and get_list_of_tables on the deck's rule_decks folders; antenna /
+    density / maximal switched as it switches them). Returns {table: deck file}."""
+    r = kpy("drc-tables", f"from pathlib import Path\nRUN_DRC = Path({str(RUN_DRC)!r})\n"
+            f"SWITCHES = {list(switches)!r}\n" + DECK_TABLES, log)
+    return {**{t: RUN_DRC.parent / "ihp-sg13g2.drc" for t in r["tables"]},
+            **{d: RUN_DRC.parent / "rule_decks" / f"{d}.drc" for d in r["decks"]}}
+
+
+def _drc_evidence(rd, stem, top, tables, text):
+    """What the run's own files say of each rule table: {table: problem} for every table in `tables` that did
+    not run to its end, and the run_drc.py errors that name no table. A table ran when its KLayout log exists
+    (the deck opens it first), its process did not fail (run_drc.py logs '<table> generated an exception' for
+    a non-zero exit or a kill) and, where its deck ends by logging 'completed in', that line is there."""
+    died = {}
+    for t, why in re.findall(r"\|\s*ERROR\s*\|\s*(\S+) generated an exception: (.*)", text):
+        m = re.search(r"non-zero exit status -?\d+|Signals\.\w+|timed out", why)
+        died[t] = m.group(0) if m else why[:160]
+    problems = {t: f"died ({why})" for t, why in died.items()}
+    for t, deck in tables.items():
+        tl = rd / f"{stem}_{top}_{t}.log"
+        if t in problems:
+            continue
+        if not tl.exists():
+            problems[t] = "not run (no log of its own: switched off or never started)"
+        elif "completed in" in deck.read_text(errors="replace") and \
+                not re.search(r"DRC run for .* completed in", tl.read_text(errors="replace")):
+            problems[t] = f"did not finish (no 'completed in' line in {tl.name})"
+    verdict_block = re.compile(r"^=+$|KLayout DRC Check Failed|Violated rules are|generated an exception")
+    other = [m.strip() for m in re.findall(r"\|\s*ERROR\s*\|(.*)", text) if not verdict_block.search(m.strip())]
+    return problems, other
+
+
+def drc(block, gds=None, run_dir=None, stall=DRC_STALL, deck_switches=()):
+    """The PDK's KLayout DRC, run as DRC_DECK says: every main table + maximal + antenna, density excluded by the
+    deck's --no_density. deck_switches: further run_drc.py switches for this run.
+
+    A verdict comes only from a complete run: every table of the full deck (drc_tables(DRC_DECK)) ran to its end
+    and its report was merged (the per-table KLayout logs, run_drc.py's own log and its merged report are the
+    evidence); run_drc.py's verdict line, its exit code and the merged report must agree. Anything else raises
+    FlowError naming the tables: a table that died (crash, out-of-memory kill), did not finish or was switched
+    off by a deck switch. A hung run (no output for `stall` s) is killed with all its processes and re-run, at
+    most DRC_RERUNS times; the result says so. Returns {ok, errors, rules {name: count}, tables, message, ...}."""
     block = _block(block)
-    gds = ensure_gds(block, gds)
+    gds = Path(ensure_gds(block, gds)).resolve()
     rd = Path(run_dir or _run_dir(block, gds, "drc"))
     log = rd / "run_drc.log"
-    cmd = [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}", "--antenna",
-           "--no_density", f"--mp={DRC_THREADS}", f"--density_thr={DRC_DECK_THREADS}"]
-    retried = None
-    try:
-        rc, dt = run_tool("drc", cmd, log, _fresh(rd), timeout, slots=DRC_THREADS)
-    except FlowError as e:
-        if "timed out" not in str(e):
-            raise
-        retried = f"first run hung ({e}); re-run once"
-        print(f"drc: {retried}", flush=True)
-        rc, dt = run_tool("drc", cmd, log, _fresh(rd), timeout, slots=DRC_THREADS)
-    dbs = sorted(rd.glob("*.lyrdb"))
-    if rc not in (0, 1) or not dbs:
-        raise FlowError(f"drc: run_drc.py crashed or wrote no report rc={rc} (log: {log})")
+    cmd = [KPY, str(RUN_DRC), f"--path={gds}", f"--topcell={block.top}", f"--run_dir={rd}", *DRC_DECK,
+           f"--mp={DRC_THREADS}", f"--density_thr={DRC_DECK_THREADS}", *deck_switches]
+    hung = []
+    while True:
+        try:
+            rc, dt = run_tool("drc", cmd, log, _fresh(rd), None, slots=DRC_THREADS, stall=stall)
+            break
+        except Hung as e:
+            hung.append(str(e))
+            if len(hung) > DRC_RERUNS:
+                raise FlowError(f"drc: no verdict: {len(hung)} runs hung, the last with no output for {stall} s "
+                                f"(log: {log})") from None
+            print(f"drc: run {len(hung)} hung ({e}); run again", flush=True)
+    text = log.read_text(errors="replace")
+    tables = drc_tables(DRC_DECK, rd / "tables.log")
+    problems, other = _drc_evidence(rd, gds.stem, block.top, tables, text)
+    if problems or other:
+        by = {}
+        for t, p in sorted(problems.items()):
+            by.setdefault(p, []).append(t)
+        raise FlowError("drc: no verdict, the run is not the full deck: "
+                        + "; ".join([f"rule table{'s' if len(ts) > 1 else ''} {', '.join(ts)} {p}" for p, ts in by.items()]
+                                    + [f"run_drc.py: {o}" for o in other]) + f" (log: {log})")
+    passed = "KLayout DRC Check Passed" in text
+    m = re.search(r"Violated rules are : (\{.*\})", text)
+    full = rd / f"{gds.stem}_{block.top}_full.lyrdb"
+    left = sorted(str(d) for d in rd.glob("*.lyrdb") if d != full)
+    if passed == bool(m) or rc != (0 if passed else 1) or not full.exists() or left:
+        raise FlowError(f"drc: no verdict: run_drc.py exit {rc}, verdict line "
+                        f"{'both' if passed and m else 'Passed' if passed else 'Violated' if m else 'missing'}, "
+                        f"merged report {'present' if full.exists() else 'missing'}, unmerged reports {left} "
+                        f"(log: {log})")
     code = f"""
 import klayout.rdb as rdb, collections
 cnt = collections.Counter()
-for f in {[str(d) for d in dbs]!r}:
-    db = rdb.ReportDatabase("drc"); db.load(f)
-    for it in db.each_item():
-        cnt[db.category_by_id(it.category_id()).name()] += 1
+db = rdb.ReportDatabase("drc"); db.load({str(full)!r})
+for it in db.each_item():
+    cnt[db.category_by_id(it.category_id()).name()] += 1
 print("RESULT " + json.dumps(dict(cnt)))
 """
     rules = kpy("drc-count", code, rd / "count.log")
+    said = set() if passed else set(re.findall(r"'([^']*)'", m.group(1)))
+    if said != set(rules):
+        raise FlowError(f"drc: no verdict: run_drc.py names {sorted(said)}, its merged report holds "
+                        f"{sorted(rules)} (log: {log})")
     n = sum(rules.values())
     return {"ok": n == 0, "errors": n, "rules": rules, "gds": str(gds), "rc": rc, "seconds": round(dt, 1),
-            "reports": [str(d) for d in dbs], "log": str(log), "retried": retried,
-            "message": "0 violations" if n == 0 else "violations: " + ", ".join(f"{k} x{v}" for k, v in rules.items())}
+            "tables": sorted(tables), "reports": [str(full)], "log": str(log), "retried": "; ".join(hung) or None,
+            "message": ("0 violations" if n == 0 else "violations: " + ", ".join(f"{k} x{v}" for k, v in rules.items()))
+            + f" ({len(tables)} rule tables, every one reported)"}
 
 
 # ================================================================ LVS

@@ -9,6 +9,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -61,24 +62,54 @@ class Slots:
 SLOTS = Slots(int(os.environ.get("AVER_TOOL_JOBS", min(4, os.cpu_count() or 1))))
 
 
-def run_tool(step, cmd, log, cwd, timeout, slots=1):
+class Hung(FlowError):
+    """A tool wrote no output for its stall limit: it was killed with every process it had started."""
+
+
+def run_tool(step, cmd, log, cwd, timeout, slots=1, stall=None):
     """Run one tool with the PDK environment (taking `slots` of SLOTS); stdout+stderr to `log`.
-    Returns (returncode, seconds). A timeout or a missing executable raises FlowError: never a result."""
+    Returns (returncode, seconds). A timeout or a missing executable raises FlowError: never a result.
+
+    timeout: seconds for the whole run, or None. stall: seconds without one new byte in `log`, or None; a run
+    past it raises Hung. Either way the tool is killed together with every process it started (its own
+    process group), so no orphan keeps running or writing into the folder of the next run."""
     with SLOTS(slots):
-        return _run_tool(step, cmd, log, cwd, timeout)
+        return _run_tool(step, cmd, log, cwd, timeout, stall)
 
 
-def _run_tool(step, cmd, log, cwd, timeout):
+def _kill_group(p):
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    p.wait()
+
+
+def _run_tool(step, cmd, log, cwd, timeout, stall=None):
     t0 = time.time()
     with open(log, "w") as fh:
         try:
-            p = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, env=pdk_env(),
-                               timeout=timeout, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{step}: timed out after {timeout} s (log: {log})") from None
+            p = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, env=pdk_env(),
+                                 stdin=subprocess.DEVNULL, start_new_session=True)
         except FileNotFoundError as e:
             raise FlowError(f"{step}: cannot run {cmd[0]}: {e}") from None
-    return p.returncode, time.time() - t0
+        try:
+            size, quiet_since = 0, t0
+            while True:
+                try:
+                    return p.wait(timeout=None if timeout is None and stall is None else 0.5), time.time() - t0
+                except subprocess.TimeoutExpired:
+                    pass
+                now = time.time()
+                if timeout is not None and now - t0 > timeout:
+                    raise FlowError(f"{step}: timed out after {timeout} s (log: {log})")
+                if os.fstat(fh.fileno()).st_size != size:
+                    size, quiet_since = os.fstat(fh.fileno()).st_size, now
+                elif stall is not None and now - quiet_since > stall:
+                    raise Hung(f"{step}: hung: no output for {stall} s (log: {log})")
+        finally:
+            if p.returncode is None:        # timed out, hung or interrupted: no process of the run survives
+                _kill_group(p)
 
 
 def run_magic(step, script_text, work, name, timeout=300):
