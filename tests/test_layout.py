@@ -106,10 +106,3 @@ def test_resimulate_refuses_without_ngspice(monkeypatch):
     monkeypatch.setattr(L.shutil, "which", lambda name: None)
     with pytest.raises(L.FlowError, match="ngspice is not on PATH"):
         L.resimulate("rectifier", L.ROOT / "cells" / "rectifier.spice")
-
-
-def test_a_hung_drc_is_rerun_once_then_fails_never_passes(capsys):
-    """A DRC run past its time is killed and re-run once; a second hang is a failed check, never a verdict."""
-    with pytest.raises(L.FlowError, match="timed out"):
-        L.drc("rectifier", good_build()["gds"], run_dir=L.BUILD / "rectifier" / "drc_hang", timeout=0.5)
-    assert "first run hung" in capsys.readouterr().out

@@ -141,7 +141,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
 - Rectifier and stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo runs:
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
-  density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
+  density excluded by the deck's own switch; every one of the deck's rule tables reported, a run with a table
+  dead or switched off gives no verdict), LVS with pins by name and sizes, its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
 - Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
   shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3

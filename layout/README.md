@@ -15,7 +15,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | step | what | exit 0 when |
 | --- | --- | --- |
 | `build` (`gds`) | Magic runs the generator: `build/layout/<block>/<top>.gds`, `layout/views/<block>.lef` | GDS written |
-| `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density`; one KLayout thread per deck process (`--density_thr=1`: the deck's all-core default hung past 900 s once in CI, where a run takes ~70 s); a run past 600 s is killed and re-run once, a second hang fails | 0 violations |
+| `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density`; one KLayout thread per deck process (`--density_thr=1`: the deck's all-core default hung past 900 s once in CI, where a run takes ~70 s). A verdict only from a complete run: the rule tables it must report (39 today) come from the PDK's own `run_drc.py` (its table list and switches); each needs its own KLayout log, no "generated an exception" line and, where its deck logs one, its "completed in" line; `run_drc.py`'s verdict line, exit code and merged report must agree. A table that died (e.g. an out-of-memory kill), did not finish or was switched off (`--no_beol`, `--no_angle`, ...) fails the step naming it. No limit on wall time (a slow machine gives the same verdict); a run silent for 600 s is hung: killed with all its processes and re-run once, a second hang fails | 0 violations, every table reported |
 | `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`) | see below |
 | `ring` | own check: a closed, contacted p-tap ring around every NMOS gate, n-tap ring (in n-well) around every PMOS gate; gate counts = generator's `DEVICES` | all inside, counts equal |
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
