@@ -51,8 +51,9 @@ DRC_DECK_THREADS = 1
 # the PDK's run_drc.py with these switches (drc_tables), never listed here.
 DRC_DECK = ("--antenna", "--no_density")
 # A DRC run has no limit on its wall time (a slow machine gives the same verdict, later). A run that writes not
-# one line for DRC_STALL s is hung (the longest silence of a rectifier run is 4 s: the maximal deck, which logs
-# nothing while it works): it is killed with every process it started and run again, at most DRC_RERUNS times.
+# one line for DRC_STALL s is hung (the longest silence measured is the maximal deck, which logs nothing while it
+# works: 4-12 s on the rectifier, 31 s on the hybrid, on a shared machine): it is killed with every process it
+# started and run again, at most DRC_RERUNS times.
 # A hung run never gives a verdict.
 DRC_STALL = 600
 DRC_RERUNS = 1
