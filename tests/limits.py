@@ -14,27 +14,28 @@ def step_of(limit):
     return REL_STEP * max([1.0] + [abs(v) for v in limit.values()])
 
 
-def edge_cases(limit, step=None):
+def edge_cases(limit, step=None, at_limit=None):
     """[(label, value, must_pass)]: for each side of `limit` ({min} / {max} / both), the value one `step` past it
-    (must fail) and one step inside it (must pass)."""
+    (must fail) and one step inside it (must pass); with at_limit True / False, the limit itself too (an
+    inclusive limit passes it, a strict one fails it)."""
+    if not limit or set(limit) - {"min", "max"}:
+        raise ValueError(f"limit {limit}: a min and/or a max, nothing else")
     step = step_of(limit) if step is None else step
-    out = []
+    out = [(f"{v:g} (at {k})", v, at_limit) for k, v in limit.items()] if at_limit is not None else []
     if "min" in limit:
         lo = limit["min"]
         out += [(f"{lo:g} - {step:g} (below min)", lo - step, False), (f"{lo:g} + {step:g} (min)", lo + step, True)]
     if "max" in limit:
         hi = limit["max"]
         out += [(f"{hi:g} + {step:g} (above max)", hi + step, False), (f"{hi:g} - {step:g} (max)", hi - step, True)]
-    if not out:
-        raise ValueError(f"limit {limit} has neither min nor max")
     return out
 
 
-def hold_gate(what, gate, limit, step=None):
+def hold_gate(what, gate, limit, step=None, at_limit=None):
     """gate(value) -> True when the gate passes the value. Asserts that every just-past value fails and every
-    just-inside value passes, naming each case that went the wrong way."""
+    just-inside value passes (and the limit itself as at_limit says), naming each case that went the wrong way."""
     wrong = []
-    for label, value, must_pass in edge_cases(limit, step):
+    for label, value, must_pass in edge_cases(limit, step, at_limit):
         got = bool(gate(value))
         if got != must_pass:
             wrong.append(f"{label}: {'PASS' if got else 'FAIL'}, must {'PASS' if must_pass else 'FAIL'}")
@@ -74,3 +75,10 @@ def results_for(block, row, values, points):
         assert in_condition(block.spec, row, res), f"{row.id}: {corner} {p.id} is outside the row's condition"
         out.append(res)
     return out
+
+
+def grid_steps_under(planted):
+    """How many manufacturing grid steps a planted DRC spacing ({gap_um, rule_um} of aver_rect.faults) lies under
+    its rule, from the PDK deck's own grid (0: exactly at the rule)."""
+    from aver_rect.faults import drc_rule_value
+    return round((planted["rule_um"] - planted["gap_um"]) / drc_rule_value("grid"), 6)

@@ -110,7 +110,7 @@ def test_every_row_just_past_and_just_inside(name, rid):
         assert all(v.value == value for v in verdicts), report(verdicts)
         assert len({v.passed for v in verdicts}) == 1, report(verdicts)
         return verdicts[0].passed
-    hold_gate(f"{name} row {rid}", gate, row.limit)
+    hold_gate(f"{name} row {rid}", gate, row.limit, at_limit=True)     # "at least 40 %": 40 % passes
 
 
 # ---------------------------------------------------------------- Monte Carlo yield
@@ -176,7 +176,7 @@ def test_bench_check_just_past_and_just_inside(name, bench, key):
         err = engine.judge(b, dict(vals, **{key: value}), "", 0)
         assert err in ("", check["fail"].format(value=value))
         return err == ""
-    hold_gate(f"{name} bench {bench} check {key}", gate, limit)
+    hold_gate(f"{name} bench {bench} check {key}", gate, limit, at_limit=True)
 
 
 def test_transient_end_just_short_fails():
