@@ -6,7 +6,9 @@ Each fault is made by a script from the good design (nothing hand-edited) into b
     nmos_quarter  netlist: every NMOS of the cell at a quarter of its width          -> spec row vout fails
     open_gate     GDS: the Metal1 gate lead of one X-side NMOS cut                    -> LVS names nets/devices
     short_out_rf  GDS: TopMetal1 bridge from the VOUT pin pad to the RFP pin pad      -> LVS + extracted vout
-    poly_space    GDS: a GatPoly rectangle at half the deck's Gat.b space from a gate -> PDK DRC Gat.b
+    poly_space    GDS: a GatPoly rectangle one grid step (5 nm) under the deck's Gat.b space from a gate
+                                                                                      -> PDK DRC Gat.b
+    poly_space_at_rule  the same rectangle exactly at the Gat.b space                 -> PDK DRC passes
     no_ring       GDS: the tap rings' Activ removed                                   -> own ring check
     swap_pins     GDS: the RFP and RFN pin labels swapped                             -> LVS names RFP, RFN
     float_pin     GDS: the RFP pin label moved onto a floating pad outside the cell   -> LVS names RFP
@@ -20,6 +22,7 @@ Each fault is made by a script from the good design (nothing hand-edited) into b
 """
 from __future__ import annotations
 
+import functools
 import json
 import os
 import re
@@ -256,13 +259,15 @@ def drc_rule_value(rule=POLY_RULE):
     raise L.FlowError(f"faults: rule {rule} not in {DRC_JSON}")
 
 
-def gen_poly_space(good, out=OUT, top_name="rectifier"):
-    """A GatPoly rectangle (field poly, off Activ) at half the Gat.b space beyond the end of an existing gate."""
+def gen_poly_space(good, out=OUT, top_name="rectifier", under=1, name="poly_space"):
+    """A GatPoly rectangle (field poly, off Activ) beyond the end of an existing gate, `under` grid steps nearer
+    than the Gat.b space: one step under the rule (the fault DRC must catch), or 0 (exactly at the rule: DRC must
+    pass)."""
     space, width_min, grid = drc_rule_value(POLY_RULE), drc_rule_value("Gat.a"), drc_rule_value("grid")
     body = f"""
 gat, act = reg(5, 0), reg(1, 0)
 g = int(round({grid} / dbu))
-gap = int(round({space} / 2 / dbu / g)) * g          # half the rule, on the manufacturing grid
+gap = int(round({space} / dbu / g)) * g - {int(under)} * g     # the rule on the manufacturing grid, less `under` steps
 h = int(round({width_min} * 2 / dbu / g)) * g         # twice the minimum width
 done = None
 for p in sorted(gat.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
@@ -277,9 +282,10 @@ for p in sorted(gat.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
 if not done:
     raise SystemExit("no free place beside a gate")
 top.shapes(ly.layer(5, 0)).insert(done[1])
-info.update(gate=str(done[0].to_dtype(dbu)), added=str(done[1].to_dtype(dbu)), gap_um=gap * dbu, rule_um={space})
+info.update(gate=str(done[0].to_dtype(dbu)), added=str(done[1].to_dtype(dbu)), gap_um=gap * dbu, rule_um={space},
+            grid_um={grid})
 """
-    return _mutate("poly_space", good, out, body, top_name)
+    return _mutate(name, good, out, body, top_name)
 
 
 def gen_no_ring(good, out=OUT):
@@ -389,11 +395,16 @@ def lvs_check(gds, run_dir, case, names=(), device=None, must_pass=False, block=
     return Check(case, "PDK LVS", not r["ok"] and named and dev_ok, text or "LVS passed", r)
 
 
-def drc_check(gds, run_dir, case, rule=None, block=BLOCK):
+def drc_check(gds, run_dir, case, rule=None, block=BLOCK, must_pass=False, planted=None):
+    """Good (or an edge DRC must not flag, must_pass): no violation at all. Fault: `rule` among the violations.
+    planted: what the generator drew ({gap_um, rule_um}), named in the message."""
     r = L.drc(block, gds, run_dir=run_dir)
-    if case == "good":
-        return Check("good", "PDK DRC", r["ok"], r["message"], r)
-    return Check(case, f"PDK DRC {rule}", r["rules"].get(rule, 0) > 0, r["message"], r)
+    drawn = f" (drawn: space {planted['gap_um']:g} um, {rule} {planted['rule_um']:g} um)" if planted else ""
+    detail = dict(r, planted=planted)
+    if case == "good" or must_pass:
+        return Check(case, "PDK DRC" + (" (must pass: at the rule)" if must_pass else ""), r["ok"],
+                     r["message"] + drawn, detail)
+    return Check(case, f"PDK DRC {rule}", r["rules"].get(rule, 0) > 0, r["message"] + drawn, detail)
 
 
 def ring_check(gds, case):
@@ -435,7 +446,7 @@ def _safe(fn, case, catcher, *args, **kw):
     return c
 
 
-ORDER = ["good", "nmos_quarter", "open_gate", "short_out_rf", "poly_space", "no_ring", "swap_pins", "float_pin",
+ORDER = ["good", "nmos_quarter", "open_gate", "short_out_rf", "poly_space", "poly_space_at_rule", "no_ring", "swap_pins", "float_pin",
          "w_change", "narrow_vout", "stale_gds"]
 
 
@@ -453,16 +464,22 @@ def run(out=OUT, n_jobs=4, progress=print, good=None, good_checks=True):
     with ThreadPoolExecutor(n_jobs) as ex:
         futs = {k: ex.submit(f, good, *a, out=out) for k, f, a in (
             ("open_gate", gen_open_gate, (gen,)), ("short_out_rf", gen_short_out_rf, ()),
-            ("poly_space", gen_poly_space, ()), ("no_ring", gen_no_ring, ()), ("swap_pins", gen_swap_pins, ()),
+            ("poly_space", gen_poly_space, ()),
+            ("poly_space_at_rule", functools.partial(gen_poly_space, under=0, name="poly_space_at_rule"), ()),
+            ("no_ring", gen_no_ring, ()), ("swap_pins", gen_swap_pins, ()),
             ("float_pin", gen_float_pin, ()), ("w_change", gen_w_change, (gen,)),
             ("narrow_vout", gen_narrow_vout, ()))}
         g = {k: f.result()[0] for k, f in futs.items()}
+        drawn = {k: f.result()[1] for k, f in futs.items()}
     progress(f"faults generated ({time.time() - t0:.0f} s)")
     x_short = L.extract(BLOCK, g["short_out_rf"], "c", out / "short_out_rf" / "pex_c")["sim_netlist"]
     jobs = [  # (case, catcher, fn, args, kw)
         ("good", "PDK DRC", drc_check, (good, out / "good" / "drc", "good"), {}),
         ("poly_space", f"PDK DRC {POLY_RULE}", drc_check, (g["poly_space"], out / "poly_space" / "drc", "poly_space"),
-         {"rule": POLY_RULE}),
+         {"rule": POLY_RULE, "planted": drawn["poly_space"]}),
+        ("poly_space_at_rule", "PDK DRC (must pass: at the rule)", drc_check,
+         (g["poly_space_at_rule"], out / "poly_space_at_rule" / "drc", "poly_space_at_rule"),
+         {"rule": POLY_RULE, "must_pass": True, "planted": drawn["poly_space_at_rule"]}),
         ("good", "PDK LVS", lvs_check, (good, out / "good" / "lvs", "good"), {}),
         ("open_gate", "PDK LVS", lvs_check, (g["open_gate"], out / "open_gate" / "lvs", "open_gate"),
          {"names": ("Y",), "device": r"device \S+ \(sg13_hv_nmos\)"}),
@@ -576,10 +593,10 @@ def run_layout_faults(block, out=None, progress=print, good=None, n_jobs=4):
     out.mkdir(parents=True, exist_ok=True)
     good = Path(good or L.ensure_gds(b, progress=progress))
     faults = getattr(b.gen, "FAULTS", {})
-    gds = {}
+    gds, drawn = {}, {}
     for name, f in faults.items():
         if f["edit"] == "poly_space":
-            gds[name] = gen_poly_space(good, out, b.top)[0]
+            gds[name], drawn[name] = gen_poly_space(good, out, b.top)
         else:
             gds[name] = _mutate(name, good, out, f["edit"], b.top)[0]
     progress(f"{block}: {len(gds)} layout faults generated ({time.time() - t0:.0f} s)")
@@ -594,7 +611,7 @@ def run_layout_faults(block, out=None, progress=print, good=None, n_jobs=4):
                              {"must_pass": True, "block": block}))
             elif kind == "drc":
                 jobs.append((name, f"PDK DRC {kw['rule']}", drc_check, (gds[name], rd, name),
-                             {"rule": kw["rule"], "block": block}))
+                             {"rule": kw["rule"], "block": block, "planted": drawn.get(name)}))
             elif kind == "check":
                 jobs.append((name, f"own check {kw['check']}", block_check_fault, (gds[name], name, kw["check"],
                                                                                  block), {}))

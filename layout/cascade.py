@@ -473,7 +473,7 @@ info.update(vias_removed=len(gone), strap=str(kdb.Box(hb.left - um(0.8), yc, rb.
 if not gone:
     raise SystemExit("no Via1 on the p-tap ring")
 """, "catchers": [("lvs", {"names": ("MID", "VOUT"), "device": r"device S2\.MN\d \(sg13_hv_nmos\)"})]},
-    # a spacing cut: GatPoly at half the Gat.b space from a gate
+    # a spacing cut: GatPoly one grid step under the Gat.b space from a gate
     "poly_space": {"edit": "poly_space", "catchers": [("drc", {"rule": "Gat.b"})]},
     # the isolation ring left floating: the Metal1 ties from its n+ ring to the PMOS n-well ring (VOUT) removed.
     # The PDK LVS still matches (nBuLay / the ring's bias is not part of its isolbox device): own check vout_tie

@@ -524,7 +524,7 @@ if n != 1:
 info.update(removed=str(list(top.shapes(m4).each())[0].bbox().to_dtype(dbu)))
 top.shapes(m4).clear()
 """, "catchers": [("lvs", {"names": ("VOUT",)})]},
-    # a spacing cut: GatPoly at half the Gat.b space from a gate
+    # a spacing cut: GatPoly one grid step under the Gat.b space from a gate
     "poly_space": {"edit": "poly_space", "catchers": [("drc", {"rule": "Gat.b"})]},
     # one finger of the NMOS switch row (the second from the left) moved 0.2 um: the row is no longer
     # mirror-symmetric (own check centroid)

@@ -4,13 +4,14 @@ aver_rect.faults.run (also `python -m aver_rect.faults`, which runs the good des
 import pytest
 
 from aver_rect import faults as F
+from limits import grid_steps_under
 from signoff_shared import fault_checks
 
 EXPECTED = [
     ("nmos_quarter", "spec row vout"),
     ("open_gate", "PDK LVS"),
     ("short_out_rf", "PDK LVS"), ("short_out_rf", "extracted spec row vout"),
-    ("poly_space", f"PDK DRC {F.POLY_RULE}"),
+    ("poly_space", f"PDK DRC {F.POLY_RULE}"), ("poly_space_at_rule", "PDK DRC (must pass: at the rule)"),
     ("no_ring", "own ring check"),
     ("swap_pins", "PDK LVS"),
     ("float_pin", "PDK LVS"),
@@ -47,6 +48,15 @@ def test_messages_name_what_is_wrong(checks):
     assert "pin RFP: no layout pin" in checks[("float_pin", "PDK LVS")].caught
     assert "W layout 5.5 vs schematic 6" in checks[("w_change", "PDK LVS")].caught
     assert "Gat.b" in checks[("poly_space", f"PDK DRC {F.POLY_RULE}")].caught
+
+
+def test_poly_space_is_one_grid_step_under_the_rule_and_its_companion_at_it(checks):
+    """The DRC spacing gate at its edge: the fault's GatPoly lies one grid step nearer than the deck's Gat.b
+    space (DRC must name Gat.b), the companion exactly at it (DRC must pass: no violation at all)."""
+    under = checks[("poly_space", f"PDK DRC {F.POLY_RULE}")].detail["planted"]
+    at = checks[("poly_space_at_rule", "PDK DRC (must pass: at the rule)")]
+    assert under["rule_um"] == F.drc_rule_value(F.POLY_RULE) and grid_steps_under(under) == 1, under
+    assert grid_steps_under(at.detail["planted"]) == 0 and at.detail["errors"] == 0, at.caught
     assert "outside a guard ring" in checks[("no_ring", "own ring check")].caught
     nv = checks[("narrow_vout", "R+C extracted spec rows")]
     assert "vout=" in nv.caught and "C-only passes every row" in nv.caught

@@ -13,6 +13,7 @@ import pytest
 from aver_rect import faults as F
 from aver_rect import layout as L
 from aver_rect.corners import TYPICAL
+from limits import grid_steps_under
 
 BLOCK = "cascade"
 _EX = ThreadPoolExecutor(2)
@@ -109,6 +110,7 @@ def test_fault_messages_name_what_is_wrong(faults):
     bulk = faults[("s2_bulk_vout", "PDK LVS")].caught
     assert "S2.MN1" in bulk and "MID" in bulk
     assert "Gat.b" in faults[("poly_space", "PDK DRC Gat.b")].caught
+    assert grid_steps_under(faults[("poly_space", "PDK DRC Gat.b")].detail["planted"]) == 1   # just past the rule
     assert "reaches pins none, must reach VOUT only" in faults[("nwell_untied", "own check vout_tie")].caught
 
 

@@ -14,6 +14,7 @@ import pytest
 from aver_rect import faults as F
 from aver_rect import layout as L
 from aver_rect.corners import TYPICAL
+from limits import grid_steps_under
 
 BLOCK = "hybrid"
 _EX = ThreadPoolExecutor(2)
@@ -131,6 +132,7 @@ def test_fault_messages_name_what_is_wrong(faults):
     assert "C.GN1" in faults[("gn1_open", "PDK LVS")].caught
     assert "pin VOUT: no layout pin on its net" in faults[("va_untied", "PDK LVS")].caught
     assert "Gat.b" in faults[("poly_space", "PDK DRC Gat.b")].caught
+    assert grid_steps_under(faults[("poly_space", "PDK DRC Gat.b")].detail["planted"]) == 1   # just past the rule
     moved = faults[("switch_moved", "own check centroid")].caught
     assert "not mirror-symmetric: gate x pattern off by 0.200 um" in moved
     assert "not common-centroid" in faults[("input_moved", "own check matched")].caught
