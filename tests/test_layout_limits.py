@@ -106,3 +106,58 @@ def test_centroid_asymmetry_just_past_and_just_inside(name, check, tmp_path):
     assert sym["ok"], sym["message"]
     for row in (0, 2):
         hold_gate(f"{name} {check} row {row}", lambda d: run(d, row)["ok"], {"max": GRID_UM}, DBU_UM)
+
+
+# ---------------------------------------------------------------- matched input pairs (reference in the middle)
+METAL1 = (8, 0)
+M_W, M_L, M_PITCH = 2.0, 0.5, 3.0
+FINGERS = ("D1", "A", "R", "B", "D2")       # dummy, input, diode-connected reference, input, dummy
+
+
+def matched_groups(moves):
+    """Two groups as the comparators' bias references are drawn, reduced to what the check reads: on one line a
+    dummy, an input, the diode-connected reference, an input and a dummy at one pitch, the inputs' and the
+    reference's gates tied on Metal1, every source / drain its own net. moves {finger: (dx, dy)} moves fingers of
+    the first group (um)."""
+    shapes = []
+    for grp in range(2):
+        y0 = 20.0 * grp
+        xs = {}
+        for k, f in enumerate(FINGERS):
+            dx, dy = moves.get(f, (0.0, 0.0)) if grp == 0 else (0.0, 0.0)
+            x, y = k * M_PITCH + dx, y0 + dy
+            xs[f] = (x, y)
+            shapes.append((ACTIV, [x - M_L / 2 - 0.6, y, x + M_L / 2 + 0.6, y + M_W], None))
+            shapes.append((GATPOLY, [x - M_L / 2, y - 0.3, x + M_L / 2, y + M_W + 1.0], None))
+            if f in ("A", "R", "B"):
+                shapes.append((CONT, [x - 0.08, y + M_W + 0.6, x + 0.08, y + M_W + 0.76], None))
+        (xa, _), (xr, yr), (xb, _) = xs["A"], xs["R"], xs["B"]
+        shapes.append((METAL1, [xa - 0.3, y0 + M_W + 0.5, xb + 0.3, y0 + M_W + 0.86], None))
+        # the reference's gate tied to its left source / drain
+        shapes.append((CONT, [xr - 0.7, yr + 0.9, xr - 0.54, yr + 1.06], None))
+        shapes.append((METAL1, [xr - 0.75, yr + 0.85, xr - 0.49, y0 + M_W + 0.86], None))
+    return shapes
+
+
+def matched_checks():
+    return [(b, c) for b in blocks_with_layout() for c in getattr(layout_block(b).gen, "CHECKS", {}) if c == "matched"]
+
+
+@pytest.mark.parametrize("name,check", matched_checks(), ids=[f"{b}-{c}" for b, c in matched_checks()])
+def test_matched_tolerances_just_past_and_just_inside(name, check, tmp_path):
+    """Each 5 nm tolerance of the check, one database unit either side: the inputs' pitch difference (an input
+    and the dummy beyond it moved out), an input off the reference's line, a dummy off its place along and
+    across the line."""
+    code = layout_block(name).gen.CHECKS[check]
+
+    def run(moves):
+        tag = "_".join(f"{f}{round(dx / DBU_UM)}x{round(dy / DBU_UM)}" for f, (dx, dy) in moves.items()) or "sym"
+        gds = write_gds(tmp_path / f"matched_{tag}.gds", matched_groups(moves))
+        return L.kpy(f"edge-{check}", code, gds.with_suffix(".check.log"), gds=gds)
+    sym = run({})
+    assert sym["ok"] and len(sym["groups"]) == 2, sym["message"]
+    for what, moves in (("pitch difference", lambda d: {"B": (d, 0.0), "D2": (d, 0.0)}),
+                        ("input off the line", lambda d: {"A": (0.0, d)}),
+                        ("dummy along the line", lambda d: {"D2": (d, 0.0)}),
+                        ("dummy across the line", lambda d: {"D1": (0.0, d)})):
+        hold_gate(f"{name} {check}: {what}", lambda d: run(moves(d))["ok"], {"max": GRID_UM}, DBU_UM)
