@@ -98,7 +98,7 @@ deviations; two of nearly equal size can swap sign, so it is compared by magnitu
 | `make convergence` | the transient settings against the fine reference (above) |
 | `make hand` | regenerates `docs/hand_analysis.md` from the sympy model |
 | `make gds drc lvs ring checks area extract pex lef png` | one sign-off step each (`python -m aver_rect.layout <step> [--block B] [--gds FILE]`; `BLOCK=`, `GDS=` through make); `make layout` runs them all; see `layout/README.md` |
-| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check |
+| `make faults` | planted faults (NMOS width/4, opened gate, VOUT–RFP short, poly spacing one grid step under Gat.b beside a companion exactly at it that DRC must pass, ring removed, swapped pin labels, pin label on a floating pad, W changed in the layout only, narrowed VOUT strap, stale GDS), each caught by its own check |
 | `make model` | Verilog-A model: transistor-level grid, deterministic fit, OpenVAF compile, comparison → `docs/model_rectifier.md` |
 | `make benchmark` | runner speed |
 

@@ -253,7 +253,10 @@ Traps met on the hybrid:
 ## Planted faults (`make faults`, tests/test_faults.py)
 Each made by a script from the good GDS (or netlist / generator copy) and caught by its own check with a
 message naming what is wrong; see `aver_rect/faults.py` for the list and `build/faults/faults.json` for the
-last run.
+last run. A numeric gate is planted at its edge: `poly_space` draws GatPoly one grid step (5 nm) under the deck's
+Gat.b space and must be caught, `poly_space_at_rule` draws it exactly at the space and must pass DRC. The other
+layout gates with a number (area against the spec row, the common-centroid and matched-pair 5 nm tolerances) are
+held one step either side of their limits on small GDS files in tests/test_layout_limits.py.
 
 Outputs: build/layout/<block>/ (GDS, magic/, drc/, lvs/, ring/, pex_c/, pex_rc/, resim/; ignored).
 Committed views: layout/views/<block>.lef, docs/img/<block>_layout.png (rectifier, cascade, hybrid).
