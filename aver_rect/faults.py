@@ -446,8 +446,8 @@ def _safe(fn, case, catcher, *args, **kw):
     return c
 
 
-ORDER = ["good", "nmos_quarter", "open_gate", "short_out_rf", "poly_space", "poly_space_at_rule", "no_ring", "swap_pins", "float_pin",
-         "w_change", "narrow_vout", "stale_gds"]
+ORDER = ["good", "nmos_quarter", "open_gate", "short_out_rf", "poly_space", "poly_space_at_rule", "no_ring",
+         "swap_pins", "float_pin", "w_change", "narrow_vout", "stale_gds"]
 
 
 def run(out=OUT, n_jobs=4, progress=print, good=None, good_checks=True):
