@@ -211,7 +211,8 @@ def judge(bench, vals, log_text, rc):
     for c in bench.checks:
         if broken(c):
             return c["fail"].format(value=vals[c["key"]])
-    missing = [k for k in bench.keys if vals.get(k) is None]
+    # 'nan' or 'inf' in the echo is a measurement ngspice could not make: a failed figure, never a number
+    missing = [k for k in bench.keys if vals.get(k) is None or not math.isfinite(vals[k])]
     if missing:
         return f"measurement(s) {', '.join(missing)} failed{cause}"
     for end, stop, what in (("t_end", "t_stop", "transient"), ("v_end", "v_stop", "sweep")):

@@ -12,7 +12,7 @@ from aver_rect.blocks import stimulator
 from aver_rect.check import evaluate, in_condition, report
 from aver_rect.corners import TYPICAL, block_corners
 from aver_rect.spec import blocks
-from limits import edge_cases, hold_gate, inside_value, results_for, row_points
+from limits import hold_gate, inside_value, results_for, row_points
 from shared_cases import case_yaml
 
 CASE = "c-J1-judge"
@@ -243,3 +243,18 @@ def test_model_tolerance_both_sides():
     hold_gate("model Vout error", lambda e: ok(1.2 * (1 + e / 100), 60.0),
               {"min": -model.VOUT_TOL_PCT, "max": model.VOUT_TOL_PCT}, 1e-4)
     hold_gate("model PCE error", lambda e: ok(1.2, 60.0 + e), {"min": -model.PCE_TOL_PT, "max": model.PCE_TOL_PT}, 1e-4)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_a_non_finite_figure_is_a_failed_measurement(bad):
+    """ngspice may echo nan or inf for a measurement it could not make: the point fails naming it (or the validity
+    check an infinity breaks; NaN is neither below nor above a limit), and never reaches a judge as a number."""
+    for name in blocks():
+        for bench in block_of(name).spec.benches.values():
+            vals = {k: 1.0 for k in bench.keys}
+            vals.update((c["key"], inside_value([{k: c[k] for k in ("min", "max") if k in c}])) for c in bench.checks)
+            for key in bench.keys:
+                broken = [c["fail"].format(value=bad) for c in bench.checks if c["key"] == key
+                          and (("min" in c and bad < c["min"]) or ("max" in c and bad > c["max"]))]
+                err = engine.judge(bench, dict(vals, **{key: bad}), "", 0)
+                assert err == (broken[0] if broken else f"measurement(s) {key} failed"), (name, bench.name, key, err)
