@@ -76,7 +76,9 @@ def test_single_item_names_its_corner():
     row = block.spec.row(c["row"])
     corners = [k.name for k in block_corners(block.spec.libraries)]
     assert len(corners) == 15 and c["failing"]["corner"] in corners and c["worst_at"] == c["failing"]["corner"]
-    (p,) = {p for _, p in row_points(block, row, keep=lambda prm: prm["temp"] == 27.0)}   # the nominal point
+    # the case's point: 27 °C and, where the row holds amplitudes, A = 1.5 V (the case's own words)
+    (p,) = {p for _, p in row_points(block, row, keep=lambda prm: prm["temp"] == 27.0
+                                     and prm.get("amplitude_V", 1.5) == 1.5)}
     for order in (corners, corners[::-1]):
         values = [c["failing"]["value"] if k == c["failing"]["corner"] else c["others"] for k in order]
         res = results_for(block, row, values, [(k, p) for k in order])
