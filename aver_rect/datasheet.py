@@ -241,6 +241,11 @@ def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=T
         ctx.update(own(sys.modules[__name__], run, mc, engine.new_run_dir(None, name, "datasheet-extras")))
     ctx["passed"] = run.passed and (not mc or not mc[0]["failures"]) and (lay is None or lay["passed"])
     ctx["listed"] = set(unmet_rows(name))
+    if mc and ctx["listed"] & set(mc[0].get("rows", [])):
+        y = mc[0]
+        other = [s for s, why in y["failures"].items() if any(w.split(" = ")[0] not in ctx["listed"] for w in why)]
+        ctx["yield_line"] += (f"\n    the same runs judged without the listed misses ({', '.join(sorted(ctx['listed']))}, "
+                              f"spec/unmet.yaml): {y['runs'] - len(other)}/{y['runs']} pass")
     out = out or out_path(name)
     out.write_text(render(name, ctx))
     progress(f"wrote {engine.rel(out)} ({time.time() - t0:.0f} s; run folder {engine.rel(run.run_dir)})")
