@@ -305,54 +305,134 @@ def _num(v):
     return float(m.group(1)) * (scale[m.group(2).lower()[:1]] if m.group(2) else 1)
 
 
+def _is_mos(model):
+    return model.startswith("sg13_") and "mos" in model
+
+
+def _element(tok):
+    """An element line's (params {lowercase name: value}, nodes, model)."""
+    params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
+    nodes = [p for p in tok[1:] if "=" not in p]
+    return params, nodes, nodes.pop()
+
+
+def _ng(params):
+    return int(params.get("ng", params.get("nf", "1")))
+
+
+def _cards(cells):
+    """(cell file, tokens) of every card of the cell netlists but comments and blank lines."""
+    for spice in cells:
+        for raw in Path(spice).read_text().splitlines():
+            s = raw.strip()
+            if s and not s.startswith("*"):
+                yield spice, s.split()
+
+
 def make_cdl(cells, out):
     """CDL for the PDK LVS from our cell netlists: X..sg13_hv_* -> M (W total, L, ng), X..cap_cmim -> C (w, l, m),
     X..rhigh/rppd/rsil -> R (w, l; 3 terminals), X..isolbox -> D (a, p; private I net, see below); X calls of
-    subckts defined in `cells` stay subckt calls; dot cards other than .subckt / .ends are dropped."""
-    texts = [Path(c).read_text() for c in cells]
-    subckts = {m.lower() for t in texts for m in re.findall(r"^\.subckt\s+(\S+)", t, re.M | re.I)}
+    subckts defined in `cells` stay subckt calls; dot cards other than .subckt / .ends are dropped.
+    (The PDK deck reads no ng: the finger count is compared by lvs_problems against mos_fingers.)"""
+    subckts = {tok[1].lower() for _, tok in _cards(cells) if tok[0].lower() == ".subckt"}
     lines = []
-    for spice, text in zip(cells, texts):
-        for raw in text.splitlines():
-            s = raw.strip()
-            if not s or s.startswith("*"):
-                continue
-            tok = s.split()
-            if tok[0].lower() in (".subckt", ".ends"):
-                lines.append(s)
-                continue
-            if tok[0].startswith("."):          # .include / .param ...: the CDL holds every cell already
-                continue
-            params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
-            nodes = [p for p in tok[1:] if "=" not in p]
-            model = nodes.pop()
-            if model.startswith("sg13_") and "mos" in model:
-                ng = int(params.get("ng", params.get("nf", "1")))
-                lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={_num(params['w']) * 1e6:g}u "
-                             f"L={_num(params['l']) * 1e6:g}u ng={ng}")
-            elif model.startswith("cap_"):
-                lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
-                             f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
-            elif model in ("rhigh", "rppd", "rsil"):
-                # three terminals (a, b, substrate); series segments are combined by the PDK deck
-                lines.append(f"R{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
-                             f"l={_num(params['l']) * 1e6:g}u")
-            elif model == "isolbox":
-                # the PDK deck extracts isolbox with terminals S (isolated p-well), I (nBuLay), Bn (substrate)
-                # and a = w*l, p = 2(w+l) of its Recog.diode ring; it connects nBuLay to nothing else, so its
-                # I terminal is a net of its own in the layout: the schematic's I net (NWell ring bias) is
-                # replaced by a private net here, and the block checks its bias itself (e.g. cascade's vout_tie)
-                w, l = _num(params["w"]) * 1e6, _num(params["l"]) * 1e6
-                lines.append(f"D{tok[0][1:]} {nodes[0]} {tok[0]}_nbl {nodes[2]} isolbox a={w * l:.6g}p "
-                             f"p={2 * (w + l):.6g}u")
-            elif tok[0][0].upper() == "X" and model.lower() in subckts:
-                lines.append(s)
-            else:
-                raise FlowError(f"cdl: unsupported element in {spice}: {s}")
+    for spice, tok in _cards(cells):
+        s = " ".join(tok)
+        if tok[0].lower() in (".subckt", ".ends"):
+            lines.append(s)
+            continue
+        if tok[0].startswith("."):          # .include / .param ...: the CDL holds every cell already
+            continue
+        params, nodes, model = _element(tok)
+        if _is_mos(model):
+            ng = _ng(params)
+            lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={_num(params['w']) * 1e6:g}u "
+                         f"L={_num(params['l']) * 1e6:g}u ng={ng}")
+        elif model.startswith("cap_"):
+            lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                         f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
+        elif model in ("rhigh", "rppd", "rsil"):
+            # three terminals (a, b, substrate); series segments are combined by the PDK deck
+            lines.append(f"R{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                         f"l={_num(params['l']) * 1e6:g}u")
+        elif model == "isolbox":
+            # the PDK deck extracts isolbox with terminals S (isolated p-well), I (nBuLay), Bn (substrate)
+            # and a = w*l, p = 2(w+l) of its Recog.diode ring; it connects nBuLay to nothing else, so its
+            # I terminal is a net of its own in the layout: the schematic's I net (NWell ring bias) is
+            # replaced by a private net here, and the block checks its bias itself (e.g. cascade's vout_tie)
+            w, l = _num(params["w"]) * 1e6, _num(params["l"]) * 1e6
+            lines.append(f"D{tok[0][1:]} {nodes[0]} {tok[0]}_nbl {nodes[2]} isolbox a={w * l:.6g}p "
+                         f"p={2 * (w + l):.6g}u")
+        elif tok[0][0].upper() == "X" and model.lower() in subckts:
+            lines.append(s)
+        else:
+            raise FlowError(f"cdl: unsupported element in {spice}: {s}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def mos_fingers(cells, top):
+    """Every MOS of the cell `top`, sub-cell instances walked, by the name the PDK LVS gives it (the X / M prefix
+    of each level dropped, levels joined by '.', upper case: S1.MN1 for XMN1 in instance XS1):
+    {name: (ng, W total in um, cell file)}."""
+    subs, cur = {}, None
+    for spice, tok in _cards(cells):
+        if tok[0].lower() == ".subckt":
+            cur = subs.setdefault(tok[1].lower(), [])
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and not tok[0].startswith("."):
+            cur.append((spice, tok))
+    out = {}
+
+    def walk(cell, prefix):
+        for spice, tok in subs.get(cell.lower(), []):
+            params, _, model = _element(tok)
+            name = prefix + tok[0][1:].upper()
+            if tok[0][0].upper() == "X" and model.lower() in subs:
+                walk(model, name + ".")
+            elif _is_mos(model):
+                out[name] = (_ng(params), _num(params["w"]) * 1e6, str(spice))
+    walk(top, "")
+    return out
+
+
+def port_order(cell, have, want):
+    """[] when the .subckt line's ports `have` are the declared pins `want` in their order (SPICE: any case); else
+    one message naming the ports that are missing, extra or moved, each moved one with its place in both."""
+    H, W = [p.upper() for p in have], [p.upper() for p in want]
+    if H == W:
+        return []
+    parts = []
+    missing = [p for p in want if p.upper() not in H]
+    extra = [p for p in have if p.upper() not in W]
+    moved = [p for p in want if p.upper() in H and H.index(p.upper()) != W.index(p.upper())]
+    if moved:
+        parts.append(" and ".join(moved) + " moved (" + "; ".join(
+            f"{p} is port {H.index(p.upper()) + 1} of the cell, pin {W.index(p.upper()) + 1} of the block"
+            for p in moved) + ")")
+    if missing:
+        parts.append(f"no port {' '.join(missing)}")
+    if extra:
+        parts.append(f"port(s) {' '.join(extra)} not among the block's pins")
+    return [f"port order: .subckt {cell} {' '.join(have)}, the block's pins (spec) are {' '.join(want)}: "
+            + "; ".join(parts)]
+
+
+def port_problems(block):
+    """Each cell of the spec's `pins` whose .subckt line in the block's cell netlists lists other ports or another
+    order: the PDK deck pairs pins by name and cannot see it; every user binds them by position."""
+    probs = []
+    for cell, want in block.spec.pins.items():
+        try:
+            have = block.pins_of(cell)
+        except FlowError as e:
+            probs.append(f"port order: {e}")
+            continue
+        probs += port_order(cell, have, want)
+    return probs
 
 
 LVS_READ = r"""
@@ -371,7 +451,7 @@ def dev(d):
     pars = {p.name: round(d.parameter(p.name), 6) for p in d.device_class().parameter_definitions()
             if d.parameter(p.name)}
     return {"name": d.expanded_name(), "class": d.device_class().name, "params": pars}
-out = {"circuits": [], "nets": [], "devices": [], "pins": []}
+out = {"circuits": [], "nets": [], "devices": [], "pins": [], "fingers": []}
 for cp in xref.each_circuit_pair():
     a, b = cp.first(), cp.second()
     out["circuits"].append([nm(a), nm(b), st(cp.status())])
@@ -380,6 +460,13 @@ for cp in xref.each_circuit_pair():
     for dp in xref.each_device_pair(cp):
         if dp.status() != S.Match:
             out["devices"].append([dev(dp.first()), dev(dp.second()), st(dp.status())])
+        da, db = dp.first(), dp.second()
+        if da is not None and db is not None and "mos" in da.device_class().name.lower():
+            # the deck extracts one device per gate (finger) and combines parallel ones: the fingers of a layout
+            # device are itself and the abstracts combined into it
+            out["fingers"].append([da.expanded_name(), db.expanded_name(), db.device_class().name,
+                                   1 + len(list(da.each_combined_abstract())), round(da.parameter("W"), 6),
+                                   round(db.parameter("W"), 6)])
     for pp in xref.each_pin_pair(cp):
         pa, pb = pp.first(), pp.second()
         out["pins"].append([pa.name() if pa else None, pb.name() if pb else None, st(pp.status()),
@@ -390,8 +477,31 @@ print("RESULT " + json.dumps(out))
 LOG_ENTRY = re.compile(r"M\(([EWI])\s+B\('((?:[^'\\]|\\.)*)'\)")
 
 
-def lvs_problems(res, top):
-    """Every reason the LVS fails, each naming what is wrong (pin, net, device and its sizes)."""
+def finger_problems(res, fingers):
+    """Each MOS pair whose finger count differs: the layout's (gates combined into the device) against the
+    schematic's, W / (W per finger of the named device's ng) (its ng, or the sum over parallel devices the deck
+    combined); `fingers` is mos_fingers() of the cell netlists."""
+    probs = []
+    for lay, sch, cls, n_lay, w_lay, w_sch in res["fingers"]:
+        if sch.upper() not in fingers:
+            probs.append(f"device {sch} ({cls}): not a MOS of the cell netlists, its finger count cannot be read")
+            continue
+        ng, w, spice = fingers[sch.upper()]
+        per = w / ng
+        n_sch = w_sch / per
+        if abs(n_sch - round(n_sch)) > 1e-6:
+            probs.append(f"device {sch} ({cls}): W {w_sch:g} is not a whole number of fingers of {per:g} um "
+                         f"(ng={ng} in {Path(spice).name})")
+        elif n_lay != round(n_sch):
+            probs.append(f"device {sch} ({cls}) vs layout {lay}: fingers (ng) layout {n_lay} vs schematic "
+                         f"{round(n_sch)} (ng={ng} in {Path(spice).name}; W per finger layout {w_lay / n_lay:g} vs "
+                         f"schematic {per:g} um)")
+    return probs
+
+
+def lvs_problems(res, top, fingers):
+    """Every reason the LVS fails, each naming what is wrong (pin, net, device and its sizes and finger count;
+    fingers: mos_fingers() of the cell netlists)."""
     probs = []
     if not res["circuits"]:
         probs.append("no circuit pair in the lvsdb")
@@ -428,6 +538,7 @@ def lvs_problems(res, top):
             d = a or b
             side = "layout only" if a else "schematic only"
             probs.append(f"device {d['name']} ({d['class']} {d['params']}): {side}, {s}")
+    probs += finger_problems(res, fingers)
     for kind, text in res["log"]:
         if kind == "E":
             probs.append(f"lvsdb error: {text}")
@@ -441,9 +552,12 @@ def lvs_problems(res, top):
 def lvs(block, gds=None, run_dir=None, timeout=300):
     """The PDK's KLayout LVS against the block's cell netlist(s), read from the lvsdb AND the run log.
 
-    ok only when every circuit pair is Match, every pin pair matched by name, no net/device mismatch
-    (device sizes W, L, cap w/l/m), no error entry in the lvsdb and the PDK run's outcome is PASS.
-    Returns {ok, problems [str], outcome, circuits, pins, nets, devices, log, lvsdb, ...}. A crash, a
+    ok only when each cell of the spec's `pins` lists them in that order on its .subckt line (port_problems:
+    the deck pairs pins by name, every user of the cell binds them by position), every circuit pair is Match,
+    every pin pair matched by name, no net/device mismatch (device sizes W, L, cap w/l/m), every MOS has the
+    schematic's finger count (ng; the deck combines fingers and compares total W only), no error entry in the
+    lvsdb and the PDK run's outcome is PASS.
+    Returns {ok, problems [str], outcome, circuits, pins, nets, devices, fingers, log, lvsdb, ...}. A crash, a
     timeout or a missing lvsdb raises FlowError."""
     block = _block(block)
     gds = ensure_gds(block, gds)
@@ -460,13 +574,14 @@ def lvs(block, gds=None, run_dir=None, timeout=300):
     m = re.findall(r"Outcome\s*\|\s*(.*?)\s*\|", text)
     res["outcome"] = m[-1] if m else None
     res["log"] = [(k, v.replace("\\'", "'")) for k, v in LOG_ENTRY.findall(dbs[0].read_text(errors="replace"))]
-    res["problems"] = lvs_problems(res, block.top)
+    res["problems"] = port_problems(block) + lvs_problems(res, block.top, mos_fingers(block.cells, block.top))
     if rc != 0:
         res["problems"].append(f"run_lvs.py exited {rc}")
     res.update(ok=not res["problems"], gds=str(gds), rc=rc, seconds=round(dt, 1), lvsdb=str(dbs[0]),
                run_log=str(log), cdl=str(cdl))
     res["match"] = res["ok"]
-    res["message"] = "match (circuits, pins by name, nets, devices and sizes; PDK outcome PASS)" if res["ok"] \
+    res["message"] = ("match (port order as the spec's pins, circuits, pins by name, nets, devices, W/L and finger "
+                      "count, cap w/l/m; PDK outcome PASS)") if res["ok"] \
         else "; ".join(res["problems"])
     return res
 

@@ -3,6 +3,7 @@
 A block's spec holds its rows (the brief's table), its setup, the library corners that matter to it, the
 benches that measure it (their point parameters and the figures they echo) and its Monte Carlo points.
 """
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,7 +21,7 @@ CORNER_SCOPES = {"typical", "all"}
 # condition keys that are not bench parameters; the plural keys name the point parameter they set
 SPECIAL_CONDITIONS = {"corners": None, "temps_C": "temp", "codes": "code"}
 
-TOP_FIELDS = {"block", "cell", "corners", "setup", "benches", "monte_carlo", "rows"}
+TOP_FIELDS = {"block", "cell", "pins", "corners", "setup", "benches", "monte_carlo", "rows"}
 CORNER_FIELDS = {"libraries", "extremes"}
 BENCH_FIELDS = {"params", "keys", "transient", "checks", "after"}
 CHECK_FIELDS = {"key", "min", "max", "fail"}
@@ -29,6 +30,7 @@ ROW_FIELDS = {"id", "brief_line", "kind", "figure", "unit", "measure", "bench", 
               "brief", "limit", "status", "reason"}
 LIMIT_FIELDS = {"min", "max"}
 KINDS = {"figure", "setup", "range"}
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 STATUSES = {"confirmed", "revised", "added"}   # added: a row beyond the brief's table
 
 
@@ -112,6 +114,9 @@ class Spec:
     benches: dict           # name -> Bench
     monte_carlo: dict       # bench, seed0, condition (or empty)
     rows: list
+    # {cell: [port, ...]}: the block's pins in the order every user binds them by position (benches, symbol,
+    # model, the extracted netlist); the block's own cell first, then any sub-cell the benches instantiate
+    pins: dict = field(default_factory=dict)
 
     def row(self, row_id):
         for r in self.rows:
@@ -207,6 +212,38 @@ def _check_condition(where, cond, bench):
         else:
             out[key] = [float(x) for x in v]
     return out
+
+
+def _key_line(path, key):
+    """Line of a top-level key in the spec file (lists carry no line of their own)."""
+    for i, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith(f"{key}:"):
+            return i
+    return "?"
+
+
+def _check_pins(path, block, raw):
+    """`pins: [RFP, RFN, VOUT, VSS]` (the block's cell) or `pins: {<cell>: [...], <sub-cell>: [...]}`, the block's
+    own cell among them -> {cell: [port names]}, each list non-empty, of distinct names."""
+    where = f"{path}:{_key_line(path, 'pins')}: pins"
+    if isinstance(raw, list):
+        raw = {block: raw}
+    if not isinstance(raw, dict) or not set(raw) - {"__line__"}:
+        raise SpecError(f"{where}: must be the cell's port names in order, such as [RFP, RFN, VOUT, VSS], or a "
+                        f"mapping of cell name to that list, got {_strip_lines(raw)!r}")
+    pins = {}
+    for cell, ports in _strip_lines(raw).items():
+        if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and PIN_NAME.match(p)
+                                                               for p in ports):
+            raise SpecError(f"{where}: {cell}: must be a non-empty list of port names such as [RFP, RFN, VOUT, "
+                            f"VSS], got {ports!r}")
+        twice = sorted({p for p in ports if [q.upper() for q in ports].count(p.upper()) > 1})
+        if twice:
+            raise SpecError(f"{where}: {cell}: port(s) {twice} listed more than once")
+        pins[str(cell)] = list(ports)
+    if block not in pins:
+        raise SpecError(f"{where}: names no ports of the block's own cell '{block}' (cells: {', '.join(pins)})")
+    return pins
 
 
 def _check_row(path, raw, seen, benches):
@@ -309,7 +346,7 @@ def load_spec(path):
         raise SpecError(f"{where}: not valid YAML: {' '.join(what.split())}") from None
     if not isinstance(raw, dict):
         raise SpecError(f"{path}:1: top level must be a mapping with {sorted(TOP_FIELDS)}")
-    _mapping(str(path), "top level", raw, TOP_FIELDS, required=("block", "cell", "corners", "rows"))
+    _mapping(str(path), "top level", raw, TOP_FIELDS, required=("block", "cell", "pins", "corners", "rows"))
     if not isinstance(raw["rows"], list) or not raw["rows"]:
         raise SpecError(f"{path}: 'rows' must be a non-empty list")
     if not (ROOT / str(raw["cell"])).is_file():
@@ -347,7 +384,8 @@ def load_spec(path):
         mc = dict(bench=bench.name, seed0=int(raw["monte_carlo"]["seed0"]),
                   condition=_check_condition(mw, raw["monte_carlo"]["condition"], bench))
     spec = Spec(path=path, block=str(raw["block"]), cell=str(raw["cell"]), libraries=libraries,
-                extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows)
+                extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows,
+                pins=_check_pins(path, str(raw["block"]), raw["pins"]))
     if spec.block != path.stem and path.parent == SPEC_DIR:
         raise SpecError(f"{path}: block '{spec.block}' must be named like its file ('{path.stem}')")
     return spec

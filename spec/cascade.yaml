@@ -4,6 +4,9 @@
 # V(RFP) - V(RFN), each side A/2 in antiphase, as for the rectifier.
 block: cascade
 cell: cells/cascade.spice
+# the block's pins in the order of its cell's .subckt line: every user binds them by position (the benches'
+# XDUT lines, the extracted netlist); the LVS holds the cell netlist against it
+pins: [RFP, RFN, VOUT, VSS]
 corners:
   libraries: [mos, cap, res]       # caps of the stages; the limiter's rhigh/rppd divider and pull-up
   # short form (tests) and extracted sign-off: typical at 27 C and where the full run (make datasheet, 914

@@ -6,6 +6,13 @@
 # is drawn from VOUT and so counted as loss in every PCE figure.
 block: hybrid
 cell: cells/hybrid.spice
+# the block's pins in the order of each cell's .subckt line: every user binds them by position (the bench's XDUT
+# line, the extracted netlist); the LVS holds the cell netlists against them
+pins:
+  hybrid: [RFP, RFN, VOUT, VSS]
+  # the core with the auxiliary supply VA a pin of its own: the bench instantiates it (ammeter between VOUT and
+  # VA) and the extraction writes it
+  hybrid_core: [RFP, RFN, VOUT, VSS, VA]
 corners:
   # 5 MOS x 3 CAP corners, as the issue sets them, and cornerRES: the cell's rhigh resistors set the comparator
   # bias (I0 ~ 1/R: the auxiliary current and the comparators' speed) and the mode detector's load (the trip

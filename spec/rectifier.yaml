@@ -3,6 +3,9 @@
 # driven with half of it, in antiphase. Used by every bench, the hand analysis and the datasheet.
 block: rectifier
 cell: cells/rectifier.spice
+# the block's pins in the order of its cell's .subckt line: every user binds them by position (the benches'
+# XDUT lines, the symbol, the model, the extracted netlist); the LVS holds the cell netlist against it
+pins: [RFP, RFN, VOUT, VSS]
 corners:
   libraries: [mos, cap]            # no resistor in the cell: cornerRES stays at res_typ
   # short form (tests): the typical corner at 27 C and the corners the full run shows worst, each at its

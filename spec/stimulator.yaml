@@ -2,6 +2,8 @@
 # Accuracy reference point: ideal current = 5 uA x code.
 block: stimulator
 cell: cells/stimulator.spice
+# the block's pins in the order of its cell's .subckt line: every bench's XDUT line binds them by position
+pins: [VDD, VSS, IREF, B0, B1, B2, B3, PHC, PHA, SHORT, PD, ELA, ELB]
 corners:
   libraries: [mos, res]            # no capacitor in the block (the 10 nF is a bench element): CAP stays typ
   extremes: {ss: [125], ff: [-40]}
