@@ -42,9 +42,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------- devices
 FINGER = dict(nf=1, m=1, guard=0, topc=1, botc=0, full_metal=1, viagate=0, conn_gates=0)
 GEN = {"n": "sg13g2::sg13_hv_nmos", "p": "sg13g2::sg13_hv_pmos"}
-# fingers drawn per device where they differ from the netlist's ng: hybrid_drvp's 6 um output pair as 3 x 2 um
-# (the only 3 um fingers are then the main switch rows', which the own check `centroid` finds by that width)
-FINGERS = {"XDP1.XOPS": 3, "XDP1.XOPE": 3, "XDP2.XOPS": 3, "XDP2.XOPE": 3}
 
 
 def key(kind, w, l):
@@ -160,11 +157,6 @@ CAP = magic.CapArray()     # each 40 pF cap: 5 x 6 plates of 29.8 um, as in the 
 CAP_GAP = 6.0
 
 
-def _fingers(name):
-    d = MOS_DEV[name]
-    return FINGERS.get(name, d[8])
-
-
 def _units(item):
     """[(probe key, drain, gate, source)] of a ring item; checks that the ring net is every device's bulk."""
     _, kind, ring_net, devs = item
@@ -176,8 +168,7 @@ def _units(item):
         name, k, d, g, s, b, w, l, ng = MOS_DEV[dev]
         if k != kind or b != ring_net:
             raise FlowError(f"hybrid layout: {name} ({k}, bulk {b}) placed in a {kind} ring on {ring_net}")
-        nf = _fingers(name)
-        out += [(key(k, round(w / nf, 4), l), d, g, s)] * nf
+        out += [(key(k, round(w / ng, 4), l), d, g, s)] * ng     # the netlist's fingers (the LVS compares ng)
     return out
 
 
@@ -353,8 +344,8 @@ LABELS = ("X", "Y", "GN1", "GN2", "GP1", "GP2", "DN1", "DN2", "EP1", "EP2", "VBN
 
 # ---------------------------------------------------------------- own checks
 # (a) The switch rows are common-centroid, as the rectifier's: a closed tap ring holding only 3 um fingers is a
-# switch row (the 3 um fingers are theirs alone, FINGERS); exactly one NMOS row of 6 (L 0.45) and one PMOS row of
-# 10 (L 0.4), each mirror-symmetric about its centre.
+# switch row (the 3 um fingers are theirs alone: hybrid_drvp's 6 um output pair is 3 fingers of 2 um); exactly
+# one NMOS row of 6 (L 0.45) and one PMOS row of 10 (L 0.4), each mirror-symmetric about its centre.
 CENTROID = r"""
 act, gat, psd, nw, cont = reg(1, 0), reg(5, 0), reg(14, 0), reg(31, 0), reg(6, 0)
 gates = act & gat
