@@ -394,7 +394,7 @@ def mos_fingers(cells, top):
             if tok[0][0].upper() == "X" and model.lower() in subs:
                 walk(model, name + ".")
             elif _is_mos(model):
-                out[name] = (_ng(params), _num(params["w"]) * 1e6, str(spice))
+                out[name] = (_ng(params), round(_num(params["w"]) * 1e6, 6), str(spice))
     walk(top, "")
     return out
 

@@ -69,7 +69,7 @@ points passes.
 | check | result |
 |---|---|
 | DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch) | {{ lay.drc.errors if lay.drc.errors is defined else "—" }} errors — **{{ "PASS" if lay.drc.ok else "FAIL" }}** |
-| LVS, PDK KLayout deck, against the cell netlists: every circuit pair, every pin by name, W/L/ng and cap w/l/m, the PDK run's own outcome | **{{ "PASS" if lay.lvs.ok else "FAIL" }}** {{ lay.lvs.message }} |
+| LVS, PDK KLayout deck, against the cell netlists: each cell's port order as the spec's pins, every circuit pair, every pin by name, W/L and cap w/l/m, every MOS's finger count (the layout's gates per device from the lvsdb against the netlist's ng), the PDK run's own outcome | **{{ "PASS" if lay.lvs.ok else "FAIL" }}** {{ lay.lvs.message }} |
 | Guard rings closed and enclosing every gate (own check) | **{{ "PASS" if lay.ring.ok else "FAIL" }}** {{ lay.ring.message }} |
 {% for name, c in lay.checks.items() if c is mapping %}
 | Block check `{{ name }}` | **{{ "PASS" if c.ok else "FAIL" }}** {{ c.message }} |

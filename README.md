@@ -141,7 +141,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
 - Rectifier and stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo runs:
   `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
-  density excluded by the deck's own switch), LVS with pins by name and sizes, its ring and centroid checks, and
+  density excluded by the deck's own switch), LVS (the cell's port order as the spec's `pins`, pins by name, W/L,
+  each MOS's finger count, cap sizes), its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
 - Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
   shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3
@@ -170,7 +171,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   res_typ and res_wcs the same points hand over (67-68 %). Every other row passes at those points (dpce >= -1.21 pt,
   ripple <= 104.7 mV, aux <= 8.35 %, stress <= 3.010 V). At ff/wcs/wcs -40 C, 1.5 V the mode toggles (mode 0.39,
   0.4 pt below the plain cell; `run --corners ff/wcs/wcs --temps -40`). Layout (`layout/hybrid.py`): DRC 0, LVS match
-  with pins by name and sizes, rings, own checks `centroid` and `matched` (comparator inputs common-centroid with
+  with the port order of both cells (hybrid, hybrid_core) as the spec's `pins`, pins by name, sizes and finger
+  counts, rings, own checks `centroid` and `matched` (comparator inputs common-centroid with
   their bias reference), area 0.1413 mm2 (<= 0.15), five planted layout faults caught; the core is its own cell so
   the extracted netlist keeps the auxiliary supply VA for the bench's ammeter. **The extracted cell fails**: C-only
   at tt 27 C, PCE 21.5 / 65.3 / 29.6 / 47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V. The comparators' outputs,

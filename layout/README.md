@@ -16,7 +16,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | --- | --- | --- |
 | `build` (`gds`) | Magic runs the generator: `build/layout/<block>/<top>.gds`, `layout/views/<block>.lef` | GDS written |
 | `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density`; one KLayout thread per deck process (`--density_thr=1`: the deck's all-core default hung past 900 s once in CI, where a run takes ~70 s); a run past 600 s is killed and re-run once, a second hang fails | 0 violations |
-| `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`) | see below |
+| `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`), the port order against the spec's `pins`, finger counts | see below |
 | `ring` | own check: a closed, contacted p-tap ring around every NMOS gate, n-tap ring (in n-well) around every PMOS gate; gate counts = generator's `DEVICES` | all inside, counts equal |
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
 | `area` | bounding box against the spec row `area` of `spec/<block>.yaml` | ≤ limit |
@@ -30,16 +30,24 @@ every step uses the block's own GDS and rebuilds it first when the generator, `a
 cell netlist(s) or the PDK's Magic files (magicrc, tech files, device generator Tcl) are newer than it: a
 stale GDS is never signed off (the step prints which file was newer). The make targets depend on the GDS too.
 
-**LVS passes only when all of these hold**, read from the lvsdb and the PDK run's log: every circuit pair
-Match; every schematic pin paired with a layout pin of the same name (a swapped, missing or floating pin
-label fails naming the pin; a layout pin-layer label without a schematic pin is allowed only when it names
-the schematic net it sits on, like the rectifier's X and Y, or that net inside a sub-cell instance the LVS
-flattens, like the hybrid's GN1 on the schematic net `C.GN1` of instance XC); every net and device pair Match (a W,
-L or cap
-w/l/m difference shows as `MatchWithWarning` and fails with the sizes, e.g. `device MN1 (sg13_hv_nmos) vs
-layout $1: MatchWithWarning: W layout 5.5 vs schematic 6`); no error entry in the lvsdb; and the log's
-`Outcome` line says PASS ("Comparison mode: FAIL" fails even when every pair reads Match, as it does for
-swapped pin labels). A crash, a timeout or a missing lvsdb raises, never passes.
+**LVS passes only when all of these hold**, read from the lvsdb and the PDK run's log, and the cell netlists: each
+cell of the spec's `pins` (the block's cell; the hybrid's `hybrid_core` too) lists exactly those ports in that
+order on its `.subckt` line (the PDK deck pairs pins by name and cannot see an order, but every user binds them by
+position: the benches' XDUT lines, the symbol, the Verilog-A model, the generator's port order and so the LEF and
+the extracted netlist; the failure names the ports that moved, e.g. `port order: .subckt rectifier RFP RFN VSS
+VOUT, the block's pins (spec) are RFP RFN VOUT VSS: VOUT and VSS moved ...`); every circuit pair Match; every
+schematic pin paired with a layout pin of the same name (a swapped, missing or floating pin label fails naming the
+pin; a layout pin-layer label without a schematic pin is allowed only when it names the schematic net it sits on,
+like the rectifier's X and Y, or that net inside a sub-cell instance the LVS flattens, like the hybrid's GN1 on
+the schematic net `C.GN1` of instance XC); every net and device pair Match (a W, L or cap w/l/m difference shows
+as `MatchWithWarning` and fails with the sizes, e.g. `device MN1 (sg13_hv_nmos) vs layout $1: MatchWithWarning: W
+layout 5.5 vs schematic 6`; the deck compares W exactly: 6 vs 6.01 fails too); every MOS has the schematic's
+finger count: the deck extracts one device per gate and combines parallel ones, comparing only the total W, so the
+kit counts the gates combined into each layout device (the lvsdb keeps them) against the netlist's `ng` (e.g.
+`device MP1 (sg13_hv_pmos) vs layout $3: fingers (ng) layout 4 vs schematic 3 (ng=3 in rectifier.spice; W per
+finger layout 3 vs schematic 4 um)`); no error entry in the lvsdb; and the log's `Outcome` line says PASS
+("Comparison mode: FAIL" fails even when every pair reads Match, as it does for swapped pin labels). A crash, a
+timeout or a missing lvsdb raises, never passes.
 
 ## Adding a block (phase 2: hybrid_rectifier, cascade, stimulator)
 
@@ -48,7 +56,9 @@ dummies included}), `draw(work) -> aver_rect.magic.Tcl`, and optionally `CHECKS`
 code printing `RESULT {"ok": ..., "message": ...}`}), `CELLS` (netlists, when the block has more than
 `spec/<block>.yaml`'s `cell`), `PNG` (relative to the repository), `LEF` (relative to `layout/`), `EXTRACT_CELL`
 (a sub-cell that the top only instantiates and ties, extracted in its place: the hybrid's core, whose VA pin the
-bench needs), `RESIM_PLAN`, `FAULTS`. The area limit comes from the spec's `area` row. The
+bench needs), `RESIM_PLAN`, `FAULTS`, and `PINS`, the top's port order, which must be the spec's `pins` (the spec
+declares the block's pins once, and EXTRACT_CELL's too; the LVS holds the cell netlists against them, a test the
+generator, LEF, benches, symbol and model). The area limit comes from the spec's `area` row. The
 re-simulation runs the block's benches through the shared engine (`aver_rect.engine.run` with the extracted
 netlist as the cell; `layout.resimulate` is the one place that calls it). Nothing in the sign-off module names
 a block.
