@@ -305,96 +305,81 @@ def _num(v):
     return float(m.group(1)) * (scale[m.group(2).lower()[:1]] if m.group(2) else 1)
 
 
-def _is_mos(model):
-    return model.startswith("sg13_") and "mos" in model
-
-
-def _element(tok):
-    """An element line's (params {lowercase name: value}, nodes, model)."""
-    params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
-    nodes = [p for p in tok[1:] if "=" not in p]
-    return params, nodes, nodes.pop()
-
-
-def _ng(params):
-    return int(params.get("ng", params.get("nf", "1")))
-
-
-def _cards(cells):
-    """(cell file, tokens) of every card of the cell netlists but comments and blank lines."""
-    for spice in cells:
-        for raw in Path(spice).read_text().splitlines():
-            s = raw.strip()
-            if s and not s.startswith("*"):
-                yield spice, s.split()
-
-
 def make_cdl(cells, out):
     """CDL for the PDK LVS from our cell netlists: X..sg13_hv_* -> M (W total, L, ng), X..cap_cmim -> C (w, l, m),
     X..rhigh/rppd/rsil -> R (w, l; 3 terminals), X..isolbox -> D (a, p; private I net, see below); X calls of
-    subckts defined in `cells` stay subckt calls; dot cards other than .subckt / .ends are dropped.
-    (The PDK deck reads no ng: the finger count is compared by lvs_problems against mos_fingers.)"""
-    subckts = {tok[1].lower() for _, tok in _cards(cells) if tok[0].lower() == ".subckt"}
+    subckts defined in `cells` stay subckt calls; dot cards other than .subckt / .ends are dropped."""
+    texts = [Path(c).read_text() for c in cells]
+    subckts = {m.lower() for t in texts for m in re.findall(r"^\.subckt\s+(\S+)", t, re.M | re.I)}
     lines = []
-    for spice, tok in _cards(cells):
-        s = " ".join(tok)
-        if tok[0].lower() in (".subckt", ".ends"):
-            lines.append(s)
-            continue
-        if tok[0].startswith("."):          # .include / .param ...: the CDL holds every cell already
-            continue
-        params, nodes, model = _element(tok)
-        if _is_mos(model):
-            ng = _ng(params)
-            lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={_num(params['w']) * 1e6:g}u "
-                         f"L={_num(params['l']) * 1e6:g}u ng={ng}")
-        elif model.startswith("cap_"):
-            lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
-                         f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
-        elif model in ("rhigh", "rppd", "rsil"):
-            # three terminals (a, b, substrate); series segments are combined by the PDK deck
-            lines.append(f"R{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
-                         f"l={_num(params['l']) * 1e6:g}u")
-        elif model == "isolbox":
-            # the PDK deck extracts isolbox with terminals S (isolated p-well), I (nBuLay), Bn (substrate)
-            # and a = w*l, p = 2(w+l) of its Recog.diode ring; it connects nBuLay to nothing else, so its
-            # I terminal is a net of its own in the layout: the schematic's I net (NWell ring bias) is
-            # replaced by a private net here, and the block checks its bias itself (e.g. cascade's vout_tie)
-            w, l = _num(params["w"]) * 1e6, _num(params["l"]) * 1e6
-            lines.append(f"D{tok[0][1:]} {nodes[0]} {tok[0]}_nbl {nodes[2]} isolbox a={w * l:.6g}p "
-                         f"p={2 * (w + l):.6g}u")
-        elif tok[0][0].upper() == "X" and model.lower() in subckts:
-            lines.append(s)
-        else:
-            raise FlowError(f"cdl: unsupported element in {spice}: {s}")
+    for spice, text in zip(cells, texts):
+        for raw in text.splitlines():
+            s = raw.strip()
+            if not s or s.startswith("*"):
+                continue
+            tok = s.split()
+            if tok[0].lower() in (".subckt", ".ends"):
+                lines.append(s)
+                continue
+            if tok[0].startswith("."):          # .include / .param ...: the CDL holds every cell already
+                continue
+            params = {k.lower(): v for k, v in (p.split("=") for p in tok if "=" in p)}
+            nodes = [p for p in tok[1:] if "=" not in p]
+            model = nodes.pop()
+            if model.startswith("sg13_") and "mos" in model:
+                ng = int(params.get("ng", params.get("nf", "1")))
+                lines.append(f"M{tok[0][1:]} {' '.join(nodes)} {model} W={_num(params['w']) * 1e6:g}u "
+                             f"L={_num(params['l']) * 1e6:g}u ng={ng}")
+            elif model.startswith("cap_"):
+                lines.append(f"C{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                             f"l={_num(params['l']) * 1e6:g}u m={int(params.get('m', '1'))}")
+            elif model in ("rhigh", "rppd", "rsil"):
+                # three terminals (a, b, substrate); series segments are combined by the PDK deck
+                lines.append(f"R{tok[0][1:]} {' '.join(nodes)} {model} w={_num(params['w']) * 1e6:g}u "
+                             f"l={_num(params['l']) * 1e6:g}u")
+            elif model == "isolbox":
+                # the PDK deck extracts isolbox with terminals S (isolated p-well), I (nBuLay), Bn (substrate)
+                # and a = w*l, p = 2(w+l) of its Recog.diode ring; it connects nBuLay to nothing else, so its
+                # I terminal is a net of its own in the layout: the schematic's I net (NWell ring bias) is
+                # replaced by a private net here, and the block checks its bias itself (e.g. cascade's vout_tie)
+                w, l = _num(params["w"]) * 1e6, _num(params["l"]) * 1e6
+                lines.append(f"D{tok[0][1:]} {nodes[0]} {tok[0]}_nbl {nodes[2]} isolbox a={w * l:.6g}p "
+                             f"p={2 * (w + l):.6g}u")
+            elif tok[0][0].upper() == "X" and model.lower() in subckts:
+                lines.append(s)
+            else:
+                raise FlowError(f"cdl: unsupported element in {spice}: {s}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-def mos_fingers(cells, top):
-    """Every MOS of the cell `top`, sub-cell instances walked, by the name the PDK LVS gives it (the X / M prefix
-    of each level dropped, levels joined by '.', upper case: S1.MN1 for XMN1 in instance XS1):
-    {name: (ng, W total in um, cell file)}."""
+def mos_fingers(cdl, top):
+    """Every MOS of the cell `top` in the CDL the LVS reads (make_cdl), sub-cell instances walked, by the name the
+    PDK LVS gives it (the M / X prefix of each level dropped, levels joined by '.', upper case: S1.MN1 for MMN1 in
+    instance XS1): {name: (ng, W of the element in um)}."""
     subs, cur = {}, None
-    for spice, tok in _cards(cells):
+    for line in Path(cdl).read_text().splitlines():
+        tok = line.split()
+        if not tok:
+            continue
         if tok[0].lower() == ".subckt":
             cur = subs.setdefault(tok[1].lower(), [])
         elif tok[0].lower() == ".ends":
             cur = None
-        elif cur is not None and not tok[0].startswith("."):
-            cur.append((spice, tok))
+        elif cur is not None and tok[0][0].upper() in "MX":
+            cur.append(tok)
     out = {}
 
     def walk(cell, prefix):
-        for spice, tok in subs.get(cell.lower(), []):
-            params, _, model = _element(tok)
+        for tok in subs.get(cell.lower(), []):
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok if "=" in t)}
             name = prefix + tok[0][1:].upper()
-            if tok[0][0].upper() == "X" and model.lower() in subs:
-                walk(model, name + ".")
-            elif _is_mos(model):
-                out[name] = (_ng(params), round(_num(params["w"]) * 1e6, 6), str(spice))
+            if tok[0][0].upper() == "X":
+                walk([t for t in tok if "=" not in t][-1], name + ".")
+            else:
+                out[name] = (int(params.get("ng", "1")), round(_num(params["w"]) * 1e6, 6))
     walk(top, "")
     return out
 
@@ -480,28 +465,28 @@ LOG_ENTRY = re.compile(r"M\(([EWI])\s+B\('((?:[^'\\]|\\.)*)'\)")
 def finger_problems(res, fingers):
     """Each MOS pair whose finger count differs: the layout's (gates combined into the device) against the
     schematic's, W / (W per finger of the named device's ng) (its ng, or the sum over parallel devices the deck
-    combined); `fingers` is mos_fingers() of the cell netlists."""
+    combined); `fingers` is mos_fingers() of the CDL."""
     probs = []
     for lay, sch, cls, n_lay, w_lay, w_sch in res["fingers"]:
         if sch.upper() not in fingers:
             probs.append(f"device {sch} ({cls}): not a MOS of the cell netlists, its finger count cannot be read")
             continue
-        ng, w, spice = fingers[sch.upper()]
+        ng, w = fingers[sch.upper()]
         per = w / ng
         n_sch = w_sch / per
         if abs(n_sch - round(n_sch)) > 1e-6:
             probs.append(f"device {sch} ({cls}): W {w_sch:g} is not a whole number of fingers of {per:g} um "
-                         f"(ng={ng} in {Path(spice).name})")
+                         f"(ng={ng} in the cell netlist)")
         elif n_lay != round(n_sch):
             probs.append(f"device {sch} ({cls}) vs layout {lay}: fingers (ng) layout {n_lay} vs schematic "
-                         f"{round(n_sch)} (ng={ng} in {Path(spice).name}; W per finger layout {w_lay / n_lay:g} vs "
+                         f"{round(n_sch)} (ng={ng} in the cell netlist; W per finger layout {w_lay / n_lay:g} vs "
                          f"schematic {per:g} um)")
     return probs
 
 
 def lvs_problems(res, top, fingers):
     """Every reason the LVS fails, each naming what is wrong (pin, net, device and its sizes and finger count;
-    fingers: mos_fingers() of the cell netlists)."""
+    fingers: mos_fingers() of the CDL)."""
     probs = []
     if not res["circuits"]:
         probs.append("no circuit pair in the lvsdb")
@@ -574,7 +559,7 @@ def lvs(block, gds=None, run_dir=None, timeout=300):
     m = re.findall(r"Outcome\s*\|\s*(.*?)\s*\|", text)
     res["outcome"] = m[-1] if m else None
     res["log"] = [(k, v.replace("\\'", "'")) for k, v in LOG_ENTRY.findall(dbs[0].read_text(errors="replace"))]
-    res["problems"] = port_problems(block) + lvs_problems(res, block.top, mos_fingers(block.cells, block.top))
+    res["problems"] = port_problems(block) + lvs_problems(res, block.top, mos_fingers(cdl, block.top))
     if rc != 0:
         res["problems"].append(f"run_lvs.py exited {rc}")
     res.update(ok=not res["problems"], gds=str(gds), rc=rc, seconds=round(dt, 1), lvsdb=str(dbs[0]),

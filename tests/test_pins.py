@@ -150,18 +150,19 @@ def test_lvs_port_check_of_every_layout_block(tmp_path, block, cell_file, old, n
     assert moved in msg and msg.startswith("port order: .subckt"), msg
 
 
-def test_schematic_fingers_by_the_names_the_lvs_gives():
-    rect = L.mos_fingers(L.load_block("rectifier").cells, "rectifier")
-    assert {k: v[:2] for k, v in rect.items()} == {"MN1": (2, 6.0), "MN2": (2, 6.0), "MP1": (4, 12.0),
-                                                   "MP2": (4, 12.0)}
-    casc = L.mos_fingers(L.load_block("cascade").cells, "cascade")
-    assert casc["S1.MN1"][:2] == (2, 6.0) and casc["S2.MP2"][:2] == (4, 12.0) and casc["LIM.MS"][:2] == (12, 60.0)
-    hyb = L.mos_fingers(L.load_block("hybrid").cells, "hybrid")
-    assert hyb["C.DP1.OPS"][:2] == (3, 6.0) and hyb["C.MP1"][:2] == (4, 12.0)
+def test_schematic_fingers_by_the_names_the_lvs_gives(tmp_path):
+    def fingers(block):
+        b = L.load_block(block)
+        return L.mos_fingers(L.make_cdl(b.cells, tmp_path / f"{block}.cdl"), b.top)
+    assert fingers("rectifier") == {"MN1": (2, 6.0), "MN2": (2, 6.0), "MP1": (4, 12.0), "MP2": (4, 12.0)}
+    casc = fingers("cascade")
+    assert casc["S1.MN1"] == (2, 6.0) and casc["S2.MP2"] == (4, 12.0) and casc["LIM.MS"] == (12, 60.0)
+    hyb = fingers("hybrid")
+    assert hyb["C.DP1.OPS"] == (3, 6.0) and hyb["C.MP1"] == (4, 12.0) and hyb["C.MO.M1"] == (1, 0.6)
 
 
 def test_finger_check_names_the_device_and_both_counts():
-    fingers = {"MP1": (3, 12.0, "rectifier.spice"), "MN1": (2, 6.0, "rectifier.spice")}
+    fingers = {"MP1": (3, 12.0), "MN1": (2, 6.0)}
     res = {"fingers": [["$3", "MP1", "sg13_hv_pmos", 4, 12.0, 12.0], ["$1", "MN1", "sg13_hv_nmos", 2, 6.0, 6.0]]}
     (msg,) = L.finger_problems(res, fingers)
     assert msg.startswith("device MP1 (sg13_hv_pmos) vs layout $3: fingers (ng) layout 4 vs schematic 3"), msg

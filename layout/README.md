@@ -16,7 +16,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | --- | --- | --- |
 | `build` (`gds`) | Magic runs the generator: `build/layout/<block>/<top>.gds`, `layout/views/<block>.lef` | GDS written |
 | `drc` | PDK KLayout deck: main + maximal + antenna, density excluded by the deck's own `--no_density`; one KLayout thread per deck process (`--density_thr=1`: the deck's all-core default hung past 900 s once in CI, where a run takes ~70 s); a run past 600 s is killed and re-run once, a second hang fails | 0 violations |
-| `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`), the port order against the spec's `pins`, finger counts | see below |
+| `lvs` | PDK KLayout LVS against the cell netlist (CDL made from `cells/<block>.spice`) | see below |
 | `ring` | own check: a closed, contacted p-tap ring around every NMOS gate, n-tap ring (in n-well) around every PMOS gate; gate counts = generator's `DEVICES` | all inside, counts equal |
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
 | `area` | bounding box against the spec row `area` of `spec/<block>.yaml` | ≤ limit |
@@ -44,7 +44,7 @@ as `MatchWithWarning` and fails with the sizes, e.g. `device MN1 (sg13_hv_nmos) 
 layout 5.5 vs schematic 6`; the deck compares W exactly: 6 vs 6.01 fails too); every MOS has the schematic's
 finger count: the deck extracts one device per gate and combines parallel ones, comparing only the total W, so the
 kit counts the gates combined into each layout device (the lvsdb keeps them) against the netlist's `ng` (e.g.
-`device MP1 (sg13_hv_pmos) vs layout $3: fingers (ng) layout 4 vs schematic 3 (ng=3 in rectifier.spice; W per
+`device MP1 (sg13_hv_pmos) vs layout $3: fingers (ng) layout 4 vs schematic 3 (ng=3 in the cell netlist; W per
 finger layout 3 vs schematic 4 um)`); no error entry in the lvsdb; and the log's `Outcome` line says PASS
 ("Comparison mode: FAIL" fails even when every pair reads Match, as it does for swapped pin labels). A crash, a
 timeout or a missing lvsdb raises, never passes.
