@@ -115,7 +115,7 @@ class Spec:
     monte_carlo: dict       # bench, seed0, condition (or empty)
     rows: list
     # {cell: [port, ...]}: the block's pins in the order every user binds them by position (benches, symbol,
-    # model, the extracted netlist); the block's own cell first, then any sub-cell the benches instantiate
+    # model, the extracted netlist): the block's own cell, and any sub-cell the benches instantiate
     pins: dict = field(default_factory=dict)
 
     def row(self, row_id):

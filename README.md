@@ -38,6 +38,8 @@ current stimulator, then the phase-2 blocks.
 ## A new block: what a designer adds
 Nothing in the engine, the runner, the Monte Carlo or the datasheet module changes; a block is data:
 1. `spec/<block>.yaml`: its rows (the brief's table: brief figure, limit, status, condition, bench, measure), its
+   `pins` (the cell's ports in the order every bench, view and the extracted netlist binds them; the LVS and the
+   tests hold the cells and every such user against it; a sub-cell the benches instantiate is declared too), its
    `setup` (numbers every bench point starts from), `corners.libraries` (which of cornerMOShv / cornerCAP /
    cornerRES matter to it) and `corners.extremes` (the short form's corners and temperatures), its `benches`
    (each bench's point parameters, the figures it echoes, and validity checks such as a settled or a dead
