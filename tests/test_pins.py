@@ -140,8 +140,8 @@ def _damaged_block(tmp_path, block, cell_file, old, new):
     ("cascade", "cascade.spice", ".subckt cascade RFP RFN VOUT VSS", ".subckt cascade RFN RFP VOUT VSS",
      "RFP and RFN moved"),
     # the top ties VA to VOUT, so the flat PDK LVS cannot see these two swapped; the bench's ammeter sits between
-    ("hybrid", "hybrid_core.spice", ".subckt hybrid_core RFP RFN VOUT VSS VA", ".subckt hybrid_core RFP RFN VA VSS VOUT",
-     "VOUT and VA moved"),
+    ("hybrid", "hybrid_core.spice", ".subckt hybrid_core RFP RFN VOUT VSS VA",
+     ".subckt hybrid_core RFP RFN VA VSS VOUT", "VOUT and VA moved"),
 ])
 def test_lvs_port_check_of_every_layout_block(tmp_path, block, cell_file, old, new, moved):
     good = L.load_block(block)
