@@ -38,6 +38,8 @@ current stimulator, then the phase-2 blocks.
 ## A new block: what a designer adds
 Nothing in the engine, the runner, the Monte Carlo or the datasheet module changes; a block is data:
 1. `spec/<block>.yaml`: its rows (the brief's table: brief figure, limit, status, condition, bench, measure), its
+   `pins` (the cell's ports in the order every bench, view and the extracted netlist binds them; the LVS and the
+   tests hold the cells and every such user against it; a sub-cell the benches instantiate is declared too), its
    `setup` (numbers every bench point starts from), `corners.libraries` (which of cornerMOShv / cornerCAP /
    cornerRES matter to it) and `corners.extremes` (the short form's corners and temperatures), its `benches`
    (each bench's point parameters, the figures it echoes, and validity checks such as a settled or a dead
@@ -162,7 +164,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   27 °C) as well as by Vout. Stimulator: every row passes over every corner and temperature, 300/300 Monte Carlo
   runs: `docs/datasheet_rectifier.md`, `docs/datasheet_stimulator.md`. The rectifier's layout passes DRC (full deck,
   density excluded by the deck's own switch; every one of the deck's rule tables reported, a run with a table
-  dead or switched off gives no verdict), LVS with pins by name and sizes, its ring and centroid checks, and
+  dead or switched off gives no verdict), LVS (the cell's port order as the spec's `pins`, pins by name, W/L,
+  each MOS's finger count, cap sizes), its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
 - Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
   shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3
@@ -191,7 +194,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   res_typ and res_wcs the same points hand over (67-68 %). Every other row passes at those points (dpce >= -1.21 pt,
   ripple <= 104.7 mV, aux <= 8.35 %, stress <= 3.010 V). At ff/wcs/wcs -40 C, 1.5 V the mode toggles (mode 0.39,
   0.4 pt below the plain cell; `run --corners ff/wcs/wcs --temps -40`). Layout (`layout/hybrid.py`): DRC 0, LVS match
-  with pins by name and sizes, rings, own checks `centroid` and `matched` (comparator inputs common-centroid with
+  with the port order of both cells (hybrid, hybrid_core) as the spec's `pins`, pins by name, sizes and finger
+  counts, rings, own checks `centroid` and `matched` (comparator inputs common-centroid with
   their bias reference), area 0.1413 mm2 (<= 0.15), five planted layout faults caught; the core is its own cell so
   the extracted netlist keeps the auxiliary supply VA for the bench's ammeter. **The extracted cell fails**: C-only
   at tt 27 C, PCE 21.5 / 65.3 / 29.6 / 47.3 / 58.3 % at 1.0 / 1.5 / 2.0 / 2.5 / 3.0 V. The comparators' outputs,
