@@ -167,8 +167,8 @@ do vary. A run passes when every row whose condition holds its points passes.
   dead or switched off gives no verdict), LVS (the cell's port order as the spec's `pins`, pins by name, W/L,
   each MOS's finger count, cap sizes), its ring and centroid checks, and
   every row after C-only and R+C extraction (worst R+C Vout 1.037 V at ss/bcs 125 °C against 1.064 V schematic).
-- Cascade (issue 13): two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
-  shunt over-voltage limiter; its own rows (issue 13, frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3
+- Cascade: two rectifier stages (stage 2's NMOS in an isolated p-well, the PDK's `isolbox`) and a
+  shunt over-voltage limiter; its own rows (frozen at landing) over 5 MOS × 3 CAP × 3 RES corners × 3
   temperatures, a system bench (cascade → 100 nF → stimulator at code 15, from the coil turning on), the limiter's
   trip over corners and mismatch, the substrate variant side by side, layout (DRC 0, LVS with the isolbox
   recognised, an own check that the isolation ring is tied to VOUT, which the PDK LVS cannot see), C-only and R+C
@@ -178,20 +178,21 @@ do vary. A run passes when every row whose condition holds its points passes.
   55.48 % (≥ 50) at ss/wcs/bcs −40 °C, PCE at 1.5 V 60.43 % (≥ 55) at ff/wcs/bcs 125 °C, ripple 89.4 mV (≤ 100)
   at sf/bcs/bcs 125 °C; system rail 2.323–3.021 V (2.0–3.3) over 52 points; Monte Carlo 300/300 (Wilson
   98.7–100 %); extracted at typical 27 °C and those four corners: R+C peak rail 3.232 V (C-only 3.247 V), R+C
-  Vout at 1.5 V 2.086 V, every row passing. The short form (`make test`) runs typical 27 °C and the same four
-  corners (the spec's `extremes`). Cost per point: ~11 s CPU schematic, ~145 s R+C. Its design study is kept in
+  Vout at 1.5 V 2.086 V, every row passing. The short form (`make test`) runs typical 27 °C and, at its temperature,
+  the corner where each row of that full run is worst (eight corner-temperatures, the spec's `extremes`). Cost per point: ~11 s CPU schematic, ~145 s R+C. Its design study is kept in
   `docs/design/cascade/`.
-- Hybrid rectifier (issue 12; a kit block, not signed off): the plain cell's bridge with a common-gate comparator
+- Hybrid rectifier (a kit block, not signed off): the plain cell's bridge with a common-gate comparator
   and driver per switch (both pairs driven), all powered from VOUT, a mode control on Vout with hysteresis that
   keeps the passive cross-coupled drive below the break-even (trip 1.18-1.40 V over the corners) and a small pump
-  that boosts the passive-mode pass switches. Its rows (issue 12, frozen at landing) over 5 MOS x 3 CAP x 3 RES
-  corners (cornerRES since this stop: the rhigh bias and mode-detector resistors) x 3 temperatures; the bench runs
+  that boosts the passive-mode pass switches. Its rows (frozen at landing) over 5 MOS x 3 CAP x 3 RES
+  corners (cornerRES: the rhigh bias and mode-detector resistors) x 3 temperatures; the bench runs
   the plain cell alongside (`dpce`) and reports the auxiliary current per point. **Schematic over the RES corners
   it fails pce_active**: the first 14 corners of `run --corners all` (210 points, tt and ss x CAP x RES x 3
   temperatures; the run was stopped when the layout showed the circuit must change) give PCE 52.85 % at tt/wcs/bcs
   125 C, 2.0 V (limit >= 60 %; also tt/typ/bcs 53.06 %, ss/bcs/bcs 57.98 %): with the rhigh at res_bcs the mode
   control's trip rises above the passive Vout at 2.0 V input (1.44 V) and the cell stays passive (mode 0.07); at
-  res_typ and res_wcs the same points hand over (67-68 %). Every other row passes at those points (dpce >= -1.21 pt,
+  res_typ and res_wcs the same points hand over (67-68 %). The short form (`make test`) simulates tt/wcs/bcs
+  125 °C, where CI measures the miss again on every run (52.85 % at 2.0 V; listed in `spec/unmet.yaml`). Every other row passes at those points (dpce >= -1.21 pt,
   ripple <= 104.7 mV, aux <= 8.35 %, stress <= 3.010 V). At ff/wcs/wcs -40 C, 1.5 V the mode toggles (mode 0.39,
   0.4 pt below the plain cell; `run --corners ff/wcs/wcs --temps -40`). Layout (`layout/hybrid.py`): DRC 0, LVS match
   with the port order of both cells (hybrid, hybrid_core) as the spec's `pins`, pins by name, sizes and finger
@@ -214,7 +215,7 @@ do vary. A run passes when every row whose condition holds its points passes.
   boost to ~34 fF of wiring per node (1.0 V: 16.7 %). Its candidate cells (bias x2, 8·I0 loads, NAND/NOR drivers,
   10 µm pump caps) reach 52.8 % at 2.0 V and 60.3 % at 3.0 V (tt) with the lumped C and still fail four rows.
   Not done: `make datasheet`, the 300-run Monte Carlo.
-- Stimulator with its own reference (issue 14): not on main as the kit's block; kept as one diff against main,
+- Stimulator with its own reference: not on main as the kit's block; kept as one diff against main,
   `docs/design/stimulator/stim14.patch` (`git apply`). The accuracy after trim now passes where it was measured
   (worst −4.18 % at ff/typ/bcs 125 °C, 2.0 V, code 15, over every corner × temperature × supply on codes 1, 2, 4, 8,
   15; the trim resistor's mix rebalanced) and the block has its layout (DRC 0, LVS match, own checks, faults). Not
