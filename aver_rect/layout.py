@@ -832,7 +832,8 @@ def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print, plan=None):
     """Extraction (C-only and R+C) and the re-simulation of schematic, C and R+C against every spec row
     (over resimulate's plan, or `plan` [(Corner, [temps])], e.g. a short one in the tests).
 
-    Returns {extract: {c, rc}, rows (compare()), verdicts {schematic, c, rc}, ok, failed [row/label]}."""
+    Returns {extract: {c, rc}, rows (compare()), verdicts {schematic, c, rc}, ok, failed [row/label], run_dir (each
+    netlist's run folder run_dir/<label>, its every point in results.points.json)}."""
     block = _block(block)
     gds = ensure_gds(block, gds, progress)
     rd = Path(run_dir or _run_dir(block, gds, "resim"))
@@ -853,7 +854,8 @@ def pex(block, gds=None, n_jobs=None, run_dir=None, progress=print, plan=None):
     if not x["ok"]:
         failed.append(x["message"])
     return {"extract": {"c": xc, "rc": xrc}, "rows": rows, "verdicts": cols, "ok": not failed, "failed": failed,
-            "table": format_compare(rows, list(cols)), "gds": str(gds), "plan": plan_text(resim_plan(block, plan))}
+            "table": format_compare(rows, list(cols)), "gds": str(gds), "plan": plan_text(resim_plan(block, plan)),
+            "run_dir": str(rd)}
 
 
 # ================================================================ views

@@ -88,6 +88,8 @@ end
 let m_ic = -1e6*m_cavg
 let m_ia = 1e6*m_aavg
 echo "@@ {{ tag }} code_error=$&m_err i_cath_uA=$&m_ic i_anod_uA=$&m_ia t_end=$&m_tend"
+* the six deviations (%): least and most current of each settled phase, each whole-phase charge over the width
+echo "@@ {{ tag }} dev_c_least=$&e1 dev_c_most=$&e2 dev_a_least=$&e3 dev_a_most=$&e4 dev_qc=$&e5 dev_qa=$&e6"
 {%- endmacro %}
 
 {#- charge balance: Qc, Qa through the electrode (edges included), imbalance = |Qc + Qa| / |Qc| (%);

@@ -1,0 +1,474 @@
+"""Every figure kind the kit reports, held against a measurement written apart from its benches.
+
+Two sources of the reference values:
+  * the shared cases c-R2 (rectifier: PCE, Vout, ripple, start-up) and c-R3 (stimulator: mean phase currents,
+    charge imbalance, quiescent current), each simulated by a separate bench outside the kit;
+  * tests/independent.py: decks written here (own sources, timing and step, raw waveforms, numpy), for the
+    figures the cases do not give: device stress, the hybrid's and the cascade's ripple, the stimulator's
+    accuracy figure (its six deviations) and quiescent current, and one point of the extracted rectifier.
+Each comparison is shown able to fail: the named fault (ripple as max - mean, one source's power for both, the
+start-up at 50 %, a minimum for a maximum, the point at 27 C, a phase read in the other phase's window or with
+the wrong sign, the schematic's figure for the extracted one) is planted in a copy of the kit's bench templates
+(or taken from the kit's own run at the other netlist / temperature) for one point, and the check fails.
+
+Tolerances, each beside the agreement measured when it was set (kit against the reference, worst point):
+  c-R2 (the case's): PCE 1.0 pt, Vout 0.5 %, ripple 3 %, start-up 10 %  (0.29 pt, 0.15 %, 1.04 %, 0.10 %)
+  c-R3 (the case's): phase currents 0.3 %, imbalance 0.1 pt, iq 0.5 %     (0.02 %, see the code-1 note, 0.005 %)
+  stress per device and kind 0.5 % (0.05 %); 27 C for -40 C moves it 1.6 %
+  hybrid / cascade ripple 3 % (0.2 %, 0.4 %), Vout 0.5 %, PCE 1 pt
+  quiescent current 0.5 % (0.001 %); 27 C for 125 C moves it 1.1 %
+  stimulator deviations 0.1 pt where the phase has settled (see STIM_DEV_TOL)
+  extracted rectifier (R+C) Vout 0.5 %, PCE 1 pt, ripple 3 % (see test_extracted_point...)
+"""
+import shutil
+from pathlib import Path
+
+import jinja2
+import pytest
+
+import independent as ind
+from shared_cases import case_yaml
+from aver_rect import ROOT, engine
+from aver_rect.blocks import rectifier as rect_mod
+from aver_rect.corners import parse_corner
+from aver_rect.spec import BENCH_DIR
+
+JOBS = 2                         # at most two ngspice at a time
+R2, R3 = "c-R2-rect-figures", "c-R3-stim-figures"
+# the case's figure -> the kit's echoed key, and the case's tolerance (README of each case)
+R2_FIGS = {"pce": ("pce", ("abs", 1.0)), "vout": ("vout", ("rel", 0.5)), "ripple": ("ripple", ("rel", 3.0)),
+           "startup": ("t_startup", ("rel", 10.0))}
+R3_PULSE = {"i_cath": ("i_cath_uA", ("rel", 0.3)), "i_anod": ("i_anod_uA", ("rel", 0.3)),
+            "imbalance": ("imbalance", ("abs", 0.1))}
+R3_QUIET = {"iq_pd": ("iq", ("rel", 0.5))}
+RECT_TOL = {"pce": ("abs", 1.0), "vout": ("rel", 0.5), "ripple": ("rel", 3.0), "t_startup": ("rel", 10.0)}
+STRESS_TOL = ("rel", 0.5)
+IQ_TOL = ("rel", 0.5)
+STIM_DEV_TOL = ("abs", 0.1)
+
+
+# ---------------------------------------------------------------- comparison
+def held(what, kit, ref, tol):
+    """'' when the kit's figure is within tol of the reference, else one line saying by how much it is not.
+    tol: ("abs", limit in the figure's unit) or ("rel", limit in %). A missing kit figure never holds."""
+    kind, limit = tol
+    if kit is None or ref is None:
+        return f"{what}: kit {kit}, reference {ref}: no figure to compare"
+    off = kit - ref if kind == "abs" else 100 * (kit - ref) / abs(ref)
+    if abs(off) <= limit:
+        return ""
+    return f"{what}: kit {kit:.5g}, reference {ref:.5g}, off by {off:+.3g}{' %' if kind == 'rel' else ''} " \
+           f"(tolerance ±{limit:g}{' %' if kind == 'rel' else ''})"
+
+
+def misses(pairs):
+    """[message] of every (what, kit, reference, tol) that does not hold."""
+    return [m for m in (held(*p) for p in pairs) if m]
+
+
+def test_held_passes_just_inside_and_fails_just_outside():
+    assert held("x", 1.0049, 1.0, ("rel", 0.5)) == ""
+    assert "off by +0.51 %" in held("x", 1.0051, 1.0, ("rel", 0.5))
+    assert held("x", 50.99, 50.0, ("abs", 1.0)) == "" and held("x", 48.99, 50.0, ("abs", 1.0))
+    assert held("x", None, 1.0, ("abs", 1.0))                    # a missing figure is a miss, never a pass
+
+
+# ---------------------------------------------------------------- the kit's benches
+def kit_run(block, bench, points, run_dir, cell=None, name="kit", step_scale=1.0):
+    """The kit's `bench` at points [(corner name, params)], one deck per corner, JOBS at a time; the Results in
+    the order of `points`. A failed point fails the test with the kit's own reason."""
+    by_corner = {}
+    for corner, params in points:
+        by_corner.setdefault(parse_corner(corner), []).append(engine.make_point(block, bench, params))
+    tasks = [(c.name, engine.run_deck_points, (block, bench, c, list({p.id: p for p in pts}.values()), run_dir,
+                                              Path(cell or block.cell), f"{name}_{c.tag}", (None,), step_scale))
+             for c, pts in by_corner.items()]
+    got = {(r.corner, r.point.id): r for r in engine.run_parallel(tasks, JOBS, progress=lambda s: None)}
+    out = []
+    for corner, params in points:
+        r = got[(parse_corner(corner).name, engine.make_point(block, bench, params).id)]
+        assert r.ok, f"{bench} {corner} {params}: {r.error} ({r.log})"
+        out.append(r)
+    return out
+
+
+def plant(monkeypatch, tmp_path, file, old, new):
+    """The named fault in a copy of the bench templates, which the engine renders from for the rest of the
+    test. The text to replace must be in the template exactly once (a changed template fails here, loudly)."""
+    d = tmp_path / "benches"
+    if not d.is_dir():
+        shutil.copytree(BENCH_DIR, d)
+        monkeypatch.setattr(engine, "_env", jinja2.Environment(
+            loader=jinja2.FileSystemLoader(str(d)), undefined=jinja2.StrictUndefined, keep_trailing_newline=True))
+    f = d / file
+    text = f.read_text()
+    assert text.count(old) == 1, f"{file}: {old!r} found {text.count(old)} times, expected once"
+    f.write_text(text.replace(old, new))
+
+
+# ---------------------------------------------------------------- c-R2: the rectifier against the case
+RECT = engine.load_block("rectifier")
+
+
+def r2_point(case_pt):
+    return case_pt["corner"], dict(amplitude_V=float(case_pt["amplitude"]), temp=float(case_pt["temp"]))
+
+
+def r2_misses(case_pts, results):
+    return misses((f"{c['corner']} {c['temp']} C A={c['amplitude']} V {fig}", r.values[key], c[fig], tol)
+                  for c, r in zip(case_pts, results) for fig, (key, tol) in R2_FIGS.items() if fig in c)
+
+
+@pytest.fixture(scope="module")
+def r2(tmp_path_factory):
+    pts = case_yaml(R2, "points.yaml")
+    return pts, kit_run(RECT, rect_mod.BENCH, [r2_point(c) for c in pts], tmp_path_factory.mktemp("r2"))
+
+
+def test_c_r2_rectifier_bench_holds_the_case(r2):
+    pts, res = r2
+    assert len(pts) == 10 and sum(len(set(R2_FIGS) & set(c)) for c in pts) == 28
+    bad = r2_misses(pts, res)
+    assert not bad, "\n".join(bad)
+
+
+def _r2_one(case_pts, match):
+    return next(c for c in case_pts if all(c.get(k) == v for k, v in match.items()))
+
+
+R2_PLANTS = {
+    # a factor of 2: the input power of one source taken for both
+    "pce_one_source": ("_rectifier_point.j2", "let pin = -v(RFP)*i(VP) - v(RFN)*i(VN)", "let pin = -v(RFP)*i(VP)",
+                       dict(corner="tt/typ/typ", temp=27, amplitude=1.5), "pce"),
+    # the ripple as max - mean (about half the peak-to-peak)
+    "ripple_max_mean": ("_rectifier_point.j2", "let m_ripple = 1000*(m_vmax-m_vmin)",
+                        "let m_ripple = 1000*(m_vmax-m_vout)", dict(corner="tt/typ/typ", temp=27, amplitude=1.5),
+                        "ripple"),
+    # the start-up at 50 % of Vout instead of 90 %
+    "startup_50": ("_rectifier_point.j2", "let m_v90 = 0.9*m_vout", "let m_v90 = 0.5*m_vout",
+                   dict(corner="ss/wcs/typ", temp=27, amplitude=1.0), "startup"),
+    # the point simulated at 27 C instead of its own temperature
+    "temp_27": ("_rectifier_point.j2", "option temp={{ p.temp }}", "option temp=27",
+                dict(corner="ss/bcs/typ", temp=125, amplitude=1.5), "vout"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(R2_PLANTS))
+def test_c_r2_check_fails_on_a_planted_fault(fault, monkeypatch, tmp_path):
+    file, old, new, match, fig = R2_PLANTS[fault]
+    plant(monkeypatch, tmp_path, file, old, new)
+    c = _r2_one(case_yaml(R2, "points.yaml"), match)
+    res = kit_run(RECT, rect_mod.BENCH, [r2_point(c)], tmp_path, name=fault)
+    bad = r2_misses([c], res)
+    assert any(f" {fig}: " in m for m in bad), f"{fault}: the check did not fail: {bad}"
+
+
+# ---------------------------------------------------------------- c-R3: the stimulator against the case
+STIM = engine.load_block("stimulator")
+
+
+def r3_params(c):
+    return dict(supply_V=float(c["vdd"]), code=int(c["code"]), temp=float(c["temp"]))
+
+
+def r3_misses(case_pts, pulse, quiet):
+    pairs = []
+    for c, rp, rq in zip(case_pts, pulse, quiet):
+        at = f"{c['corner']} {c['temp']} C VDD {c['vdd']} V code {c['code']}"
+        for res, figs in ((rp, R3_PULSE), (rq, R3_QUIET)):
+            if res is not None:
+                pairs += [(f"{at} {fig}", res.values[key], c[fig], tol) for fig, (key, tol) in figs.items()]
+    return misses(pairs)
+
+
+@pytest.fixture(scope="module")
+def r3(tmp_path_factory):
+    pts = case_yaml(R3, "points.yaml")
+    d = tmp_path_factory.mktemp("r3")
+    at = [(c["corner"], r3_params(c)) for c in pts]
+    return (pts, kit_run(STIM, "stimulator_pulse", at, d, name="pulse"),
+            kit_run(STIM, "stimulator_quiescent", at, d, name="quiet"))
+
+
+def test_c_r3_stimulator_benches_hold_the_case(r3):
+    """The case's electrode, reference, levels and windows are the kit's (spec setup; benches/_stimulator_pulse.j2:
+    mean current from 5 us after each phase's start to its end, whole-phase charges, PD and SHORT high until 5 us);
+    only the lead differs (the kit's cathodic phase starts at 25 us, the case's at 30 us), which the phase means
+    do not see (the reference has settled by then). The kit's accuracy row is the extreme of six deviations that
+    the case does not give: test_stimulator_accuracy_against_the_independent_deck holds those."""
+    pts, pulse, quiet = r3
+    assert len(pts) == 4
+    bad = r3_misses(pts, pulse, quiet)
+    assert not bad, "\n".join(bad)
+
+
+R3_PLANTS = {
+    # the cathodic mean read in the anodic phase's window (swapped edge)
+    "cathodic_in_anodic_window": ("_stimulator_pulse.j2",
+                                  "meas tran m_cavg avg iel from={{ t.c0 + t.settle }} to={{ t.c1 }}",
+                                  "meas tran m_cavg avg iel from={{ t.a0 + t.settle }} to={{ t.a1 }}",
+                                  "stimulator_pulse", "i_cath"),
+    # the two charges added with the wrong sign: |Qc - Qa| for |Qc + Qa|
+    "imbalance_sign": ("_stimulator_pulse.j2", "let m_imb = 100*abs(m_qc + m_qa)/abs(m_qc)",
+                       "let m_imb = 100*abs(m_qc - m_qa)/abs(m_qc)", "stimulator_pulse", "imbalance"),
+    # the quiescent point at 27 C instead of its own 125 C
+    "quiescent_temp_27": ("stimulator_quiescent.sp.j2", "option temp={{ p.temp }}", "option temp=27",
+                          "stimulator_quiescent", "iq_pd"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(R3_PLANTS))
+def test_c_r3_check_fails_on_a_planted_fault(fault, monkeypatch, tmp_path):
+    file, old, new, bench, fig = R3_PLANTS[fault]
+    plant(monkeypatch, tmp_path, file, old, new)
+    c = next(c for c in case_yaml(R3, "points.yaml") if c["temp"] == 125)      # hot: the quiescent current moves
+    res = kit_run(STIM, bench, [(c["corner"], r3_params(c))], tmp_path, name=fault)
+    bad = r3_misses([c], res if bench == "stimulator_pulse" else [None], res if bench != "stimulator_pulse" else [None])
+    assert any(f" {fig}: " in m for m in bad), f"{fault}: the check did not fail: {bad}"
+
+
+# ---------------------------------------------------------------- device stress: the independent deck
+STRESS_AT = dict(corner="ff/bcs/typ", temp=-40, amplitude=3.0)      # a c-R2 point: the kit's figures come from r2
+# the kit's stress keys -> (device of cells/rectifier.spice, what): n_* of XMN1 (X Y VSS), p_* of XMP1 (X Y VOUT)
+STRESS_KEYS = {"n_vgs": ("xmn1", 0), "n_vds": ("xmn1", 1), "p_vgs": ("xmp1", 0), "p_vds": ("xmp1", 1),
+               "vgd": ("xmn1", 2)}
+
+
+@pytest.fixture(scope="module")
+def stress_ref(tmp_path_factory):
+    c = STRESS_AT
+    return ind.rectifying_point(RECT.cell, "rectifier", c["amplitude"], c["corner"], c["temp"],
+                                tmp_path_factory.mktemp("ind_stress"), "stress", t_stop=7e-6, with_stress=True)
+
+
+def stress_misses(kit_values, ref):
+    per = ref["stress_by_device"]
+    pairs = [(f"stress {k}", kit_values[k], per[dev][i], STRESS_TOL) for k, (dev, i) in STRESS_KEYS.items()]
+    return misses(pairs + [("stress", kit_values["stress"], ref["stress"], STRESS_TOL)])
+
+
+def test_device_stress_against_the_independent_deck(r2, stress_ref):
+    pts, res = r2
+    kit = res[pts.index(_r2_one(pts, STRESS_AT))].values
+    assert stress_ref["stress"] > 2.5                                 # about the amplitude at 3.0 V
+    bad = stress_misses(kit, stress_ref)
+    assert not bad, "\n".join(bad)
+
+
+STRESS_PLANTS = {
+    "min_for_max": [(f"meas tran m_{k} max s_{k}", f"meas tran m_{k} min s_{k}") for k in STRESS_KEYS],
+    "temp_27": [("option temp={{ p.temp }}", "option temp=27")],
+}
+
+
+@pytest.mark.parametrize("fault", sorted(STRESS_PLANTS))
+def test_device_stress_check_fails_on_a_planted_fault(fault, stress_ref, monkeypatch, tmp_path):
+    for old, new in STRESS_PLANTS[fault]:
+        plant(monkeypatch, tmp_path, "_rectifier_point.j2", old, new)
+    kit = kit_run(RECT, rect_mod.BENCH, [r2_point(STRESS_AT)], tmp_path, name=fault)[0].values
+    bad = stress_misses(kit, stress_ref)
+    assert any(m.startswith("stress: ") for m in bad), f"{fault}: the check did not fail: {bad}"
+
+
+# ---------------------------------------------------------------- hybrid and cascade through the same deck
+# the cells' own ports are the rectifier's (RFP RFN VOUT VSS); each block's libraries and options as its bench
+# needs them: the hybrid's rhigh resistors (cornerRES) and gear (its comparator edges), the cascade's isolbox
+CELLS = {
+    # hot and slow: the lowest Vout, 4 % (hybrid) and 2.5 % (cascade) above the 27 C figure
+    "hybrid": dict(corner="ss/bcs/typ", temp=125.0, amplitude=1.5, load=20e3, t_stop=6e-6, steps=100,
+                   extra_libs=(), options=(".options method=gear",)),
+    "cascade": dict(corner="ss/bcs/bcs", temp=125.0, amplitude=2.0, load=40e3, t_stop=18e-6, steps=100,
+                    extra_libs=(".lib cornerDIO.lib dio_tt",), options=()),
+}
+
+def cell_kit(name, tmp_path, tag="kit"):
+    c = CELLS[name]
+    block = engine.load_block(name)
+    return kit_run(block, f"{name}_pce", [(c["corner"], dict(amplitude_V=c["amplitude"], temp=c["temp"]))],
+                   tmp_path, name=f"{name}_{tag}")[0].values
+
+
+def cell_misses(name, kit, ref):
+    return misses((f"{name} {k}", kit[k], ref[k], RECT_TOL[k]) for k in ("ripple", "vout", "pce", "t_startup"))
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """{cell: (kit figures, independent figures)}, the four simulations two at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    d = tmp_path_factory.mktemp("cells")
+
+    def ref(name):
+        c = CELLS[name]
+        return ind.rectifying_point(ROOT / "cells" / f"{name}.spice", name, c["amplitude"], c["corner"], c["temp"],
+                                    d, f"ind_{name}", load=c["load"], t_stop=c["t_stop"], steps=c["steps"],
+                                    extra_libs=c["extra_libs"], options=c["options"])
+    with ThreadPoolExecutor(1) as ex:       # each kit deck and each reference is one ngspice: two at a time
+        kits = {n: ex.submit(cell_kit, n, d) for n in CELLS}
+        refs = {n: ref(n) for n in CELLS}
+        return {n: (kits[n].result(), refs[n]) for n in CELLS}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_figures_against_the_independent_deck(name, cells):
+    kit, ref = cells[name]
+    bad = cell_misses(name, kit, ref)
+    assert not bad, "\n".join(bad)
+
+
+def test_cell_ripple_check_fails_on_max_minus_mean(cells, monkeypatch, tmp_path):
+    plant(monkeypatch, tmp_path, "_rectifier_point.j2", "let m_ripple = 1000*(m_vmax-m_vmin)",
+          "let m_ripple = 1000*(m_vmax-m_vout)")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(JOBS) as ex:
+        kits = dict(zip(CELLS, ex.map(lambda n: cell_kit(n, tmp_path, "planted"), CELLS)))
+    for name, kit in kits.items():
+        bad = cell_misses(name, kit, cells[name][1])
+        assert any(m.startswith(f"{name} ripple: ") for m in bad), f"{name}: the check did not fail: {bad}"
+
+
+# ---------------------------------------------------------------- stimulator: quiescent current and accuracy
+IQ_AT = dict(corner="ff/typ/typ", temp=125.0, vdd=2.0, code=15)     # hot fast: leakage beside the 1 uA reference
+
+
+def iq_kit(tmp_path, name="iq"):
+    c = IQ_AT
+    return kit_run(STIM, "stimulator_quiescent", [(c["corner"], dict(supply_V=c["vdd"], code=c["code"],
+                                                                       temp=c["temp"]))], tmp_path, name=name)[0]
+
+
+@pytest.fixture(scope="module")
+def iq_ref(tmp_path_factory):
+    c = IQ_AT
+    return ind.stimulator_quiescent(c["corner"], c["temp"], c["vdd"], c["code"], tmp_path_factory.mktemp("iq"))
+
+
+def test_quiescent_current_against_the_independent_deck(iq_ref, tmp_path):
+    assert iq_ref > 1.0                                               # the reference's 1 uA and the leakage
+    bad = misses([("iq", iq_kit(tmp_path).values["iq"], iq_ref, IQ_TOL)])
+    assert not bad, "\n".join(bad)
+
+
+def test_quiescent_check_fails_at_27_c(iq_ref, monkeypatch, tmp_path):
+    plant(monkeypatch, tmp_path, "stimulator_quiescent.sp.j2", "option temp={{ p.temp }}", "option temp=27")
+    assert misses([("iq", iq_kit(tmp_path, "iq27").values["iq"], iq_ref, IQ_TOL)])
+
+
+# the accuracy row's figure is the extreme of six deviations against 5 uA x code (benches/_stimulator_pulse.j2):
+# the least and most current of each phase after its 5 us settling and each whole-phase charge over the width.
+# The independent deck rebuilds all six from its own waveform at the kit's phase times (the first microseconds
+# of a phase depend on how long the reference has settled, so the times must be the same to compare).
+DEV_AT = dict(corner="tt/typ/typ", temp=27, vdd=2.0, code=15)        # a c-R3 point: the kit's figures come from r3
+DEV_STEP = 0.2             # the kit's 0.5 us maximum step x 0.2 = 0.1 us, its convergence reference step
+DEVS = ("dev_c_least", "dev_c_most", "dev_a_least", "dev_a_most", "dev_qc", "dev_qa")
+
+
+@pytest.fixture(scope="module")
+def dev_ref(tmp_path_factory):
+    from aver_rect.blocks import stimulator as stim_mod
+    t = stim_mod.timing(STIM.spec.setup)
+    s = STIM.spec.setup
+    # the deck's own phase width and gap are the spec's; the lead is the kit's
+    assert (ind.STIM["width"], ind.STIM["gap"], ind.STIM["lsb"], ind.STIM["iref"]) == \
+        (s["phase_s"], s["gap_s"], s["lsb_A"], s["iref_A"])
+    c = DEV_AT
+    return ind.stimulator_pulse(c["corner"], c["temp"], c["vdd"], c["code"], tmp_path_factory.mktemp("dev"),
+                                c0=t["c0"])
+
+
+def dev_misses(kit, ref):
+    return misses([(k, kit[k], ref[k], STIM_DEV_TOL) for k in DEVS]
+                  + [("code_error", kit["code_error"], ref["code_error"], STIM_DEV_TOL)])
+
+
+def _dev_kit(r3):
+    pts, pulse, _ = r3
+    return pulse[pts.index(next(c for c in pts if all(c[k] == v for k, v in DEV_AT.items())))].values
+
+
+@pytest.fixture(scope="module")
+def dev_kit_fine(tmp_path_factory):
+    c = DEV_AT
+    return kit_run(STIM, "stimulator_pulse", [(c["corner"], r3_params(c))], tmp_path_factory.mktemp("devk"),
+                   name="fine", step_scale=DEV_STEP)[0].values
+
+
+def test_stimulator_accuracy_against_the_independent_deck(r3, dev_ref, dev_kit_fine):
+    """The reported figure (code_error) at the kit's own step; its six deviations at the kit's bench with a
+    5x finer step, where the measurement itself is what differs (at the 0.5 us step the least and most
+    currents right after the settling window are resolved to about 0.25 pt only)."""
+    bad = dev_misses(dev_kit_fine, dev_ref)
+    bad += misses([("code_error at the bench's own step", _dev_kit(r3)["code_error"], dev_ref["code_error"],
+                    STIM_DEV_TOL)])
+    assert not bad, "\n".join(bad)
+    # the spread inside a phase is wider than the tolerance: a least taken for a most is seen
+    assert dev_ref["dev_a_most"] - dev_ref["dev_a_least"] > 2 * STIM_DEV_TOL[1]
+
+
+DEV_PLANTS = {
+    # a factor of 2: the ideal current with twice the LSB
+    "lsb_twice": ("let ideal = {{ lsb }}*{{ p.code }}", "let ideal = 2*{{ lsb }}*{{ p.code }}", "dev_qa"),
+    # the anodic phase's most current taken as its minimum
+    "min_for_max": ("meas tran m_amax max iel", "meas tran m_amax min iel", "dev_a_most"),
+    # the anodic phase read with the cathodic sign
+    "anodic_sign": ("let e3 = 100*(m_amin/ideal - 1)", "let e3 = 100*(-m_amin/ideal - 1)", "dev_a_least"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(DEV_PLANTS))
+def test_stimulator_accuracy_check_fails_on_a_planted_fault(fault, dev_ref, monkeypatch, tmp_path):
+    old, new, key = DEV_PLANTS[fault]
+    plant(monkeypatch, tmp_path, "_stimulator_pulse.j2", old, new)
+    c = DEV_AT
+    kit = kit_run(STIM, "stimulator_pulse", [(c["corner"], r3_params(c))], tmp_path, name=fault,
+                  step_scale=DEV_STEP)[0].values
+    bad = dev_misses(kit, dev_ref)
+    assert any(m.startswith(f"{key}: ") for m in bad), f"{fault}: the check did not fail: {bad}"
+
+
+# ---------------------------------------------------------------- the extracted rectifier
+# the good sign-off re-simulates the R+C netlist over its plan (aver_rect.layout.pex); one of its points, held
+# against the independent deck run on the same extracted netlist. ss/bcs 125 C at 1.5 V: the lowest Vout, where
+# the extracted and the schematic netlists differ most
+XT_AT = dict(corner="ss/bcs/typ", temp=125.0, amplitude=1.5)
+XT_FIGS = ("vout", "pce", "ripple", "t_startup")
+
+
+def _resim_point(res, label, temp):
+    rd = Path(res["pex"]["run_dir"]) / label
+    want = engine.make_point(RECT, rect_mod.BENCH, dict(amplitude_V=XT_AT["amplitude"], temp=temp)).id
+    got = [r for r in engine.load_results(rd / "results.points.json")
+           if r.bench == rect_mod.BENCH and r.corner == XT_AT["corner"] and r.point.id == want]
+    assert len(got) == 1 and got[0].ok, f"{rd}: point {XT_AT['corner']} {want}: {got and got[0].error}"
+    return got[0].values
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    from signoff_shared import good_signoff
+    res = good_signoff()
+    netlist = res["pex"]["extract"]["rc"]["sim_netlist"]
+    c = XT_AT
+    ref = ind.rectifying_point(netlist, "rectifier", c["amplitude"], c["corner"], c["temp"],
+                               tmp_path_factory.mktemp("xt"), "extracted_rc", t_stop=7e-6)
+    return res, ref
+
+
+def xt_misses(kit, ref):
+    return misses((f"extracted {k}", kit[k], ref[k], RECT_TOL[k]) for k in XT_FIGS)
+
+
+def test_extracted_point_against_the_independent_deck(extracted):
+    res, ref = extracted
+    bad = xt_misses(_resim_point(res, "rc", XT_AT["temp"]), ref)
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("fault", ["schematic_for_extracted", "temp_27"])
+def test_extracted_check_fails_on_the_wrong_netlist_or_temperature(fault, extracted):
+    """The sign-off's own runs hold both faults without a new simulation: the schematic's figure at the same
+    point, and the R+C netlist's figure at 27 C."""
+    res, ref = extracted
+    kit = _resim_point(res, "schematic", XT_AT["temp"]) if fault == "schematic_for_extracted" else \
+        _resim_point(res, "rc", 27.0)
+    assert any(m.startswith("extracted vout: ") for m in xt_misses(kit, ref)), fault
