@@ -9,7 +9,8 @@ Rectifying cells (rectifier, hybrid, cascade and an extracted rectifier netlist;
   drive   two sine sources, A/2 each, the second with a 180 degree phase (not a negative amplitude), each
           feeding its pin through a 0 V ammeter; the load through its own 0 V ammeter
   start   from the operating point with the drive at 0 V (the output discharged: the load ties it to ground)
-  window  the last `cycles` whole periods before the end; the `cycles` before them give the drift
+  window  the last `cycles` whole periods before the end; Vout over the `cycles` before them may differ by at
+          most SETTLED_PCT (else the reference has not settled: a failure, never a figure)
   PCE     100 * integral(v(VOUT) i(load)) / integral(v(RFP) i(RFP) + v(RFN) i(RFN)) over the window
   Vout    time average of v(VOUT) over the window; ripple = (max - min) of v(VOUT) over the window, in mV
   start-up  first time v(VOUT) reaches 90 % of Vout (linear between samples), in us
@@ -152,6 +153,7 @@ def first_crossing(t, y, level):
 # its own window (tests/test_independent.py measures the agreement this gives)
 RECT_STEPS = 200
 RECT_CYCLES = 20
+SETTLED_PCT = 0.1          # the reference's own Vout may move at most this much between its last two windows
 
 
 def rectifier_deck(cell, subckt, amplitude, corner, temp, freq=13.56e6, load=20e3, t_stop=10e-6,
@@ -198,9 +200,12 @@ def rectifier_figures(w, freq, t_stop, cycles=RECT_CYCLES):
     vmean = mean(t, vout, t0, t1)
     vmin, vmax = extremes(t, vout, t0, t1)
     t90 = first_crossing(t, vout, 0.9 * vmean)
+    drift = 100 * abs(vmean - mean(t, vout, tp, t0)) / abs(vmean)
+    if drift > SETTLED_PCT:
+        raise Failed(f"the reference has not settled: Vout moves {drift:.3g} % between its last two windows of "
+                     f"{cycles} cycles (at most {SETTLED_PCT:g} %)")
     return dict(pce=100 * integral(t, p_load, t0, t1) / integral(t, p_in, t0, t1), vout=vmean,
-                ripple=1e3 * (vmax - vmin), t_startup=None if t90 is None else 1e6 * t90,
-                drift=100 * abs(vmean - mean(t, vout, tp, t0)) / abs(vmean))
+                ripple=1e3 * (vmax - vmin), t_startup=None if t90 is None else 1e6 * t90, drift=drift)
 
 
 def rectifying_point(cell, subckt, amplitude, corner, temp, work, name, freq=13.56e6, load=20e3, t_stop=10e-6,

@@ -11,14 +11,19 @@ start-up at 50 %, a minimum for a maximum, the point at 27 C, a phase read in th
 the wrong sign, the schematic's figure for the extracted one) is planted in a copy of the kit's bench templates
 (or taken from the kit's own run at the other netlist / temperature) for one point, and the check fails.
 
-Tolerances, each beside the agreement measured when it was set (kit against the reference, worst point):
-  c-R2 (the case's): PCE 1.0 pt, Vout 0.5 %, ripple 3 %, start-up 10 %  (0.29 pt, 0.15 %, 1.04 %, 0.10 %)
-  c-R3 (the case's): phase currents 0.3 %, imbalance 0.1 pt, iq 0.5 %     (0.02 %, see the code-1 note, 0.005 %)
-  stress per device and kind 0.5 % (0.05 %); 27 C for -40 C moves it 1.6 %
-  hybrid / cascade ripple 3 % (0.2 %, 0.4 %), Vout 0.5 %, PCE 1 pt
-  quiescent current 0.5 % (0.001 %); 27 C for 125 C moves it 1.1 %
-  stimulator deviations 0.1 pt where the phase has settled (see STIM_DEV_TOL)
-  extracted rectifier (R+C) Vout 0.5 %, PCE 1 pt, ripple 3 % (see test_extracted_point...)
+Tolerances (kit against reference: the worst offset measured when they were set, and what the faults move):
+  c-R2, the case's: PCE 1.0 pt, Vout 0.5 %, ripple 3 %, start-up 10 %
+      measured 0.29 pt, 0.15 %, 1.04 %, 0.10 %; 27 C for 125 C moves Vout 4 %, max - mean halves the ripple
+  c-R3, the case's: phase currents 0.3 %, imbalance 0.1 pt, quiescent current 0.5 %
+      measured 0.02 %, 0.034 pt at code 15 (0.111 pt at code 1), 0.005 %
+  independent deck (T/200 rectifier, T/100 hybrid, T/60 cascade and extracted R+C at T/200; the kit's benches
+  T/60, T/60 (hybrid below 1.75 V), T/100, T/60): PCE 0.5 pt, Vout 0.5 %, ripple 3 %, start-up 5 %
+      measured 0.003 pt, 0.005 %, 1.7 % (the hybrid: the kit's T/60 resolves its peaks less), 0.007 %;
+      27 C for 125 C moves Vout 4.3 % (hybrid), 2.5 % (cascade), 4.2 % (extracted)
+  device stress, each kind and the largest: 0.5 %; measured 0.04 %; 27 C for -40 C moves it 1.6 %
+  quiescent current: 0.1 %; measured 0.0003 %; 27 C for 125 C moves it 0.8 %
+  stimulator deviations and code error: 0.1 pt; measured 0.032 pt (bench at 0.1 us), code error at the bench's
+      own 0.5 us step 0.028 pt; the spread inside a phase (a least for a most) is 0.39 pt
 """
 import shutil
 from pathlib import Path
@@ -41,9 +46,9 @@ R2_FIGS = {"pce": ("pce", ("abs", 1.0)), "vout": ("vout", ("rel", 0.5)), "ripple
 R3_PULSE = {"i_cath": ("i_cath_uA", ("rel", 0.3)), "i_anod": ("i_anod_uA", ("rel", 0.3)),
             "imbalance": ("imbalance", ("abs", 0.1))}
 R3_QUIET = {"iq_pd": ("iq", ("rel", 0.5))}
-RECT_TOL = {"pce": ("abs", 1.0), "vout": ("rel", 0.5), "ripple": ("rel", 3.0), "t_startup": ("rel", 10.0)}
+RECT_TOL = {"pce": ("abs", 0.5), "vout": ("rel", 0.5), "ripple": ("rel", 3.0), "t_startup": ("rel", 5.0)}
 STRESS_TOL = ("rel", 0.5)
-IQ_TOL = ("rel", 0.5)
+IQ_TOL = ("rel", 0.1)
 STIM_DEV_TOL = ("abs", 0.1)
 
 
@@ -62,8 +67,18 @@ def held(what, kit, ref, tol):
 
 
 def misses(pairs):
-    """[message] of every (what, kit, reference, tol) that does not hold."""
-    return [m for m in (held(*p) for p in pairs) if m]
+    """[message] of every (what, kit, reference, tol) that does not hold; every comparison is printed (pytest -s)
+    with its offset beside its tolerance."""
+    out = []
+    for what, kit, ref, (kind, limit) in pairs:
+        m = held(what, kit, ref, (kind, limit))
+        if kit is not None and ref is not None:
+            off = kit - ref if kind == "abs" else 100 * (kit - ref) / abs(ref)
+            print(f"{what:<52} kit {kit:10.5g}  reference {ref:10.5g}  off {off:+8.3g}{' %' if kind == 'rel' else '  '}"
+                  f"  (±{limit:g}{' %' if kind == 'rel' else ''})  {'FAIL' if m else 'ok'}")
+        if m:
+            out.append(m)
+    return out
 
 
 def test_held_passes_just_inside_and_fails_just_outside():
@@ -125,10 +140,14 @@ def r2(tmp_path_factory):
     return pts, kit_run(RECT, rect_mod.BENCH, [r2_point(c) for c in pts], tmp_path_factory.mktemp("r2"))
 
 
-def test_c_r2_rectifier_bench_holds_the_case(r2):
+R2_POINTS, R3_POINTS = 10, 4     # the cases' points, one test each (a changed case fails the count)
+
+
+@pytest.mark.parametrize("k", range(R2_POINTS))
+def test_c_r2_rectifier_bench_holds_the_case(r2, k):
     pts, res = r2
-    assert len(pts) == 10 and sum(len(set(R2_FIGS) & set(c)) for c in pts) == 28
-    bad = r2_misses(pts, res)
+    assert len(pts) == R2_POINTS and sum(len(set(R2_FIGS) & set(c)) for c in pts) == 28
+    bad = r2_misses(pts[k:k + 1], res[k:k + 1])
     assert not bad, "\n".join(bad)
 
 
@@ -190,15 +209,16 @@ def r3(tmp_path_factory):
             kit_run(STIM, "stimulator_quiescent", at, d, name="quiet"))
 
 
-def test_c_r3_stimulator_benches_hold_the_case(r3):
+@pytest.mark.parametrize("k", range(R3_POINTS))
+def test_c_r3_stimulator_benches_hold_the_case(r3, k):
     """The case's electrode, reference, levels and windows are the kit's (spec setup; benches/_stimulator_pulse.j2:
     mean current from 5 us after each phase's start to its end, whole-phase charges, PD and SHORT high until 5 us);
     only the lead differs (the kit's cathodic phase starts at 25 us, the case's at 30 us), which the phase means
     do not see (the reference has settled by then). The kit's accuracy row is the extreme of six deviations that
     the case does not give: test_stimulator_accuracy_against_the_independent_deck holds those."""
     pts, pulse, quiet = r3
-    assert len(pts) == 4
-    bad = r3_misses(pts, pulse, quiet)
+    assert len(pts) == R3_POINTS
+    bad = r3_misses(pts[k:k + 1], pulse[k:k + 1], quiet[k:k + 1])
     assert not bad, "\n".join(bad)
 
 
@@ -277,7 +297,7 @@ CELLS = {
     # hot and slow: the lowest Vout, 4 % (hybrid) and 2.5 % (cascade) above the 27 C figure
     "hybrid": dict(corner="ss/bcs/typ", temp=125.0, amplitude=1.5, load=20e3, t_stop=6e-6, steps=100,
                    extra_libs=(), options=(".options method=gear",)),
-    "cascade": dict(corner="ss/bcs/bcs", temp=125.0, amplitude=2.0, load=40e3, t_stop=18e-6, steps=100,
+    "cascade": dict(corner="ss/bcs/bcs", temp=125.0, amplitude=2.0, load=40e3, t_stop=18e-6, steps=60,
                     extra_libs=(".lib cornerDIO.lib dio_tt",), options=()),
 }
 
@@ -364,7 +384,9 @@ DEVS = ("dev_c_least", "dev_c_most", "dev_a_least", "dev_a_most", "dev_qc", "dev
 
 
 @pytest.fixture(scope="module")
-def dev_ref(tmp_path_factory):
+def dev_pair(tmp_path_factory):
+    """(the kit's bench at DEV_STEP, the independent deck) at DEV_AT, the two simulations side by side."""
+    from concurrent.futures import ThreadPoolExecutor
     from aver_rect.blocks import stimulator as stim_mod
     t = stim_mod.timing(STIM.spec.setup)
     s = STIM.spec.setup
@@ -372,8 +394,16 @@ def dev_ref(tmp_path_factory):
     assert (ind.STIM["width"], ind.STIM["gap"], ind.STIM["lsb"], ind.STIM["iref"]) == \
         (s["phase_s"], s["gap_s"], s["lsb_A"], s["iref_A"])
     c = DEV_AT
-    return ind.stimulator_pulse(c["corner"], c["temp"], c["vdd"], c["code"], tmp_path_factory.mktemp("dev"),
-                                c0=t["c0"])
+    d = tmp_path_factory.mktemp("dev")
+    with ThreadPoolExecutor(1) as ex:
+        kit = ex.submit(kit_run, STIM, "stimulator_pulse", [(c["corner"], r3_params(c))], d, None, "fine", DEV_STEP)
+        ref = ind.stimulator_pulse(c["corner"], c["temp"], c["vdd"], c["code"], d, c0=t["c0"])
+        return kit.result()[0].values, ref
+
+
+@pytest.fixture(scope="module")
+def dev_ref(dev_pair):
+    return dev_pair[1]
 
 
 def dev_misses(kit, ref):
@@ -386,23 +416,17 @@ def _dev_kit(r3):
     return pulse[pts.index(next(c for c in pts if all(c[k] == v for k, v in DEV_AT.items())))].values
 
 
-@pytest.fixture(scope="module")
-def dev_kit_fine(tmp_path_factory):
-    c = DEV_AT
-    return kit_run(STIM, "stimulator_pulse", [(c["corner"], r3_params(c))], tmp_path_factory.mktemp("devk"),
-                   name="fine", step_scale=DEV_STEP)[0].values
-
-
-def test_stimulator_accuracy_against_the_independent_deck(r3, dev_ref, dev_kit_fine):
+def test_stimulator_accuracy_against_the_independent_deck(r3, dev_pair):
     """The reported figure (code_error) at the kit's own step; its six deviations at the kit's bench with a
     5x finer step, where the measurement itself is what differs (at the 0.5 us step the least and most
     currents right after the settling window are resolved to about 0.25 pt only)."""
-    bad = dev_misses(dev_kit_fine, dev_ref)
-    bad += misses([("code_error at the bench's own step", _dev_kit(r3)["code_error"], dev_ref["code_error"],
+    kit_fine, ref = dev_pair
+    bad = dev_misses(kit_fine, ref)
+    bad += misses([("code_error at the bench's own step", _dev_kit(r3)["code_error"], ref["code_error"],
                     STIM_DEV_TOL)])
     assert not bad, "\n".join(bad)
     # the spread inside a phase is wider than the tolerance: a least taken for a most is seen
-    assert dev_ref["dev_a_most"] - dev_ref["dev_a_least"] > 2 * STIM_DEV_TOL[1]
+    assert ref["dev_a_most"] - ref["dev_a_least"] > 2 * STIM_DEV_TOL[1]
 
 
 DEV_PLANTS = {
@@ -472,3 +496,58 @@ def test_extracted_check_fails_on_the_wrong_netlist_or_temperature(fault, extrac
     kit = _resim_point(res, "schematic", XT_AT["temp"]) if fault == "schematic_for_extracted" else \
         _resim_point(res, "rc", 27.0)
     assert any(m.startswith("extracted vout: ") for m in xt_misses(kit, ref)), fault
+
+
+# ---------------------------------------------------------------- the independent measurement's own gates
+def _raw(tmp_path, names, rows):
+    head = ["Title: t", "Date: d", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"] + [f"\t{k}\t{n}\tx" for k, n in enumerate(names)] + ["Values:"]
+    body = [f" {k}\t" + "\n\t".join(f"{v:.12e}" for v in row) for k, row in enumerate(rows)]
+    f = tmp_path / "w.raw"
+    f.write_text("\n".join(head + body) + "\n")
+    return f
+
+
+def test_raw_reader_reads_values_and_refuses_a_short_file(tmp_path):
+    f = _raw(tmp_path, ["time", "v(vout)"], [(0.0, 0.0), (1e-9, 0.5), (2e-9, 1.0)])
+    w = ind.read_raw(f)
+    assert list(w) == ["time", "v(vout)"] and w["v(vout)"].tolist() == [0.0, 0.5, 1.0]
+    f.write_text(f.read_text().replace("No. Points: 3", "No. Points: 4"))
+    with pytest.raises(ind.Failed, match="expected 2 x 4"):
+        ind.read_raw(f)
+
+
+def _waves(settle_ramp):
+    """A 13.56 MHz rectifier-like waveform: Vout 1 V with a 20 mV ripple and a ramp of `settle_ramp` V over the
+    last two windows; input power twice the load's."""
+    import numpy as np
+    f = 13.56e6
+    t = np.linspace(0, 60 / f, 60 * 400 + 1)
+    ramp = settle_ramp * (t / t[-1])
+    vout = 1.0 + ramp + 0.01 * np.sin(2 * np.pi * f * t)
+    i_load = vout / 20e3
+    return f, t[-1], dict(time=t, **{"v(vout)": vout, "i(val)": i_load, "v(rfp)": np.ones_like(t),
+                                     "i(vap)": vout * i_load, "v(rfn)": np.ones_like(t), "i(van)": vout * i_load})
+
+
+def test_reference_figures_and_its_settling_gate():
+    f, stop, w = _waves(0.0)
+    fig = ind.rectifier_figures(w, f, stop)
+    assert fig["pce"] == pytest.approx(50.0, abs=1e-6) and fig["vout"] == pytest.approx(1.0, abs=1e-6)
+    assert fig["ripple"] == pytest.approx(20.0, rel=1e-3) and fig["t_startup"] == 0.0
+    # just inside the gate (Vout moving 0.09 % between the two windows) passes, just past it (0.11 %) fails
+    for pct, ok in ((0.09, True), (0.11, False)):
+        f, stop, w = _waves(pct / 100 * 3)          # the two 20-cycle windows' means lie a third of the run apart
+        if ok:
+            assert ind.rectifier_figures(w, f, stop)["drift"] < ind.SETTLED_PCT
+        else:
+            with pytest.raises(ind.Failed, match="not settled"):
+                ind.rectifier_figures(w, f, stop)
+
+
+def test_stress_reader_takes_flat_cells_only():
+    devs = ind.transistors(RECT.cell, "rectifier")
+    assert [(d[0], d[1]) for d in devs] == [("xmn1", "sg13_hv_nmos"), ("xmn2", "sg13_hv_nmos"),
+                                           ("xmp1", "sg13_hv_pmos"), ("xmp2", "sg13_hv_pmos")]
+    with pytest.raises(ind.Failed, match="flat cells only"):
+        ind.transistors(ROOT / "cells" / "cascade.spice", "cascade")
