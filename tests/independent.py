@@ -14,7 +14,8 @@ Rectifying cells (rectifier, hybrid, cascade and an extracted rectifier netlist;
   PCE     100 * integral(v(VOUT) i(load)) / integral(v(RFP) i(RFP) + v(RFN) i(RFN)) over the window
   Vout    time average of v(VOUT) over the window; ripple = (max - min) of v(VOUT) over the window, in mV
   start-up  first time v(VOUT) reaches 90 % of Vout (linear between samples), in us
-  stress  per transistor of the cell netlist (read here), max over the whole transient of |Vgs|, |Vds|, |Vgd|
+  stress  per transistor of the cell netlist (read and flattened here), max over the whole transient of |Vgs|,
+          |Vds|, |Vgd|, |Vdb|, |Vsb|; per cap_cmim its largest |V|
 Stimulator (ports VDD VSS IREF B0..B3 PHC PHA SHORT PD ELA ELB):
   pulse   PD and SHORT high until 5 us, cathodic phase, gap, anodic phase; electrode 1 kOhm + 10 nF with a 0 V
           ammeter; mean current of each phase from 5 us after its start to its end, whole-phase charges, and the
@@ -78,43 +79,73 @@ def simulate(deck, work, name):
     return read_raw(raw)
 
 
-# ---------------------------------------------------------------- the cell's transistors
-def transistors(cell, subckt):
-    """[(name, model, d, g, s)] of the PDK transistors of a flat subckt (instances of sg13_hv_nmos/pmos);
-    a cell with sub-circuits of its own is refused (this reader does not flatten)."""
-    lines = Path(cell).read_text().replace("\n+", " ").splitlines()
-    inside, out = False, []
-    for ln in lines:
+# ---------------------------------------------------------------- the cell's devices
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _subckts(path, into=None):
+    """{name: (pins, [instance words])} of a netlist file and the files it .includes (relative to it)."""
+    into = {} if into is None else into
+    path = Path(path)
+    name = None
+    for ln in path.read_text().replace("\n+", " ").splitlines():
         w = ln.split()
         if not w or w[0].startswith("*"):
             continue
-        if w[0].lower() == ".subckt" and w[1].lower() == subckt.lower():
-            inside = True
-        elif w[0].lower() == ".ends" and inside:
-            break
-        elif inside and w[0][0] in "xX":
+        key = w[0].lower()
+        if key == ".include":
+            _subckts(path.parent / w[1].strip("'\""), into)
+        elif key == ".subckt":
+            name = w[1].lower()
+            into[name] = ([p.lower() for p in w[2:] if "=" not in p], [])
+        elif key == ".ends":
+            name = None
+        elif name and key[0] == "x":
+            into[name][1].append(w)
+    return into
+
+
+def devices(cell, subckt, ports, inst="xdut"):
+    """[(path, model, nodes)] of every transistor (nodes d g s b) and cap_cmim (nodes p m) under `subckt`, sub-
+    circuits expanded; ports maps the subckt's pins to the deck's nodes, other nodes are named as ngspice names
+    them (<inst>.<instance>...<node>); ground is '0'. Resistors and diodes carry no stress figure here."""
+    subs = _subckts(cell)
+    if subckt.lower() not in subs:
+        raise Failed(f"{cell}: no .subckt {subckt}")
+    out = []
+
+    def walk(name, conn, prefix):
+        pins, body = subs[name]
+        here = dict(zip(pins, conn))
+        for w in body:
             model = [t for t in w[1:] if "=" not in t][-1].lower()
-            if model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
-                d, g, s = (t.lower() for t in w[1:4])
-                out.append((w[0].lower(), model, d, g, s))
-            elif model not in PASSIVES:
-                raise Failed(f"{cell}: instance {w[0]} of {model} is neither a PDK transistor nor a passive: the "
-                             f"stress reader takes flat cells only")
-    if not out:
-        raise Failed(f"{cell}: no transistor found in subckt {subckt}")
+            nodes = [here.get(n.lower(), "0" if n == "0" else f"{prefix}.{n.lower()}")
+                     for n in w[1:w.index(next(t for t in w[1:] if t.lower() == model))]]
+            path = f"{prefix}.{w[0].lower()}"
+            if model in subs:
+                walk(model, nodes, path)
+            elif model in MOS or model == "cap_cmim":
+                out.append((path.split(".", 1)[1], model, nodes))
+            elif model not in PASSIVES + ("isolbox",):
+                raise Failed(f"{cell}: {w[0]} of {model}: neither a sub-circuit of the cell nor a PDK device")
+    walk(subckt.lower(), [ports[p] for p in subs[subckt.lower()][0]], inst)
+    if not any(m in MOS for _, m, _ in out):
+        raise Failed(f"{cell}: no transistor under subckt {subckt}")
     return out
 
 
-def stress(w, devices, ports, inst="xdut"):
-    """{device: (max |Vgs|, max |Vds|, max |Vgd|)} over the whole transient; ports maps the cell's port names to
-    the deck's nodes (internal nodes are <inst>.<node> in the raw file)."""
+def stress(w, devs):
+    """{device: (max |Vgs|, |Vds|, |Vgd|, |Vdb|, |Vsb|)} of each transistor and {device: (max |V|,)} of each cap,
+    over the whole transient."""
     def v(node):
-        n = ports.get(node, f"{inst}.{node}")
-        return np.zeros_like(w["time"]) if n == "0" else w[f"v({n})"]
+        return np.zeros_like(w["time"]) if node == "0" else w[f"v({node})"]
     out = {}
-    for name, _, d, g, s in devices:
-        vd, vg, vs = v(d), v(g), v(s)
-        out[name] = (float(np.max(np.abs(vg - vs))), float(np.max(np.abs(vd - vs))), float(np.max(np.abs(vg - vd))))
+    for name, model, nodes in devs:
+        if model in MOS:
+            d, g, s, b = (v(n) for n in nodes)
+            out[name] = tuple(float(np.max(np.abs(x - y))) for x, y in ((g, s), (d, s), (g, d), (d, b), (s, b)))
+        else:
+            out[name] = (float(np.max(np.abs(v(nodes[0]) - v(nodes[1])))),)
     return out
 
 
@@ -158,7 +189,7 @@ SETTLED_PCT = 0.1          # the reference's own Vout may move at most this much
 
 def rectifier_deck(cell, subckt, amplitude, corner, temp, freq=13.56e6, load=20e3, t_stop=10e-6,
                    steps=RECT_STEPS, extra_libs=(), options=(), name="ind", nodes=()):
-    """nodes: internal nodes of the cell (as <inst>.<node>) to write beside the ports and ammeters."""
+    """nodes: internal nodes of the cell (as ngspice names them) to write beside the ports and ammeters."""
     period = 1.0 / freq
     vectors = ["v(rfp)", "v(rfn)", "v(vout)", "i(vap)", "i(van)", "i(val)"] + [f"v({n})" for n in nodes]
     step = period / steps
@@ -212,16 +243,14 @@ def rectifying_point(cell, subckt, amplitude, corner, temp, work, name, freq=13.
                      steps=RECT_STEPS, extra_libs=(), options=(), with_stress=False):
     """The figures of one point of a rectifying cell (and, for a flat cell, its device stress)."""
     ports = {"rfp": "rfp", "rfn": "rfn", "vout": "vout", "vss": "0"}
-    devices = transistors(cell, subckt) if with_stress else []
-    inner = sorted({f"xdut.{n}" for d in devices for n in d[2:] if n not in ports})
+    devs = devices(cell, subckt, ports) if with_stress else []
+    inner = sorted({n for _, _, nodes in devs for n in nodes if n not in ports.values()})
     deck = rectifier_deck(cell, subckt, amplitude, corner, temp, freq, load, t_stop, steps, extra_libs, options,
                           name, inner)
     w = simulate(deck, work, name)
     fig = rectifier_figures(w, freq, t_stop)
     if with_stress:
-        per = stress(w, devices, ports)
-        fig["stress_by_device"] = per
-        fig["stress"] = max(max(v) for v in per.values())
+        fig["stress_by_device"] = stress(w, devs)
     return fig
 
 

@@ -4,7 +4,8 @@ Two sources of the reference values:
   * the shared cases c-R2 (rectifier: PCE, Vout, ripple, start-up) and c-R3 (stimulator: mean phase currents,
     charge imbalance, quiescent current), each simulated by a separate bench outside the kit;
   * tests/independent.py: decks written here (own sources, timing and step, raw waveforms, numpy), for the
-    figures the cases do not give: device stress, the hybrid's and the cascade's ripple, the stimulator's
+    figures the cases do not give: device stress, the hybrid's and the cascade's figures (ripple, Vout, PCE,
+    start-up, every device's largest voltage), the stimulator's
     accuracy figure (its six deviations) and quiescent current, and one point of the extracted rectifier.
 Each comparison is shown able to fail: the named fault (ripple as max - mean, one source's power for both, the
 start-up at 50 %, a minimum for a maximum, the point at 27 C, a phase read in the other phase's window or with
@@ -18,9 +19,12 @@ Tolerances (kit against reference: the worst offset measured when they were set,
       measured 0.02 %, 0.034 pt at code 15 (0.111 pt at code 1), 0.005 %
   independent deck (T/200 rectifier, T/100 hybrid, T/60 cascade and extracted R+C at T/200; the kit's benches
   T/60, T/60 (hybrid below 1.75 V), T/100, T/60): PCE 0.5 pt, Vout 0.5 %, ripple 3 %, start-up 5 %
-      measured 0.003 pt, 0.005 %, 1.7 % (the hybrid: the kit's T/60 resolves its peaks less), 0.007 %;
+      measured 0.004 pt, 0.005 %, 1.7 % (the hybrid: the kit's T/60 resolves its peaks less), 0.007 %;
       27 C for 125 C moves Vout 4.3 % (hybrid), 2.5 % (cascade), 4.2 % (extracted)
-  device stress, each kind and the largest: 0.5 %; measured 0.04 %; 27 C for -40 C moves it 1.6 %
+  device stress, each kind and the largest: 0.5 %; measured 0.04 % (rectifier), 0.07 % (hybrid), 0.002 %
+      (cascade); 27 C for -40 C moves the rectifier's 1.6 %. Each device of the hybrid and the cascade (and
+      each cap's voltage): 2 %; measured 1.34 % (a driver of the hybrid: its largest voltage is an edge the two
+      steps resolve differently), 0.14 % for the caps, 0.02 % in the cascade
   quiescent current: 0.1 %; measured 0.0003 %; 27 C for 125 C moves it 0.8 %
   stimulator deviations and code error: 0.1 pt; measured 0.032 pt (bench at 0.1 us), code error at the bench's
       own 0.5 us step 0.028 pt; the spread inside a phase (a least for a most) is 0.39 pt
@@ -48,6 +52,7 @@ R3_PULSE = {"i_cath": ("i_cath_uA", ("rel", 0.3)), "i_anod": ("i_anod_uA", ("rel
 R3_QUIET = {"iq_pd": ("iq", ("rel", 0.5))}
 RECT_TOL = {"pce": ("abs", 0.5), "vout": ("rel", 0.5), "ripple": ("rel", 3.0), "t_startup": ("rel", 5.0)}
 STRESS_TOL = ("rel", 0.5)
+STRESS_DEVICE_TOL = ("rel", 2.0)     # one device of a cell with fast internal edges (the hybrid's drivers)
 IQ_TOL = ("rel", 0.1)
 STIM_DEV_TOL = ("abs", 0.1)
 
@@ -231,6 +236,9 @@ R3_PLANTS = {
     # the two charges added with the wrong sign: |Qc - Qa| for |Qc + Qa|
     "imbalance_sign": ("_stimulator_pulse.j2", "let m_imb = 100*abs(m_qc + m_qa)/abs(m_qc)",
                        "let m_imb = 100*abs(m_qc - m_qa)/abs(m_qc)", "stimulator_pulse", "imbalance"),
+    # the pulse at 27 C instead of its own 125 C
+    "pulse_temp_27": ("_stimulator_pulse.j2", "option temp={{ p.temp }}", "option temp=27", "stimulator_pulse",
+                      "i_anod"),
     # the quiescent point at 27 C instead of its own 125 C
     "quiescent_temp_27": ("stimulator_quiescent.sp.j2", "option temp={{ p.temp }}", "option temp=27",
                           "stimulator_quiescent", "iq_pd"),
@@ -261,16 +269,23 @@ def stress_ref(tmp_path_factory):
                                 tmp_path_factory.mktemp("ind_stress"), "stress", t_stop=7e-6, with_stress=True)
 
 
+def largest(per, kinds):
+    """The largest of the given voltage kinds (indices into the independent's per-device tuples) over every
+    transistor (5-tuples)."""
+    return max(max(v[k] for k in kinds) for v in per.values() if len(v) == 5)
+
+
 def stress_misses(kit_values, ref):
     per = ref["stress_by_device"]
     pairs = [(f"stress {k}", kit_values[k], per[dev][i], STRESS_TOL) for k, (dev, i) in STRESS_KEYS.items()]
-    return misses(pairs + [("stress", kit_values["stress"], ref["stress"], STRESS_TOL)])
+    # the rectifier's bench takes |Vgs|, |Vds|, |Vgd| (its bulks sit on their sources)
+    return misses(pairs + [("stress", kit_values["stress"], largest(per, (0, 1, 2)), STRESS_TOL)])
 
 
 def test_device_stress_against_the_independent_deck(r2, stress_ref):
     pts, res = r2
     kit = res[pts.index(_r2_one(pts, STRESS_AT))].values
-    assert stress_ref["stress"] > 2.5                                 # about the amplitude at 3.0 V
+    assert largest(stress_ref["stress_by_device"], (0, 1, 2)) > 2.5    # about the amplitude at 3.0 V
     bad = stress_misses(kit, stress_ref)
     assert not bad, "\n".join(bad)
 
@@ -294,11 +309,13 @@ def test_device_stress_check_fails_on_a_planted_fault(fault, stress_ref, monkeyp
 # the cells' own ports are the rectifier's (RFP RFN VOUT VSS); each block's libraries and options as its bench
 # needs them: the hybrid's rhigh resistors (cornerRES) and gear (its comparator edges), the cascade's isolbox
 CELLS = {
-    # hot and slow: the lowest Vout, 4 % (hybrid) and 2.5 % (cascade) above the 27 C figure
+    # hot and slow: the lowest Vout, 4 % (hybrid) and 2.5 % (cascade) above the 27 C figure. core: the hybrid's
+    # bench drives its core (hybrid_core, VA on an ammeter), the deck the cell itself, whose one instance XC is
+    # that core with VA on VOUT (tests/test_hybrid.py holds the cell to exactly that)
     "hybrid": dict(corner="ss/bcs/typ", temp=125.0, amplitude=1.5, load=20e3, t_stop=6e-6, steps=100,
-                   extra_libs=(), options=(".options method=gear",)),
+                   extra_libs=(), options=(".options method=gear",), core="xc."),
     "cascade": dict(corner="ss/bcs/bcs", temp=125.0, amplitude=2.0, load=40e3, t_stop=18e-6, steps=60,
-                    extra_libs=(".lib cornerDIO.lib dio_tt",), options=()),
+                    extra_libs=(".lib cornerDIO.lib dio_tt",), options=(), core=""),
 }
 
 def cell_kit(name, tmp_path, tag="kit"):
@@ -308,8 +325,18 @@ def cell_kit(name, tmp_path, tag="kit"):
                    tmp_path, name=f"{name}_{tag}")[0].values
 
 
-def cell_misses(name, kit, ref):
-    return misses((f"{name} {k}", kit[k], ref[k], RECT_TOL[k]) for k in ("ripple", "vout", "pce", "t_startup"))
+def cell_misses(name, kit, ref, stress=True):
+    """Ripple, Vout, PCE, start-up; and (stress) every device's largest voltage (the bench's st_<device> over
+    |Vgs| |Vds| |Vgd| |Vdb| |Vsb|, cv_<cap> over |V|) and the block's stress, each against the deck's own."""
+    pairs = [(f"{name} {k}", kit[k], ref[k], RECT_TOL[k]) for k in ("ripple", "vout", "pce", "t_startup")]
+    if stress:
+        per = ref["stress_by_device"]
+        strip = CELLS[name]["core"]
+        for dev, v in sorted(per.items()):
+            key = ("st_" if len(v) == 5 else "cv_") + dev.removeprefix(strip).replace(".", "_")
+            pairs.append((f"{name} {key}", kit.get(key), max(v), STRESS_DEVICE_TOL))
+        pairs.append((f"{name} stress", kit["stress"], largest(per, range(5)), STRESS_TOL))
+    return misses(pairs)
 
 
 @pytest.fixture(scope="module")
@@ -322,7 +349,7 @@ def cells(tmp_path_factory):
         c = CELLS[name]
         return ind.rectifying_point(ROOT / "cells" / f"{name}.spice", name, c["amplitude"], c["corner"], c["temp"],
                                     d, f"ind_{name}", load=c["load"], t_stop=c["t_stop"], steps=c["steps"],
-                                    extra_libs=c["extra_libs"], options=c["options"])
+                                    extra_libs=c["extra_libs"], options=c["options"], with_stress=True)
     with ThreadPoolExecutor(1) as ex:       # each kit deck and each reference is one ngspice: two at a time
         kits = {n: ex.submit(cell_kit, n, d) for n in CELLS}
         refs = {n: ref(n) for n in CELLS}
@@ -336,15 +363,27 @@ def test_cell_figures_against_the_independent_deck(name, cells):
     assert not bad, "\n".join(bad)
 
 
-def test_cell_ripple_check_fails_on_max_minus_mean(cells, monkeypatch, tmp_path):
+def test_cell_checks_fail_on_max_minus_mean_and_min_for_max(cells, monkeypatch, tmp_path):
+    """Two faults in one run of each cell, on figures apart: the ripple as max - mean (bench template) and every
+    device's largest voltage taken as its least (aver_rect.cells.stress_lets, which both benches use)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from aver_rect import cells as kit_cells
+    from aver_rect.blocks import hybrid as hyb_mod
     plant(monkeypatch, tmp_path, "_rectifier_point.j2", "let m_ripple = 1000*(m_vmax-m_vmin)",
           "let m_ripple = 1000*(m_vmax-m_vout)")
-    from concurrent.futures import ThreadPoolExecutor
+
+    def least_for_largest(devs):
+        lines, mos, caps = kit_cells.stress_lets(devs)
+        assert all("vecmax(" in ln for ln in lines)
+        return [ln.replace("vecmax(", "vecmin(") for ln in lines], mos, caps
+    monkeypatch.setattr(engine, "stress_lets", least_for_largest)
+    monkeypatch.setattr(hyb_mod, "stress_lets", least_for_largest)
     with ThreadPoolExecutor(JOBS) as ex:
         kits = dict(zip(CELLS, ex.map(lambda n: cell_kit(n, tmp_path, "planted"), CELLS)))
     for name, kit in kits.items():
         bad = cell_misses(name, kit, cells[name][1])
-        assert any(m.startswith(f"{name} ripple: ") for m in bad), f"{name}: the check did not fail: {bad}"
+        assert any(m.startswith(f"{name} ripple: ") for m in bad), f"{name}: ripple check did not fail: {bad}"
+        assert any(m.startswith(f"{name} stress: ") for m in bad), f"{name}: stress check did not fail: {bad}"
 
 
 # ---------------------------------------------------------------- stimulator: quiescent current and accuracy
@@ -545,9 +584,16 @@ def test_reference_figures_and_its_settling_gate():
                 ind.rectifier_figures(w, f, stop)
 
 
-def test_stress_reader_takes_flat_cells_only():
-    devs = ind.transistors(RECT.cell, "rectifier")
-    assert [(d[0], d[1]) for d in devs] == [("xmn1", "sg13_hv_nmos"), ("xmn2", "sg13_hv_nmos"),
-                                           ("xmp1", "sg13_hv_pmos"), ("xmp2", "sg13_hv_pmos")]
-    with pytest.raises(ind.Failed, match="flat cells only"):
-        ind.transistors(ROOT / "cells" / "cascade.spice", "cascade")
+def test_device_reader_expands_sub_circuits_and_refuses_an_unknown_one(tmp_path):
+    ports = {"rfp": "rfp", "rfn": "rfn", "vout": "vout", "vss": "0"}
+    devs = ind.devices(RECT.cell, "rectifier", ports)
+    assert [(d[0], d[1]) for d in devs if d[1] != "cap_cmim"] == [
+        ("xmn1", "sg13_hv_nmos"), ("xmn2", "sg13_hv_nmos"), ("xmp1", "sg13_hv_pmos"), ("xmp2", "sg13_hv_pmos")]
+    assert devs[3] == ("xmn1", "sg13_hv_nmos", ["xdut.x", "xdut.y", "0", "0"])
+    casc = ind.devices(ROOT / "cells" / "cascade.spice", "cascade", ports)
+    assert sum(d[1] != "cap_cmim" for d in casc) == 12 and sum(d[1] == "cap_cmim" for d in casc) == 9
+    assert ("xs2.xmn1", "sg13_hv_nmos", ["xdut.xs2.x", "xdut.xs2.y", "xdut.mid", "xdut.mid"]) in casc
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt top A B\nX1 A B nosuch w=1u\nXM1 A B 0 0 sg13_hv_nmos w=1u l=1u\n.ends top\n")
+    with pytest.raises(ind.Failed, match="nosuch: neither a sub-circuit"):
+        ind.devices(bad, "top", {"a": "a", "b": "b"})
