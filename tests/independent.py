@@ -14,6 +14,7 @@ Rectifying cells (rectifier, hybrid, cascade and an extracted rectifier netlist;
   PCE     100 * integral(v(VOUT) i(load)) / integral(v(RFP) i(RFP) + v(RFN) i(RFN)) over the window
   Vout    time average of v(VOUT) over the window; ripple = (max - min) of v(VOUT) over the window, in mV
   start-up  first time v(VOUT) reaches 90 % of Vout (linear between samples), in us
+  peak    the largest v(VOUT) over the whole transient, start-up included
   stress  per transistor of the cell netlist (read and flattened here), max over the whole transient of |Vgs|,
           |Vds|, |Vgd|, |Vdb|, |Vsb|; per cap_cmim its largest |V|
 Stimulator (ports VDD VSS IREF B0..B3 PHC PHA SHORT PD ELA ELB):
@@ -236,7 +237,8 @@ def rectifier_figures(w, freq, t_stop, cycles=RECT_CYCLES):
         raise Failed(f"the reference has not settled: Vout moves {drift:.3g} % between its last two windows of "
                      f"{cycles} cycles (at most {SETTLED_PCT:g} %)")
     return dict(pce=100 * integral(t, p_load, t0, t1) / integral(t, p_in, t0, t1), vout=vmean,
-                ripple=1e3 * (vmax - vmin), t_startup=None if t90 is None else 1e6 * t90, drift=drift)
+                ripple=1e3 * (vmax - vmin), t_startup=None if t90 is None else 1e6 * t90, drift=drift,
+                vpeak=float(np.max(vout)))
 
 
 def rectifying_point(cell, subckt, amplitude, corner, temp, work, name, freq=13.56e6, load=20e3, t_stop=10e-6,

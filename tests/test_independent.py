@@ -326,9 +326,11 @@ def cell_kit(name, tmp_path, tag="kit"):
 
 
 def cell_misses(name, kit, ref, stress=True):
-    """Ripple, Vout, PCE, start-up; and (stress) every device's largest voltage (the bench's st_<device> over
+    """Ripple, Vout, PCE, start-up, the peak rail where the bench reports it; and (stress) every device's largest voltage (the bench's st_<device> over
     |Vgs| |Vds| |Vgd| |Vdb| |Vsb|, cv_<cap> over |V|) and the block's stress, each against the deck's own."""
     pairs = [(f"{name} {k}", kit[k], ref[k], RECT_TOL[k]) for k in ("ripple", "vout", "pce", "t_startup")]
+    if "vpeak" in kit:          # the cascade's peak rail
+        pairs.append((f"{name} vpeak", kit["vpeak"], ref["vpeak"], STRESS_TOL))
     if stress:
         per = ref["stress_by_device"]
         strip = CELLS[name]["core"]

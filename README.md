@@ -89,18 +89,20 @@ error grows (1 µs: 0.11 pt, 2 µs: 0.38 pt), so its settings stay. `code_error`
 deviations; two of nearly equal size can swap sign, so it is compared by magnitude.
 
 ## Figures held against an independent measurement (`tests/test_independent.py`)
-Every figure kind the kit reports is compared in `make test` with a value measured apart from the bench
+The figure kinds of the spec rows are compared in `make test` with values measured apart from the bench
 templates: the shared cases c-R2 (rectifier PCE, Vout, ripple, start-up at ten points) and c-R3 (stimulator
 phase currents, charge imbalance, quiescent current at four points), and `tests/independent.py`, decks written
-there with their own sources, timing and step whose raw waveforms are reduced in numpy (device stress, the
-hybrid's and the cascade's figures, the stimulator's six accuracy deviations and its quiescent current, one
-point of the extracted R+C rectifier). Each comparison is shown to fail when its fault is planted in a copy of
-the bench templates: ripple as max − mean, a factor of 2, start-up at 50 %, a minimum for a maximum, a phase
-read in the wrong window or with the wrong sign, the point at 27 °C, the schematic's figure for the extracted
-one. The tolerances, each beside the agreement measured, head the test file. Measured there: at the
-stimulator's 0.5 µs step the least and most current of a phase right after its settling window are resolved to
-about 0.25 pt only (0.03 pt at 0.1 µs, which doubles the CPU per point); where that deviation is the extreme,
-at ff/wcs 125 °C 3.3 V code 15, `code_error` reads 1.39 % against 1.81 % at a 20 ns step (limit ±5 %).
+there with their own sources, timing, step and netlist flattener, whose raw waveforms are reduced in numpy:
+device stress (rectifier; every device and cap of the hybrid and the cascade), the hybrid's and the cascade's
+ripple, Vout, PCE, start-up and the cascade's peak rail, the stimulator's six accuracy deviations and its
+quiescent current, one point of the extracted R+C rectifier. Each comparison is shown to fail when its fault is
+planted in a copy of the bench templates (or in the stress lines the benches are given): ripple as max − mean, a
+factor of 2, start-up at 50 %, a minimum for a maximum, a phase read in the wrong window or with the wrong sign,
+the point at 27 °C, the schematic's figure for the extracted one. The tolerances, each beside the agreement
+measured, head the test file. Measured there: at the stimulator's 0.5 µs step the least and most current of a
+phase right after its settling window are resolved to about 0.25 pt only (0.03 pt at 0.1 µs, which doubles the
+CPU per point); where that deviation is the extreme, at ff/wcs 125 °C 3.3 V code 15, `code_error` reads 1.39 %
+against 1.81 % at a 20 ns step (limit ±5 %).
 
 ## Other targets
 | target | what |
