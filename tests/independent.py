@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from aver_rect import ROOT
-from aver_rect.ngspice import first_error, run_deck
+from aver_rect.ngspice import first_error, ignored_line, run_deck
 
 PASSIVES = ("cap_cmim", "rhigh", "rppd", "rsil")
 LIB_FILES = {"mos": ("cornerMOShv.lib", "mos"), "cap": ("cornerCAP.lib", "cap"), "res": ("cornerRES.lib", "res")}
@@ -67,16 +67,18 @@ def read_raw(path):
 
 
 def simulate(deck, work, name):
-    """Run one deck; {name: array} of the raw file `<name>.raw` it writes. A deck that does not write it (or
-    stops early) fails with ngspice's own first error line."""
+    """Run one deck; {name: array} of the raw file `<name>.raw` it writes. A deck that does not write it fails
+    with ngspice's own first error line, one of which ngspice skipped a line with that line."""
     work = Path(work)
     raw = work / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    rc, log = run_deck(deck, work, name, timeout=1800)
+    rc, log = run_deck(deck, work, name)
     text = Path(log).read_text(errors="replace")
     if rc != 0 or not raw.is_file():
         raise Failed(f"{work / name}.sp: ngspice exit {rc}, no raw file; first error: '{first_error(text)}' "
                      f"(log {log})")
+    if ignored_line(text):
+        raise Failed(f"{work / name}.sp: ngspice skipped part of the deck: '{ignored_line(text)}' (log {log})")
     return read_raw(raw)
 
 
@@ -120,12 +122,14 @@ def devices(cell, subckt, ports, inst="xdut"):
         here = dict(zip(pins, conn))
         for w in body:
             model = [t for t in w[1:] if "=" not in t][-1].lower()
-            nodes = [here.get(n.lower(), "0" if n == "0" else f"{prefix}.{n.lower()}")
-                     for n in w[1:w.index(next(t for t in w[1:] if t.lower() == model))]]
+            k = next(i for i in range(1, len(w)) if w[i].lower() == model)
+            nodes = [here.get(n.lower(), "0" if n == "0" else f"{prefix}.{n.lower()}") for n in w[1:k]]
             path = f"{prefix}.{w[0].lower()}"
             if model in subs:
                 walk(model, nodes, path)
             elif model in MOS or model == "cap_cmim":
+                if len(nodes) != (4 if model in MOS else 2):
+                    raise Failed(f"{cell}: {w[0]} of {model} has {len(nodes)} nodes")
                 out.append((path.split(".", 1)[1], model, nodes))
             elif model not in PASSIVES + ("isolbox",):
                 raise Failed(f"{cell}: {w[0]} of {model}: neither a sub-circuit of the cell nor a PDK device")
@@ -243,7 +247,7 @@ def rectifier_figures(w, freq, t_stop, cycles=RECT_CYCLES):
 
 def rectifying_point(cell, subckt, amplitude, corner, temp, work, name, freq=13.56e6, load=20e3, t_stop=10e-6,
                      steps=RECT_STEPS, extra_libs=(), options=(), with_stress=False):
-    """The figures of one point of a rectifying cell (and, for a flat cell, its device stress)."""
+    """The figures of one point of a rectifying cell (with_stress: and every device's largest voltages)."""
     ports = {"rfp": "rfp", "rfn": "rfn", "vout": "vout", "vss": "0"}
     devs = devices(cell, subckt, ports) if with_stress else []
     inner = sorted({n for _, _, nodes in devs for n in nodes if n not in ports.values()})
