@@ -7,7 +7,8 @@ Two sources of the reference values:
     figures the cases do not give: device stress, the hybrid's and the cascade's figures (ripple, Vout, PCE,
     start-up, every device's largest voltage), the stimulator's
     accuracy figure (its six deviations) and quiescent current, and one point of the extracted rectifier.
-Each comparison is shown able to fail: the named fault (ripple as max - mean, one source's power for both, the
+The independent deck itself reproduces the cases where it runs one of their points (c-R2 within 0.03 %, c-R3
+within 0.007 pt). Each comparison is shown able to fail: the named fault (ripple as max - mean, one source's power for both, the
 start-up at 50 %, a minimum for a maximum, the point at 27 C, a phase read in the other phase's window or with
 the wrong sign, the schematic's figure for the extracted one) is planted in a copy of the kit's bench templates
 (or taken from the kit's own run at the other netlist / temperature) for one point, and the check fails.
@@ -537,6 +538,19 @@ def test_extracted_check_fails_on_the_wrong_netlist_or_temperature(fault, extrac
     kit = _resim_point(res, "schematic", XT_AT["temp"]) if fault == "schematic_for_extracted" else \
         _resim_point(res, "rc", 27.0)
     assert any(m.startswith("extracted vout: ") for m in xt_misses(kit, ref)), fault
+
+
+# ---------------------------------------------------------------- the independent deck against the cases
+def test_independent_deck_reproduces_the_cases(stress_ref, dev_ref):
+    """The reference itself, where a case gives the same point: the stress point is a c-R2 point (T/200 and a
+    7 us run against the case's T/400 and 434 cycles), the accuracy point a c-R3 point (at the kit's 25 us lead
+    there, not the case's 30 us)."""
+    c = _r2_one(case_yaml(R2, "points.yaml"), STRESS_AT)
+    bad = misses((f"deck c-R2 {fig}", stress_ref[key], c[fig], tol) for fig, (key, tol) in R2_FIGS.items()
+                 if fig in c)
+    c = next(c for c in case_yaml(R3, "points.yaml") if all(c[k] == v for k, v in DEV_AT.items()))
+    bad += misses((f"deck c-R3 {fig}", dev_ref[fig], c[fig], tol) for fig, (_, tol) in R3_PULSE.items())
+    assert not bad, "\n".join(bad)
 
 
 # ---------------------------------------------------------------- the independent measurement's own gates
