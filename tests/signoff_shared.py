@@ -1,4 +1,5 @@
-"""One good build and one sign-off per test session, shared by tests/test_layout.py and tests/test_faults.py.
+"""One good build and one sign-off per test session, shared by tests/test_layout.py, tests/test_faults.py and
+tests/test_independent.py.
 
 The good sign-off (DRC, LVS, ring, block checks, area, extraction, re-simulation of schematic / C / R+C) and
 the planted faults start together on first use; aver_rect.magic.SLOTS keeps the tool processes to 4."""
@@ -30,3 +31,11 @@ def good_signoff():
 
 def fault_checks():
     return _started()[1].result()
+
+
+def finished_if_started():
+    """Wait for the sign-off and the faults when a test has started them: they render benches through the same
+    engine in their own threads, so a test that plants a fault in the engine's templates lets them end first."""
+    if _started.cache_info().currsize:
+        good_signoff()
+        fault_checks()

@@ -38,6 +38,7 @@ import pytest
 
 import independent as ind
 from shared_cases import case_yaml
+from signoff_shared import finished_if_started
 from aver_rect import ROOT, engine
 from aver_rect.blocks import rectifier as rect_mod
 from aver_rect.corners import parse_corner
@@ -115,9 +116,12 @@ def kit_run(block, bench, points, run_dir, cell=None, name="kit", step_scale=1.0
 
 def plant(monkeypatch, tmp_path, file, old, new):
     """The named fault in a copy of the bench templates, which the engine renders from for the rest of the
-    test. The text to replace must be in the template exactly once (a changed template fails here, loudly)."""
+    test. The text to replace must be in the template exactly once (a changed template fails here, loudly).
+    A sign-off running in the background (tests/signoff_shared.py) renders through the same engine: it ends
+    first, so that no planted template reaches it."""
     d = tmp_path / "benches"
     if not d.is_dir():
+        finished_if_started()
         shutil.copytree(BENCH_DIR, d)
         monkeypatch.setattr(engine, "_env", jinja2.Environment(
             loader=jinja2.FileSystemLoader(str(d)), undefined=jinja2.StrictUndefined, keep_trailing_newline=True))
