@@ -60,17 +60,25 @@ STIM_DEV_TOL = ("abs", 0.1)
 
 
 # ---------------------------------------------------------------- comparison
+def offset(kit, ref, kind):
+    return kit - ref if kind == "abs" else 100 * (kit - ref) / abs(ref)
+
+
+def unit(kind):
+    return " %" if kind == "rel" else ""
+
+
 def held(what, kit, ref, tol):
     """'' when the kit's figure is within tol of the reference, else one line saying by how much it is not.
     tol: ("abs", limit in the figure's unit) or ("rel", limit in %). A missing kit figure never holds."""
     kind, limit = tol
     if kit is None or ref is None:
         return f"{what}: kit {kit}, reference {ref}: no figure to compare"
-    off = kit - ref if kind == "abs" else 100 * (kit - ref) / abs(ref)
+    off = offset(kit, ref, kind)
     if abs(off) <= limit:
         return ""
-    return f"{what}: kit {kit:.5g}, reference {ref:.5g}, off by {off:+.3g}{' %' if kind == 'rel' else ''} " \
-           f"(tolerance ±{limit:g}{' %' if kind == 'rel' else ''})"
+    return f"{what}: kit {kit:.5g}, reference {ref:.5g}, off by {off:+.3g}{unit(kind)} " \
+           f"(tolerance ±{limit:g}{unit(kind)})"
 
 
 def misses(pairs):
@@ -80,9 +88,8 @@ def misses(pairs):
     for what, kit, ref, (kind, limit) in pairs:
         m = held(what, kit, ref, (kind, limit))
         if kit is not None and ref is not None:
-            off = kit - ref if kind == "abs" else 100 * (kit - ref) / abs(ref)
-            print(f"{what:<52} kit {kit:10.5g}  reference {ref:10.5g}  off {off:+8.3g}{' %' if kind == 'rel' else '  '}"
-                  f"  (±{limit:g}{' %' if kind == 'rel' else ''})  {'FAIL' if m else 'ok'}")
+            print(f"{what:<52} kit {kit:10.5g}  reference {ref:10.5g}  off {offset(kit, ref, kind):+8.3g}"
+                  f"{unit(kind) or '  '}  (±{limit:g}{unit(kind)})  {'FAIL' if m else 'ok'}")
         if m:
             out.append(m)
     return out
