@@ -11,6 +11,7 @@ from aver_rect.cells import NetlistError, flat_devices, read_subckts
 from aver_rect.check import report
 from aver_rect.corners import TYPICAL
 from aver_rect.spec import SpecError, load_spec
+from signoff_shared import finished_if_started
 
 BLOCK = "hybrid"
 CORE_NETS = {"RFP": "RFP", "RFN": "RFN", "VOUT": "VOUT", "VSS": "0", "VA": "VA"}
@@ -90,6 +91,9 @@ def test_monte_carlo_30(mc):
 
 
 def test_datasheet_from_the_short_form(short, mc, tmp_path, monkeypatch):
+    # the rectifier's sign-off, if a test started it, re-simulates through engine.run in its own thread: it ends
+    # before engine.run is replaced here
+    finished_if_started()
     real_run = engine.run
 
     def run(blk, plan=None, *a, cell=None, **kw):
