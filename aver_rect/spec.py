@@ -521,6 +521,7 @@ def load_block_spec(block, frozen_path=FROZEN):
 # ---------------------------------------------------------------- the unmet list
 MISS_FIELDS = {"block", "row", "best", "corner", "temp", "where", "measured", "analysis", "attempts"}
 ITEM_FIELDS = {"block", "what", "state"}
+CASE_FIELDS = {"case", "point", "figure", "expected", "tolerance", "measured", "state"}
 
 
 @dataclass
@@ -543,8 +544,8 @@ def load_unmet(path=UNMET):
     the row's limit (a listed miss that passes is a stale list); SpecError with file:line otherwise."""
     path = Path(path)
     raw = yaml.load(path.read_text(), Loader=_LineLoader) or {}
-    _mapping(str(path), "top level", raw, {"figures", "items"})
-    figures, items, specs = [], [], {}
+    _mapping(str(path), "top level", raw, {"figures", "items", "cases"})
+    figures, items, cases, specs = [], [], [], {}
     for m in raw.get("figures") or []:
         where = f"{path}:{m.get('__line__', '?') if isinstance(m, dict) else '?'}"
         _mapping(where, "figure", m, MISS_FIELDS, required=("block", "row", "best", "corner", "temp", "where",
@@ -571,7 +572,22 @@ def load_unmet(path=UNMET):
         where = f"{path}:{it.get('__line__', '?') if isinstance(it, dict) else '?'}"
         _mapping(where, "item", it, ITEM_FIELDS, required=("block", "what", "state"))
         items.append(_strip_lines(it))
-    return {"figures": figures, "items": items}
+    for c in raw.get("cases") or []:
+        where = f"{path}:{c.get('__line__', '?') if isinstance(c, dict) else '?'}"
+        _mapping(where, "case", c, CASE_FIELDS, required=tuple(CASE_FIELDS))
+        if not (isinstance(c["point"], int) and all(_is_num(c[k]) for k in ("expected", "tolerance", "measured"))):
+            raise SpecError(f"{where}: a case entry needs an integer point and numbers for expected, tolerance, "
+                            f"measured")
+        if abs(c["measured"] - c["expected"]) <= c["tolerance"]:
+            raise SpecError(f"{where}: case {c['case']} point {c['point']} {c['figure']}: measured {c['measured']} "
+                            f"is within {c['tolerance']} of {c['expected']}: an answer met is not listed")
+        cases.append(_strip_lines(c))
+    return {"figures": figures, "items": items, "cases": cases}
+
+
+def unmet_case_figures(case, path=UNMET):
+    """{(point index, figure)} of a shared case's answers the project does not meet (listed, with why)."""
+    return {(c["point"], c["figure"]) for c in load_unmet(path)["cases"] if c["case"] == case}
 
 
 def unmet_rows(block, path=UNMET):
@@ -582,9 +598,13 @@ def unmet_rows(block, path=UNMET):
 def format_unmet(path=UNMET):
     """The unmet list as CI prints it at the end of every run."""
     u = load_unmet(path)
-    out = [f"Unmet ({len(u['figures'])} figures, {len(u['items'])} items; spec/unmet.yaml):"]
+    out = [f"Unmet ({len(u['figures'])} figures, {len(u['items'])} items, {len(u['cases'])} case answers; "
+           f"spec/unmet.yaml):"]
     for m in u["figures"]:
         out.append(f"  {m.block} {m.row}: {m.best:g} {m.where} (attempts: {len(m.attempts)})")
     for it in u["items"]:
         out.append(f"  {it['block']}: {it['what']}: {' '.join(str(it['state']).split())}")
+    for c in u["cases"]:
+        out.append(f"  case {c['case']} point {c['point']} {c['figure']}: measured {c['measured']:g}, the case's "
+                   f"{c['expected']:g} ± {c['tolerance']:g}: {' '.join(str(c['state']).split())}")
     return "\n".join(out)

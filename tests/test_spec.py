@@ -383,3 +383,17 @@ def test_unmet_list_bad_entry_names_file_and_line(tmp_path, old, new, message):
     p.write_text(UNMET_ENTRY.replace(old, new))
     with pytest.raises(SpecError, match=rf"{re.escape(str(p))}:2: .*{message}"):
         load_unmet(p)
+
+
+@pytest.mark.parametrize("measured,ok", [(0.338, True), (0.3275, True), (0.327, False), (0.227, False)])
+def test_unmet_case_answer_just_met_is_refused(tmp_path, measured, ok):
+    """A listed case answer off by more than its tolerance stays; one within it is met and refused."""
+    from aver_rect.spec import load_unmet
+    p = tmp_path / "unmet.yaml"
+    p.write_text("cases:\n  - case: c-R3-stim-figures\n    point: 3\n    figure: imbalance\n    expected: 0.227\n"
+                 f"    tolerance: 0.1\n    measured: {measured}\n    state: why\n")
+    if ok:
+        assert load_unmet(p)["cases"][0]["measured"] == measured
+    else:
+        with pytest.raises(SpecError, match=rf"{re.escape(str(p))}:2: case c-R3-stim-figures point 3 imbalance"):
+            load_unmet(p)
