@@ -118,7 +118,15 @@ the point at 27 °C, the schematic's figure for the extracted one. The tolerance
 measured, head the test file. Measured there: at the stimulator's 0.5 µs step the least and most current of a
 phase right after its settling window are resolved to about 0.25 pt only (0.03 pt at 0.1 µs, which doubles the
 CPU per point); where that deviation is the extreme, at ff/wcs 125 °C 3.3 V code 15, `code_error` reads 1.39 %
-against 1.81 % at a 20 ns step (limit ±5 %).
+against 1.81 % at a 20 ns step (limit ±5 %). **Not mended:** that 0.42 pt error is past the 0.1 pt tolerance of
+`make convergence`, whose table above holds only at the corners it runs (typical, ss 125 °C, ff −40 °C); the row's
+verdict keeps 3.2 pt of margin there, and a 0.1 µs step would double the stimulator's CPU per point.
+
+One answer of the shared cases is not met, and is listed in `spec/unmet.yaml` (`cases`), so CI prints it and the
+test fails if another answer moves or this one comes back: c-R3 at tt/typ/typ 27 °C, 3.3 V, code 1, charge
+imbalance **0.338 %** against the case's 0.227 % ± 0.1 pt. A deck written apart from the kit to the case's own
+setup gives 0.344 % (and the case's phase currents to 0.0002 %); the case's figure comes back only with 100 ns logic
+edges, which move its code-15 point from 0.329 % to 0.19 %. The row's limit is 2 %, so no verdict changes.
 
 ## Other targets
 | target | what |
