@@ -80,7 +80,7 @@ points passes.
 
 | check | result |
 |---|---|
-| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch) | {{ lay.drc.errors if lay.drc.errors is defined else "—" }} errors — **{{ "PASS" if lay.drc.ok else "FAIL" }}** |
+| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch); a verdict only when every rule table of that full deck reported | {{ lay.drc.errors if lay.drc.errors is defined else "—" }} errors{{ ", all %d rule tables reported" % (lay.drc.tables | length) if lay.drc.tables is defined }} — **{{ "PASS" if lay.drc.ok else "FAIL" }}** |
 | LVS, PDK KLayout deck, against the cell netlists: each cell's port order as the spec's pins, every circuit pair, every pin by name, W/L and cap w/l/m, every MOS's finger count (the layout's gates per device from the lvsdb against the netlist's ng), the PDK run's own outcome | **{{ "PASS" if lay.lvs.ok else "FAIL" }}** {{ lay.lvs.message }} |
 | Guard rings closed and enclosing every gate (own check) | **{{ "PASS" if lay.ring.ok else "FAIL" }}** {{ lay.ring.message }} |
 {% for name, c in lay.checks.items() if c is mapping %}
@@ -90,7 +90,7 @@ points passes.
 
 Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
 see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, judged
-against every row (a row that fails extracted fails sign-off).
+against every row (a row that fails extracted fails sign-off, but for a listed miss of spec/unmet.yaml that fails on the schematic as well).
 {% if lay.pex.rows is defined %}
 Corners and temperatures (typical and where the full schematic run is worst): {{ lay.pex.plan }}.
 

@@ -8,45 +8,44 @@ Input amplitude A is the peak of V(RFP) − V(RFN) (each side A/2, antiphase); b
 resistor in the cell) × −40/27/125 °C (414 simulated points, 0 failed). Cell: NMOS and PMOS switches from
 `cells/rectifier.spice`, three 40 pF cap_cmim arrays.
 
-**Overall: PASS** (every row over every corner and temperature, Monte Carlo, sign-off).
+**Overall: FAIL** (every row over every corner and temperature, Monte Carlo, sign-off).
+- Not met: pce_corners (PCE) 29.37 % @amplitude 3 V ff/wcs/typ -40 °C, limit ≥ 40 %; listed in spec/unmet.yaml.
+
 
 ## Specification, worst case over all corners and temperatures (schematic)
 
 | row | figure | condition | worst at | measured | limit | brief | margin | points | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | pce_typ | PCE | amplitude 1.5 V; typical corner; 27 °C | @amplitude 1.5 V tt/typ/typ 27 °C | 67.76 % | ≥ 50 % | ≥ 50 % | +17.8 | 1 / 1 corners | **PASS** |
-| pce_corners | PCE | amplitude 1.5 V; every corner; -40/27/125 °C | @amplitude 1.5 V ff/wcs/typ 125 °C | 61.57 % | ≥ 40 % | ≥ 40 % | +21.6 | 45 / 15 corners | **PASS** |
+| pce_corners | PCE | amplitude 1, 1.5, 2, 2.5, 3 V; every corner; -40/27/125 °C | @amplitude 3 V ff/wcs/typ -40 °C | 29.37 % | ≥ 40 % | ≥ 40 % | -10.6 | 225 / 15 corners | **FAIL** |
 | vout | Vout | amplitude 1.5 V; every corner; -40/27/125 °C | @amplitude 1.5 V ss/bcs/typ 125 °C | 1.064 V | ≥ 1 V | ≥ 1 V | +0.0638 | 45 / 15 corners | **PASS** |
 | ripple | ripple (peak-to-peak) | amplitude 1, 1.5, 2, 2.5, 3 V; every corner; -40/27/125 °C | @amplitude 3 V ff/bcs/typ -40 °C | 253.8 mV | ≤ 300 mV | ≤ 100 mV | +46.2 | 225 / 15 corners | **PASS** (revised) |
-| startup | start-up to 90 % of Vout | amplitude 1, 1.5, 3 V; every corner; -40/27/125 °C | @amplitude 1 V ss/wcs/typ 27 °C | 1.718 us | ≤ 20 us | ≤ 20 us | +18.3 | 135 / 15 corners | **PASS** |
+| startup | start-up to 90 % of Vout | amplitude 1, 1.5, 2, 2.5, 3 V; every corner; -40/27/125 °C | @amplitude 1 V ss/wcs/typ 27 °C | 1.718 us | ≤ 20 us | ≤ 20 us | +18.3 | 225 / 15 corners | **PASS** |
 | stress | device stress, max of Vgs Vds Vgd | amplitude 1, 1.5, 2, 2.5, 3 V; every corner; -40/27/125 °C | @amplitude 3 V ss/wcs/typ 125 °C | 2.994 V | ≤ 3.3 V | — (added) | +0.306 | 225 / 15 corners | **PASS** |
 | area | area (layout bounding box, caps included) | layout bounding box | 484.2 × 228.0 µm | 0.1104 mm2 | ≤ 0.15 mm2 | ≤ 0.15 mm2 | +0.0396 | layout | **PASS** |
 
 - ripple was revised once at milestone 1 (brief ≤ 100 mV → limit ≤ 300 mV): The brief fixes C_L = 40 pF and R_L = 20 kOhm, and the droop I_L/(2 f C_L) alone exceeds 100 mV once Vout > 2.17 V; a lossless bridge at A = 3.0 V gives 154 mV with the bcs cap. The cross-coupled pair also conducts in reverse after each peak while its overdrive Vout/2 + (A/2)cos(theta) - Vt stays positive, and switches wide enough to hold Vout >= 1.0 V at the slow corner draw that reverse charge from C_L: the hand model gives 285 mV at A = 3.0 V, ff -40 C, bcs cap. Revised to 300 mV (model rounded up to 50 mV) over the whole 1.0-3.0 V range; docs/hand_analysis.md sections 3-4.
 
-- The brief's PCE rows hold at A = 1.5 V (their condition). Over the whole input range 1.0–3.0 V the worst PCE is
-  **29.37 %** @3 V ff/wcs/typ -40 °C (405 points), below the 40 % of pce_corners: the reason for
-  the phase-2 hybrid rectifier (`docs/datasheet_hybrid.md`).
 
 ## Worst case per corner (over −40, 27, 125 °C)
 
 | corner | pce_typ (%) | pce_corners (%) | vout (V) | ripple (mV) | startup (us) | stress (V) |
 |---|---|---|---|---|---|---|
-| tt/typ/typ | 67.76 | 65.8 | 1.076 | 204.2 | 1.202 | 2.928 |
-| tt/bcs/typ | — | 65.86 | 1.075 | 221 | 1.09 | 2.899 |
-| tt/wcs/typ | — | 65.76 | 1.078 | 190.3 | 1.315 | 2.96 |
-| ss/typ/typ | — | 68.78 | 1.065 | 171.5 | 1.57 | 2.966 |
-| ss/bcs/typ | — | 68.81 | 1.064 | 186.2 | 1.422 | 2.932 |
-| ss/wcs/typ | — | 68.76 | 1.066 | 158.9 | 1.718 | 2.994 |
-| ff/typ/typ | — | 61.64 | 1.082 | 236.4 | 0.9414 | 2.894 |
-| ff/bcs/typ | — | 61.73 | 1.08 | 253.8 | 0.8324 | 2.872 |
-| ff/wcs/typ | — | 61.57 | 1.084 | 220.7 | 1.017 | 2.927 |
-| sf/typ/typ | — | 65.92 | 1.078 | 221.9 | 1.349 | 2.932 |
-| sf/bcs/typ | — | 65.99 | 1.076 | 238.9 | 1.203 | 2.892 |
-| sf/wcs/typ | — | 65.87 | 1.079 | 206.3 | 1.496 | 2.963 |
-| fs/typ/typ | — | 65.22 | 1.074 | 188.5 | 1.09 | 2.925 |
-| fs/bcs/typ | — | 65.27 | 1.072 | 203.4 | 0.9795 | 2.905 |
-| fs/wcs/typ | — | 65.19 | 1.075 | 175.2 | 1.201 | 2.957 |
+| tt/typ/typ | 67.76 | 33.09 FAIL | 1.076 | 204.2 | 1.202 | 2.928 |
+| tt/bcs/typ | — | 33.67 FAIL | 1.075 | 221 | 1.09 | 2.899 |
+| tt/wcs/typ | — | 32.64 FAIL | 1.078 | 190.3 | 1.315 | 2.96 |
+| ss/typ/typ | — | 36.56 FAIL | 1.065 | 171.5 | 1.57 | 2.966 |
+| ss/bcs/typ | — | 37.06 FAIL | 1.064 | 186.2 | 1.422 | 2.932 |
+| ss/wcs/typ | — | 36.17 FAIL | 1.066 | 158.9 | 1.718 | 2.994 |
+| ff/typ/typ | — | 29.87 FAIL | 1.082 | 236.4 | 0.9414 | 2.894 |
+| ff/bcs/typ | — | 30.51 FAIL | 1.08 | 253.8 | 0.8324 | 2.872 |
+| ff/wcs/typ | — | 29.37 FAIL | 1.084 | 220.7 | 1.017 | 2.927 |
+| sf/typ/typ | — | 33.65 FAIL | 1.078 | 221.9 | 1.349 | 2.932 |
+| sf/bcs/typ | — | 34.25 FAIL | 1.076 | 238.9 | 1.203 | 2.892 |
+| sf/wcs/typ | — | 33.17 FAIL | 1.079 | 206.3 | 1.496 | 2.963 |
+| fs/typ/typ | — | 32.48 FAIL | 1.074 | 188.5 | 1.09 | 2.925 |
+| fs/bcs/typ | — | 33.05 FAIL | 1.072 | 203.4 | 0.9795 | 2.905 |
+| fs/wcs/typ | — | 32.04 FAIL | 1.075 | 175.2 | 1.201 | 2.957 |
 
 
 ## PCE, Vout, ripple and device stress against input amplitude
@@ -121,7 +120,19 @@ section loaded together silently remove the variation). A run passes when every 
 points passes.
 
 ```
-Monte Carlo yield (rows pce_corners, pce_typ, ripple, startup, stress, vout): 300/300 = 100.0 %  (95 % Wilson interval 98.7 … 100.0 %)
+Monte Carlo yield (rows pce_corners, pce_typ, ripple, startup, stress, vout): 0/300 = 0.0 %  (95 % Wilson interval 0.0 … 1.3 %)
+    seed 1000 FAILS: pce_corners = 35.56 % at amplitude 3 V
+    seed 1001 FAILS: pce_corners = 35.52 % at amplitude 3 V
+    seed 1002 FAILS: pce_corners = 35.49 % at amplitude 3 V
+    seed 1003 FAILS: pce_corners = 35.77 % at amplitude 3 V
+    seed 1004 FAILS: pce_corners = 35.44 % at amplitude 3 V
+    seed 1005 FAILS: pce_corners = 35.47 % at amplitude 3 V
+    seed 1006 FAILS: pce_corners = 35.56 % at amplitude 3 V
+    seed 1007 FAILS: pce_corners = 35.46 % at amplitude 3 V
+    seed 1008 FAILS: pce_corners = 35.37 % at amplitude 3 V
+    seed 1009 FAILS: pce_corners = 35.56 % at amplitude 3 V
+    ... and 290 more failing seeds (rows pce_corners)
+    the same runs judged without the listed misses (pce_corners, spec/unmet.yaml): 300/300 pass
 ```
 
 ![Monte Carlo](img/rectifier_mc.png)
@@ -132,21 +143,21 @@ Monte Carlo yield (rows pce_corners, pce_typ, ripple, startup, stress, vout): 30
 
 | check | result |
 |---|---|
-| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch) | 0 errors — **PASS** |
-| LVS, PDK KLayout deck, against the cell netlists: every circuit pair, every pin by name, W/L/ng and cap w/l/m, the PDK run's own outcome | **PASS** match (circuits, pins by name, nets, devices and sizes; PDK outcome PASS) |
+| DRC, PDK KLayout deck, main + maximal + antenna (density not applied: a block, not a finished tile; the deck's own `--no_density` switch); a verdict only when every rule table of that full deck reported | 0 errors, all 39 rule tables reported — **PASS** |
+| LVS, PDK KLayout deck, against the cell netlists: each cell's port order as the spec's pins, every circuit pair, every pin by name, W/L and cap w/l/m, every MOS's finger count (the layout's gates per device from the lvsdb against the netlist's ng), the PDK run's own outcome | **PASS** match (port order as the spec's pins, circuits, pins by name, nets, devices, W/L and finger count, cap w/l/m; PDK outcome PASS) |
 | Guard rings closed and enclosing every gate (own check) | **PASS** 2 rings, every gate inside its ring |
 | Block check `centroid` | **PASS** both rows mirror-symmetric |
 | Area (bounding box, caps included) | 0.1104 mm² ≤ 0.15 mm² — **PASS** |
 
 Extracted netlists against the schematic: Magic C-only (`cthresh 0`) and R+C (`extresist` on a flattened copy;
 see `layout/README.md` for why Magic and not KLayout-PEX), the same benches at the spec's conditions, judged
-against every row (a row that fails extracted fails sign-off).
-Corners and temperatures (typical and where the full schematic run is worst): tt/typ/typ at −40/27/125 °C, ss/wcs/typ at −40/27/125 °C, ff/bcs/typ at −40/27/125 °C, ss/bcs/typ at −40/27/125 °C.
+against every row (a row that fails extracted fails sign-off, but for a listed miss of spec/unmet.yaml that fails on the schematic as well).
+Corners and temperatures (typical and where the full schematic run is worst): tt/typ/typ at −40/27/125 °C, ss/wcs/typ at −40/27/125 °C, ff/bcs/typ at −40/27/125 °C, ss/bcs/typ at −40/27/125 °C, ff/wcs/typ at −40/27/125 °C.
 
 | row | schematic | C-only | R+C | Δ C-only | Δ R+C | limit | verdict (all three) | worst point (R+C) |
 |---|---|---|---|---|---|---|---|---|
 | pce_typ | 67.76 % | 68.03 % | 68.1 % | +0.274 | +0.345 | ≥ 50 % | **PASS** | @amplitude 1.5 V tt/typ/typ 27 °C |
-| pce_corners | 61.73 % | 62 % | 62.12 % | +0.268 | +0.386 | ≥ 40 % | **PASS** | @amplitude 1.5 V ff/bcs/typ 125 °C |
+| pce_corners | 29.37 % | 29.52 % | 30.85 % | +0.15 | +1.48 | ≥ 40 % | **FAIL** | @amplitude 3 V ff/wcs/typ -40 °C |
 | vout | 1.064 V | 1.054 V | 1.037 V | -0.00941 | -0.0268 | ≥ 1 V | **PASS** | @amplitude 1.5 V ss/bcs/typ 125 °C |
 | ripple | 253.8 mV | 249.7 mV | 226 mV | -4.11 | -27.8 | ≤ 300 mV | **PASS** | @amplitude 3 V ff/bcs/typ -40 °C |
 | startup | 1.718 us | 1.755 us | 1.795 us | +0.0368 | +0.0768 | ≤ 20 us | **PASS** | @amplitude 1 V ss/wcs/typ 27 °C |
@@ -169,10 +180,10 @@ Wiring per net (R+C extraction): largest resistance from the net's pin to any of
 
 ```
 PCE                        @amplitude 1.5 V tt/typ/typ 27 °C         67.76 %   limit ≥ 50 %         brief ≥ 50 %         PASS  [pce_typ: 1 pts, 1 corner, margin +17.8]
-PCE                        @amplitude 1.5 V ff/wcs/typ 125 °C        61.57 %   limit ≥ 40 %         brief ≥ 40 %         PASS  [pce_corners: 45 pts, 15 corners, margin +21.6]
+PCE                        @amplitude 3 V ff/wcs/typ -40 °C          29.37 %   limit ≥ 40 %         brief ≥ 40 %         FAIL  [pce_corners: 225 pts, 15 corners, margin -10.6]
 Vout                       @amplitude 1.5 V ss/bcs/typ 125 °C        1.064 V   limit ≥ 1 V          brief ≥ 1 V          PASS  [vout: 45 pts, 15 corners, margin +0.0638]
 ripple (peak-to-peak)      @amplitude 3 V ff/bcs/typ -40 °C         253.8 mV   limit ≤ 300 mV       brief ≤ 100 mV       PASS  [ripple: 225 pts, 15 corners, margin +46.2]  (revised)
-start-up to 90 % of Vout   @amplitude 1 V ss/wcs/typ 27 °C          1.718 us   limit ≤ 20 us        brief ≤ 20 us        PASS  [startup: 135 pts, 15 corners, margin +18.3]
+start-up to 90 % of Vout   @amplitude 1 V ss/wcs/typ 27 °C          1.718 us   limit ≤ 20 us        brief ≤ 20 us        PASS  [startup: 225 pts, 15 corners, margin +18.3]
 device stress, max of Vgs Vds Vgd @amplitude 3 V ss/wcs/typ 125 °C          2.994 V   limit ≤ 3.3 V        brief —              PASS  [stress: 225 pts, 15 corners, margin +0.306]  (added)
 area (layout bounding box, caps included) measured by the layout sign-off   limit ≤ 0.15 mm2   brief ≤ 0.15 mm2   [area]
 ```
