@@ -19,7 +19,7 @@ all: hand views datasheet faults model
 
 # tests: spec loader and freeze, short benches with real ngspice, layout DRC/LVS/ring checks
 test: tools venv
-	$(PY) -m pytest -v
+	$(PY) -m pytest -v --durations=30
 
 # tools, each checked on its own: installed from Debian where Debian 13 serves it, otherwise named as missing
 # (Magic and OpenVAF come with the chip machine image: Debian 13 has no magic package, neither Debian nor PyPI
