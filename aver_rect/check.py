@@ -133,6 +133,12 @@ def report(verdicts):
 MAX_SEEDS_SHOWN = 10      # failing seeds printed one by one; the rest are counted with their rows
 
 
+def failing_row(why):
+    """The row a Monte Carlo failure reason names ('vout = 0.9 V at ...' -> 'vout'; a failed simulation names a
+    point, not a row)."""
+    return why.split(" = ")[0]
+
+
 def wilson(k, n, z=1.96):
     """95 % Wilson score interval for k successes in n trials."""
     if n == 0:
@@ -174,7 +180,7 @@ def format_yield(y):
     for seed, why in shown:
         s += f"\n    seed {seed} FAILS: " + "; ".join(why)
     if len(y["failures"]) > len(shown):
-        rows = sorted({w.split(" = ")[0] for why in y["failures"].values() for w in why})
+        rows = sorted({failing_row(w) for why in y["failures"].values() for w in why})
         s += f"\n    ... and {len(y['failures']) - len(shown)} more failing seeds (rows {', '.join(rows)})"
     for note in y.get("retried", []):
         s += f"\n    re-simulated: {note}"

@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 from . import ROOT  # noqa: E402
 from . import engine  # noqa: E402
-from .check import bound, evaluate, format_verdict, format_yield, in_condition  # noqa: E402,F401 (blocks use ds.evaluate)
+from .check import bound, evaluate, failing_row, format_verdict, format_yield, in_condition  # noqa: E402,F401 (blocks use ds.evaluate)
 from .corners import TEMPS_C, TYPICAL, Corner, block_corners  # noqa: E402,F401 (blocks use ds.Corner)
 from .spec import unmet_rows  # noqa: E402
 
@@ -243,7 +243,7 @@ def build(name, n_runs=300, n_jobs=None, progress=print, corners=None, signoff=T
     ctx["listed"] = set(unmet_rows(name))
     if mc and ctx["listed"] & set(mc[0].get("rows", [])):
         y = mc[0]
-        other = [s for s, why in y["failures"].items() if any(w.split(" = ")[0] not in ctx["listed"] for w in why)]
+        other = [s for s, why in y["failures"].items() if any(failing_row(w) not in ctx["listed"] for w in why)]
         ctx["yield_line"] += (f"\n    the same runs judged without the listed misses ({', '.join(sorted(ctx['listed']))}, "
                               f"spec/unmet.yaml): {y['runs'] - len(other)}/{y['runs']} pass")
     out = out or out_path(name)

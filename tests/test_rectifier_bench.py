@@ -6,7 +6,7 @@ import pytest
 
 from aver_rect import ROOT, engine
 from aver_rect.blocks import rectifier
-from aver_rect.check import against_unmet, evaluate, format_yield, in_condition, report
+from aver_rect.check import against_unmet, evaluate, failing_row, format_yield, in_condition, report
 from aver_rect.corners import TYPICAL, Corner
 from aver_rect.ngspice import parse_results
 
@@ -177,8 +177,8 @@ def test_monte_carlo_30_runs_fail_only_the_listed_rows(mc30):
     assert y["runs"] == 30 and len(results) == 60
     listed = set(unmet_rows("rectifier"))
     reasons = [why for whys in y["failures"].values() for why in whys]
-    assert all(why.split(" = ")[0] in listed for why in reasons), format_yield(y)
-    assert {why.split(" = ")[0] for why in reasons} == listed & set(y["rows"])
+    assert all(failing_row(why) in listed for why in reasons), format_yield(y)
+    assert {failing_row(why) for why in reasons} == listed & set(y["rows"])
     assert y["passed"] == 30 - len(y["failures"]) and len(y["failures"]) == 30
     assert {"pce_typ", "vout", "ripple", "startup", "stress"} <= set(y["rows"])
     for deck in {r.deck for r in results}:
