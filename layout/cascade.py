@@ -15,8 +15,10 @@ TOP = "cascade"
 # Extracted re-simulation plan: an R+C point costs ~4x a schematic one (765 R, 857 C, ~250 s CPU; the system
 # bench's I-V ~25 min): the typical corner at 27 C and the spec's extremes at their temperatures, where the full
 # schematic run is worst for each row (spec/cascade.yaml; tests/test_layout_cascade.py holds the two equal)
-RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs/bcs"), [125.0]), (parse_corner("ss/wcs/bcs"), [-40.0]),
-              (parse_corner("ff/wcs/bcs"), [125.0]), (parse_corner("sf/bcs/bcs"), [125.0])]
+RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs/bcs"), [125.0]), (parse_corner("ss/wcs/bcs"), [-40.0, 125.0]),
+              (parse_corner("ff/wcs/bcs"), [125.0]), (parse_corner("sf/bcs/bcs"), [125.0]),
+              (parse_corner("ss/wcs/wcs"), [-40.0]), (parse_corner("ff/bcs/wcs"), [125.0]),
+              (parse_corner("ss/bcs/wcs"), [-40.0])]
 CELLS = ["cells/cascade.spice", "cells/rect_stage.spice", "cells/ovlim.spice"]
 PINS = ("RFP", "RFN", "VOUT", "VSS")
 

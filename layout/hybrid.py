@@ -35,7 +35,8 @@ CELLS = ["cells/hybrid.spice", "cells/hybrid_core.spice", "cells/hybrid_bias.spi
 PINS = ("RFP", "RFN", "VOUT", "VSS")
 # Extracted re-simulation: the typical corner at 27 C and the spec's extremes (spec/hybrid.yaml corners.extremes;
 # tests/test_layout_hybrid.py holds the two equal): an active-mode point costs 45-70 s CPU on the schematic
-RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs"), [125.0]), (parse_corner("ff/wcs"), [-40.0])]
+RESIM_PLAN = [(TYPICAL, [27.0]), (parse_corner("ss/bcs"), [125.0]), (parse_corner("ff/wcs"), [-40.0]),
+              (parse_corner("tt/wcs/bcs"), [125.0])]
 
 ROOT = Path(__file__).resolve().parent.parent
 

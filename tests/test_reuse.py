@@ -56,7 +56,8 @@ def test_a_point_of_another_plan_is_refused(first):
 def test_monte_carlo_reused_only_for_the_runs_it_holds(tmp_path):
     y, res, run_dir = engine.run_mc(BLOCK, 3, run_dir=tmp_path / "mc", progress=lambda s: None)
     y2, res2, _ = engine.reuse_mc(BLOCK, 3, run_dir)
-    assert (y2["runs"], y2["passed"]) == (y["runs"], y["passed"]) == (3, 3)
+    # the same verdicts as the runs themselves (every run fails the listed PCE miss at 3.0 V: spec/unmet.yaml)
+    assert (y2["runs"], y2["passed"], y2["failures"]) == (y["runs"], y["passed"], y["failures"]) and y["runs"] == 3
     assert [r.values for r in res2] == [r.values for r in sorted(res, key=lambda r: (r.seed, r.point.id))]
     with pytest.raises(engine.RunError, match="run 3: not in it"):
         engine.reuse_mc(BLOCK, 4, run_dir)
