@@ -128,6 +128,26 @@ imbalance **0.338 %** against the case's 0.227 % ± 0.1 pt. A deck written apart
 setup gives 0.344 % (and the case's phase currents to 0.0002 %); the case's figure comes back only with 100 ns logic
 edges, which move its code-15 point from 0.329 % to 0.19 %. The row's limit is 2 %, so no verdict changes.
 
+## CI budget
+`.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall** (333 tests;
+`make test` prints the 30 slowest). Before the checks below were added it took 23 min there. The largest parts, as
+`--durations` measured them:
+
+| part | wall (8 cores) | what |
+|---|---|---|
+| hybrid 30-run Monte Carlo (3.0 V: active mode) | 387 s | every run ~2 CPU min |
+| cascade short form | 338 s | typical + 8 corner-temperatures where its full run is worst, each with the system bench (2 points, ~3 CPU min each); **+4 corner-temperatures in this change** (start-up and the system rows' worst corners) |
+| rectifier sign-off and planted faults (shared fixture) | 190 s | build, DRC, LVS, rings, extraction, re-simulation at 5 corners × 3 temperatures, 13 faults; **+1 DRC run** (poly spacing exactly at the rule) |
+| DRC complete-deck cases (c-D1) | 200 s | **added**: strip + M1.a, a killed table, tables switched off, hung runs |
+| cascade 30-run Monte Carlo | 152 s | |
+| hybrid short form | 145 s | **+1 corner** (tt/wcs/bcs 125 °C, the listed miss) |
+| independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | **added** |
+| LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | **added** |
+
+On a 2-core machine the same run has not been measured; from the CPU it spends it would take well over the
+requirement's 60 minutes (the two Monte Carlo runs and the cascade's system points alone are ~100 CPU minutes).
+That is not met, and not mended in this change.
+
 ## Other targets
 | target | what |
 |---|---|
