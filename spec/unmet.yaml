@@ -57,6 +57,13 @@ items:
       Not on main: kept as one diff, docs/design/stimulator/stim14.patch (DRC 0 and LVS match on its layout;
       accuracy after trim -4.18 % worst where measured). Not done: every code over every corner, the 300-run
       Monte Carlo, the extracted re-simulation and its datasheet.
+  - block: kit
+    what: CI within 60 minutes on a 2-core machine
+    state: >-
+      Not met: `.ci/run` took 35 min 48 s (185 CPU minutes) and, on a busier host, 49 min 51 s (251 CPU minutes)
+      on the 8-core machine, so about 95-125 minutes on 2 cores. The hybrid's 30-run Monte Carlo at 3.0 V and the
+      cascade's system-bench points (16, ~3 CPU minutes each; 6 of them would do) are the largest parts (README,
+      "CI budget").
 cases:
   # an answer of a shared case (../shared/cases/) that the project does not meet: the point's index in the case's
   # points.yaml (from 0), the figure, the case's value and tolerance, what the kit measures, and why

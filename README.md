@@ -129,9 +129,10 @@ setup gives 0.344 % (and the case's phase currents to 0.0002 %); the case's figu
 edges, which move its code-15 point from 0.329 % to 0.19 %. The row's limit is 2 %, so no verdict changes.
 
 ## CI budget
-`.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall** (333 tests;
-`make test` prints the 30 slowest). Before the checks below were added it took 23 min there. The largest parts, as
-`--durations` measured them:
+`.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall, 185 CPU
+minutes** (333 tests; `make test` prints the 30 slowest); a second run of the same tests on the same machine,
+busier, took 49 min 51 s and 251 CPU minutes. Before the checks below were added it took 23 min there. The
+largest parts, as `--durations` measured them in the first run:
 
 | part | wall (8 cores) | what |
 |---|---|---|
@@ -144,9 +145,11 @@ edges, which move its code-15 point from 0.329 % to 0.19 %. The row's limit is 2
 | independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | **added** |
 | LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | **added** |
 
-On a 2-core machine the same run has not been measured; from the CPU it spends it would take well over the
-requirement's 60 minutes (the two Monte Carlo runs and the cascade's system points alone are ~100 CPU minutes).
-That is not met, and not mended in this change.
+On a 2-core machine the same run has not been measured; from the CPU it spends (185-251 CPU minutes) it would
+take about 95-125 minutes, well over the 60 minutes CI is allowed there (the two Monte Carlo runs and the
+cascade's system points alone are ~100 CPU minutes). **Not met**, and listed in `spec/unmet.yaml`. The largest
+saving in reach: the cascade's system bench runs at every short-form corner its rows hold (8 corner-temperatures,
+16 points of ~3 CPU minutes), where only the 3 at which a system row is worst are needed (~30 CPU minutes).
 
 ## Other targets
 | target | what |
