@@ -21,7 +21,7 @@ n+ tap ring). Routing is plain Metal1..TopMetal1 paint.
 | `checks` | the block's own checks (generator's `CHECKS`; rectifier: both rows common-centroid, mirror-symmetric gates) | each ok |
 | `area` | bounding box against the spec row `area` of `spec/<block>.yaml` | ≤ limit |
 | `extract` | Magic extraction of a flattened copy: C-only, and R+C (`extresist` on every net) | device counts = `DEVICES` |
-| `pex` | `extract` + the schematic, C-only and R+C netlists through the same bench at the spec's conditions, tt/typ, ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst: ss/bcs, ff/wcs for the rectifier) × −40/27/125 °C, every spec amplitude; each judged against every spec row, side by side with the difference | every row passes in all three, but a listed miss of `spec/unmet.yaml` that fails on the schematic too (it must then fail in all three, and is named) |
+| `pex` | `extract` + the schematic, C-only and R+C netlists through the same bench at the spec's conditions, tt/typ, ss/wcs, ff/bcs and the spec's extreme corners (where the full schematic run is worst: ss/bcs, ff/wcs for the rectifier) × −40/27/125 °C, every spec amplitude; each judged against every spec row, side by side with the difference | every row passes in all three, but a listed miss of `spec/unmet.yaml` that fails on the schematic too (named as a listed miss; the rectifier's test requires it to fail in all three) |
 | `lef`, `png` | LEF (from the build; for `--gds`, Magic reads the GDS), picture `docs/img/<block>_layout.png` | written |
 | `all` | every step above on one GDS (geometry checks side by side, then extraction and re-simulation) | everything passes |
 
