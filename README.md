@@ -130,8 +130,8 @@ edges, which move its code-15 point from 0.329 % to 0.19 %. The row's limit is 2
 
 ## CI budget
 `.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall, 185 CPU
-minutes** (333 tests; `make test` prints the 30 slowest); a second run of the same tests on the same machine,
-busier, took 49 min 51 s and 251 CPU minutes. Before the checks below were added it took 23 min there. The
+minutes** (333 tests; `make test` prints the 30 slowest); two more runs of the same tests on the same machine,
+busier, took 49 min 51 s (251 CPU minutes) and 41 min 51 s (212 CPU minutes). Before the checks below were added it took 23 min there. The
 largest parts, as `--durations` measured them in the first run:
 
 | part | wall (8 cores) | what |
