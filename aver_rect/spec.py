@@ -118,7 +118,6 @@ class Spec:
     # {cell: [port, ...]}: the block's pins in the order every user binds them by position (benches, symbol,
     # model, the extracted netlist): the block's own cell, and any sub-cell the benches instantiate
     pins: dict = field(default_factory=dict)
-    setup_line: int = 0     # line of the `setup:` mapping (error messages)
 
     def row(self, row_id):
         for r in self.rows:
@@ -216,12 +215,19 @@ def _check_condition(where, cond, bench):
     return out
 
 
-def _key_line(path, key):
-    """Line of a top-level key in the spec file (lists carry no line of their own)."""
-    for i, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if line.startswith(f"{key}:"):
-            return i
-    return "?"
+def _key_line(path, key, within=None):
+    """Line of a top-level key in the spec file (lists and scalars carry no line of their own); with `within` (a
+    top-level key), the line of `key` inside that mapping, or the mapping's own line when `key` is not in it."""
+    lines = Path(path).read_text().splitlines()
+    top = next((i for i, line in enumerate(lines, 1) if line.startswith(f"{within or key}:")), None)
+    if within is None or top is None:
+        return top or "?"
+    for i in range(top, len(lines)):
+        if lines[i].strip() and not lines[i].startswith((" ", "#")):
+            break                                   # the next top-level key: the mapping ended
+        if lines[i].lstrip().startswith(f"{key}:"):
+            return i + 1
+    return top
 
 
 def _check_pins(path, block, raw):
@@ -387,8 +393,7 @@ def load_spec(path):
                   condition=_check_condition(mw, raw["monte_carlo"]["condition"], bench))
     spec = Spec(path=path, block=str(raw["block"]), cell=str(raw["cell"]), libraries=libraries,
                 extremes=extremes, setup=setup, benches=benches, monte_carlo=mc, rows=rows,
-                pins=_check_pins(path, str(raw["block"]), raw["pins"]),
-                setup_line=(raw.get("setup") or {}).get("__line__", 0) if isinstance(raw.get("setup"), dict) else 0)
+                pins=_check_pins(path, str(raw["block"]), raw["pins"]))
     if spec.block != path.stem and path.parent == SPEC_DIR:
         raise SpecError(f"{path}: block '{spec.block}' must be named like its file ('{path.stem}')")
     return spec
@@ -455,17 +460,6 @@ def _narrowed(frozen, now):
     return out
 
 
-def _setup_key_line(spec, key):
-    """The line of `key` inside the spec's setup mapping (the mapping's own line when the key is not there)."""
-    lines = Path(spec.path).read_text().splitlines()
-    for i in range(spec.setup_line, len(lines)):
-        if not lines[i].startswith(" ") and lines[i].strip() and not lines[i].lstrip().startswith("#"):
-            break                                   # the next top-level key: the setup ended
-        if lines[i].lstrip().startswith(f"{key}:"):
-            return i + 1
-    return spec.setup_line
-
-
 def check_frozen(spec, frozen_path=FROZEN):
     """Every difference between a spec and the freeze (empty list: unchanged). Every row is frozen from the
     moment it lands, added rows included; a row not in the freeze yet is named too. Brief figure, limit and
@@ -496,7 +490,7 @@ def check_frozen(spec, frozen_path=FROZEN):
                 problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen setup values in {frozen_path.name}")
                 continue
             for key in sorted(set(want) | set(have)):
-                where = f"{spec.path}:{_setup_key_line(spec, key)}"
+                where = f"{spec.path}:{_key_line(spec.path, key, within='setup')}"
                 if key not in have:
                     problems.append(f"{where}: setup.{key} is gone (frozen at {want[key]!r})")
                 elif key not in want:
