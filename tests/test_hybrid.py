@@ -62,26 +62,26 @@ def test_short_form_fails_only_the_listed_rows(short):
                                       + report(short.verdicts))
 
 
-def _listed_passive(r):
+def _listed_passive(r, miss):
     """A point where the listed pce_active miss says the mode control stays passive: its corner and temperature
     at the row's lowest amplitude (the trip sits above the passive Vout there)."""
-    from aver_rect.spec import unmet_rows
-    m = unmet_rows(BLOCK).get("pce_active")
-    return m is not None and (r.corner, r.point.temp) == (m.corner, m.temp) and r.point.amplitude_V == 2.0
+    return miss is not None and (r.corner, r.point.temp) == (miss.corner, miss.temp) and r.point.amplitude_V == 2.0
 
 
 def test_modes_and_aux_current_per_point(short):
     """Passive at 1.0 and 1.5 V, active from 2.0 V at every short-form point but the listed miss's (passive at
     2.0 V, the cause of the miss); the auxiliary current is reported at every point, near zero in passive mode
     (bias off) and a real load in active mode."""
+    from aver_rect.spec import unmet_rows
+    miss = unmet_rows(BLOCK).get("pce_active")
     res = [r for r in short.results if r.bench == "hybrid_pce"]
     assert res and all(r.ok for r in res)
-    assert any(_listed_passive(r) for r in res)
+    assert any(_listed_passive(r, miss) for r in res)
     for r in res:
         a, m, aux = r.point.amplitude_V, r.values["mode"], r.values["iaux_uA"]
         if a <= 1.5:
             assert m < 0.05 and aux < 2.0, (r.corner, a, m, aux)
-        elif _listed_passive(r):
+        elif _listed_passive(r, miss):
             assert m < 0.5, (r.corner, a, m, aux)
         else:
             assert m > 0.95 and 2.0 < aux < 40.0, (r.corner, a, m, aux)
