@@ -66,19 +66,6 @@ items:
       "CI budget").
 cases:
   # an answer of a shared case (../shared/cases/) that the project does not meet: the point's index in the case's
-  # points.yaml (from 0), the figure, the case's value and tolerance, what the kit measures, and why
-  - case: c-R3-stim-figures
-    point: 3
-    figure: imbalance
-    expected: 0.227
-    tolerance: 0.1
-    measured: 0.338
-    state: >-
-      tt/typ/typ 27 °C, 3.3 V, code 1 (5 uA): the kit's bench gives 0.338 %, 0.111 pt off the case's 0.227 %
-      (row limit 2 %: the verdict does not change). A deck written apart from the kit to the case's stated setup
-      (gear, reltol 1e-4, 20 ns step, ideal logic levels) gives 0.344 % and reproduces the case's phase currents to
-      0.0002 %; it stays at 0.34 % with trapezoidal integration, reltol 1e-3, a 5 ns step or another charge window.
-      The case's figure is reproduced only with 100 ns logic edges, which in turn move its code-15 point to 0.19 %
-      (case 0.329 %): no one setup gives all four of the case's imbalances. The whole-phase charge at code 1 is
-      250 pC, so 0.1 pt is 0.25 pC, the size of the switches' edge charge. Measured with
-      `pytest tests/test_independent.py -k c_r3`.
+  # points.yaml (from 0), the figure, the case's value and tolerance (as the case gives them: a test holds them
+  # against the case's own file, so a corrected case shows the entry stale), what the kit measures, and why
+  []

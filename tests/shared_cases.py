@@ -26,3 +26,19 @@ def case_dir(name):
 def case_yaml(name, file):
     """One YAML file of a case, loaded."""
     return yaml.safe_load((case_dir(name) / file).read_text())
+
+
+def stale_case_entries(unmet_path=None):
+    """[message] of every `cases` entry of the unmet list whose answer is not the case's own any more: the case, its
+    point or its figure gone, or the case's value changed since the entry was written (a corrected case makes the
+    listed miss stale; the kit's figure is then held against the new value, not the copy in the list)."""
+    from aver_rect.spec import UNMET, load_unmet
+    out = []
+    for c in load_unmet(unmet_path or UNMET)["cases"]:
+        at = f"{c['case']} point {c['point']} {c['figure']}"
+        pts = case_yaml(c["case"], "points.yaml")
+        if not 0 <= c["point"] < len(pts) or c["figure"] not in pts[c["point"]]:
+            out.append(f"{at}: no such answer in the case")
+        elif pts[c["point"]][c["figure"]] != c["expected"]:
+            out.append(f"{at}: listed against {c['expected']}, the case now gives {pts[c['point']][c['figure']]}")
+    return out

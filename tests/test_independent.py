@@ -17,7 +17,7 @@ Tolerances (kit against reference: the worst offset measured when they were set,
   c-R2, the case's: PCE 1.0 pt, Vout 0.5 %, ripple 3 %, start-up 10 %
       measured 0.29 pt, 0.15 %, 1.04 %, 0.10 %; 27 C for 125 C moves Vout 4 %, max - mean halves the ripple
   c-R3, the case's: phase currents 0.3 %, imbalance 0.1 pt, quiescent current 0.5 %
-      measured 0.02 %, 0.034 pt at code 15 (0.111 pt at code 1), 0.005 %
+      measured 0.02 %, 0.028 pt (ff/typ/wcs 125 C; code 1: 0.006 pt), 0.005 %
   independent deck (T/200 rectifier, T/100 hybrid, T/60 cascade and extracted R+C at T/200; the kit's benches
   T/60, T/60 (hybrid below 1.75 V), T/100, T/60): PCE 0.5 pt, Vout 0.5 %, ripple 3 %, start-up 5 %
       measured 0.004 pt, 0.005 %, 1.7 % (the hybrid: the kit's T/60 resolves its peaks less), 0.007 %;

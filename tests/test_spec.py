@@ -385,6 +385,27 @@ def test_unmet_list_bad_entry_names_file_and_line(tmp_path, old, new, message):
         load_unmet(p)
 
 
+def test_listed_case_answers_are_the_cases_own(tmp_path):
+    """Every case answer the unmet list holds is the case's current value: an entry written against a value the
+    case has since corrected, or against a point or figure the case does not have, is named."""
+    from shared_cases import case_yaml, stale_case_entries
+    assert stale_case_entries() == []
+    pts = case_yaml("c-R3-stim-figures", "points.yaml")
+    now = pts[3]["imbalance"]
+
+    def entry(point, figure, expected):
+        p = tmp_path / f"u{point}{figure}{expected}.yaml"
+        p.write_text(f"cases:\n  - case: c-R3-stim-figures\n    point: {point}\n    figure: {figure}\n"
+                     f"    expected: {expected}\n    tolerance: 0.001\n    measured: {now + 1}\n    state: why\n")
+        return stale_case_entries(p)
+    assert entry(3, "imbalance", now) == []
+    assert entry(3, "imbalance", round(now - 0.117, 3)) == [
+        f"c-R3-stim-figures point 3 imbalance: listed against {round(now - 0.117, 3)}, the case now gives {now}"]
+    assert entry(len(pts), "imbalance", now) == [f"c-R3-stim-figures point {len(pts)} imbalance: no such answer in "
+                                                 f"the case"]
+    assert entry(3, "ripple", now) == ["c-R3-stim-figures point 3 ripple: no such answer in the case"]
+
+
 @pytest.mark.parametrize("measured,ok", [(0.338, True), (0.3275, True), (0.327, False), (0.227, False)])
 def test_unmet_case_answer_just_met_is_refused(tmp_path, measured, ok):
     """A listed case answer off by more than its tolerance stays; one within it is met and refused."""
