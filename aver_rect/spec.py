@@ -10,7 +10,7 @@ from pathlib import Path
 import yaml
 
 from . import ROOT
-from .corners import LIBRARIES, TYPICAL, CornerError, parse_corner
+from .corners import LIBRARIES, TYPICAL, CornerError, block_corners, parse_corner
 
 SPEC_DIR = ROOT / "spec"
 BENCH_DIR = ROOT / "benches"
@@ -102,6 +102,7 @@ class Bench:
     transient: bool = True  # a failed point is re-simulated once with a smaller step
     checks: list = field(default_factory=list)   # validity checks: a point outside them is a FAIL, never a number
     after: str = ""         # a bench whose point of the same parameters runs first; its figures reach the deck
+    check_lines: list = field(default_factory=list)    # the spec file's line of each check
 
 
 @dataclass
@@ -262,6 +263,8 @@ def _check_row(path, raw, seen, benches):
         raise SpecError(f"{path}:{line}: row without an 'id'")
     if rid in seen:
         raise SpecError(f"{where}: duplicate id (first at line {seen[rid]})")
+    if rid == "monte_carlo":
+        raise SpecError(f"{where}: the id 'monte_carlo' is the freeze's record of the Monte Carlo, not a row's")
     seen[rid] = line
     unknown = set(raw) - ROW_FIELDS - {"__line__"}
     if unknown:
@@ -320,16 +323,18 @@ def _check_benches(path, raw):
         for what, lst in (("params", params), ("keys", keys)):
             if not isinstance(lst, list) or not all(isinstance(x, str) for x in lst):
                 raise SpecError(f"{where}: '{what}' must be a list of names, got {_strip_lines(lst)!r}")
-        checks = []
+        checks, lines = [], []
         for c in b.get("checks") or []:
             cw = f"{path}:{c.get('__line__', '?') if isinstance(c, dict) else '?'}: bench '{name}' check"
             _mapping(cw, "check", c, CHECK_FIELDS, required=("key", "fail"))
+            lines.append(c["__line__"])
             c = _strip_lines(c)
-            if c["key"] not in keys or not ("min" in c or "max" in c):
-                raise SpecError(f"{cw}: needs a key among the bench's keys and a min or max, got {c}")
+            if c["key"] not in keys or not ("min" in c or "max" in c) or not all(
+                    _is_num(c[k]) for k in ("min", "max") if k in c):
+                raise SpecError(f"{cw}: needs a key among the bench's keys and a numeric min or max, got {c}")
             checks.append(c)
         benches[name] = Bench(name, list(params), list(keys), bool(b.get("transient", True)), checks,
-                              str(b.get("after") or ""))
+                              str(b.get("after") or ""), lines)
     for name, b in benches.items():
         if b.after and (b.after not in benches or benches[b.after].after or b.after == name):
             raise SpecError(f"{path}: bench '{name}' after '{b.after}': must name another bench of this block "
@@ -415,17 +420,81 @@ def _plain(cond):
     return {k: (list(v) if isinstance(v, (list, tuple)) else v) for k, v in cond.items()}
 
 
+def corner_set(spec, row):
+    """The corner names a row's scope expands to over the block's libraries: 'all' is every corner of them."""
+    scope = row.scope
+    if scope == "all":
+        return [c.name for c in block_corners(spec.libraries)]
+    return [TYPICAL.name] if scope == "typical" else list(scope)
+
+
+def _bounds(check):
+    """A bench check as the freeze holds it: its key and its bounds, without the message."""
+    return {k: check[k] for k in ("key", "min", "max") if k in check}
+
+
 def freeze_record(spec):
-    """The part of a spec that is frozen: every row's brief figure, limit, status and condition (what the row is
-    judged over), and the setup's values on the setup row."""
+    """The part of a spec that is frozen: every row's kind, brief figure, limit and status; what a figure row
+    measures (bench, measure, unit), what it is judged over (condition, and the corners its scope expands to over
+    the block's libraries) and the checks that decide whether a point of its bench is a figure or a failure; the
+    setup's values on the setup row."""
     rec = {}
     for r in spec.rows:
-        rec[r.id] = dict(brief=r.brief, limit=r.limit, status=r.status)
+        rec[r.id] = dict(brief=r.brief, limit=r.limit, status=r.status, kind=r.kind)
         if r.kind == "figure":
-            rec[r.id]["condition"] = _plain(r.condition)
+            rec[r.id].update(bench=r.bench, measure=r.measure, unit=r.unit, condition=_plain(r.condition))
+            if r.bench not in NON_SPICE_BENCHES:
+                rec[r.id]["corner_set"] = corner_set(spec, r)
+                rec[r.id]["checks"] = [_bounds(c) for c in spec.benches[r.bench].checks]
         if r.kind == "setup":
             rec[r.id]["values"] = dict(spec.setup)
+    if spec.monte_carlo:
+        mc = spec.monte_carlo
+        rec["monte_carlo"] = dict(bench=mc["bench"], seed0=mc["seed0"], condition=_plain(mc["condition"]))
     return rec
+
+
+def _mc_departs(spec, frozen, now, frozen_path):
+    """The Monte Carlo's departures from the freeze: its bench and first seed exactly (the seeds are fixed), its
+    condition covered (never over fewer amplitudes, codes, supplies or temperatures)."""
+    where = f"{spec.path}:{_key_line(spec.path, 'monte_carlo')}: monte_carlo"
+    if frozen is None:
+        return [f"{where}: not in the freeze ({frozen_path.name})"]
+    out = [f"{where} {k} is {now[k]!r}, frozen at {frozen[k]!r} (the seeds are fixed)"
+           for k in ("bench", "seed0") if now[k] != frozen[k]]
+    return out + [f"{where} {p}" for p in _narrowed(frozen["condition"], now["condition"])]
+
+
+def _row_key_line(path, row, key):
+    """Line of `key:` inside a row of the spec file (the row's own line when the row does not write it)."""
+    lines = Path(path).read_text().splitlines()
+    first = lines[row.line - 1]
+    dash = len(first) - len(first.lstrip())
+    for i in range(row.line - 1, len(lines)):
+        s = lines[i].lstrip()
+        indent = len(lines[i]) - len(s)
+        if i >= row.line and s and not s.startswith("#") and (indent < dash or (indent == dash and s.startswith("-"))):
+            break                                   # the next row, or the end of the rows
+        if (s[2:] if i == row.line - 1 and s.startswith("- ") else s).startswith(f"{key}:"):
+            return i + 1
+    return row.line
+
+
+def _loosened(frozen, now):
+    """How a bench's checks `now` let through a point its frozen checks fail (empty list: at least as strict). A
+    check may tighten (a higher min, a lower max) or be added, never loosen or go."""
+    out = []
+    for want in frozen:
+        for side in ("min", "max"):
+            if side not in want:
+                continue
+            have = [c[side] for c in now if c["key"] == want["key"] and side in c]
+            if not have:
+                out.append((want["key"], f"check {want['key']} {side} {want[side]} is gone"))
+            elif not any(h >= want[side] if side == "min" else h <= want[side] for h in have):
+                out.append((want["key"], f"check {want['key']} {side} is {have[0]}, frozen at {want[side]} (a check "
+                                          f"may tighten, never loosen)"))
+    return out
 
 
 def _same(a, b):
@@ -462,13 +531,21 @@ def _narrowed(frozen, now):
 
 def check_frozen(spec, frozen_path=FROZEN):
     """Every difference between a spec and the freeze (empty list: unchanged). Every row is frozen from the
-    moment it lands, added rows included; a row not in the freeze yet is named too. Brief figure, limit and
-    status must be as frozen; a row's condition must cover its frozen condition; the setup's values must be as
-    frozen, key by key."""
+    moment it lands, added rows included; a row not in the freeze yet is named too. Kind, brief figure, limit,
+    status, bench, measure and unit must be as frozen; a row's condition must cover its frozen condition and its
+    scope the frozen corners; its bench's checks must be at least as strict as frozen; the setup's values must be
+    as frozen, key by key."""
     frozen = (yaml.safe_load(Path(frozen_path).read_text()) or {}).get(spec.block, {})
     now = freeze_record(spec)
-    problems = [f"{spec.path}: row '{rid}' of the frozen table is missing" for rid in frozen if rid not in now]
+    problems = [f"{spec.path}: row '{rid}' of the frozen table is missing" for rid in frozen
+                if rid not in now and rid != "monte_carlo"]
+    if "monte_carlo" in frozen and "monte_carlo" not in now:
+        problems.append(f"{spec.path}: monte_carlo is gone (frozen: {frozen['monte_carlo']})")
+    fewer = {}          # (where, corners now, corners frozen, left out) -> rows: one line for the rows it hits
     for rid, rec in now.items():
+        if rid == "monte_carlo":
+            problems += _mc_departs(spec, frozen.get(rid), rec, frozen_path)
+            continue
         row = spec.row(rid)
         line = row.line
         if rid not in frozen:
@@ -478,6 +555,30 @@ def check_frozen(spec, frozen_path=FROZEN):
         for key in ("brief", "limit", "status"):
             if rec[key] != frozen[rid][key]:
                 problems.append(f"{spec.path}:{line}: row '{rid}' {key} is {rec[key]}, frozen at {frozen[rid][key]}")
+        for key in ("kind", "bench", "measure", "unit"):
+            if key in rec or key in frozen[rid]:
+                if key not in frozen[rid]:
+                    problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen {key} in {frozen_path.name}")
+                elif rec.get(key) != frozen[rid][key]:
+                    problems.append(f"{spec.path}:{_row_key_line(spec.path, row, key)}: row '{rid}' {key} is "
+                                    f"{rec.get(key)!r}, frozen at {frozen[rid][key]!r} (what a row measures, "
+                                    f"on which bench and in which unit is frozen)")
+        if "corner_set" in rec:
+            want, have = frozen[rid].get("corner_set"), rec["corner_set"]
+            where = (f"{spec.path}:{_key_line(spec.path, 'libraries', within='corners')}" if row.scope == "all"
+                     else f"{spec.path}:{_row_key_line(spec.path, row, 'condition')}")
+            if want is None:
+                problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen corner_set in {frozen_path.name}")
+            elif [c for c in want if c not in have]:
+                fewer.setdefault((where, len(have), len(want), tuple(c for c in want if c not in have)), []).append(rid)
+            bench = spec.benches[row.bench]
+            want = frozen[rid].get("checks")
+            if want is None:
+                problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen checks in {frozen_path.name}")
+            for key, what in _loosened(want or [], rec["checks"]):
+                at = [ln for c, ln in zip(bench.checks, bench.check_lines) if c["key"] == key]
+                problems.append(f"{spec.path}:{at[0] if at else _key_line(spec.path, 'benches')}: bench "
+                                f"'{row.bench}' {what}")
         if row.kind == "figure":
             if "condition" not in frozen[rid]:
                 problems.append(f"{spec.path}:{line}: row '{rid}' has no frozen condition in {frozen_path.name}")
@@ -497,7 +598,10 @@ def check_frozen(spec, frozen_path=FROZEN):
                     problems.append(f"{where}: setup.{key} = {have[key]!r} is not in the frozen setup")
                 elif not _same(have[key], want[key]):
                     problems.append(f"{where}: setup.{key} is {have[key]!r}, frozen at {want[key]!r}")
-    return problems
+    problems += [f"{where}: row(s) {', '.join(repr(r) for r in rows)} judged over {n} corners (corners.libraries "
+                 f"{spec.libraries}), the freeze holds {m}: {len(out)} left out ({', '.join(out)})"
+                 for (where, n, m, out), rows in fewer.items()]
+    return list(dict.fromkeys(problems))     # a bench's check is named once, not once per row of the bench
 
 
 def load_block_spec(block, frozen_path=FROZEN):
@@ -507,8 +611,8 @@ def load_block_spec(block, frozen_path=FROZEN):
     changed = [p for p in check_frozen(spec, frozen_path) if "not in the freeze" not in p]
     if changed:
         raise SpecError("the spec departs from the freeze (a limit changes only through a written revision at "
-                        "the milestone; a row is never judged over less than the freeze holds, nor under another "
-                        "setup): " + "; ".join(changed))
+                        "the milestone; a row is never judged over less than the freeze holds, on another measure, "
+                        "under another setup or under looser checks): " + "; ".join(changed))
     return spec
 
 

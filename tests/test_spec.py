@@ -4,7 +4,7 @@ import re
 import pytest
 
 from aver_rect import ROOT
-from aver_rect.spec import SpecError, check_frozen, load_block_spec, load_spec
+from aver_rect.spec import SpecError, check_frozen, load_block_spec, load_spec, spec_path
 
 RECT = ROOT / "spec" / "rectifier.yaml"
 STIM = ROOT / "spec" / "stimulator.yaml"
@@ -24,6 +24,7 @@ def _broken(tmp_path, old, new, count=1):
     text = RECT.read_text()
     assert old in text, f"fixture edit target {old!r} not in {RECT}"
     p = tmp_path / "rectifier.yaml"
+    p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text.replace(old, new, count))
     return p
 
@@ -221,6 +222,128 @@ def test_freeze_takes_a_widened_condition(tmp_path):
     p = _broken(tmp_path, "condition: {amplitude_V: [1.5], corners: all, temps_C: [-40, 27, 125]}\n    brief: {min: 1.0}",
                 "condition: {amplitude_V: [1.5, 2.0], corners: all, temps_C: [-40, 0, 27, 125]}\n    brief: {min: 1.0}")
     assert load_block_spec(p).row("vout").values("amplitude_V") == [1.5, 2.0]
+
+
+# ---------------------------------------------------------------- what a row measures, its corners and its checks
+def _block_edit(tmp_path, block, old, new):
+    """A copy of a block's spec with one text edit (the text must be there exactly once)."""
+    text = spec_path(block).read_text()
+    assert text.count(old) == 1, f"{block}: {old!r} found {text.count(old)} times"
+    p = tmp_path / block / f"{block}.yaml"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text.replace(old, new))
+    return p
+
+
+def _refused(p, *patterns):
+    """The run refuses the spec before any simulation; the message names the file and line and each pattern."""
+    assert load_spec(p)                                           # well-formed ...
+    with pytest.raises(SpecError) as err:                         # ... but departs from the freeze
+        load_block_spec(p)
+    msg = str(err.value)
+    assert "departs from the freeze" in msg and re.search(rf"{re.escape(str(p))}:\d+: ", msg), msg
+    for pat in patterns:
+        assert re.search(pat, msg), f"{pat!r} not in {msg}"
+    return msg
+
+
+def _row_measure(tmp_path, block, row, new):
+    """A copy of a block's spec whose row measures another key of the same bench; (path, line of the edit)."""
+    text = spec_path(block).read_text()
+    j = text.index("    measure: ", text.index(f"  - id: {row}\n"))
+    k = text.index("\n", j)
+    p = tmp_path / f"{block}.yaml"
+    p.write_text(text[:j] + f"    measure: {new}" + text[k:])
+    return p, text[:j].count("\n") + 1
+
+
+@pytest.mark.parametrize("block", ["rectifier", "hybrid", "cascade", "stimulator"])
+def test_freeze_refuses_a_library_dropped_and_takes_one_added(block, tmp_path):
+    """Each library a block's corners run over: without it "every corner" is fewer corners, which the run
+    refuses, naming the libraries line and the corners left out; a library added (more corners) is taken."""
+    spec = load_spec(spec_path(block))
+    libs = f"libraries: [{', '.join(spec.libraries)}]"
+    for lib in spec.libraries[1:]:                                  # mos is required by the loader itself
+        fewer = [x for x in spec.libraries if x != lib]
+        p = _block_edit(tmp_path / f"no_{lib}", block, libs, f"libraries: [{', '.join(fewer)}]")
+        line = next(i for i, s in enumerate(p.read_text().splitlines(), 1) if "libraries:" in s)
+        msg = _refused(p, rf"{re.escape(str(p))}:{line}: row\(s\) .* judged over \d+ corners .*the freeze holds "
+                          rf"\d+: \d+ left out \(.*{lib == 'cap' and '/bcs/' or '/bcs'}")
+        assert all(f"'{r.id}'" in msg for r in spec.spice_rows() if r.scope == "all"), msg
+    if spec.libraries != ["mos", "cap", "res"]:
+        assert load_block_spec(_block_edit(tmp_path / "more", block, libs, "libraries: [mos, cap, res]"))
+
+
+@pytest.mark.parametrize("block,row,other", [
+    ("rectifier", "stress", "n_vgs"),           # the NMOS |Vgs| alone for the largest of every kind
+    ("rectifier", "pce_corners", "vout"),
+    ("hybrid", "aux_current", "iaux_uA"),
+    ("cascade", "sys_rail_min", "rail_max"),
+    ("stimulator", "accuracy", "i_cath_uA"),
+])
+def test_freeze_refuses_a_row_measuring_another_figure(block, row, other, tmp_path):
+    p, line = _row_measure(tmp_path, block, row, other)
+    _refused(p, rf"{re.escape(str(p))}:{line}: row '{row}' measure is '{other}', frozen at ")
+
+
+def test_freeze_refuses_another_bench_unit_or_kind(tmp_path):
+    p = _broken(tmp_path, "    unit: mV\n", "    unit: V\n")
+    _refused(p, r"row 'ripple' unit is 'V', frozen at 'mV'")
+    # another bench that echoes the same key (given it here): the row measures something else
+    p = _broken(tmp_path / "b", "    keys: [ron_n, ron_p, irev_n, irev_p]", "    keys: [ron_n, ron_p, irev_n, irev_p, pce]")
+    text = p.read_text()
+    i = text.index("  - id: pce_typ\n")
+    p.write_text(text[:i] + text[i:].replace("    bench: rectifier_pce\n    condition: {amplitude_V: [1.5], corners: typical",
+                                             "    bench: rectifier_device_iv\n    condition: {corners: typical", 1))
+    _refused(p, r"row 'pce_typ' bench is 'rectifier_device_iv', frozen at 'rectifier_pce'")
+    # a figure row made a range row is no longer judged
+    p = _broken(tmp_path / "k", "  - id: pce_corners\n", "  - id: pce_corners\n    kind: range\n")
+    _refused(p, r"row 'pce_corners' kind is 'range', frozen at 'figure'")
+
+
+@pytest.mark.parametrize("block", ["rectifier", "hybrid", "cascade"])
+def test_freeze_holds_each_check_just_past_and_just_inside(block, tmp_path):
+    """Every validity check of every bench, each bound: one step looser is refused (named with its line), one step
+    stricter is taken; a check removed is refused."""
+    spec = load_spec(spec_path(block))
+    checked = [(b, c, ln) for b in spec.benches.values() for c, ln in zip(b.checks, b.check_lines)]
+    assert checked, f"{block}: no bench check to hold"
+    lines = spec_path(block).read_text().splitlines()
+    for b, c, ln in checked:
+        for side in ("min", "max"):
+            if side not in c:
+                continue
+            v = c[side]
+            old = f"{side}: {re.search(rf'{side}: ([^,}}]+)', lines[ln - 1]).group(1)}"
+            assert old in lines[ln - 1]
+            looser, stricter = (v - abs(v) * 0.01, v + abs(v) * 0.01) if side == "min" else \
+                (v + abs(v) * 0.01, v - abs(v) * 0.01)
+            tag = f"{b.name}_{c['key']}_{side}"
+            p = _block_edit(tmp_path / f"{tag}_past", block, lines[ln - 1],
+                            lines[ln - 1].replace(old, f"{side}: {looser!r}"))
+            _refused(p, rf"{re.escape(str(p))}:{ln}: bench '{b.name}' check {c['key']} {side} is {looser!r}, "
+                        rf"frozen at {v!r}")
+            p = _block_edit(tmp_path / f"{tag}_in", block, lines[ln - 1],
+                            lines[ln - 1].replace(old, f"{side}: {stricter!r}"))
+            assert load_block_spec(p)
+        p = _block_edit(tmp_path / f"{b.name}_{c['key']}_gone", block, lines[ln - 1] + "\n", "")
+        _refused(p, rf"bench '{b.name}' check {c['key']} (min|max) .* is gone")
+
+
+def test_freeze_holds_the_monte_carlo(tmp_path):
+    """The Monte Carlo's fixed seeds and the points it is judged at: a seed moved, a point left out or another
+    bench is refused; a point added is taken."""
+    mc = "  condition: {amplitude_V: [1.5, 3.0], temps_C: [27]}"
+    _refused(_broken(tmp_path / "a", mc, "  condition: {amplitude_V: [1.5], temps_C: [27]}"),
+             r"monte_carlo condition amplitude_V \[1.5\] leaves out \[3.0\]")
+    _refused(_broken(tmp_path / "b", "  seed0: 1000", "  seed0: 1001"), r"monte_carlo seed0 is 1001, frozen at 1000")
+    p = _broken(tmp_path / "c", "monte_carlo:\n  bench: rectifier_pce", "monte_carlo:\n  bench: rectifier_device_iv")
+    p.write_text(p.read_text().replace("  rectifier_device_iv:\n", "  rectifier_device_iv:\n    params: [amplitude_V]\n"))
+    _refused(p, r"monte_carlo bench is 'rectifier_device_iv', frozen at 'rectifier_pce'")
+    assert load_block_spec(_broken(tmp_path / "d", mc, "  condition: {amplitude_V: [1.0, 1.5, 3.0], temps_C: [27]}"))
+    p = _broken(tmp_path / "e", "  - id: setup\n", "  - id: monte_carlo\n")
+    with pytest.raises(SpecError, match="the id 'monte_carlo' is the freeze's record"):
+        load_spec(p)
 
 
 # ---------------------------------------------------------------- the freeze against the requirement's text

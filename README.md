@@ -21,7 +21,7 @@ current stimulator, then the phase-2 blocks.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze (limits, conditions, setup); `unmet.yaml` is the one list of what is not met yet |
+| `spec/` | one YAML table per block — the list of blocks (`rectifier.yaml`, `stimulator.yaml`, `cascade.yaml`, `hybrid.yaml`); `frozen.yaml` is the freeze (limits, conditions, corners, measures, checks, Monte Carlo, setup); `unmet.yaml` is the one list of what is not met yet |
 | `cells/` | our netlists, one subcircuit per file |
 | `benches/` | one Jinja2 SPICE template per bench; `_kit.j2` holds the shared control loop (corner and Monte Carlo decks) |
 | `aver_rect/` | the Python kit: spec loader, engine (points, decks, ngspice, retry, judging, Monte Carlo), datasheet, layout flow, CLI |
@@ -68,9 +68,12 @@ Then `python -m aver_rect run|mc|datasheet --block <block>` work, and `make sim`
   has not settled is a FAIL with ngspice's first error line, its deck and its log, never a number. A failed
   transient is re-simulated once with half the maximum step, and the report says so.
 - Every run checks the spec against the freeze (`spec/frozen.yaml`) first and refuses a spec that departs from it:
-  a limit, a brief figure or a status changed; a row judged over fewer amplitudes, temperatures, corners, codes or
-  supplies than the freeze holds, or under a condition key of its own; a setup value changed (frequency, caps,
-  load, supplies). The error names the file, line and row or setup key. A test holds the frozen conditions and
+  a limit, a brief figure, a status or a row's kind changed; a row judged over fewer amplitudes, temperatures,
+  corners, codes or supplies than the freeze holds, or under a condition key of its own; "every corner" expanding
+  to fewer corners than frozen (a library dropped from `corners.libraries`); a row measuring another figure, on
+  another bench or in another unit; a bench's validity check (output dead, Vout not settled) loosened or gone (it
+  may tighten); the Monte Carlo's bench or first seed moved or its points narrowed; a setup value changed
+  (frequency, caps, load, supplies). The error names the file, line and row, bench check or setup key. A test holds the frozen conditions and
   setup against the requirement's own text (Front-end requirements: the Rectifier and Stimulator tables and the
   mission's temperatures): a row over "every corner and temperature" holds every corner at −40/27/125 °C, and a
   rectifier row that names no amplitude holds the whole input range 1.0–3.0 V.
