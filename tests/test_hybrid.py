@@ -1,8 +1,10 @@
 """The hybrid rectifier: its short form over the typical corner and the spec's extreme corners (every row; the
 rows that fail are exactly its listed misses), a 30-run Monte Carlo, its datasheet from those runs (with the
-PMOS-only variant beside it), the planted faults, each caught by a spec row, and the case with known answers at
-the corner where the block fails (c-S1)."""
+PMOS-only variant beside it), the planted faults, each caught by a spec row, the case with known answers at
+the corner where the block fails (c-S1), and the case that holds the auxiliary power, the PCE and its gain over
+the plain cell against a bench apart from the kit's (c-H1), with the faults that comparison must catch."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -10,8 +12,10 @@ from aver_rect import ROOT, datasheet, engine
 from aver_rect import faults as F
 from aver_rect.cells import NetlistError, flat_devices, read_subckts
 from aver_rect.check import against_unmet, report
-from aver_rect.corners import TYPICAL
+from aver_rect.corners import TYPICAL, parse_corner
 from aver_rect.spec import SpecError, load_spec
+from compare import misses, plant
+from shared_cases import case_dir, case_yaml
 from signoff_shared import finished_if_started
 
 BLOCK = "hybrid"
@@ -176,7 +180,6 @@ def test_case_s1_the_short_form_holds_the_failing_corner(short):
     """Case c-S1: PCE at A = 2.0 V, tt/wcs/bcs 125 °C (the row pce_active fails there) and at the typical 27 °C
     control point, each within the case's tolerance of its independent figure; both points are in CI's short
     form, and the failing one shows as a failing row, listed."""
-    from shared_cases import case_dir
     text = " ".join((case_dir("c-S1-hybrid-short") / "README.md").read_text().split())
     fail_at = re.search(r"A = ([\d.]+) V, corner (\w+/\w+/\w+) \(.*?\), (-?\d+) degC", text)
     want, tol = re.search(r"Expected: PCE ([\d.]+) % ± ([\d.]+) point", text).groups()
@@ -193,6 +196,89 @@ def test_case_s1_the_short_form_holds_the_failing_corner(short):
         assert row.passes(r.values["pce"]) == passes, (corner, r.values["pce"])
     v = next(v for v in short.verdicts if v.row.id == "pce_active")
     assert not v.passed and fail_at.group(2) in v.where and "FAIL" in report([v])
+
+
+# ---------------------------------------------------------------- c-H1: aux, PCE and dpce against a separate bench
+H1 = "c-H1-hybrid-aux"
+H1_POINTS, H1_ANSWERS = 6, 22      # the case's points, one test each, and its answers (a changed case fails here)
+H1_FIGS = ("pce", "aux", "vout", "pce_plain", "dpce")     # the case's figures are named as the bench echoes them
+
+
+def h1_tolerances():
+    """{figure: tol} as the case's README gives them: '± x point' absolute, '± x %' relative (the auxiliary
+    power's '± 3 % of its value' too). The plain cell's PCE is a PCE: the README gives it no tolerance of its
+    own, so it is held to the PCE's."""
+    text = (case_dir(H1) / "README.md").read_text()
+    tol = {fig: ("abs" if u == "point" else "rel", float(v))
+           for fig, v, u in re.findall(r"^- `(\w+)`[^\n]*\(±([\d.]+) (point|%)", text, re.M)}
+    assert set(tol) == {"pce", "aux", "vout", "dpce"}, f"case {H1}: tolerances not found in its README: {tol}"
+    return dict(tol, pce_plain=tol["pce"])
+
+
+def h1_misses(c, results):
+    """[message] of every answer of case point c that the kit's hybrid_pce result there does not hold; a point the
+    results do not hold, or a failed one, fails the test, named."""
+    at = f"{c['corner']} {c['temp']} C A={c['amplitude']} V"
+    corner = parse_corner(c["corner"]).name
+    r = next((r for r in results if r.bench == "hybrid_pce" and r.corner == corner
+              and r.point.temp == float(c["temp"]) and r.point.amplitude_V == float(c["amplitude"])), None)
+    assert r is not None, f"case {H1}: the short form does not simulate {at}"
+    assert r.ok, f"case {H1} {at}: {r.error} ({r.log})"
+    tol = h1_tolerances()
+    return misses((f"{at} {fig}", r.values.get(fig), c[fig], tol[fig]) for fig in H1_FIGS if fig in c)
+
+
+def test_case_h1_tolerances_and_a_point_not_simulated():
+    """The tolerances read from the case are of the right kind for each figure, and a case point that the results
+    do not hold fails, named (no simulation)."""
+    tol = h1_tolerances()
+    assert {f: k for f, (k, _) in tol.items()} == {"pce": "abs", "pce_plain": "abs", "dpce": "abs", "aux": "rel",
+                                                   "vout": "rel"}
+    c = case_yaml(H1, "points.yaml")[-1]
+    with pytest.raises(AssertionError, match=re.escape(f"does not simulate {c['corner']} {c['temp']} C")):
+        h1_misses(c, [])
+
+
+@pytest.mark.parametrize("k", range(H1_POINTS))
+def test_case_h1_the_short_form_holds_pce_aux_vout_and_dpce(short, k):
+    """Case c-H1 at each of its points, all in the short form: the hybrid's PCE, auxiliary power and Vout, and the
+    plain cell's PCE and dpce where the case gives them, each within the case's tolerance."""
+    pts = case_yaml(H1, "points.yaml")
+    assert len(pts) == H1_POINTS and sum(fig in c for c in pts for fig in H1_FIGS) == H1_ANSWERS
+    bad = h1_misses(pts[k], short.results)
+    assert not bad, "\n".join(bad)
+
+
+H1_PLANTS = {
+    # a factor of 2 in the auxiliary power, and dpce with the wrong sign: figures apart, one run
+    "aux_half_dpce_sign": ([("hybrid_pce.sp.j2", "let m_aux = 100*m_eaux/m_ein", "let m_aux = 50*m_eaux/m_ein"),
+                            ("hybrid_pce.sp.j2", "let m_dpce = m_pce - m_pce_plain",
+                             "let m_dpce = m_pce_plain - m_pce")],
+                           dict(corner="tt/typ/typ", temp=27, amplitude=1.5), ("aux", "dpce")),
+    # the plain cell's input power taken from one source only
+    "plain_one_source": ([("hybrid_pce.sp.j2", "let pinr = -v(RP)*i(VRP) - v(RN)*i(VRN)",
+                           "let pinr = -v(RP)*i(VRP)")],
+                         dict(corner="tt/typ/typ", temp=27, amplitude=1.5), ("pce_plain",)),
+    # the point simulated at 27 C instead of its own 125 C
+    "temp_27": ([("_rectifier_point.j2", "option temp={{ p.temp }}", "option temp=27")],
+                dict(corner="ss/bcs/typ", temp=125, amplitude=1.0), ("vout",)),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(H1_PLANTS))
+def test_case_h1_check_fails_on_a_planted_fault(block, fault, monkeypatch, tmp_path):
+    """Each fault planted in a copy of the bench templates, the case point simulated alone (one ngspice): the
+    c-H1 comparison names the planted figure."""
+    edits, match, figs = H1_PLANTS[fault]
+    for file, old, new in edits:
+        plant(monkeypatch, tmp_path, file, old, new)
+    c = next(c for c in case_yaml(H1, "points.yaml") if all(c[k] == v for k, v in match.items()))
+    p = engine.make_point(block, "hybrid_pce", dict(amplitude_V=float(c["amplitude"]), temp=float(c["temp"])))
+    res = engine.run_deck_points(block, "hybrid_pce", parse_corner(c["corner"]), [p], tmp_path, Path(block.cell),
+                                 f"h1_{fault}")
+    bad = h1_misses(c, res)
+    for fig in figs:
+        assert any(f" {fig}: " in m for m in bad), f"{fault}: the {fig} check did not fail: {bad}"
 
 
 @pytest.mark.parametrize("old,new,message", [

@@ -127,6 +127,14 @@ Every answer of the shared cases is met. A case answer the kit does not meet wou
 exactly the listed ones or an entry's value is no longer the case's own (`tests/test_spec.py`). c-R3's code-1
 imbalance (tt/typ/typ 27 °C, 3.3 V) is the kit's 0.338 % against the case's 0.344 % ± 0.1 pt.
 
+The hybrid's auxiliary power (`aux`), PCE, Vout, the plain cell's PCE and `dpce` are held against the shared case
+c-H1 in `tests/test_hybrid.py`: six points, every one in the hybrid's short form, so the comparison adds no
+simulation. Tolerances are the case's (PCE 0.5 pt, aux 3 % of its value, Vout 0.5 %, dpce 0.3 pt); the plain
+cell's PCE, for which the case gives none, is held to the PCE's. Worst offsets measured: PCE −0.098 pt, aux
+−0.29 %, Vout −0.063 %, plain PCE −0.084 pt, dpce −0.015 pt. Three planted runs, one passive point each (about
+40 CPU s in all), show the comparison failing: the auxiliary power halved together with `dpce` of the wrong sign,
+the plain cell's input power from one source, and ss/bcs 125 °C at 1.0 V simulated at 27 °C.
+
 ## CI budget
 `.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall, 185 CPU
 minutes** (333 tests; `make test` prints the 30 slowest); two more runs of the same tests on the same machine,
