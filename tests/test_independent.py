@@ -304,6 +304,9 @@ def cell_misses(name, kit, ref, stress=True):
             key = ("st_" if len(v) == 5 else "cv_") + dev.removeprefix(strip).replace(".", "_")
             pairs.append((f"{name} {key}", kit.get(key), max(v), STRESS_DEVICE_TOL))
         pairs.append((f"{name} stress", kit["stress"], largest(per, range(5)), STRESS_TOL))
+        if "cap_v" in kit:      # the cascade's MIM row: the largest voltage across any cap_cmim
+            pairs.append((f"{name} cap_v", kit["cap_v"], max(v[0] for v in per.values() if len(v) == 1),
+                          STRESS_TOL))
     return misses(pairs)
 
 
@@ -332,8 +335,9 @@ def test_cell_figures_against_the_independent_deck(name, cells):
 
 
 def test_cell_checks_fail_on_max_minus_mean_and_min_for_max(cells, monkeypatch, tmp_path):
-    """Two faults in one run of each cell, on figures apart: the ripple as max - mean (bench template) and every
-    device's largest voltage taken as its least (aver_rect.cells.stress_lets, which both benches use)."""
+    """Faults in one run of each cell, on figures apart: the ripple as max - mean (bench template), every
+    device's largest voltage taken as its least (aver_rect.cells.stress_lets, which both benches use: the block's
+    stress and the cascade's MIM voltage follow), and the cascade's peak rail taken as the rail's least."""
     from concurrent.futures import ThreadPoolExecutor
     from aver_rect import cells as kit_cells
     from aver_rect.blocks import hybrid as hyb_mod
@@ -344,6 +348,7 @@ def test_cell_checks_fail_on_max_minus_mean_and_min_for_max(cells, monkeypatch, 
         lines, mos, caps = kit_cells.stress_lets(devs)
         assert all("vecmax(" in ln for ln in lines)
         return [ln.replace("vecmax(", "vecmin(") for ln in lines], mos, caps
+    plant(monkeypatch, tmp_path, "cascade_pce.sp.j2", "meas tran m_vpeak max v(VOUT)", "meas tran m_vpeak min v(VOUT)")
     monkeypatch.setattr(engine, "stress_lets", least_for_largest)
     monkeypatch.setattr(hyb_mod, "stress_lets", least_for_largest)
     with ThreadPoolExecutor(JOBS) as ex:
@@ -352,6 +357,9 @@ def test_cell_checks_fail_on_max_minus_mean_and_min_for_max(cells, monkeypatch, 
         bad = cell_misses(name, kit, cells[name][1])
         assert any(m.startswith(f"{name} ripple: ") for m in bad), f"{name}: ripple check did not fail: {bad}"
         assert any(m.startswith(f"{name} stress: ") for m in bad), f"{name}: stress check did not fail: {bad}"
+    for fig in ("vpeak", "cap_v"):
+        assert any(m.startswith(f"cascade {fig}: ") for m in cell_misses("cascade", kits["cascade"],
+                                                                          cells["cascade"][1])), fig
 
 
 # ---------------------------------------------------------------- stimulator: quiescent current and accuracy
