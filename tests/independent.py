@@ -23,6 +23,16 @@ Stimulator (ports VDD VSS IREF B0..B3 PHC PHA SHORT PD ELA ELB):
           kit's accuracy figure rebuilt from the waveforms (the extreme of the six deviations against
           5 uA x code: min and max of each settled phase, each phase's charge over the phase width)
   quiescent  operating point with PD high, SHORT high, both phases off: the current out of the supply.
+Cascade system (the cascade's averaged current, 100 nF reservoir, the stimulator at code 15 on the rail):
+  I-V     the cascade cell driven as above, its VOUT forced through a 0 V ammeter by a staircase of rail levels
+          from the operating point, each level held 5 us (the first 10 us); the current averaged over the last
+          30 RF periods of each level, whose two halves may differ by at most 0.1 uA or 0.2 % (else a failure)
+  system  that current against the rail as a table-controlled current source into the rail, the reservoir, the
+          stimulator with its 1 uA reference drawn from the rail, its code bits tied to the rail, PD, SHORT and
+          the phases as 0/1 timing waves times the rail (polynomial sources); electrode as above; gear, from
+          `uic` (reservoir empty); rail_min and rail_max over [first pulse - 50 us, end], the rail's first
+          crossing of 2.0 V, and per pulse the six deviations and the charge imbalance of the stimulator's own
+          figures (Qa up to 0.5 us before SHORT), code_error the extreme of them all, imbalance the largest.
 """
 import re
 from pathlib import Path
@@ -343,3 +353,140 @@ def stimulator_quiescent(corner, temp, vdd, code, work, name="stimq"):
                       ".end"]) + "\n"
     w = simulate(deck, work, name)
     return 1e6 * float(w["i(vamp)"][0])
+
+
+# ---------------------------------------------------------------- cascade system: the rail and the stimulator on it
+CASCADE_CELL = ROOT / "cells" / "cascade.spice"
+# the cascade's average output current against a forced rail: a staircase from the operating point (drive at
+# 0 V), each level held SYS_IV['hold'] (the first 'first' long: the coupling caps charge from nothing), entered by
+# a 'ramp' long edge; the current through a 0 V ammeter between the cell's VOUT and the forcing source, averaged
+# over the last 2 x 'half' whole RF periods of the level. The means of those two halves may differ by at most
+# 'settled_A' or 'settled_pct' of the current, the larger (else the level has not settled: a failure, never a
+# figure). Levels: the rail's range up to 2.9 V (above it the limiter's shunt slews for longer than any hold
+# here; a system rail that leaves the levels is a failure)
+SYS_IV = dict(levels=(0.0, 0.5, 1.0, 1.5, 1.8, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8, 2.9), hold=5e-6,
+              first=10e-6, ramp=0.2e-6, half=15, steps=80, settled_A=0.1e-6, settled_pct=0.2)
+# the system: the averaged current into the rail (a table-controlled current source), the reservoir, the
+# stimulator from the rail at `code` with its reference drawn from the rail, logic at the rail level (a 0/1
+# timing wave times the rail). Each pulse at `pulses[k]` opens with PD and SHORT low at +pd_off (STIM), the
+# cathodic phase from +lead, STIM's width and gap, the anodic phase, PD and SHORT high again `short` after it
+SYS = dict(reservoir=100e-9, pulses=(5e-3, 15e-3, 25e-3), stop=25.3e-3, lead=25e-6, short=5e-6, code=15,
+           v_ready=2.0, before=50e-6, step=0.25e-6)
+
+
+def cascade_iv(corner, temp, amplitude, work, name="ind_iv", freq=13.56e6):
+    """[(rail level V, the cascade's average output current A into the rail)] at transistor level."""
+    s = SYS_IV
+    period = 1.0 / freq
+    ends, pts, t = [], ["0 0"], 0.0
+    for k, v in enumerate(s["levels"]):
+        if k:
+            pts.append(f"{t + s['ramp']:.9g} {v:.6g}")
+        t += s["first"] if k == 0 else s["hold"]
+        pts.append(f"{t:.9g} {v:.6g}")
+        ends.append(t)
+    step = period / s["steps"]
+    deck = "\n".join([f"* independent cascade I-V: A={amplitude} V {corner} {temp} C",
+                      libs(corner, (".lib cornerDIO.lib dio_tt",)),
+                      f".include {CASCADE_CELL}", f".temp {temp}",
+                      "XDUT RFP RFN VOUT 0 cascade",
+                      f"VSP sp 0 sin(0 {amplitude / 2} {freq} 0 0 0)",
+                      f"VSN sn 0 sin(0 {amplitude / 2} {freq} 0 0 180)",
+                      "VAP sp RFP 0", "VAN sn RFN 0",
+                      "VRA VOUT vr 0",
+                      "VFORCE vr 0 pwl(" + " ".join(pts) + ")",
+                      ".control", "set filetype=ascii",
+                      f"tran {step:.6e} {t:.6e} 0 {step:.6e}",
+                      f"write {name}.raw time i(vra)", "quit", ".endc", ".end"]) + "\n"
+    w = simulate(deck, work, name)
+    tt, i = w["time"], w["i(vra)"]
+    if tt[-1] < t * (1 - 1e-6):
+        raise Failed(f"I-V transient stopped at {tt[-1]:.4g} s of {t:.4g} s")
+    out = []
+    n = s["half"] * period
+    for v, end in zip(s["levels"], ends):
+        late, early = mean(tt, i, end - n, end), mean(tt, i, end - 2 * n, end - n)
+        gate = max(s["settled_A"], s["settled_pct"] / 100 * abs(late))
+        if abs(late - early) > gate:
+            raise Failed(f"I-V level {v} V has not settled: its current moves {1e6 * (late - early):+.3g} uA "
+                         f"between its last two windows of {s['half']} periods (at most {1e6 * gate:.3g} uA)")
+        out.append((v, 0.5 * (late + early)))
+    return out
+
+
+def sys_timing():
+    """Phase edges of a pulse (s, from the pulse's start): PD and SHORT low at pd_off, cathodic c0-c1, anodic
+    a0-a1, PD and SHORT high at s0."""
+    c0 = SYS["lead"]
+    c1 = c0 + STIM["width"]
+    a0 = c1 + STIM["gap"]
+    a1 = a0 + STIM["width"]
+    return dict(pd_off=STIM["pd_off"], c0=c0, c1=c1, a0=a0, a1=a1, s0=a1 + SYS["short"])
+
+
+def _sys_wave(start, *flips):
+    """A 0/1 timing wave from level `start`, flipping at each of `flips` (s) with a STIM['edge'] long edge."""
+    pts, level = [f"0 {start}"], start
+    for t in flips:
+        pts += [f"{t:.9g} {level}", f"{t + STIM['edge']:.9g} {1 - level}"]
+        level = 1 - level
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def system_point(corner, temp, iv, work, name="ind_sys", step=None):
+    """Rail and stimulator figures of the system on the averaged source iv = [(V, A)] (cascade_iv): rail_min and
+    rail_max over [first pulse - SYS['before'], end], t_rail_ms (the rail first at v_ready), code_error (the
+    extreme, by magnitude with its sign, of the six deviations of every pulse against 5 uA x code: least and most
+    current of each settled phase, each phase's charge over the width) and imbalance (the largest over the pulses
+    of |Qc + Qa| / |Qc|, Qa up to 0.5 us before SHORT)."""
+    s, tm = SYS, sys_timing()
+    step = s["step"] if step is None else step
+    pd = _sys_wave(1, *(p + tm[k] for p in s["pulses"] for k in ("pd_off", "s0")))
+    pc = _sys_wave(0, *(p + tm[k] for p in s["pulses"] for k in ("c0", "c1")))
+    pa = _sys_wave(0, *(p + tm[k] for p in s["pulses"] for k in ("a0", "a1")))
+    table = " ".join(f"({v:.6g}, {i:.9g})" for v, i in iv)
+    bits = ["rail" if (s["code"] >> k) & 1 else "0" for k in range(4)]
+    deck = "\n".join([f"* independent system deck: {corner} {temp} C code {s['code']}",
+                      libs(corner), f".include {STIM_CELL}", f".temp {temp}",
+                      ".options method=gear reltol=1e-4",
+                      f"GCAS 0 rail TABLE {{V(rail)}} = {table}",
+                      f"CRES rail 0 {s['reservoir']}",
+                      f"IIREF rail iref {STIM['iref']}",
+                      f"XDUT rail 0 iref {' '.join(bits)} phc pha sh pd ela elb stimulator",
+                      f"VWPD wpd 0 {pd}", f"VWPC wpc 0 {pc}", f"VWPA wpa 0 {pa}",
+                      *(f"E{n.upper()} {n} 0 poly(2) rail 0 {wv} 0 0 0 0 0 1"
+                        for n, wv in (("pd", "wpd"), ("sh", "wpd"), ("phc", "wpc"), ("pha", "wpa"))),
+                      f"RSER ela mid {STIM['r_el']}", "VEL mid cap 0", f"CSER cap elb {STIM['c_el']}",
+                      ".control", "set filetype=ascii",
+                      f"tran {step:.6e} {s['stop']:.6e} 0 {step:.6e} uic",
+                      f"write {name}.raw time v(rail) i(vel)", "quit", ".endc", ".end"]) + "\n"
+    return system_figures(simulate(deck, work, name), iv[-1][0])
+
+
+def system_figures(w, top):
+    """The figures of system_point from its raw waveforms (time, v(rail), i(vel)); top: the highest I-V level."""
+    s, tm = SYS, sys_timing()
+    t, rail, i = w["time"], w["v(rail)"], w["i(vel)"]
+    if t[-1] < s["stop"] * (1 - 1e-6):
+        raise Failed(f"system transient stopped at {t[-1]:.4g} s of {s['stop']:.4g} s")
+    if rail.max() > top:
+        raise Failed(f"the rail reaches {rail.max():.4g} V, above the top I-V level {top} V")
+    t_ready = first_crossing(t, rail, s["v_ready"])
+    if t_ready is None:
+        raise Failed(f"the rail never reaches {s['v_ready']} V (highest {rail.max():.4g} V)")
+    rail_min, rail_max = extremes(t, rail, s["pulses"][0] - s["before"], t[-1])
+    ideal = STIM["lsb"] * s["code"]
+    devs, imb = [], []
+    for p in s["pulses"]:
+        mid = p + 0.5 * (tm["c1"] + tm["a0"])
+        # the ammeter's current from ELA towards ELB: cathodic (pulled out of ELA) is negative
+        qc = integral(t, i, p + tm["c0"] - 1e-6, mid)
+        qa = integral(t, i, mid, p + tm["a1"] + 1e-6)
+        qa_short = integral(t, i, mid, p + tm["s0"] - 0.5e-6)
+        c_least, c_most = extremes(t, -i, p + tm["c0"] + STIM["settle"], p + tm["c1"])
+        a_least, a_most = extremes(t, i, p + tm["a0"] + STIM["settle"], p + tm["a1"])
+        devs += [100 * (x / ideal - 1) for x in (c_least, c_most, a_least, a_most, -qc / (tm["c1"] - tm["c0"]),
+                                                  qa / (tm["a1"] - tm["a0"]))]
+        imb.append(100 * abs(qc + qa_short) / abs(qc))
+    return dict(rail_min=rail_min, rail_max=rail_max, t_rail_ms=1e3 * t_ready, code_error=max(devs, key=abs),
+                imbalance=max(imb), devs=devs, imbalances=imb)

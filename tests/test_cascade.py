@@ -46,6 +46,11 @@ def test_short_form_fails_only_the_listed_rows(short):
             if row.holds_corner(c.name) and t in row.values("temps_C")]
     sys_pts = [r for r in short.results if r.bench == "cascade_system"]
     assert len(held) >= 4 and len(sys_pts) == 2 * len(held) and all(r.ok for r in sys_pts)
+    # the rows' own meaning: the rail's lowest is never above its highest (a bench measuring one for the other
+    # passes both rows' limits)
+    crossed = [(r.corner, r.point.id, r.values["rail_min"], r.values["rail_max"]) for r in sys_pts
+               if r.values["rail_min"] > r.values["rail_max"]]
+    assert not crossed, f"rail_min above rail_max at (corner, point, rail_min, rail_max): {crossed}"
     # and it is a real rail: it starts from 0 and settles between the rows' limits within a few ms
     assert all(0.05 < r.values["t_rail_ms"] < 5 for r in sys_pts)
 

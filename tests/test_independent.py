@@ -6,12 +6,15 @@ Two sources of the reference values:
   * tests/independent.py: decks written here (own sources, timing and step, raw waveforms, numpy), for the
     figures the cases do not give: device stress, the hybrid's and the cascade's figures (ripple, Vout, PCE,
     start-up, every device's largest voltage), the stimulator's
-    accuracy figure (its six deviations) and quiescent current, and one point of the extracted rectifier.
+    accuracy figure (its six deviations) and quiescent current, one point of the extracted rectifier, and one
+    point of the cascade's system bench (its own I-V of the cascade and its own system deck on it: the rail's
+    lowest and highest, the time it reaches 2.0 V, the stimulator's accuracy and imbalance on the rail).
 The independent deck itself reproduces the cases where it runs one of their points (c-R2 within 0.03 %, c-R3
 within 0.007 pt). Each comparison is shown able to fail: the named fault (ripple as max - mean, one source's power for both, the
 start-up at 50 %, a minimum for a maximum, the point at 27 C, a phase read in the other phase's window or with
-the wrong sign, the schematic's figure for the extracted one) is planted in a copy of the kit's bench templates
-(or taken from the kit's own run at the other netlist / temperature) for one point, and the check fails.
+the wrong sign, the schematic's figure for the extracted one, the rail's least and most exchanged, the ideal
+current doubled, the imbalance with the anodic charge's sign turned) is planted in a copy of the kit's bench
+templates (or taken from the kit's own run at the other netlist / temperature) for one point, and the check fails.
 
 Tolerances (kit against reference: the worst offset measured when they were set, and what the faults move):
   c-R2, the case's: PCE 1.0 pt, Vout 0.5 %, ripple 3 %, start-up 10 %
@@ -29,6 +32,12 @@ Tolerances (kit against reference: the worst offset measured when they were set,
   quiescent current: 0.1 %; measured 0.0003 %; 27 C for 125 C moves it 0.8 %
   stimulator deviations and code error: 0.1 pt; measured 0.032 pt (bench at 0.1 us), code error at the bench's
       own 0.5 us step 0.028 pt; the spread inside a phase (a least for a most) is 0.39 pt
+  cascade system at ss/bcs/bcs 125 C, 1.5 V (the kit's I-V and its 25 ms at 0.5 us; the reference's own I-V at
+  T/80, 5 us levels, and its 25 ms at 0.25 us): rail_min and rail_max 5 mV, t_rail_ms 5 %, code_error 0.1 pt,
+  imbalance 0.05 pt
+      measured 0.12 mV, 0.05 mV, 1.8 % (the kit's 1.0 V level is averaged 7 % below its settled current: its
+      3 us hold is short there), 0.002 pt, 0.011 pt; the least and most exchanged move each rail figure 72 mV,
+      the ideal doubled code_error 50 pt, the imbalance's sign 200 pt, the system at 27 C code_error 2.2 pt
 """
 import shutil
 from pathlib import Path
@@ -103,14 +112,16 @@ def test_held_passes_just_inside_and_fails_just_outside():
 
 
 # ---------------------------------------------------------------- the kit's benches
-def kit_run(block, bench, points, run_dir, cell=None, name="kit", step_scale=1.0):
+def kit_run(block, bench, points, run_dir, cell=None, name="kit", step_scale=1.0, prior=None):
     """The kit's `bench` at points [(corner name, params)], one deck per corner, JOBS at a time; the Results in
-    the order of `points`. A failed point fails the test with the kit's own reason."""
+    the order of `points`. A failed point fails the test with the kit's own reason. prior: {point id: Result}
+    of the bench this one runs after (the same corner)."""
     by_corner = {}
     for corner, params in points:
         by_corner.setdefault(parse_corner(corner), []).append(engine.make_point(block, bench, params))
     tasks = [(c.name, engine.run_deck_points, (block, bench, c, list({p.id: p for p in pts}.values()), run_dir,
-                                              Path(cell or block.cell), f"{name}_{c.tag}", (None,), step_scale))
+                                              Path(cell or block.cell), f"{name}_{c.tag}", (None,), step_scale,
+                                              prior))
              for c, pts in by_corner.items()]
     got = {(r.corner, r.point.id): r for r in engine.run_parallel(tasks, JOBS, progress=lambda s: None)}
     out = []
@@ -512,6 +523,92 @@ def test_stimulator_accuracy_check_fails_on_a_planted_fault(fault, dev_ref, monk
     assert any(m.startswith(f"{key}: ") for m in bad), f"{fault}: the check did not fail: {bad}"
 
 
+# ---------------------------------------------------------------- the cascade's system bench
+# its rows' figures (rail_min, rail_max, code_error, imbalance; t_rail_ms beside them) at one point, held against
+# the independent I-V and system decks. ss/bcs/bcs 125 C at 1.5 V: the rail dips about 70 mV in each pulse (a
+# minimum taken for a maximum is far outside the tolerance) and stays below the limiter (the reference's levels)
+CASC = engine.load_block("cascade")
+SYS_AT = dict(corner="ss/bcs/bcs", temp=125.0, amplitude=1.5)
+SYS_TOL = {"rail_min": ("abs", 0.005), "rail_max": ("abs", 0.005), "t_rail_ms": ("rel", 5.0),
+           "code_error": ("abs", 0.1), "imbalance": ("abs", 0.05)}
+
+
+def sys_kit(run_dir, name="sys", iv=None):
+    """(the kit's cascade_iv Result, its cascade_system figures) at SYS_AT; iv: a cascade_iv Result to reuse."""
+    c = SYS_AT
+    at = [(c["corner"], dict(amplitude_V=c["amplitude"], temp=c["temp"]))]
+    if iv is None:
+        iv = kit_run(CASC, "cascade_iv", at, run_dir, name=f"{name}_iv")[0]
+    return iv, kit_run(CASC, "cascade_system", at, run_dir, name=name, prior={iv.point.id: iv})[0].values
+
+
+@pytest.fixture(scope="module")
+def sys_pair(tmp_path_factory):
+    """(the kit's cascade_iv Result, its system figures, the independent figures) at SYS_AT, the kit's two decks
+    beside the reference's two."""
+    from concurrent.futures import ThreadPoolExecutor
+    from aver_rect.blocks import cascade as casc_mod
+    k, tm = casc_mod.SYSTEM, ind.sys_timing()
+    # the figures are defined at the kit's pulses and phase times, reservoir, code and reference: the deck's own
+    # are the same; its I-V levels are the kit's up to its top level (the averaged sources compare level by level)
+    assert (tuple(k["pulses"]), k["stop"], k["reservoir_F"], k["code"], k["v_ready"]) == \
+        tuple(ind.SYS[x] for x in ("pulses", "stop", "reservoir", "code", "v_ready"))
+    assert (k["lsb_A"], k["iref_A"], k["settle"], k["edge"]) == \
+        tuple(ind.STIM[x] for x in ("lsb", "iref", "settle", "edge"))
+    assert all(k[x] == pytest.approx(tm[x], abs=1e-12) for x in tm), (k, tm)
+    levels = ind.SYS_IV["levels"]
+    assert tuple(casc_mod.IV["levels"][:len(levels)]) == levels
+    c = SYS_AT
+    d = tmp_path_factory.mktemp("sys")
+    with ThreadPoolExecutor(1) as ex:       # one kit deck and one reference deck at a time
+        kit = ex.submit(sys_kit, d)
+        ref = ind.system_point(c["corner"], c["temp"], ind.cascade_iv(c["corner"], c["temp"], c["amplitude"], d), d)
+        return (*kit.result(), ref)
+
+
+def sys_misses(kit, ref):
+    return misses((f"system {k}", kit[k], ref[k], tol) for k, tol in SYS_TOL.items())
+
+
+def test_system_figures_against_the_independent_deck(sys_pair):
+    _, kit, ref = sys_pair
+    bad = sys_misses(kit, ref)
+    assert not bad, "\n".join(bad)
+    # the point dips: the rail's least and most lie far apart against the tolerance (a swap is seen), and the
+    # reference's own figures keep the rows' meaning
+    assert ref["rail_max"] - ref["rail_min"] > 5 * SYS_TOL["rail_min"][1]
+    assert 2.0 < ref["rail_min"] < ref["rail_max"] < 3.3 and ref["imbalance"] > 0
+
+
+SYS_PLANTS = {
+    # one run, three faults on figures apart: the rail's least and most exchanged (both lines: then rail_min >
+    # rail_max), the ideal current doubled (every deviation), the imbalance with the anodic charge's sign turned
+    "swap_double_sign": ([("meas tran m_rmin min v(RAIL)", "meas tran m_rmin max v(RAIL)"),
+                          ("meas tran m_rmax max v(RAIL)", "meas tran m_rmax min v(RAIL)"),
+                          ("let ideal = {{ sys.lsb_A * sys.code }}", "let ideal = 2*{{ sys.lsb_A * sys.code }}"),
+                          ("let imb = 100*abs(q_c + q_as)/abs(q_c)", "let imb = 100*abs(q_c - q_as)/abs(q_c)")],
+                         ("rail_min", "rail_max", "code_error", "imbalance")),
+    # the system at 27 C (its averaged source still the point's own I-V at 125 C): the stimulator's error moves
+    "temp_27": ([("option temp={{ p.temp }}", "option temp=27")], ("code_error",)),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(SYS_PLANTS))
+def test_system_check_fails_on_a_planted_fault(fault, sys_pair, monkeypatch, tmp_path):
+    """The planted system deck runs on the kit's own I-V result of the fixture (the faults are the system
+    template's)."""
+    iv, _, ref = sys_pair
+    edits, figs = SYS_PLANTS[fault]
+    for old, new in edits:
+        plant(monkeypatch, tmp_path, "cascade_system.sp.j2", old, new)
+    kit = sys_kit(tmp_path, fault, iv)[1]
+    bad = sys_misses(kit, ref)
+    assert {k for k in figs if any(m.startswith(f"system {k}: ") for m in bad)} == set(figs), \
+        f"{fault}: the check did not fail on {figs}: {bad}"
+    if "rail_min" in figs:      # the rows' own meaning, which the short form holds, fails on the swap too
+        assert kit["rail_min"] > kit["rail_max"]
+
+
 # ---------------------------------------------------------------- the extracted rectifier
 # the good sign-off re-simulates the R+C netlist over its plan (aver_rect.layout.pex); one of its points, held
 # against the independent deck run on the same extracted netlist. ss/bcs 125 C at 1.5 V: the lowest Vout, where
@@ -633,3 +730,28 @@ def test_device_reader_expands_sub_circuits_and_refuses_an_unknown_one(tmp_path)
     bad.write_text(".subckt top A B\nX1 A B nosuch w=1u\nXM1 A B 0 0 sg13_hv_nmos w=1u l=1u\n.ends top\n")
     with pytest.raises(ind.Failed, match="nosuch: neither a sub-circuit"):
         ind.devices(bad, "top", {"a": "a", "b": "b"})
+
+
+def test_system_figures_from_known_waveforms():
+    """A rail ramping to 2.5 V by 2 ms and dipping 70 mV in each pulse; each pulse's cathodic current 1 % above
+    5 uA x 15 and its anodic 2 % below: the reference's figures are those, with their signs."""
+    import numpy as np
+    s, tm = ind.SYS, ind.sys_timing()
+    t = np.arange(0, s["stop"] + 1e-9, 0.25e-6)
+    rail = np.minimum(2.5, 2.5 * t / 2e-3)
+    i = np.zeros_like(t)
+    ideal = ind.STIM["lsb"] * s["code"]
+    for p in s["pulses"]:
+        rail[(t >= p + tm["pd_off"]) & (t <= p + tm["s0"])] = 2.43
+        i[(t >= p + tm["c0"]) & (t <= p + tm["c1"])] = -1.01 * ideal
+        i[(t >= p + tm["a0"]) & (t <= p + tm["a1"])] = 0.98 * ideal
+    w = {"time": t, "v(rail)": rail, "i(vel)": i}
+    fig = ind.system_figures(w, 2.9)
+    assert (fig["rail_min"], fig["rail_max"]) == (pytest.approx(2.43), pytest.approx(2.5))
+    assert fig["t_rail_ms"] == pytest.approx(1.6, rel=1e-6)
+    assert fig["code_error"] == pytest.approx(-2.0, abs=0.02)                  # the anodic phase, its sign kept
+    assert fig["imbalance"] == pytest.approx(100 * 0.03 / 1.01, abs=0.02)
+    with pytest.raises(ind.Failed, match="above the top I-V level"):
+        ind.system_figures(w, 2.45)
+    with pytest.raises(ind.Failed, match="stopped at"):
+        ind.system_figures({k: v[t < 20e-3] for k, v in w.items()}, 2.9)
