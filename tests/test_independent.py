@@ -289,11 +289,14 @@ CELLS = {
     # hot and slow: the lowest Vout, 4 % (hybrid) and 2.5 % (cascade) above the 27 C figure. core: the hybrid's
     # bench drives its core (hybrid_core, VA on an ammeter), the deck the cell itself, whose one instance XC is
     # that core with VA on VOUT (tests/test_hybrid.py holds the cell to exactly that)
+    # rail: the figures of the rail beyond the cell figures (the cascade's peak rail and MIM voltage)
     "hybrid": dict(corner="ss/bcs/typ", temp=125.0, amplitude=1.5, load=20e3, t_stop=6e-6, steps=100,
-                   extra_libs=(), options=(".options method=gear",), core="xc."),
+                   extra_libs=(), options=(".options method=gear",), core="xc.", rail=()),
     "cascade": dict(corner="ss/bcs/bcs", temp=125.0, amplitude=2.0, load=40e3, t_stop=18e-6, steps=60,
-                    extra_libs=(".lib cornerDIO.lib dio_tt",), options=(), core=""),
+                    extra_libs=(".lib cornerDIO.lib dio_tt",), options=(), core="", rail=("vpeak", "cap_v")),
 }
+CELL_FIGS = ("ripple", "vout", "pce", "t_startup")           # every cell's, each against the deck's own (RECT_TOL)
+
 
 def cell_kit(name, tmp_path, tag="kit"):
     c = CELLS[name]
@@ -303,20 +306,23 @@ def cell_kit(name, tmp_path, tag="kit"):
 
 
 def cell_misses(name, kit, ref, stress=True):
-    """Ripple, Vout, PCE, start-up, the peak rail where the bench reports it; and (stress) every device's largest voltage (the bench's st_<device> over
-    |Vgs| |Vds| |Vgd| |Vdb| |Vsb|, cv_<cap> over |V|) and the block's stress, each against the deck's own."""
-    pairs = [(f"{name} {k}", kit[k], ref[k], RECT_TOL[k]) for k in ("ripple", "vout", "pce", "t_startup")]
-    if "vpeak" in kit:          # the cascade's peak rail
-        pairs.append((f"{name} vpeak", kit["vpeak"], ref["vpeak"], STRESS_TOL))
+    """Ripple, Vout, PCE, start-up, the peak rail where the cell's `rail` names it; and (stress) every device's
+    largest voltage (the bench's st_<device> over |Vgs| |Vds| |Vgd| |Vdb| |Vsb|, cv_<cap> over |V|), the block's
+    stress and the largest MIM voltage where `rail` names it, each against the deck's own. A figure the kit
+    does not give is a miss."""
+    rail = CELLS[name]["rail"]
+    pairs = [(f"{name} {k}", kit.get(k), ref[k], RECT_TOL[k]) for k in CELL_FIGS]
+    if "vpeak" in rail:
+        pairs.append((f"{name} vpeak", kit.get("vpeak"), ref["vpeak"], STRESS_TOL))
     if stress:
         per = ref["stress_by_device"]
         strip = CELLS[name]["core"]
         for dev, v in sorted(per.items()):
             key = ("st_" if len(v) == 5 else "cv_") + dev.removeprefix(strip).replace(".", "_")
             pairs.append((f"{name} {key}", kit.get(key), max(v), STRESS_DEVICE_TOL))
-        pairs.append((f"{name} stress", kit["stress"], largest(per, range(5)), STRESS_TOL))
-        if "cap_v" in kit:      # the cascade's MIM row: the largest voltage across any cap_cmim
-            pairs.append((f"{name} cap_v", kit["cap_v"], max(v[0] for v in per.values() if len(v) == 1),
+        pairs.append((f"{name} stress", kit.get("stress"), largest(per, range(5)), STRESS_TOL))
+        if "cap_v" in rail:
+            pairs.append((f"{name} cap_v", kit.get("cap_v"), max(v[0] for v in per.values() if len(v) == 1),
                           STRESS_TOL))
     return misses(pairs)
 
@@ -708,3 +714,39 @@ def test_system_figures_from_known_waveforms():
         ind.system_figures(w, 2.45)
     with pytest.raises(ind.Failed, match="stopped at"):
         ind.system_figures({k: v[t < 20e-3] for k, v in w.items()}, 2.9)
+
+
+# ---------------------------------------------------------------- every figure kind a row judges is held
+def held_kinds():
+    """{(bench, measure)}: every figure kind that a comparison of this file, or the hybrid's case c-H1
+    (tests/test_hybrid.py), holds against a measurement made apart from the bench templates, read from the tables
+    those comparisons run on (a kind leaves this set when it leaves the comparison)."""
+    from test_hybrid import H1_FIGS
+    kinds = {(rect_mod.BENCH, key) for key, _ in R2_FIGS.values()} | {(rect_mod.BENCH, "stress")}
+    kinds |= {(f"{n}_pce", k) for n, c in CELLS.items() for k in CELL_FIGS + ("stress",) + c["rail"]}
+    kinds |= {("hybrid_pce", k) for k in H1_FIGS}
+    kinds |= {("stimulator_pulse", key) for key, _ in R3_PULSE.values()} | {("stimulator_pulse", "code_error")}
+    kinds |= {("stimulator_quiescent", key) for key, _ in R3_QUIET.values()}
+    return kinds | {("cascade_system", k) for k in SYS_TOL}
+
+
+def unheld(specs):
+    """['block row (bench measure)'] of every SPICE row whose figure kind no independent comparison holds."""
+    kinds = held_kinds()
+    return [f"{s.block} {r.id} ({r.bench} {r.measure})" for s in specs for r in s.spice_rows()
+            if (r.bench, r.measure) not in kinds]
+
+
+def test_every_figure_kind_a_row_judges_is_held():
+    """Every row of every block judges a figure that is held against an independent measurement; a row that
+    judges a kind nothing holds is named (a copy of the cascade's spec with the row sys_rail_min measuring
+    t_rail_ms, a figure of its bench that is held, and then `t_end`, one that is not)."""
+    from aver_rect.spec import blocks, load_spec, spec_path
+    specs = [load_spec(spec_path(b)) for b in blocks()]
+    assert sum(len(s.spice_rows()) for s in specs) > 30 and not unheld(specs), unheld(specs)
+    casc = next(s for s in specs if s.block == "cascade")
+    row = casc.row("sys_rail_min")
+    row.measure = "t_rail_ms"
+    assert not unheld([casc])
+    row.measure = "t_end"
+    assert unheld([casc]) == ["cascade sys_rail_min (cascade_system t_end)"]

@@ -108,16 +108,24 @@ error grows (1 µs: 0.11 pt, 2 µs: 0.38 pt), so its settings stay. `code_error`
 deviations; two of nearly equal size can swap sign, so it is compared by magnitude.
 
 ## Figures held against an independent measurement (`tests/test_independent.py`)
-The figure kinds of the spec rows are compared in `make test` with values measured apart from the bench
-templates: the shared cases c-R2 (rectifier PCE, Vout, ripple, start-up at ten points) and c-R3 (stimulator
-phase currents, charge imbalance, quiescent current at four points), and `tests/independent.py`, decks written
-there with their own sources, timing, step and netlist flattener, whose raw waveforms are reduced in numpy:
-device stress (rectifier; every device and cap of the hybrid and the cascade), the hybrid's and the cascade's
-ripple, Vout, PCE, start-up and the cascade's peak rail, the stimulator's six accuracy deviations and its
-quiescent current, one point of the extracted R+C rectifier. Each comparison is shown to fail when its fault is
+Every figure kind a spec row judges (its bench and measure) is compared in `make test` with values measured
+apart from the bench templates, and a test fails when a row judges a kind that no comparison holds
+(`test_every_figure_kind_a_row_judges_is_held`, which reads the kinds from the comparisons' own tables). The
+sources: the shared cases c-R2 (rectifier PCE, Vout, ripple, start-up at ten points), c-R3 (stimulator phase
+currents, charge imbalance, quiescent current at four points) and c-H1 (below), and `tests/independent.py`,
+decks written there with their own sources, timing, step and netlist flattener, whose raw waveforms are reduced
+in numpy: device stress (rectifier; every device and cap of the hybrid and the cascade), the hybrid's and the
+cascade's ripple, Vout, PCE, start-up, the cascade's peak rail and largest MIM voltage, the stimulator's six
+accuracy deviations and its quiescent current, one point of the extracted R+C rectifier, and one point of the
+cascade's system bench (its own transistor-level I-V of the cascade and its own system deck on it: the rail's
+lowest and highest during and between pulses, the stimulator's accuracy and charge imbalance on that rail, at
+ss/bcs/bcs 125 °C, 1.5 V, where the rail dips 72 mV in each pulse; kit against reference 0.12 mV, 0.05 mV,
+0.002 pt, 0.011 pt, tolerances 5 mV, 5 mV, 0.1 pt, 0.05 pt). Each comparison is shown to fail when its fault is
 planted in a copy of the bench templates (or in the stress lines the benches are given): ripple as max − mean, a
-factor of 2, start-up at 50 %, a minimum for a maximum, a phase read in the wrong window or with the wrong sign,
-the point at 27 °C, the schematic's figure for the extracted one. The tolerances, each beside the agreement
+factor of 2, start-up at 50 %, a minimum for a maximum (device stress, MIM voltage, peak rail, a phase's most
+current), the rail's lowest and highest exchanged, a phase read in the wrong window or with the wrong sign, the
+point at 27 °C, the schematic's figure for the extracted one. The cascade's short form also holds the rows' own
+meaning at every system point: the rail's lowest never lies above its highest. The tolerances, each beside the agreement
 measured, head the test file. Measured there: at the stimulator's 0.5 µs step the least and most current of a
 phase right after its settling window are resolved to about 0.25 pt only (0.03 pt at 0.1 µs, which doubles the
 CPU per point); where that deviation is the extreme, at ff/wcs 125 °C 3.3 V code 15, `code_error` reads 1.39 %
@@ -147,13 +155,15 @@ largest parts, as `--durations` measured them in the first run:
 | part | wall (8 cores) | what |
 |---|---|---|
 | hybrid 30-run Monte Carlo (3.0 V: active mode) | 387 s | every run ~2 CPU min |
-| cascade short form | 338 s | typical + 8 corner-temperatures where its full run is worst, each with the system bench (2 points, ~3 CPU min each); **+4 corner-temperatures in this change** (start-up and the system rows' worst corners) |
+| cascade short form | 338 s | typical + 8 corner-temperatures where its full run is worst, each with the system bench (2 points, ~3 CPU min each); +4 corner-temperatures (start-up and the system rows' worst corners); the rail's lowest against its highest at every system point adds no simulation |
 | rectifier sign-off and planted faults (shared fixture) | 190 s | build, DRC, LVS, rings, extraction, re-simulation at 5 corners × 3 temperatures, 13 faults; **+1 DRC run** (poly spacing exactly at the rule) |
 | DRC complete-deck cases (c-D1) | 200 s | **added**: strip + M1.a, a killed table, tables switched off, hung runs |
 | cascade 30-run Monte Carlo | 152 s | |
-| hybrid short form | 145 s | **+1 corner** (tt/wcs/bcs 125 °C, the listed miss) |
-| independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | **added** |
-| LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | **added** |
+| hybrid short form | 145 s | +1 corner (tt/wcs/bcs 125 °C, the listed miss); case c-H1 read from it adds no simulation |
+| independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | the cascade's MIM voltage and peak rail planted beside the ripple and stress faults: no new run |
+| cascade system bench against its independent deck | ~130 s + 70 s (~4.6 CPU min) | **added**: the kit's I-V and system run and the reference's, then two planted system runs |
+| c-H1 planted faults (hybrid, three passive points) | ~40 s | **added** |
+| LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | the freeze's corners, measures, checks and Monte Carlo: +30 spec edits, ~5 s |
 
 On a 2-core machine the same run has not been measured; from the CPU it spends (185-251 CPU minutes) it would
 take about 95-125 minutes, well over the 60 minutes CI is allowed there (the two Monte Carlo runs and the
