@@ -1,5 +1,6 @@
-"""The cascade (issue 13): its short form over the typical corner and the spec's extreme corners (every row,
-the system bench), a 30-run Monte Carlo, its datasheet from those runs, and planted faults each caught by a row."""
+"""The cascade: its short form over the typical corner and the spec's extreme corners (every row,
+the system bench, the rail's lowest never above its highest), a 30-run Monte Carlo, its datasheet from those runs,
+and planted faults each caught by a row."""
 import pytest
 
 from aver_rect import datasheet, engine
