@@ -147,8 +147,9 @@ cell's PCE, for which the case gives none, is held to the PCE's. Worst offsets m
 the plain cell's input power from one source, and ss/bcs 125 °C at 1.0 V simulated at 27 °C.
 
 ## CI budget
-`.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **35 min 48 s wall, 185 CPU
-minutes** (333 tests; `make test` prints the 30 slowest); two more runs of the same tests on the same machine,
+`.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **33 min 38 s wall** with the
+comparisons below marked added (363 tests; CPU minutes not recorded in that run); before them, 35 min 48 s wall,
+185 CPU minutes (333 tests; `make test` prints the 30 slowest); two more runs of the same tests on the same machine,
 busier, took 49 min 51 s (251 CPU minutes) and 41 min 51 s (212 CPU minutes). Before the checks below were added it took 23 min there. The
 largest parts, as `--durations` measured them in the first run:
 
@@ -161,8 +162,8 @@ largest parts, as `--durations` measured them in the first run:
 | cascade 30-run Monte Carlo | 152 s | |
 | hybrid short form | 145 s | +1 corner (tt/wcs/bcs 125 °C, the listed miss); case c-H1 read from it adds no simulation |
 | independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | the cascade's MIM voltage and peak rail planted beside the ripple and stress faults: no new run |
-| cascade system bench against its independent deck | ~130 s + 70 s (~4.6 CPU min) | **added**: the kit's I-V and system run and the reference's, then two planted system runs |
-| c-H1 planted faults (hybrid, three passive points) | ~40 s | **added** |
+| cascade system bench against its independent deck | 120 s + 59 s (~4.6 CPU min) | **added**: the kit's I-V and system run and the reference's, then two planted system runs |
+| c-H1 planted faults (hybrid, three passive points) | under 45 s (each under 15 s) | **added** |
 | LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | the freeze's corners, measures, checks and Monte Carlo: +30 spec edits, ~5 s |
 
 On a 2-core machine the same run has not been measured; from the CPU it spends (185-251 CPU minutes) it would
