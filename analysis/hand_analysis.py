@@ -2,7 +2,8 @@
 
 Every device figure used here is measured from the PDK's own models (analysis/device_params.sp.j2,
 run through ngspice at the named corner); the cell sizes are read from cells/rectifier.spice.
-For each brief row it states: confirmed, or revised once with the engineering reason.
+For each brief row it states: confirmed, or (one row only, at milestone 1) revised with the engineering reason;
+rows of ours beyond the brief are marked added.
 
 Run:  .venv/bin/python analysis/hand_analysis.py          (rewrites docs/hand_analysis.md)
 """
@@ -561,7 +562,8 @@ def main(out=OUT, spec_path=ROOT / "spec" / "rectifier.yaml"):
         s = load_spec(ROOT / path)
         for r in s.rows:
             lim = lambda d: " … ".join(f"{k} {v:g}" for k, v in d.items()) + f" {r.unit}" if d else "—"
-            verdict = "confirmed" if r.status == "confirmed" else f"**revised**: {r.reason}"
+            verdict = {"confirmed": "confirmed", "revised": f"**revised** (the one revision): {r.reason}",
+                       "added": f"added (a row of ours, not a limit of the requirement): {r.reason}"}[r.status]
             w(f"| {s.block} | {r.id} | {lim(r.brief)} | {lim(r.limit)} | {verdict} |")
     w("")
     Path(out).write_text("\n".join(L) + "\n")

@@ -534,11 +534,19 @@ def check_frozen(spec, frozen_path=FROZEN):
     moment it lands, added rows included; a row not in the freeze yet is named too. Kind, brief figure, limit,
     status, bench, measure and unit must be as frozen; a row's condition must cover its frozen condition and its
     scope the frozen corners; its bench's checks must be at least as strict as frozen; the setup's values must be
-    as frozen, key by key."""
-    frozen = (yaml.safe_load(Path(frozen_path).read_text()) or {}).get(spec.block, {})
+    as frozen, key by key. A limit of the requirement is revised once only, at milestone 1: the freeze holds at
+    most one revised row, and a row the freeze does not hold as revised is refused as revised, even before it
+    lands (a row landing later keeps the brief's limit or is listed unmet, never eased)."""
+    whole = yaml.safe_load(Path(frozen_path).read_text()) or {}
+    frozen = whole.get(spec.block, {})
     now = freeze_record(spec)
     problems = [f"{spec.path}: row '{rid}' of the frozen table is missing" for rid in frozen
                 if rid not in now and rid != "monte_carlo"]
+    revised = [f"{b}.{rid}" for b, rows in whole.items() for rid, rec in (rows or {}).items()
+               if isinstance(rec, dict) and rec.get("status") == "revised"]
+    if len(revised) > 1:
+        problems.append(f"{frozen_path}: {len(revised)} revised rows ({', '.join(revised)}): the requirement allows "
+                        f"one revision, at milestone 1")
     if "monte_carlo" in frozen and "monte_carlo" not in now:
         problems.append(f"{spec.path}: monte_carlo is gone (frozen: {frozen['monte_carlo']})")
     fewer = {}          # (where, corners now, corners frozen, left out) -> rows: one line for the rows it hits
@@ -549,6 +557,10 @@ def check_frozen(spec, frozen_path=FROZEN):
         row = spec.row(rid)
         line = row.line
         if rid not in frozen:
+            if rec["status"] == "revised":
+                problems.append(f"{spec.path}:{_row_key_line(spec.path, row, 'status')}: row '{rid}' is revised "
+                                f"after milestone 1: a limit of the requirement is never eased after it (keep the "
+                                f"brief's limit, status confirmed, and list the row in spec/unmet.yaml if it fails)")
             problems.append(f"{spec.path}:{line}: row '{rid}' is not in the freeze ({frozen_path.name}): "
                             f"a row is frozen from its first landing")
             continue

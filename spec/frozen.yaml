@@ -1,4 +1,5 @@
-# Milestone-1 freeze (2026-12-16): limits confirmed or revised once by docs/hand_analysis.md.
+# Milestone-1 freeze (2026-12-16): limits confirmed, or revised by docs/hand_analysis.md; one row only is revised
+# (rectifier ripple, the one revision the requirement allows), and the loader refuses a second.
 # Written once at the milestone; tests/test_spec.py fails if spec/*.yaml departs from it, and every run refuses
 # a spec that departs from it. Never regenerate. A row added later (status added, or a new block's rows) is
 # appended here when it first lands and is frozen from then on.

@@ -23,7 +23,9 @@ def test_every_row_has_a_verdict():
     for row in ("setup", "input_range", "pce_typ", "pce_corners", "vout", "ripple", "startup", "area",
                 "dac", "accuracy", "charge_imbalance", "quiescent"):
         assert f"| {row} |" in text
-    assert "| rectifier | ripple | max 100 mV | max 300 mV | **revised**:" in text
+    assert "| rectifier | ripple | max 100 mV | max 300 mV | **revised** (the one revision):" in text
+    assert text.count("**revised**") == 1                      # the added stress row is no second revision
+    assert "| rectifier | stress | — | max 3.3 V | added (a row of ours, not a limit of the requirement):" in text
 
 
 def test_model_tracks_the_physics():

@@ -147,6 +147,51 @@ def test_freeze_catches_a_quiet_revision(tmp_path):
     assert any("row 'pce_typ' limit" in m for m in check_frozen(load_spec(p)))
 
 
+NEW_RIPPLE = """  - id: ripple_whole
+    brief_line: "Ripple: at most 100 mV"
+    figure: ripple again
+    unit: mV
+    measure: ripple
+    bench: hybrid_pce
+    condition: {amplitude_V: [1.0, 1.5, 2.0, 2.5, 3.0], corners: all, temps_C: [-40, 27, 125]}
+    brief: {max: 100}
+    limit: {max: %s}
+    status: %s
+    reason: the droop at 3.0 V
+  - id: startup
+"""
+
+
+@pytest.mark.parametrize("limit,status,refused", [("100.01", "revised", True), ("100", "confirmed", False)])
+def test_a_row_landing_after_the_milestone_is_never_revised(tmp_path, limit, status, refused):
+    """The one revision was milestone 1's: a row landing later (not in the freeze yet) with a limit eased past the
+    brief's by 0.01 mV is refused at load, naming its status line; the same row at the brief's limit loads."""
+    p = _block_edit(tmp_path, "hybrid", "  - id: startup\n", NEW_RIPPLE % (limit, status))
+    if refused:
+        msg = _refused(p, r"row 'ripple_whole' is revised after milestone 1: a limit of the requirement is never eased")
+        assert f"{p}:{_line_of(p, 'status: revised')}: row 'ripple_whole'" in msg, msg
+    else:
+        assert load_block_spec(p).row("ripple_whole").limit == {"max": 100}
+
+
+def test_the_freeze_holds_one_revision_and_refuses_a_second(tmp_path):
+    """The freeze holds exactly the milestone-1 revision (rectifier ripple, the requirement's 100 mV printed
+    beside it as the brief); a freeze with a second revised row is refused for every block, naming both."""
+    import yaml
+    from aver_rect.spec import FROZEN
+    whole = yaml.safe_load(FROZEN.read_text())
+    revised = {(b, r): rec for b, rows in whole.items() for r, rec in rows.items() if rec.get("status") == "revised"}
+    assert list(revised) == [("rectifier", "ripple")]
+    assert revised[("rectifier", "ripple")]["brief"] == {"max": _requirement()["ripple"]} == load_spec(RECT).row(
+        "ripple").brief
+    whole["hybrid"]["ripple"]["status"] = "revised"
+    two = tmp_path / "frozen.yaml"
+    two.write_text(yaml.safe_dump(whole, sort_keys=False))
+    for block in ("rectifier", "stimulator"):
+        problems = check_frozen(load_spec(spec_path(block)), two)
+        assert any(f"{two}: 2 revised rows (rectifier.ripple, hybrid.ripple)" in m for m in problems), problems
+
+
 # ---------------------------------------------------------------- conditions and setup are frozen too
 def _edited(tmp_path, find, put, row):
     """A copy of the rectifier spec with one edit: the text as given where the spec still holds it, else the same
@@ -363,9 +408,11 @@ def _requirement():
     s_lo, s_hi = re.search(rf"supply {num} to {num} V", t).groups()
     pce_at = re.search(rf"PCE: at least [\d.]+ % typical at {num} V", t).group(1)
     vout_at = re.search(rf"Vout: at least [\d.]+ V at {num} V input", t).group(1)
+    ripple = re.search(rf"Ripple: at most {num} mV", t).group(1)
     return dict(f=float(f) * 1e6, c=float(cc) * 1e-12, rl=float(rl) * 1e3, amp=(float(a_lo), float(a_hi)),
                 temps=(float(t_lo), float(t_hi)), codes=2 ** int(bits) - 1, lsb=float(lsb) * 1e-6,
-                supply=(float(s_lo), float(s_hi)), pce_at=float(pce_at), vout_at=float(vout_at))
+                supply=(float(s_lo), float(s_hi)), pce_at=float(pce_at), vout_at=float(vout_at),
+                ripple=float(ripple))
 
 
 def test_frozen_setup_and_conditions_are_the_requirements():

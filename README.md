@@ -220,8 +220,15 @@ say) at the typical process; process spread is covered by the corners, because l
 do vary. A run passes when every row whose condition holds its points passes.
 
 ## Status
-- Milestone 1 (spec tables, hand analysis, limits frozen): see `docs/hand_analysis.md`. One limit revised:
-  rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in `spec/rectifier.yaml`.
+- Milestone 1 (spec tables, hand analysis, limits frozen): see `docs/hand_analysis.md`. One limit revised, the
+  one revision the requirement allows (at milestone 1, from hand analysis, the requirement's figure printed
+  beside it): rectifier ripple 100 mV → 300 mV over the full 1.0–3.0 V range, with the reason in
+  `spec/rectifier.yaml`. **The rectifier does not meet the requirement's 100 mV ripple above about 2 V input**:
+  80 mV at 2.0 V, 132 mV at 2.5 V, 192 mV at 3.0 V (tt 27 °C), worst 253.8 mV at 3.0 V, ff/bcs −40 °C
+  (`python -m aver_rect datasheet --block rectifier`). With the requirement's own 40 pF and 20 kΩ, even a lossless
+  bridge gives 154 mV at 3.0 V (bcs cap), and none meets 100 mV once its Vout exceeds 2.17 V (typical cap; hand analysis,
+  section 4). No other limit is eased, and none can be: the loader refuses a second revised row in the freeze and
+  a row revised after the milestone, however it lands.
   One row added after the freeze (status `added`, no brief figure, frozen since): device stress ≤ 3.3 V.
 - **Rectifier: FAILS the requirement's PCE row over the input range** ("at least 40 % at every corner and
   temperature", judged at every amplitude of 1.0–3.0 V): worst 29.37 % at 3.0 V, ff/wcs/typ −40 °C (35.5 % at

@@ -150,9 +150,9 @@ The layout's ~6 fF on D with 2·I0 of slew makes the turn-off several ns late (r
 | rectifier | pce_typ | min 50 % | min 50 % | confirmed |
 | rectifier | pce_corners | min 40 % | min 40 % | confirmed |
 | rectifier | vout | min 1 V | min 1 V | confirmed |
-| rectifier | ripple | max 100 mV | max 300 mV | **revised**: The brief fixes C_L = 40 pF and R_L = 20 kOhm, and the droop I_L/(2 f C_L) alone exceeds 100 mV once Vout > 2.17 V; a lossless bridge at A = 3.0 V gives 154 mV with the bcs cap. The cross-coupled pair also conducts in reverse after each peak while its overdrive Vout/2 + (A/2)cos(theta) - Vt stays positive, and switches wide enough to hold Vout >= 1.0 V at the slow corner draw that reverse charge from C_L: the hand model gives 285 mV at A = 3.0 V, ff -40 C, bcs cap. Revised to 300 mV (model rounded up to 50 mV) over the whole 1.0-3.0 V range; docs/hand_analysis.md sections 3-4. |
+| rectifier | ripple | max 100 mV | max 300 mV | **revised** (the one revision): The brief fixes C_L = 40 pF and R_L = 20 kOhm, and the droop I_L/(2 f C_L) alone exceeds 100 mV once Vout > 2.17 V; a lossless bridge at A = 3.0 V gives 154 mV with the bcs cap. The cross-coupled pair also conducts in reverse after each peak while its overdrive Vout/2 + (A/2)cos(theta) - Vt stays positive, and switches wide enough to hold Vout >= 1.0 V at the slow corner draw that reverse charge from C_L: the hand model gives 285 mV at A = 3.0 V, ff -40 C, bcs cap. Revised to 300 mV (model rounded up to 50 mV) over the whole 1.0-3.0 V range; docs/hand_analysis.md sections 3-4. |
 | rectifier | startup | max 20 us | max 20 us | confirmed |
-| rectifier | stress | — | max 3.3 V | **revised**: sg13_hv_nmos / sg13_hv_pmos 3.3 V operating rating; the brief's 3.0 V input comes close to it. |
+| rectifier | stress | — | max 3.3 V | added (a row of ours, not a limit of the requirement): sg13_hv_nmos / sg13_hv_pmos 3.3 V operating rating; the brief's 3.0 V input comes close to it. |
 | rectifier | area | max 0.15 mm2 | max 0.15 mm2 | confirmed |
 | stimulator | dac | — | — | confirmed |
 | stimulator | accuracy | min -5 … max 5 % | min -5 … max 5 % | confirmed |
