@@ -307,6 +307,15 @@ def _pwl(vdd, *edges):
     return "pwl(" + " ".join(f"{t:.9g} {vdd * lv:.6g}" for t, lv in pts) + ")"
 
 
+def phase_deviations(t, i, c0, c1, a0, a1, qc, qa, ideal):
+    """The six deviations (%) of a pulse against `ideal`: the least and most current of the cathodic phase (c0-c1)
+    and of the anodic (a0-a1), each after STIM['settle'], and each phase's charge (qc, qa) over its width. i: the
+    ammeter's current from ELA towards ELB (cathodic, pulled out of ELA, is negative)."""
+    c_least, c_most = extremes(t, -i, c0 + STIM["settle"], c1)
+    a_least, a_most = extremes(t, i, a0 + STIM["settle"], a1)
+    return [100 * (x / ideal - 1) for x in (c_least, c_most, a_least, a_most, -qc / (c1 - c0), qa / (a1 - a0))]
+
+
 def stimulator_pulse(corner, temp, vdd, code, work, name="stim", c0=None):
     """Mean current of each phase, whole charges, imbalance and the six-deviation accuracy figure. c0: start of
     the cathodic phase (s; the reference settles from PD low at 5 us until then, and the phases' first
@@ -332,12 +341,8 @@ def stimulator_pulse(corner, temp, vdd, code, work, name="stim", c0=None):
     # current through the 0 V ammeter from ELA towards ELB: cathodic (pulled out of ELA) is negative
     qc = integral(t, i, s["pd_off"] + 1e-6, mid)
     qa = integral(t, i, mid, tm["stop"])
-    ideal = s["lsb"] * code
-    c_least, c_most = extremes(t, -i, tm["c0"] + s["settle"], tm["c1"])
-    a_least, a_most = extremes(t, i, tm["a0"] + s["settle"], tm["a1"])
     dev = dict(zip(("dev_c_least", "dev_c_most", "dev_a_least", "dev_a_most", "dev_qc", "dev_qa"),
-                   (100 * (x / ideal - 1) for x in (c_least, c_most, a_least, a_most, -qc / s["width"],
-                                                    qa / s["width"]))))
+                   phase_deviations(t, i, tm["c0"], tm["c1"], tm["a0"], tm["a1"], qc, qa, s["lsb"] * code)))
     return dict(i_cath=-1e6 * mean(t, i, tm["c0"] + s["settle"], tm["c1"]),
                 i_anod=1e6 * mean(t, i, tm["a0"] + s["settle"], tm["a1"]),
                 qc_nC=-1e9 * qc, qa_nC=1e9 * qa, imbalance=100 * abs(abs(qc) - abs(qa)) / abs(qc),
@@ -416,21 +421,14 @@ def cascade_iv(corner, temp, amplitude, work, name="ind_iv", freq=13.56e6):
 
 def sys_timing():
     """Phase edges of a pulse (s, from the pulse's start): PD and SHORT low at pd_off, cathodic c0-c1, anodic
-    a0-a1, PD and SHORT high at s0."""
-    c0 = SYS["lead"]
-    c1 = c0 + STIM["width"]
-    a0 = c1 + STIM["gap"]
-    a1 = a0 + STIM["width"]
-    return dict(pd_off=STIM["pd_off"], c0=c0, c1=c1, a0=a0, a1=a1, s0=a1 + SYS["short"])
+    a0-a1 (the stimulator's timing from SYS['lead']), PD and SHORT high at s0."""
+    tm = stim_timing(SYS["lead"])
+    return dict(pd_off=STIM["pd_off"], **{k: tm[k] for k in ("c0", "c1", "a0", "a1")}, s0=tm["a1"] + SYS["short"])
 
 
 def _sys_wave(start, *flips):
     """A 0/1 timing wave from level `start`, flipping at each of `flips` (s) with a STIM['edge'] long edge."""
-    pts, level = [f"0 {start}"], start
-    for t in flips:
-        pts += [f"{t:.9g} {level}", f"{t + STIM['edge']:.9g} {1 - level}"]
-        level = 1 - level
-    return "pwl(" + " ".join(pts) + ")"
+    return _pwl(1, (0, start), *((t, 1 - start if k % 2 == 0 else start) for k, t in enumerate(flips)))
 
 
 def system_point(corner, temp, iv, work, name="ind_sys", step=None):
@@ -483,10 +481,7 @@ def system_figures(w, top):
         qc = integral(t, i, p + tm["c0"] - 1e-6, mid)
         qa = integral(t, i, mid, p + tm["a1"] + 1e-6)
         qa_short = integral(t, i, mid, p + tm["s0"] - 0.5e-6)
-        c_least, c_most = extremes(t, -i, p + tm["c0"] + STIM["settle"], p + tm["c1"])
-        a_least, a_most = extremes(t, i, p + tm["a0"] + STIM["settle"], p + tm["a1"])
-        devs += [100 * (x / ideal - 1) for x in (c_least, c_most, a_least, a_most, -qc / (tm["c1"] - tm["c0"]),
-                                                  qa / (tm["a1"] - tm["a0"]))]
+        devs += phase_deviations(t, i, *(p + tm[k] for k in ("c0", "c1", "a0", "a1")), qc, qa, ideal)
         imb.append(100 * abs(qc + qa_short) / abs(qc))
     return dict(rail_min=rail_min, rail_max=rail_max, t_rail_ms=1e3 * t_ready, code_error=max(devs, key=abs),
                 imbalance=max(imb), devs=devs, imbalances=imb)
