@@ -164,7 +164,7 @@ largest parts, as `--durations` measured them in the first run:
 | independent measurements (c-R2, c-R3, raw-waveform decks) | ~100 s | the cascade's MIM voltage and peak rail planted beside the ripple and stress faults: no new run |
 | cascade system bench against its independent deck | 120 s + 59 s (~4.6 CPU min) | **added**: the kit's I-V and system run and the reference's, then two planted system runs |
 | c-H1 planted faults (hybrid, three passive points) | under 45 s (each under 15 s) | **added** |
-| LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | the freeze's corners, measures, checks and Monte Carlo: +30 spec edits, ~5 s |
+| LVS port order / fingers (c-L1), judge and gate edges (c-J1), c-R1, c-P1, spec | ~50 s | the freeze's corners, measures, checks and Monte Carlo, and its one revision: +33 spec edits, ~6 s |
 
 On a 2-core machine the same run has not been measured; from the CPU it spends (185-251 CPU minutes) it would
 take about 95-125 minutes, well over the 60 minutes CI is allowed there (the two Monte Carlo runs and the
