@@ -148,7 +148,8 @@ the plain cell's input power from one source, and ss/bcs 125 °C at 1.0 V simula
 
 ## CI budget
 `.ci/run` (= `make test`) on the 8-core chip machine, clean clone, empty HOME: **33 min 38 s wall** with the
-comparisons below marked added (363 tests; CPU minutes not recorded in that run); before them, 35 min 48 s wall,
+comparisons below marked added (363 tests; CPU minutes not recorded in that run), 38 min 10 s in a later run with
+the spec edits of the one-revision check (366 tests); before them, 35 min 48 s wall,
 185 CPU minutes (333 tests; `make test` prints the 30 slowest); two more runs of the same tests on the same machine,
 busier, took 49 min 51 s (251 CPU minutes) and 41 min 51 s (212 CPU minutes). Before the checks below were added it took 23 min there. The
 largest parts, as `--durations` measured them in the first run:
