@@ -60,10 +60,10 @@ items:
   - block: kit
     what: CI within 60 minutes on a 2-core machine
     state: >-
-      Not met: `.ci/run` took 33 min 38 s (363 tests) and 38 min 10 s (366 tests), before that 35 min 48 s (185 CPU minutes) and, on a
-      busier host, 49 min 51 s (251 CPU minutes) on the 8-core machine, so about 95-125 minutes on 2 cores. The hybrid's 30-run Monte Carlo at 3.0 V and the
-      cascade's system-bench points (16, ~3 CPU minutes each; 6 of them would do) are the largest parts (README,
-      "CI budget").
+      Not met: `.ci/run` took 33 min 38 s (363 tests) and 38 min 10 s (366 tests), before that 35 min 48 s (185
+      CPU minutes) and, on a busier host, 49 min 51 s (251 CPU minutes) on the 8-core machine, so about 95-125
+      minutes on 2 cores. The hybrid's 30-run Monte Carlo at 3.0 V and the cascade's system-bench points (16, ~3
+      CPU minutes each; 6 of them would do) are the largest parts (README, "CI budget").
 cases:
   # an answer of a shared case (../shared/cases/) that the project does not meet: the point's index in the case's
   # points.yaml (from 0), the figure, the case's value and tolerance (as the case gives them: a test holds them
